@@ -1,0 +1,34 @@
+* rebref dc testbench
+.include ../netlist/rebref.spice
+.include ldo_pair.spice
+
+.param vdd=1.8
+
+* Supplies
+vdd vdd 0 {vdd}
+vldo vddl 0 {vdd}
+
+xdut vdd 0 vref byp itap test rebref
+xldo vddl 0 vref ldo_pair
+
+* Test pins low through 10 kohm
+vbyp bypd 0 0
+rbyp bypd byp 10k
+vitap itapd 0 0
+ritap itapd itap 10k
+
+* Tester on TEST
+rtest test 0 10meg
+ctest test 0 50p
+
+.control
+op
+let vref_v = v(vref)
+let vcore_v = v(xdut.vcore)
+let vdiv_v = v(xdut.vdiv)
+let vbe_v = v(xdut.vbe)
+let tail1_v = v(vdd) - v(xdut.xptat.xc1.xcell.tail)
+let iq_ua = -i(vdd) * 1e6
+print vref_v vcore_v vdiv_v vbe_v tail1_v iq_ua
+.endc
+.end

@@ -1,0 +1,16 @@
+* LDO error-amplifier input pair, the load on VREF in every testbench
+.subckt ldo_pair VDDL VSS INP
+
+* Tail from a bench mirror
+ibias VDDL NBIAS 1u
+xnbias NBIAS NBIAS VSS VSS sg13_hv_nmos w=4u l=4u
+xntail TAIL NBIAS VSS VSS sg13_hv_nmos w=4u l=4u
+
+* Input pair, the LDO's own 20u/2u devices
+xninp D1 INP TAIL VSS sg13_hv_nmos w=20u l=2u
+xninn OUT OUT TAIL VSS sg13_hv_nmos w=20u l=2u
+
+* Mirror load
+xpd D1 D1 VDDL VDDL sg13_hv_pmos w=4u l=4u
+xpo OUT D1 VDDL VDDL sg13_hv_pmos w=4u l=4u
+.ends ldo_pair

@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+"""Figures of the rebref testbenches, computed from what each deck wrote in its run folder."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
+
+# Settling band of the settle and readout rows
+BAND = 0.005
+
+
+def fail(message):
+    print(f"post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_log(folder):
+    path = folder / "run.log"
+    if not path.is_file():
+        fail(f"no run.log in {folder}")
+    return path.read_text(errors="replace")
+
+
+def printed(log, name):
+    """The last value that ngspice printed under a name, as 'name = number'."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found:
+        fail(f"run.log has no value of {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        fail(f"{name} = {found[-1]} is not a number")
+    if not np.isfinite(value):
+        fail(f"{name} is {value}")
+    return value
+
+
+def real_op(log):
+    # A failed .op silently becomes the end of a short transient, where VREF and VDIV have not moved.
+    if re.search(r"(?i)transient op started|transient op finished", log):
+        fail("the operating point converged only through ngspice's transient fallback")
+
+
+def data(folder, name, columns, complex_vectors=False):
+    try:
+        return measure.read_wrdata(folder / name, columns, complex_vectors=complex_vectors)
+    except ValueError as error:
+        fail(str(error))
+
+
+def show(name, value, digits=6):
+    if not np.isfinite(value):
+        fail(f"{name} is {value}")
+    print(f"{name} = {value:.{digits}g}")
+
+
+# Operating point
+
+def dc(folder):
+    real_op(run_log(folder))
+
+
+def pins(folder):
+    log = run_log(folder)
+    real_op(log)
+
+    # Leakage check: the current through the filter times its resistance must explain VREF - VCORE
+    current = printed(log, "filter_current")
+    resistance = printed(log, "filter_resistance")
+    show("leak_times_rf_mv", current * resistance * 1e3)
+
+
+# Temperature
+
+def tc(folder):
+    run = data(folder, "tc.dat", ["vref", "vcore", "vdiv", "vbe"])
+    temp = run["scale"]
+    if temp.min() > -20 + 1e-6 or temp.max() < 105 - 1e-6:
+        fail(f"the sweep covers {temp.min():g} to {temp.max():g} C, not -20 to 105 C")
+    try:
+        show("tc_ppm", measure.box_tc_ppm(temp, run["vref"]))
+        show("vcore_tc_ppm", measure.box_tc_ppm(temp, run["vcore"]))
+    except ValueError as error:
+        fail(str(error))
+    show("vref_cold_v", run["vref"][0])
+    show("vref_hot_v", run["vref"][-1])
+    show("vbe_slope_mv_per_c", np.polyfit(temp, run["vbe"], 1)[0] * 1e3)
+
+
+# Noise
+
+def noise(folder):
+    real_op(run_log(folder))
+    run = data(folder, "noise.dat", ["onoise"])
+    try:
+        total = measure.integrated_noise(run["scale"], run["onoise"], 0.1, 100e3)
+    except ValueError as error:
+        fail(str(error))
+    show("vn_uvrms", total * 1e6)
+    show("vn_density_1hz_nv", np.interp(0.0, np.log10(run["scale"]), run["onoise"]) * 1e9)
+
+    # Top contributors, integrated from each device's output density
+    names, table = raw_table(folder / "noise_parts.raw")
+    frequency, parts = table[:, 0], []
+    for name, column in zip(names, table.T):
+        if re.fullmatch(r"onoise_\S+\.(n\w+_[np]mos|q\w+|nr\w*)", name):
+            parts.append((measure.integrated_noise(frequency, np.abs(column), 0.1, 100e3), name[len("onoise_"):]))
+    parts.sort(reverse=True)
+    for value, device in parts[:5]:
+        print(f"contributor {device}: {value * 1e6:.3g} uVrms")
+
+
+def raw_table(path):
+    """Names and values of a real ngspice raw file in ASCII."""
+    if not path.is_file():
+        fail(f"no {path.name}")
+    lines = path.read_text(errors="replace").split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        words = " ".join(lines[lines.index("Values:") + 1:]).split()
+        table = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError) as error:
+        fail(f"{path.name} is not an ASCII raw file of real values: {error}")
+    return names, table
+
+
+# Supply rejection
+
+def psrr(folder):
+    log = run_log(folder)
+    real_op(log)
+    run = data(folder, "psrr.dat", ["vref"], complex_vectors=True)
+    freq, gain = run["scale"], np.abs(run["vref"])
+    if freq[0] > 1e-6 * 1.001 or freq[-1] < 10e6 * 0.999:
+        fail(f"the sweep covers {freq[0]:g} to {freq[-1]:g} Hz, not 1 uHz to 10 MHz")
+    if not np.all(gain > 0):
+        fail("VREF shows no ripple at some frequency")
+    rejection = -20 * np.log10(gain)
+    show("psrr_db", rejection.min(), 4)
+    show("psrr_worst_hz", freq[int(np.argmin(rejection))], 3)
+    show("psrr_ac_low_db", rejection[0], 4)
+
+    sweep = data(folder, "psrr_dc.dat", ["vref"])
+    slope = np.polyfit(sweep["scale"], sweep["vref"], 1)[0]
+    show("psrr_dc_db", -20 * np.log10(abs(slope)), 4)
+    show("line_mv_per_v", slope * 1e3)
+
+
+# Transients
+
+def startup(folder):
+    run = data(folder, "startup.dat", ["vcore", "pb", "nb", "vdiv"])
+    show("nb_v", run["nb"][-1])
+
+
+def restart(folder):
+    run = data(folder, "restart.dat", ["vcore", "pb", "nb"])
+    time, vcore = run["scale"], run["vcore"]
+    reached = np.flatnonzero(vcore > 0.63)
+    show("restart_us", time[reached[0]] * 1e6 if len(reached) else float("inf"))
+
+
+def settle(folder):
+    log = run_log(folder)
+    real_op(log)
+    final, vdiv_final = printed(log, "vref_final"), printed(log, "vdiv_final")
+    run = data(folder, "settle.dat", ["vref", "vcore", "vdiv", "switch"])
+    time, ramp_end = run["scale"], 10e-6
+    try:
+        show("settle_us", measure.settling_time(time, run["vref"], final, BAND, ramp_end) * 1e6)
+        show("vdiv_settle_us", measure.settling_time(time, run["vdiv"], vdiv_final, BAND, ramp_end) * 1e6)
+    except ValueError as error:
+        fail(str(error))
+    show("switch_peak_ua", np.max(np.abs(run["switch"])) * 1e6)
+
+    # Slew and linear parts: VREF within 10% of final marks the end of the slew
+    near = np.flatnonzero(np.abs(run["vref"] - final) <= 0.1 * abs(final))
+    if not len(near):
+        fail("VREF never came within 10% of its final value")
+    show("slew_us", max(time[near[0]] - ramp_end, 0.0) * 1e6)
+
+
+def readout(folder):
+    log = run_log(folder)
+    real_op(log)
+    reference = printed(log, "vref_normal_v")
+    run = data(folder, "readout.dat", ["test", "vref", "vcore"])
+    time, test = run["scale"], run["test"]
+    try:
+        show("read_us", measure.settling_time(time, test, test[-1], BAND, 100e-6) * 1e6)
+    except ValueError as error:
+        fail(str(error))
+    show("read_err_pct", abs(test[-1] - reference) / reference * 100)
+
+
+# Current tap
+
+def itap(folder):
+    run = data(folder, "itap.dat", ["test", "branch", "other", "npn"])
+    pad, tap, branch = run["scale"], -run["test"], np.abs(run["branch"])
+    if pad.min() > 0.3 + 1e-6 or pad.max() < 1.0 - 1e-6:
+        fail(f"the pad sweep covers {pad.min():g} to {pad.max():g} V, not 0.3 to 1.0 V")
+    if not np.all(branch > 0):
+        fail("the bias branch carries no current")
+    error = (tap - branch) / branch * 100
+    show("track_pct", np.max(np.abs(error)), 4)
+    show("track_npn_pct", np.max(np.abs(tap - run["npn"]) / run["npn"] * 100), 4)
+    show("ib_ua", branch.mean() * 1e6)
+    show("inpn_ua", run["npn"].mean() * 1e6)
+
+
+# Stability
+
+def loops(folder):
+    log = run_log(folder)
+    real_op(log)
+    for cell in (1, 2, 3):
+        voltage = data(folder, f"loop{cell}v.dat", ["out", "fb"], complex_vectors=True)
+        current = data(folder, f"loop{cell}i.dat", ["probe"], complex_vectors=True)
+        if not np.array_equal(voltage["scale"], current["scale"]):
+            fail(f"cell {cell}: the two injections were swept differently")
+        if not np.all(np.abs(voltage["fb"]) > 0) or not np.all(np.abs(1 - current["probe"]) > 0):
+            fail(f"cell {cell}: the feedback port saw no signal")
+
+        # Middlebrook: T = (Tv*Ti - 1) / (Tv + Ti + 2)
+        by_voltage = -voltage["out"] / voltage["fb"]
+        by_current = current["probe"] / (1 - current["probe"])
+        gain = (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
+        try:
+            show("pm_deg", measure.phase_margin_deg(voltage["scale"], gain), 4)
+            show(f"cell{cell}_crossover_hz", measure.crossover_hz(voltage["scale"], gain), 4)
+        except ValueError as error:
+            fail(f"cell {cell}: {error}")
+        show(f"cell{cell}_dc_gain_db", 20 * np.log10(abs(gain[0])), 4)
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        fail(f"usage: post.py {{{','.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    BENCHES[sys.argv[1]](folder)
+
+
+BENCHES = {name: function for name, function in globals().items()
+           if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout")}
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,33 @@
+* rebref restart testbench, steady supply
+.include ../netlist/rebref.spice
+.include ldo_pair.spice
+
+.param vdd=1.8
+
+* Supplies, steady from the start
+vdd vdd 0 {vdd}
+vldo vddl 0 {vdd}
+
+xdut vdd 0 vref byp itap test rebref
+xldo vddl 0 vref ldo_pair
+
+* Bias loop in its zero state
+.ic v(xdut.pb)={vdd} v(xdut.nb)=0
+
+* Test pins low through 10 kohm
+vbyp bypd 0 0
+rbyp bypd byp 10k
+vitap itapd 0 0
+ritap itapd itap 10k
+
+* Tester on TEST
+rtest test 0 10meg
+ctest test 0 50p
+
+
+.control
+tran 20n 200u
+meas tran vcore_v find v(xdut.vcore) at=200u
+wrdata restart.dat v(xdut.vcore) v(xdut.pb) v(xdut.nb)
+.endc
+.end

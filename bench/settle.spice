@@ -1,0 +1,32 @@
+* rebref bypass settling testbench
+.include ../netlist/rebref.spice
+.include ldo_pair.spice
+
+.param vdd=1.8
+
+* Supplies
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vldo vddl 0 dc {vdd} pwl(0 0 10u {vdd})
+
+xdut vdd 0 vref byp itap test rebref
+xldo vddl 0 vref ldo_pair
+
+* TM_BYP held high by the tester, rising with the supply
+vbyp bypd 0 dc {vdd} pwl(0 0 10u {vdd})
+rbyp bypd byp 10k
+vitap itapd 0 0
+ritap itapd itap 10k
+
+* Tester on TEST
+rtest test 0 10meg
+ctest test 0 50p
+
+.control
+op
+let vref_final = v(vref)
+let vdiv_final = v(xdut.vdiv)
+print vref_final vdiv_final
+tran 20n 300u
+wrdata settle.dat v(vref) v(xdut.vcore) v(xdut.vdiv) BYPASS_CURRENT
+.endc
+.end

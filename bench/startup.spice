@@ -1,0 +1,33 @@
+* rebref start-up testbench
+.include ../netlist/rebref.spice
+.include ldo_pair.spice
+
+.param vdd=1.8
+
+* Supplies
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vldo vddl 0 dc {vdd} pwl(0 0 10u {vdd})
+
+xdut vdd 0 vref byp itap test rebref
+xldo vddl 0 vref ldo_pair
+
+* Test pins low through 10 kohm
+vbyp bypd 0 0
+rbyp bypd byp 10k
+vitap itapd 0 0
+ritap itapd itap 10k
+
+* Tester on TEST
+rtest test 0 10meg
+ctest test 0 50p
+
+
+.control
+tran 20n 200u
+meas tran vcore_v find v(xdut.vcore) at=200u
+meas tran iq_avg avg i(vdd) from=150u to=200u
+let iq_ua = -iq_avg * 1e6
+print iq_ua
+wrdata startup.dat v(xdut.vcore) v(xdut.pb) v(xdut.nb) v(xdut.vdiv)
+.endc
+.end

@@ -1,0 +1,47 @@
+* rebref PTAT stack: three subthreshold offset followers
+
+* One follower with a built-in PTAT offset, OUT = IN + n*V_T*ln(K) once OUT is tied to FB.
+* K = mirror*ratio sets dV (n is about 1.68 here, so dV is about 43 mV*ln(K) at 27 C).
+* Retune dV with ratio (width of xm2): +1 % on ratio gives about +0.43 mV a cell.
+.subckt ptat_cell VDD VSS PB IN OUT FB units=1 tail=1 wpair=30u lpair=3u wmirror=20u lmirror=6u
++ ratio=3.24 mirror=2 well=80f
+
+* Tail, copies the 8u/8u bias unit
+xt TAIL PB VDD VDD sg13_hv_pmos w=8u l=8u m={tail}
+
+* Pair, sharing one n-well tied to TAIL
+* Source-tied wells remove body effect, which saves about 85 mV of tail headroom at the slow corner.
+xm1 D1 IN TAIL TAIL sg13_hv_pmos w={wpair} l={lpair} m={units}
+xm2 OUT FB TAIL TAIL sg13_hv_pmos w={ratio*wpair} l={lpair} m={units}
+
+* Mirror, diode on the IN side
+xn1 D1 D1 VSS VSS sg13_hv_nmos w={wmirror} l={lmirror} m={mirror*units}
+xn2 OUT D1 VSS VSS sg13_hv_nmos w={wmirror} l={lmirror} m={units}
+
+* n-well to substrate
+xwwell TAIL VSS cparasitic c={well}
+.ends ptat_cell
+
+* Cells 1 and 2, 0.5 uA tail
+* xm1 30u/3u (90 um2, IC about 0.3), xm2 ratio 3.24, mirror 2x and 1x 20u/6u (NMOS offset dominates), K = 6.5 for 82 mV
+* 1.35 pF on the output sets the dominant pole. Cell 1 needs it most because its input hangs on the 2.9 Mohm ladder tap.
+.subckt ptat_stage VDD VSS PB IN OUT FB
+xcell VDD VSS PB IN OUT FB ptat_cell
+xcomp OUT VSS cap_cmim w=30u l=30u
+xwout OUT VSS cparasitic c=20f
+.ends ptat_stage
+
+* Cell 3, 7 units for 3.5 uA (2.6 uA at slow) to slew the 40 pF bypass load
+* Mirror 1:1 so the cell also sinks the full tail, and ratio 7.14 keeps K near 7
+.subckt ptat_last VDD VSS PB IN OUT FB
+xcell VDD VSS PB IN OUT FB ptat_cell units=7 tail=7 wpair=25u lpair=2u wmirror=17u lmirror=3u
++ ratio=7.14 mirror=1 well=350f
+xwout OUT VSS cparasitic c=30f
+.ends ptat_last
+
+* Stack, each follower closed at its own feedback gate
+.subckt ptat VDD VSS PB VDIV VCORE
+xc1 VDD VSS PB VDIV N1 N1 ptat_stage
+xc2 VDD VSS PB N1 N2 N2 ptat_stage
+xc3 VDD VSS PB N2 VCORE VCORE ptat_last
+.ends ptat
