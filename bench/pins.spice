@@ -46,7 +46,10 @@ let byp_shift_pct = abs(v(vref_b) - v(vref_n)) / v(vref_n) * 100
 let itap_shift_pct = abs(v(vref_i) - v(vref_n)) / v(vref_n) * 100
 let leak_shift_pct = abs(v(vref_n) - v(xnormal.vcore)) / v(xnormal.vcore) * 100
 let vref_minus_vcore_mv = (v(vref_n) - v(xnormal.vcore)) * 1e3
-FILTER_LINES
+* R8: the filter PMOS's own current and small-signal resistance, whose product is VREF - VCORE
+let filter_current = @n.xnormal.xfilter.xr.nsg13_hv_pmos[ids]
+let filter_resistance = 1/@n.xnormal.xfilter.xr.nsg13_hv_pmos[gds]
 print vref_normal_v vcore_normal_v byp_shift_pct itap_shift_pct leak_shift_pct vref_minus_vcore_mv
+print filter_current filter_resistance
 .endc
 .end

@@ -164,8 +164,11 @@ def startup(folder):
 def restart(folder):
     run = data(folder, "restart.dat", ["vcore", "pb", "nb"])
     time, vcore = run["scale"], run["vcore"]
-    reached = np.flatnonzero(vcore > 0.63)
-    show("restart_us", time[reached[0]] * 1e6 if len(reached) else float("inf"))
+    # The time from which VCORE stays above 0.63 V, not its first pass
+    below = np.flatnonzero(vcore <= 0.63)
+    if len(below) == len(vcore) or (len(below) and below[-1] == len(vcore) - 1):
+        fail("VCORE ends the run below 0.63 V")
+    show("restart_us", time[below[-1] + 1] * 1e6 if len(below) else time[0] * 1e6)
 
 
 def settle(folder):
@@ -205,14 +208,16 @@ def readout(folder):
 
 def itap(folder):
     run = data(folder, "itap.dat", ["test", "branch", "other", "npn"])
-    pad, tap, branch = run["scale"], -run["test"], np.abs(run["branch"])
+    # i(vtest) is positive for current that the pad sources into the tester
+    pad, tap, branch = run["scale"], run["test"], np.abs(run["branch"])
     if pad.min() > 0.3 + 1e-6 or pad.max() < 1.0 - 1e-6:
         fail(f"the pad sweep covers {pad.min():g} to {pad.max():g} V, not 0.3 to 1.0 V")
     if not np.all(branch > 0):
         fail("the bias branch carries no current")
+    if not np.all(tap > 0):
+        fail("the TEST pad sinks current instead of sourcing it")
     error = (tap - branch) / branch * 100
     show("track_pct", np.max(np.abs(error)), 4)
-    show("track_npn_pct", np.max(np.abs(tap - run["npn"]) / run["npn"] * 100), 4)
     show("ib_ua", branch.mean() * 1e6)
     show("inpn_ua", run["npn"].mean() * 1e6)
 

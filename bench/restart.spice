@@ -11,8 +11,9 @@ vldo vddl 0 {vdd}
 xdut vdd 0 vref byp itap test rebref
 xldo vddl 0 vref ldo_pair
 
-* Bias loop in its zero state
-.ic v(xdut.pb)={vdd} v(xdut.nb)=0
+* Bias loop and PTAT stack in their zero state
+* With the tails off, the stack's nodes hang on leakage alone, and the .op needs them held too.
+.ic v(xdut.pb)={vdd} v(xdut.nb)=0 v(xdut.xptat.n1)=0 v(xdut.xptat.n2)=0 v(xdut.vcore)=0 v(vref)=0
 
 * Test pins low through 10 kohm
 vbyp bypd 0 0
@@ -23,7 +24,6 @@ ritap itapd itap 10k
 * Tester on TEST
 rtest test 0 10meg
 ctest test 0 50p
-
 
 .control
 tran 20n 200u
