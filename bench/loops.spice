@@ -15,8 +15,23 @@ xc1 vdd 0 pb vdiv n1 fb1 ptat_stage
 xc2 vdd 0 pb n1 n2 fb2 ptat_stage
 xc3 vdd 0 pb n2 vcore fb3 ptat_last
 xfilter vcore vref 0 filter
-xtestmode vdd 0 byp itap pb vcore vref test testmode
+xtestmode vdd 0 byp itap pb vcore vref test read readb testmode
 xldo vddl 0 vref ldo_pair
+
+* A second copy in mode 11, cell 3 opened together with its read boost
+xbiasr vdd 0 pbr nbr bias
+xctatr vdd 0 pbr vber vdivr ctat
+xc1r vdd 0 pbr vdivr n1r n1r ptat_stage
+xc2r vdd 0 pbr n1r n2r n2r ptat_stage
+xc3r vdd 0 pbr n2r vcorer fb4 ptat_last
+xc3rb vdd 0 pbr n2r vcorer fb4 readr readbr ptat_boost
+xfilterr vcorer vrefr 0 filter
+xtestmoder vdd 0 hold hold pbr vcorer vrefr testr readr readbr testmode
+xldor vddl 0 vrefr ldo_pair
+rtestr testr 0 10meg
+ctestr testr 0 50p
+vhold holdd 0 {vdd}
+rhold holdd hold 10k
 
 * Probes, voltage in series and current into the feedback gate
 vinj1 fb1 n1 dc 0 ac 0
@@ -25,6 +40,8 @@ vinj2 fb2 n2 dc 0 ac 0
 iinj2 0 fb2 dc 0 ac 0
 vinj3 fb3 vcore dc 0 ac 0
 iinj3 0 fb3 dc 0 ac 0
+vinj4 fb4 vcorer dc 0 ac 0
+iinj4 0 fb4 dc 0 ac 0
 
 * Test pins low through 10 kohm
 vbyp bypd 0 0
@@ -73,5 +90,14 @@ alter vinj3 acmag = 0
 alter iinj3 acmag = 1
 ac dec 20 10 1g
 wrdata loop3i.dat i(vinj3)
+alter iinj3 acmag = 0
+
+alter vinj4 acmag = 1
+ac dec 20 10 1g
+wrdata loop4v.dat v(vcorer) v(fb4)
+alter vinj4 acmag = 0
+alter iinj4 acmag = 1
+ac dec 20 10 1g
+wrdata loop4i.dat i(vinj4)
 .endc
 .end

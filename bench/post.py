@@ -227,13 +227,14 @@ def itap(folder):
 def loops(folder):
     log = run_log(folder)
     real_op(log)
-    for cell in (1, 2, 3):
-        voltage = data(folder, f"loop{cell}v.dat", ["out", "fb"], complex_vectors=True)
-        current = data(folder, f"loop{cell}i.dat", ["probe"], complex_vectors=True)
+    # Loop 4 is cell 3 again, in mode 11 with its read boost
+    for loop, cell in enumerate(("cell1", "cell2", "cell3", "cell3_read"), start=1):
+        voltage = data(folder, f"loop{loop}v.dat", ["out", "fb"], complex_vectors=True)
+        current = data(folder, f"loop{loop}i.dat", ["probe"], complex_vectors=True)
         if not np.array_equal(voltage["scale"], current["scale"]):
-            fail(f"cell {cell}: the two injections were swept differently")
+            fail(f"{cell}: the two injections were swept differently")
         if not np.all(np.abs(voltage["fb"]) > 0) or not np.all(np.abs(1 - current["probe"]) > 0):
-            fail(f"cell {cell}: the feedback port saw no signal")
+            fail(f"{cell}: the feedback port saw no signal")
 
         # Middlebrook: T = (Tv*Ti - 1) / (Tv + Ti + 2)
         by_voltage = -voltage["out"] / voltage["fb"]
@@ -241,10 +242,10 @@ def loops(folder):
         gain = (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
         try:
             show("pm_deg", measure.phase_margin_deg(voltage["scale"], gain), 4)
-            show(f"cell{cell}_crossover_hz", measure.crossover_hz(voltage["scale"], gain), 4)
+            show(f"{cell}_crossover_hz", measure.crossover_hz(voltage["scale"], gain), 4)
         except ValueError as error:
-            fail(f"cell {cell}: {error}")
-        show(f"cell{cell}_dc_gain_db", 20 * np.log10(abs(gain[0])), 4)
+            fail(f"{cell}: {error}")
+        show(f"{cell}_dc_gain_db", 20 * np.log10(abs(gain[0])), 4)
 
 
 def main():

@@ -39,9 +39,35 @@ xcell VDD VSS PB IN OUT FB ptat_cell units=7 tail=7 wpair=25u lpair=2u wmirror=1
 xwout OUT VSS cparasitic c=30f
 .ends ptat_last
 
+* Read boost for cell 3, switched in by READ in mode 11
+* The same cell at the same current density, 4 times wider, so its offset equals cell 3's while
+* VCORE's output resistance falls fivefold for the tester's voltmeter on TEST.
+.subckt ptat_boost VDD VSS PB IN OUT FB READ READB
+xt TAILD PB VDD VDD sg13_hv_pmos w=8u l=8u m=28
+xm1 D1 IN TAIL TAIL sg13_hv_pmos w=25u l=2u m=28
+xm2 OUTB FB TAIL TAIL sg13_hv_pmos w={7.14*25u} l=2u m=28
+xn1 D1 D1 VSS VSS sg13_hv_nmos w=17u l=3u m=28
+xn2 OUTB D1 VSS VSS sg13_hv_nmos w=17u l=3u m=28
+xwwell TAIL VSS cparasitic c=1.4p
+
+* Switches
+* The tail switch is on the drain side because switching the tail source or gate kicked PB through
+* 1800 um2 of gate and stopped the bias loop at slow. The output has its own switch because
+* xm2, diode-connected on VCORE, leaked 50 nA into IN at ff 105 C with only the tail open.
+xsw TAIL READB TAILD VDD sg13_hv_pmos w=20u l=0.4u
+xout OUT READ OUTB VSS sg13_hv_nmos w=20u l=0.45u ng=4
+
+* Off state, pair source and output held at VSS
+* Both pair devices are then off with negative gate drive, and no node floats on leakage alone,
+* which made the operating point fail at slow.
+xcltail TAIL READB VSS VSS sg13_hv_nmos w=1u l=0.45u
+xclout OUTB READB VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends ptat_boost
+
 * Stack, each follower closed at its own feedback gate
-.subckt ptat VDD VSS PB VDIV VCORE
+.subckt ptat VDD VSS PB VDIV VCORE READ READB
 xc1 VDD VSS PB VDIV N1 N1 ptat_stage
 xc2 VDD VSS PB N1 N2 N2 ptat_stage
 xc3 VDD VSS PB N2 VCORE VCORE ptat_last
+xc3r VDD VSS PB N2 VCORE VCORE READ READB ptat_boost
 .ends ptat

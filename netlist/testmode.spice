@@ -1,9 +1,6 @@
 * rebref test modes: filter bypass, bias current tap and VREF read-out on TEST
 
-* The bypass NMOS sits in an isolated p-well (isolbox), which the corner headers do not load.
-.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
-
-.subckt testmode VDD VSS TM_BYP TM_ITAP PB VCORE VREF TEST
+.subckt testmode VDD VSS TM_BYP TM_ITAP PB VCORE VREF TEST READ READB
 
 * Pin pull-downs
 * Gate at VDD and 20 um long, so about 1 uA flows with the pin high and none with it low
@@ -52,9 +49,9 @@ xtap TAPD PB VDD VDD sg13_hv_pmos w=8u l=8u
 xtapsw TEST TAPB TAPD VDD sg13_hv_pmos w=4u l=0.4u
 
 * VREF read switch, VCORE to TEST
-* Under 2.3 kohm at ss, so the 70 nA of a 10 Mohm voltmeter drops about 0.16 mV.
+* About 1.2 kohm at ss, so the 70 nA of a 10 Mohm voltmeter drops under 0.1 mV.
 * The PMOS well is at VDD because the tester may hold TEST above VCORE in mode 01.
-xreadn VCORE READ TEST VSS sg13_hv_nmos w=16u l=0.45u ng=4
+xreadn VCORE READ TEST VSS sg13_hv_nmos w=32u l=0.45u ng=8
 xreadp VCORE READB TEST VDD sg13_hv_pmos w=4u l=0.4u
 
 * Wire loads
