@@ -35,8 +35,8 @@ rows S1 and S2 from the second.
      - medium
      - Phase margin is reported for the three PTAT cells only. The bias loop prints its gain, and
        the phase-margin code raises where there is no crossover.
-     - ``loops`` (``pm_deg`` three times, ``bias_loop_gain``); pytest cases for a second-order loop
-       and for a loop of gain 0.3.
+     - ``loops`` (``pm_deg`` for each cell, and again for cell 3 in mode 11, ``bias_loop_gain``);
+       pytest cases for a second-order loop and for a loop of gain 0.3.
    * - R4
      - With k/N = 0.6 the zero-TC output is 0.655 V, and forcing 0.70 V through K alone costs
        about 200 ppm/C. At 0.5 uA the npn also runs below the card's fitted V_BE range.
@@ -75,7 +75,8 @@ rows S1 and S2 from the second.
      - The tap was compared with the npn's current, which is another copy at another drain voltage.
      - low
      - ``track_pct`` is taken against the beta-multiplier's own branch current.
-     - ``itap`` at every corner prints ``track_pct`` and ``track_npn_pct``.
+     - ``itap`` at every corner prints ``track_pct``, with the branch current ``ib_ua`` and the
+       npn's current ``inpn_ua`` beside it.
    * - R10
      - Cell 1's input is 0.42 to 0.50 V. An NMOS pair on an NMOS tail there leaves under 0.1 V on
        its tail at slow.
@@ -94,6 +95,9 @@ rows S1 and S2 from the second.
        only current, so a tester had no way to read VREF.
      - medium
      - Mode 11 (TM_BYP and TM_ITAP both high) switches VCORE onto TEST through a transmission
-       gate and turns the current tap off. In bypass VCORE equals VREF.
+       gate and turns the current tap off. In bypass VCORE equals VREF. Cell 3 alone has about
+       25 kohm of output resistance, so the tester's 10 Mohm moved the reading by 0.25 %. In mode
+       11 a copy of cell 3, four times wider at the same current density, is switched in parallel
+       with it, which brings the output resistance near 5 kohm without moving VCORE.
      - ``readout`` at every corner with 50 pF and 10 Mohm on TEST, rows ``read_error`` and
-       ``read_settle``.
+       ``read_settle``; ``loops`` gives the phase margin of cell 3 with its boost in mode 11.

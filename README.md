@@ -1,0 +1,107 @@
+# rebref
+
+rebref is a 0.70 V sub-bandgap voltage reference for IHP SG13G2 with no amplifier in it. It feeds
+the error amplifier of the LDO that powers a clock PLL, so its main figure is integrated output
+noise. One diode-connected npn13G2 gives V_BE, an rhigh ladder scales it by k/N = 24/35, and three
+stacked subthreshold differential cells add a PTAT term of about 82 mV each:
+
+    VREF = (k/N) * V_BE + 3 * n * V_T * ln(K)
+
+A cut-off PMOS and 40 pF of cap_cmim low-pass the result. A production test mode bypasses that
+slow filter and copies the bias current onto a TEST pad. The technique is the sub-bandgap chapter
+(sections 4.1 and 4.2) of A. Pathy, "Low Supply Voltage, Low Quiescent Current, High PSRR
+Reference Current and Reference Voltage Generation Circuits for Low Power Applications", MS
+thesis, IIIT Hyderabad, 2024.
+
+```
+ VDD ─┬─────────────┬──────────────────┬──────────────────────────┬────────────┐
+      │             │                  │                          │            │
+   [bias]──PB────[ctat]──VDIV────►[ptat]──VCORE──┬──[filter]──────┴── VREF ──► LDO input pair
+   beta-mult.    npn13G2 and      3 stacked      │  cut-off PMOS   │
+   rppd, start-up rhigh ladder    diff. cells,   │  and cap_cmim   │
+                                  read boost     └──[testmode]─────┘
+                                       ▲            bypass (TM_BYP), read path (mode 11)
+                                       └─READ──────┤
+      │                    PB ───────────────────► current tap (TM_ITAP) ──► TEST
+ VSS ─┴────────────────────────────────────────────────────────────────────────┘
+```
+
+## Pins and modes
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, junction -20 to 105 C |
+| VREF | output | filtered reference, for a MOS gate only (the LDO's sg13_hv input pair) |
+| TM_BYP | input | test mode, weak pull-down |
+| TM_ITAP | input | test mode, weak pull-down |
+| TEST | output | bias current or a copy of VREF for the tester, depending on the mode |
+
+| TM_BYP | TM_ITAP | Mode | TEST |
+|---|---|---|---|
+| 0 | 0 | normal, filter in place | off |
+| 1 | 0 | filter bypassed, VREF settles in microseconds | off |
+| 0 | 1 | current tap | 0.5 uA copy of the bias current, pad held at 0.3 to 1.0 V |
+| 1 | 1 | read, filter bypassed | VREF through a transmission gate, for a voltmeter |
+
+In the read mode a copy of PTAT cell 3, four times wider at the same current density, is switched
+in parallel with it. That lowers the source resistance of VCORE to about 5 kohm, so a 10 Mohm
+voltmeter on TEST reads within 0.1 % of the normal-mode VREF. The production procedure is to set
+TM_BYP, wait for VREF to settle, read VREF on TEST in mode 11, and then read the current in mode 01.
+
+## Results
+
+All figures below come from one run of `signoff run signoff/rebref.toml` on the schematic
+netlists (no layout is drawn yet), at the three corners of the specification: typical (tt, 1.8 V,
+27 C), slow (ss, 1.62 V, -20 C, passives wcs) and fast (ff, 1.98 V, 105 C, passives bcs). The
+worst corner is given.
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| VREF at typical | 0.665 to 0.735 V | 0.7027 V | typical |
+| VREF at every corner | 0.63 to 0.77 V | 0.7003 to 0.7069 V | fast, slow |
+| Integrated noise, 0.1 Hz to 100 kHz | at most 40 uVrms | 10.5 uVrms | fast |
+| Worst PSRR, DC to 10 MHz | at least 32 dB | 56.0 dB | slow |
+| Box-method TC, -20 to 105 C | at most 100 ppm/C | 30.3 ppm/C (13.1 at typical) | slow |
+| VREF sigma/mean, 40 mismatch samples | at most 0.008 | 0.0037 | typical |
+| Quiescent current | at most 10 uA | 6.49 uA | typical |
+| Settling in bypass after a 10 us ramp | at most 50 us | 10.7 us | slow |
+| TEST current against the bias current | at most 3 % | 0.105 % | fast |
+| VREF shift from TM_BYP, TM_ITAP, leakage | at most 0.1 % | 0.0025 % | fast |
+| Start-up, VCORE 190 us after the ramp | 0.63 to 0.77 V | met | every corner |
+| Start-up from a stopped bias loop, steady supply | 0.63 to 0.77 V | met | every corner |
+| Phase margin of each PTAT cell | at least 45 deg | 70.6 deg | fast |
+| VREF read on TEST in mode 11 | at most 0.1 % | 0.067 % | slow |
+| TEST settling in mode 11, 50 pF and 10 Mohm | at most 50 us | 22.4 us | slow |
+
+The last two rows and the start-up from a stopped loop are our own. The rows that the
+specification holds on the extracted core (noise, PSRR, bypass settling and the shifts) are met on
+the schematic only, and the model row is not measured yet. Everything not yet met or built is
+listed in `signoff/pending`, which CI prints.
+
+## Using it
+
+The tools needed are ngspice, GNU make, Python 3 and `signoff`, the sign-off command installed on
+the design machine. `signoff` judges every row at every corner. Only a run that ends in
+SIGNOFF PASS is signed off. While parts are pending it ends in SIGNOFF OPEN.
+
+| Command | What it does |
+|---|---|
+| `make run` | installs the Python packages, simulates every bench at typical and prints the table |
+| `make test` | installs the Python packages, runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
+
+CI (`.ci/run`) calls `make test` and prints the pending list.
+
+| Folder | Contents |
+|---|---|
+| `netlist/` | the five blocks and the top cell `rebref`, hand-written SPICE |
+| `bench/` | ngspice testbenches, the LDO input pair that loads VREF, and `post.py`, which reads each run |
+| `measure/` | box-method TC, noise integration, settling time and phase margin |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review and the failure notes |
+
+The specification also asks for a script of our own that measures LU.b and the wide-metal spacing
+rules on the layout. The kit's KLayout DRC deck, which `signoff` runs on a drawn block, holds
+LU.b in its latch-up rules and M1.e, M1.f, Mn.e and Mn.f in its metal rules, and the project
+writes no check that the sign-off command makes, so there is no such script. The 5 um TopMetal2
+rule is TM2.bR, one of the deck's recommended rules, which run only when the deck is asked for
+them. Whether `signoff` asks for them has not been checked, and this stays open with the layout.

@@ -1,0 +1,64 @@
+# Design failures
+
+Each entry is a failure met while building rebref, with its cause and the fix. All runs are
+schematic simulations under `signoff sim` or `signoff run`.
+
+## First TC of 260 ppm/C
+
+The first PTAT stack rose by 1.036 mV/K against a scaled V_BE falling by 1.33 mV/K, so the box TC
+at typical was about 260 ppm/C. The cell ratios had been set from the ideal n*V_T*ln(K) with the
+wrong n. We set the ladder to k/N = 24/35 and the pair ratios to 3.24 (cells 1 and 2) and 7.14
+(cell 3). The TC at typical is now 13 ppm/C.
+
+## Filter operating point did not converge
+
+With the MIM top plate (and its 55 mohm series resistance in the kit's model) on VREF, the .op of
+the 1e11 ohm VREF node was ill-conditioned and failed. The filter capacitors are now placed with
+the top plate on VSS and the bottom plate on VREF.
+
+## Noise analysis
+
+The .noise operating point ran out of iterations at the default limit, so the configuration sets
+itl1=1000. The noise input source also needs an ac value, or ngspice refuses the analysis. The
+per-device totals that ngspice prints for OSDI devices did not add up to the output total, so the
+bench integrates the onoise density itself (`measure/noise.py`).
+
+## Loop gain of cell 3
+
+Voltage injection alone gave a wrong loop gain for cell 3, because the large gate of its xm2
+(about 2500 um2) loads the injection point at high frequency. The loops bench now uses
+Middlebrook's voltage and current injections.
+
+## Current tap read as 200 %
+
+The first itap post took i(vtest) with the wrong sign, so TEST current against the bias current
+came out near 200 %. The post now counts current that the pad sources as positive and fails when
+the tap current is not positive.
+
+## Restart bench fell back to a transient operating point
+
+The restart bench released the bias loop from PB at VDD and NB at VSS, but at slow the .op with
+only those two nodes held fell back to ngspice's transient operating point, which the post rejects.
+The bench now also holds the PTAT stack nodes, VCORE and VREF at zero in its .ic.
+
+## VREF read on TEST off by 0.25 %
+
+Mode 11 first switched VCORE onto TEST with nothing more. Cell 3, a follower, has an output
+resistance of about 25 kohm (1/gm at 1.75 uA a side), and the tester's 10 Mohm draws 70 nA, so
+the reading was 0.23 to 0.30 % low against the 0.1 % row. The fix is a copy of cell 3, four times
+wider at the same current density, switched in parallel with it in mode 11. It took four tries:
+
+1. The boost's tail sources were switched to VDD. The 1800 um2 of tail gate kicked PB as the
+   sources rose, the bias loop stopped at slow, and VCORE fell to 0.35 V. The start-up latch does
+   not re-arm while its Y node stays high, so the loop did not restart.
+2. One short tail (28u/1u) kept PB quiet, but ran the boost 27 % denser than cell 3. Its offset
+   was larger and VCORE moved up by 1.1 mV in mode 11 (0.12 % at typical, 0.36 % at slow).
+3. Exact tail copies were switched on their drain side. With the pair's source left floating the
+   .op failed at slow. Holding that node at the cell's input let xm2, diode-connected on VCORE,
+   leak 50 nA into cell 2's output at ff 105 C, which moved VREF by 11.6 mV in normal mode.
+4. The boost now has its own output switch, and when off both its pair source and its output are
+   held at VSS. The read error is 0.046 to 0.067 % and the read settles in 11 to 22 us.
+
+The stopped bias loop in the first try shows a hazard that stays open. A disturbance that stops
+the bias loop while VDD stays up is not recovered, because the latch is armed only at power-up.
+No bench covers a supply dip yet (see the pending list).
