@@ -14,6 +14,7 @@ xctat vdd 0 pb vbe vdiv ctat
 xc1 vdd 0 pb vdiv n1 fb1 ptat_stage
 xc2 vdd 0 pb n1 n2 fb2 ptat_stage
 xc3 vdd 0 pb n2 vcore fb3 ptat_last
+xc3b vdd 0 pb n2 vcore fb3 read readb ptat_boost
 xfilter vcore vref 0 filter
 xtestmode vdd 0 byp itap pb vcore vref test read readb testmode
 xldo vddl 0 vref ldo_pair

@@ -51,9 +51,10 @@ xn2 OUTB D1 VSS VSS sg13_hv_nmos w=17u l=3u m=28
 xwwell TAIL VSS cparasitic c=1.4p
 
 * Switches
-* The tail switch is on the drain side because switching the tail source or gate kicked PB through
+* The tail switch is on the drain side because switching the tail sources kicked PB through
 * 1800 um2 of gate and stopped the bias loop at slow. The output has its own switch because
-* xm2, diode-connected on VCORE, leaked 50 nA into IN at ff 105 C with only the tail open.
+* xm2, with its gate on VCORE, leaked 50 nA into IN at ff 105 C with only the tail open.
+* xsw drops a few mV at 14 uA; xout is well under 1 kohm against the boost's 5 kohm.
 xsw TAIL READB TAILD VDD sg13_hv_pmos w=20u l=0.4u
 xout OUT READ OUTB VSS sg13_hv_nmos w=20u l=0.45u ng=4
 
