@@ -67,6 +67,6 @@ No bench covers a supply dip yet (see the pending list).
 
 The loops bench builds the PTAT stack from its cells so that it can open each feedback gate, and
 at first it left out the read boost in normal mode. The boost's pair gates, accumulated while it
-is off, put about 6 pF on cell 2's output and about 45 pF on VCORE, so the bench reported cell 3
+is off, put about 6 pF on cell 2's output and about 45 pF on VCORE (estimated from gate area), so the bench reported cell 3
 crossing over at 3.2 MHz where the whole circuit crosses near 0.2 MHz. The bench now holds the
 boost in both copies. The phase margins stayed above 70 deg.
