@@ -166,7 +166,7 @@ def restart(folder):
     time, vcore = run["scale"], run["vcore"]
     # The time from which VCORE stays above 0.63 V, not its first pass
     below = np.flatnonzero(vcore <= 0.63)
-    if len(below) == len(vcore) or (len(below) and below[-1] == len(vcore) - 1):
+    if len(below) and below[-1] == len(vcore) - 1:
         fail("VCORE ends the run below 0.63 V")
     show("restart_us", time[below[-1] + 1] * 1e6 if len(below) else time[0] * 1e6)
 

@@ -98,6 +98,6 @@ rows S1 and S2 from the second.
        gate and turns the current tap off. In bypass VCORE equals VREF. Cell 3 alone has about
        25 kohm of output resistance, so the tester's 10 Mohm moved the reading by 0.25 %. In mode
        11 a copy of cell 3, four times wider at the same current density, is switched in parallel
-       with it, which brings the output resistance near 5 kohm without moving VCORE.
+       with it, which brings the output resistance near 5 kohm (estimated from 1/gm) without moving VCORE.
      - ``readout`` at every corner with 50 pF and 10 Mohm on TEST, rows ``read_error`` and
        ``read_settle``; ``loops`` gives the phase margin of cell 3 with its boost in mode 11.

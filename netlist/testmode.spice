@@ -49,7 +49,7 @@ xtap TAPD PB VDD VDD sg13_hv_pmos w=8u l=8u
 xtapsw TEST TAPB TAPD VDD sg13_hv_pmos w=4u l=0.4u
 
 * VREF read switch, VCORE to TEST
-* About 1.2 kohm at ss, so the 70 nA of a 10 Mohm voltmeter drops under 0.1 mV.
+* About 1.2 kohm at ss by estimate, so the 70 nA of a 10 Mohm voltmeter drops under 0.1 mV.
 * The PMOS well is at VDD because the tester may hold TEST above VCORE in mode 01.
 xreadn VCORE READ TEST VSS sg13_hv_nmos w=32u l=0.45u ng=8
 xreadp VCORE READB TEST VDD sg13_hv_pmos w=4u l=0.4u

@@ -44,8 +44,8 @@ thesis, IIIT Hyderabad, 2024.
 | 1 | 1 | read, filter bypassed | VREF through a transmission gate, for a voltmeter |
 
 In the read mode a copy of PTAT cell 3, four times wider at the same current density, is switched
-in parallel with it. That lowers the source resistance of VCORE to about 5 kohm, so a 10 Mohm
-voltmeter on TEST reads within 0.1 % of the normal-mode VREF. The production procedure is to set
+in parallel with it. By our estimate that lowers the source resistance of VCORE to about 5 kohm, and
+the readout bench shows a 10 Mohm voltmeter on TEST reading within 0.1 % of the normal-mode VREF. The production procedure is to set
 TM_BYP, wait for VREF to settle, read VREF on TEST in mode 11, and then read the current in mode 01.
 
 ## Results

@@ -48,9 +48,10 @@ resistance of about 25 kohm (1/gm at 1.75 uA a side), and the tester's 10 Mohm d
 the reading was 0.23 to 0.30 % low against the 0.1 % row. The fix is a copy of cell 3, four times
 wider at the same current density, switched in parallel with it in mode 11. It took four tries:
 
-1. The boost's tail sources were switched to VDD. The 1800 um2 of tail gate kicked PB as the
-   sources rose, the bias loop stopped at slow, and VCORE fell to 0.35 V. The start-up latch does
-   not re-arm while its Y node stays high, so the loop did not restart.
+1. The boost's tail sources were switched to VDD. At slow, VCORE fell to 0.35 V when mode 11
+   began and was still falling 200 us later. PB was not probed. We read it as the 1800 um2 of tail
+   gate kicking PB and stopping the bias loop, and the start-up latch, which does not re-arm while
+   its Y node stays high, leaving it stopped.
 2. One short tail (28u/1u) kept PB quiet, but ran the boost 27 % denser than cell 3. Its offset
    was larger and VCORE moved up by 1.1 mV in mode 11 (0.12 % at typical, 0.36 % at slow).
 3. Exact tail copies were switched on their drain side. With the pair's source left floating the
