@@ -14,22 +14,20 @@ xctat vdd 0 pb vbe vdiv ctat
 xc1 vdd 0 pb vdiv n1 fb1 ptat_stage
 xc2 vdd 0 pb n1 n2 fb2 ptat_stage
 xc3 vdd 0 pb n2 vcore fb3 ptat_last
-xc3b vdd 0 pb n2 vcore fb3 read readb ptat_boost
 xfilter vcore vref 0 filter
-xtestmode vdd 0 byp itap pb vcore vref test read readb testmode
+xtestmode vdd 0 byp itap pb vcore vref test testmode
 xldo vddl 0 vref ldo_pair
 
-* A second copy in mode 11, cell 3 opened together with its read boost
+* A second copy in mode 11, where cell 3 also drives C_F through the bypass and the meter on TEST
 xbiasr vdd 0 pbr nbr bias
 xctatr vdd 0 pbr vber vdivr ctat
 xc1r vdd 0 pbr vdivr n1r n1r ptat_stage
 xc2r vdd 0 pbr n1r n2r n2r ptat_stage
 xc3r vdd 0 pbr n2r vcorer fb4 ptat_last
-xc3rb vdd 0 pbr n2r vcorer fb4 readr readbr ptat_boost
 xfilterr vcorer vrefr 0 filter
-xtestmoder vdd 0 hold hold pbr vcorer vrefr testr readr readbr testmode
+xtestmoder vdd 0 hold hold pbr vcorer vrefr testr testmode
 xldor vddl 0 vrefr ldo_pair
-rtestr testr 0 10meg
+rtestr testr 0 1g
 ctestr testr 0 50p
 vhold holdd 0 {vdd}
 rhold holdd hold 10k
@@ -51,7 +49,7 @@ vitap itapd 0 0
 ritap itapd itap 10k
 
 * Tester on TEST
-rtest test 0 10meg
+rtest test 0 1g
 ctest test 0 50p
 
 .control

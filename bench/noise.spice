@@ -18,7 +18,7 @@ vitap itapd 0 0
 ritap itapd itap 10k
 
 * Tester on TEST
-rtest test 0 10meg
+rtest test 0 1g
 ctest test 0 50p
 
 .control

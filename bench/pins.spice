@@ -15,7 +15,7 @@ vbyp_n bypd_n 0 0
 rbyp_n bypd_n byp_n 10k
 vitap_n itapd_n 0 0
 ritap_n itapd_n itap_n 10k
-rtest_n test_n 0 10meg
+rtest_n test_n 0 1g
 ctest_n test_n 0 50p
 
 * TM_BYP set
@@ -25,7 +25,7 @@ vbyp_b bypd_b 0 {vdd}
 rbyp_b bypd_b byp_b 10k
 vitap_b itapd_b 0 0
 ritap_b itapd_b itap_b 10k
-rtest_b test_b 0 10meg
+rtest_b test_b 0 1g
 ctest_b test_b 0 50p
 
 * TM_ITAP set, tester holding TEST

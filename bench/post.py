@@ -227,7 +227,7 @@ def itap(folder):
 def loops(folder):
     log = run_log(folder)
     real_op(log)
-    # Loop 4 is cell 3 again, in mode 11 with its read boost
+    # Loop 4 is cell 3 again, in mode 11, driving C_F through the bypass and the meter on TEST
     for loop, cell in enumerate(("cell1", "cell2", "cell3", "cell3_read"), start=1):
         voltage = data(folder, f"loop{loop}v.dat", ["out", "fb"], complex_vectors=True)
         current = data(folder, f"loop{loop}i.dat", ["probe"], complex_vectors=True)

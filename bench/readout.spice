@@ -17,15 +17,17 @@ rbyp bypd byp 10k
 vitap itapd 0 dc 0 pwl(0 0 100u 0 100.1u {vdd})
 ritap itapd itap 10k
 
-* Tester voltmeter on TEST
-rtest test 0 10meg
+* Tester on TEST, a PMU forcing zero current (1 Gohm and 50 pF)
+rtest test 0 1g
 ctest test 0 50p
 
 .control
 op
 let vref_normal_v = v(vref)
 print vref_normal_v
-tran 20n 300u
+* Steps held to 10 ns: the read switch dumps the meter's 50 pF onto VCORE, and with free steps
+* some mismatch samples stopped on 'timestep too small' at the npn.
+tran 20n 200u 0 10n
 wrdata readout.dat v(test) v(vref) v(xdut.vcore)
 .endc
 .end

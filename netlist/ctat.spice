@@ -2,7 +2,7 @@
 .subckt ctat VDD VSS PB VBE VDIV
 
 * Feed, two bias units for 1 uA into the diode plus the ladder's 50 nA
-xpf VBE PB VDD VDD sg13_hv_pmos w=16u l=8u ng=2
+xpf VBE PB VDD VDD sg13_hv_pmos w=8u l=8u m=2
 
 * CTAT diode, collector and base together
 * Self-heating is a few mK at under 1 uW. It is switched off because its thermal node stalls at zero current.

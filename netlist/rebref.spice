@@ -8,7 +8,7 @@
 .subckt rebref VDD VSS VREF TM_BYP TM_ITAP TEST
 xbias VDD VSS PB NB bias
 xctat VDD VSS PB VBE VDIV ctat
-xptat VDD VSS PB VDIV VCORE READ READB ptat
+xptat VDD VSS PB VDIV VCORE ptat
 xfilter VCORE VREF VSS filter
-xtestmode VDD VSS TM_BYP TM_ITAP PB VCORE VREF TEST READ READB testmode
+xtestmode VDD VSS TM_BYP TM_ITAP PB VCORE VREF TEST testmode
 .ends rebref

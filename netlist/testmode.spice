@@ -1,6 +1,6 @@
 * rebref test modes: filter bypass, bias current tap and VREF read-out on TEST
 
-.subckt testmode VDD VSS TM_BYP TM_ITAP PB VCORE VREF TEST READ READB
+.subckt testmode VDD VSS TM_BYP TM_ITAP PB VCORE VREF TEST
 
 * Pin pull-downs
 * Gate at VDD and 20 um long, so about 1 uA flows with the pin high and none with it low
@@ -49,7 +49,8 @@ xtap TAPD PB VDD VDD sg13_hv_pmos w=8u l=8u
 xtapsw TEST TAPB TAPD VDD sg13_hv_pmos w=4u l=0.4u
 
 * VREF read switch, VCORE to TEST
-* About 1.2 kohm at ss by estimate, so the 70 nA of a 10 Mohm voltmeter drops under 0.1 mV.
+* About 1.2 kohm at ss by estimate. The tester's meter of 1 Gohm or more draws under 1 nA, so the
+* switch and cell 3's 25 kohm together drop under 30 uV.
 * The PMOS well is at VDD because the tester may hold TEST above VCORE in mode 01.
 xreadn VCORE READ TEST VSS sg13_hv_nmos w=32u l=0.45u ng=8
 xreadp VCORE READB TEST VDD sg13_hv_pmos w=4u l=0.4u
