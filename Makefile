@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc tc noise psrr startup settle itap pins loops restart readout
+BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes dip
 
 .PHONY: all setup run test pytest signoff clean
 
@@ -30,3 +30,23 @@ test: pytest signoff
 
 clean:
 	rm -rf build spec
+
+# Benches run at the crossings of the specification's ranges (outside CI), and the crossings
+# themselves, which are the corners of crossings/rebref.toml
+CROSSINGS_BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes dip
+CROSSINGS := slow_vdd_high fast_vdd_low typical_wcs typical_bcs slow_bcs fast_wcs
+
+.PHONY: crossings
+
+# One run a crossing, so that signoff judges every row there on its own. signoff exits 1 on a
+# missed row, so its status is dropped to let every crossing run, and crossings/report.py fails
+# instead when a log, a table or a run is missing or failed.
+crossings: setup
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim crossings/rebref.toml $(CROSSINGS_BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
+	done
+	$(PYTHON) crossings/report.py --runs build/crossings --benches "$(CROSSINGS_BENCHES)" \
+	  --corners "$(CROSSINGS)" --out doc/crossings.md

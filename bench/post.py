@@ -59,6 +59,20 @@ def show(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}")
 
 
+def sample(time, values, when):
+    """A waveform's value at a given time, which the run must cover."""
+    if when < time[0] or when > time[-1] + 1e-12:
+        fail(f"the run covers {time[0]:g} to {time[-1]:g} s, not {when:g} s")
+    return float(np.interp(when, time, values))
+
+
+def lowest(time, values, start, stop):
+    window = (time >= start) & (time <= stop + 1e-12)
+    if not window.any():
+        fail(f"the run has no samples from {start:g} to {stop:g} s")
+    return float(values[window].min())
+
+
 # Operating point
 
 def dc(folder):
@@ -204,6 +218,50 @@ def readout(folder):
     show("read_err_pct", abs(test[-1] - reference) / reference * 100)
 
 
+# Mode exits of the modes deck, and the time each copy is read after its last change
+READ_EXIT = 100e-6
+TAP_EXIT = 150e-6
+HOLD = 50e-6
+
+
+def modes(folder):
+    log = run_log(folder)
+    real_op(log)
+    run = data(folder, "modes.dat", ["vref_a", "vcore_a", "vref_b", "vcore_b"])
+    time = run["scale"]
+
+    # Copy A leaves the read mode for the tap and then for normal mode, copy B goes straight to normal
+    copies = (
+        ("a", TAP_EXIT, (("read_to_tap", READ_EXIT, TAP_EXIT), ("tap_to_normal", TAP_EXIT, TAP_EXIT + HOLD))),
+        ("b", READ_EXIT, (("read_to_normal", READ_EXIT, READ_EXIT + HOLD),)),
+    )
+    for copy, last, exits in copies:
+        reference = printed(log, f"vref_normal_{copy}_v")
+        vref = sample(time, run[f"vref_{copy}"], last + HOLD)
+        show("exit_shift_pct", abs(vref - reference) / reference * 100, 4)
+        show("exit_vref_v", vref)
+        show("exit_vcore_v", sample(time, run[f"vcore_{copy}"], last + HOLD))
+        for name, start, stop in exits:
+            show(f"{name}_vcore_min_v", lowest(time, run[f"vcore_{copy}"], start, stop))
+
+
+# Supply dip of the dip deck: the supply is back at vdd from DIP_END
+DIP_END = 32e-6
+RECOVERY = 300e-6
+
+
+def dip(folder):
+    log = run_log(folder)
+    real_op(log)
+    run = data(folder, "dip.dat", ["vcore_a", "vref_a", "vcore_b", "vref_b"])
+    time = run["scale"]
+    # Copy A dips to 0.6 V, copy B to 0 V
+    for copy in "ab":
+        show("dip_vcore_v", sample(time, run[f"vcore_{copy}"], DIP_END + RECOVERY))
+    for copy in "ab":
+        show("dip_vref_v", sample(time, run[f"vref_{copy}"], DIP_END + RECOVERY))
+
+
 # Current tap
 
 def itap(folder):
@@ -256,7 +314,8 @@ def main():
 
 
 BENCHES = {name: function for name, function in globals().items()
-           if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout")}
+           if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
+                       "modes", "dip")}
 
 if __name__ == "__main__":
     main()

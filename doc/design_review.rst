@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, and again later from a second reading of the plan and
 the specification. Each finding below names the case that fails, how serious it is, what we
 changed, and the testbench or run that now covers it. Rows R1 to R10 come from the first review,
-rows S1 and S2 from the second.
+rows S1 to S8 from the second.
 
 .. list-table::
    :header-rows: 1
@@ -95,9 +95,57 @@ rows S1 and S2 from the second.
        only current, so a tester had no way to read VREF.
      - medium
      - Mode 11 (TM_BYP and TM_ITAP both high) switches VCORE onto TEST through a transmission
-       gate and turns the current tap off. In bypass VCORE equals VREF. Cell 3 alone has about
-       25 kohm of output resistance, so the tester's 10 Mohm moved the reading by 0.25 %. In mode
-       11 a copy of cell 3, four times wider at the same current density, is switched in parallel
-       with it, which brings the output resistance near 5 kohm (estimated from 1/gm) without moving VCORE.
-     - ``readout`` at every corner with 50 pF and 10 Mohm on TEST, rows ``read_error`` and
-       ``read_settle``; ``loops`` gives the phase margin of cell 3 with its boost in mode 11.
+       gate and turns the current tap off. In bypass VCORE equals VREF. The tester reads TEST with
+       a meter of at least 1 Gohm, because cell 3 has about 25 kohm of output resistance (see S3).
+     - ``readout`` at every corner with 50 pF and 1 Gohm on TEST, rows ``read_error`` and
+       ``read_settle``; ``loops`` gives the phase margin of cell 3 in mode 11.
+   * - S3
+     - A read boost (a copy of cell 3, four times wider, switched in parallel with it in mode 11
+       for a 10 Mohm voltmeter) added its own offset to the reading. Over 20 mismatch draws at
+       typical the read error spread from -0.217 % to +0.111 %, and 9 draws missed 0.1 %. The
+       read_error row had been judged without mismatch.
+     - high
+     - The boost is removed, so nothing in the core changes between modes. The tester's meter on
+       TEST in mode 11 is at least 1 Gohm with 50 pF (a PMU forcing zero current), which makes
+       cell 3's 25 kohm worth under 0.003 %.
+     - ``readout`` at every corner; row ``read_error_mismatch`` holds every one of 40 mismatch
+       samples at typical within 0.1 %.
+   * - S4
+     - Leaving mode 11 dragged VCORE below ground. When the boost turned off, its tail and well
+       under about 45 pF of gate fell to zero in 0.3 us, and VREF discharged into VCORE through
+       the filter PMOS. VREF stayed 80 to 136 mV low for minutes to days.
+     - high
+     - Removed with the boost (S3). Nothing that stays switched between modes swings a large
+       capacitance on VCORE.
+     - ``modes`` at every corner runs 10-11-01-00 and 10-11-00 from power-up; row ``mode_exit``
+       holds VREF 50 us after the last change within 0.1 % of its normal-mode value.
+   * - S5
+     - A supply dip through zero collapses VCORE, turns the filter PMOS on with VREF as its source
+       and leaves VREF near one threshold above VCORE. A 20 us dip to 0 V at typical left VREF at
+       0.5686 V 300 us later. Only the cut-off current recharges it afterwards.
+     - medium
+     - No circuit change within the specification. After any power-up or dip below about 1 V the
+       system sets TM_BYP for 50 us, as the README states.
+     - ``dip`` at every corner (20 us dips to 0.6 V and to 0 V), row ``dip`` on VCORE 300 us after
+       the dip; VREF after the dip is printed.
+   * - S6
+     - The start-up latch was thought to be armed at power-up only, so a dip that stops the bias
+       loop with VDD up would not recover.
+     - none
+     - The latch's Y node follows VDD down and re-arms it. Dips of 0 to 0.9 V recovered VCORE
+       within 5 us of the dip's end.
+     - ``dip`` and ``restart`` at every corner.
+   * - S7
+     - The corners had been run only at the three corners of the specification, not at the
+       crossings that its ranges allow (slow and cold at high supply, fast and hot at low supply,
+       passives against the MOS corner).
+     - low
+     - ``make crossings`` runs the benches once at six crossings, outside CI, and records every
+       figure and miss in ``doc/crossings.md``.
+     - ``make crossings``; its generated record ``doc/crossings.md``.
+   * - S8
+     - The current tap is one 8u/8u PMOS against the bias unit. Over 20 mismatch draws at typical
+       the tap error reached 1.88 %, within 3 % but judged only without mismatch.
+     - low
+     - Kept at one bias unit, since 40 samples stay within 3 %.
+     - Row ``itap_mismatch`` holds every one of 40 mismatch samples at typical within 3 %.

@@ -18,10 +18,9 @@ thesis, IIIT Hyderabad, 2024.
       │             │                  │                          │            │
    [bias]──PB────[ctat]──VDIV────►[ptat]──VCORE──┬──[filter]──────┴── VREF ──► LDO input pair
    beta-mult.    npn13G2 and      3 stacked      │  cut-off PMOS   │
-   rppd, start-up rhigh ladder    diff. cells,   │  and cap_cmim   │
-                                  read boost     └──[testmode]─────┘
-                                       ▲            bypass (TM_BYP), read path (mode 11)
-                                       └─READ──────┤
+   rppd, start-up rhigh ladder    diff. cells    │  and cap_cmim   │
+                                                 └──[testmode]─────┘
+                                                    bypass (TM_BYP), read switch (mode 11)
       │                    PB ───────────────────► current tap (TM_ITAP) ──► TEST
  VSS ─┴────────────────────────────────────────────────────────────────────────┘
 ```
@@ -34,19 +33,33 @@ thesis, IIIT Hyderabad, 2024.
 | VREF | output | filtered reference, for a MOS gate only (the LDO's sg13_hv input pair) |
 | TM_BYP | input | test mode, weak pull-down |
 | TM_ITAP | input | test mode, weak pull-down |
-| TEST | output | bias current or a copy of VREF for the tester, depending on the mode |
+| TEST | output | bias current, or VCORE for the tester's meter, depending on the mode |
 
 | TM_BYP | TM_ITAP | Mode | TEST |
 |---|---|---|---|
 | 0 | 0 | normal, filter in place | off |
 | 1 | 0 | filter bypassed, VREF settles in microseconds | off |
 | 0 | 1 | current tap | 0.5 uA copy of the bias current, pad held at 0.3 to 1.0 V |
-| 1 | 1 | read, filter bypassed | VREF through a transmission gate, for a voltmeter |
+| 1 | 1 | read, filter bypassed | VCORE (equal to VREF) through a transmission gate, for a meter of at least 1 Gohm |
 
-In the read mode a copy of PTAT cell 3, four times wider at the same current density, is switched
-in parallel with it. By our estimate that lowers the source resistance of VCORE to about 5 kohm, and
-the readout bench shows a 10 Mohm voltmeter on TEST reading within 0.1 % of the normal-mode VREF. The production procedure is to set
-TM_BYP, wait for VREF to settle, read VREF on TEST in mode 11, and then read the current in mode 01.
+Nothing in the core changes between modes. In mode 11 VCORE comes from cell 3's follower output,
+which has about 25 kohm, so the tester reads TEST with a meter that forces zero current: at least
+1 Gohm, with up to 50 pF on the pad (a PMU in voltage-measure mode). A 10 Mohm voltmeter would read
+about 0.25 % low. The production procedure is to set TM_BYP, wait for VREF to settle, read VREF on
+TEST in mode 11, and then read the current in mode 01.
+
+After any power-up, or a supply dip below about 1 V, the system must set TM_BYP for 50 us. A dip
+through zero turns the filter PMOS on with VREF as its source, and VREF is left near one threshold
+above VCORE. The bias loop and VCORE recover within microseconds by themselves, but without the
+bypass only the filter's cut-off current recharges VREF, which takes seconds to hours.
+
+The matched groups of the core are whole numbers of one unit device, so that the layout can place
+them in common centroid: each cell's pair (4:13 units of 7.5u/3u in cells 1 and 2, 7:50 units of
+25u/2u in cell 3) and mirror, the tails and the CTAT feed against the 8u/8u bias unit, and the 35
+equal rhigh units of the ladder. The unit counts are written as m on the kit's device, never on a
+subcircuit of our own. The mismatch figures therefore come from one shared draw for each group. The
+kit scales that draw's sigma by 1/sqrt(m W L), so a group gets the spread of its whole area, which
+is what repeated instances give for the group as a whole.
 
 ## Results
 

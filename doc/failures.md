@@ -71,3 +71,38 @@ at first it left out the read boost in normal mode. The boost's pair gates, accu
 is off, put about 6 pF on cell 2's output and about 45 pF on VCORE (estimated from gate area), so the bench reported cell 3
 crossing over at 3.2 MHz where the whole circuit crosses near 0.2 MHz. The bench now holds the
 boost in both copies. The phase margins stayed above 70 deg.
+
+## Read boost removed
+
+The read boost of the previous entry failed under mismatch and at mode exits. Its own offset went
+straight into the reading, and over 20 mismatch draws at typical the read error spread from
+-0.217 % to +0.111 %, 9 of them beyond 0.1 %. When mode 11 ended, the boost's tail and well fell to
+zero under about 45 pF of gate and dragged VCORE below ground, which left VREF 80 to 136 mV low
+for minutes or longer. The boost is gone. The tester reads TEST in mode 11 with a meter of at least
+1 Gohm, so cell 3 alone drives the reading, and nothing in the core changes between modes.
+
+## Read-out stopped on a small timestep
+
+With the boost gone, one of 40 mismatch samples of the readout bench stopped at 100.04 us, just
+after TM_ITAP rose, with 'timestep too small' at the npn13G2. The read switch puts the meter's
+50 pF, still at 0 V, onto VCORE, and the step control lost the edge. Holding the transient's step
+to 10 ns let the same sample run through (13.8 s for the run), so the bench now sets that limit.
+
+## Mode and dip transients stopped at the isolbox
+
+The modes bench at fast and the dip bench at slow stopped on 'timestep too small'. Both stopped
+where the isolbox under the bypass NMOS, whose p-well is on VREF and whose isolation is on VCORE,
+was forward-biased: entering mode 11 drags VCORE down while VREF holds on C_F, and a dip to 0 V
+does the same. The kit's diode model of that junction has a step in its sidewall charge (about
+8e-17 C, at 0.40 V forward at -20 C and 0.28 V at 105 C), and the step control could not pass it.
+On the diode alone the charge is smooth with cjsw=0. The modes bench holds its steps to 10 ns, as
+the readout bench does, and the dip bench, where only a few nA move VCORE during the dip, takes
+steps of up to 100 ns. Steps of 5 to 50 ns still stopped there at slow.
+
+## LDO load kept its bias through a dip
+
+The bench's LDO input pair took its tail from an ideal 1 uA source on its own supply, which kept
+running while that supply was at 0 V during a dip and left the pair's nodes floating. The dip bench
+at ss, 1.98 V, -20 C then stopped on 'timestep too small' at the LDO supply. The bench mirror is
+now fed by 1.25 Mohm of rhigh from the LDO supply, so the load's bias collapses with the supply as
+the LDO's own would.
