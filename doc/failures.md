@@ -102,7 +102,9 @@ steps of up to 100 ns. Steps of 5 to 50 ns still stopped there at slow.
 ## LDO load kept its bias through a dip
 
 The bench's LDO input pair took its tail from an ideal 1 uA source on its own supply, which kept
-running while that supply was at 0 V during a dip and left the pair's nodes floating. The dip bench
-at ss, 1.98 V, -20 C then stopped on 'timestep too small' at the LDO supply. The bench mirror is
-now fed by 1.25 Mohm of rhigh from the LDO supply, so the load's bias collapses with the supply as
-the LDO's own would.
+running while that supply was at 0 V during a dip, so the pair's nodes floated with no supply under
+them. One crossings run of the dip bench, at ss, 1.98 V, -20 C, stopped on 'timestep too small' at
+the LDO supply. That run may have used the dip deck from before its step limit was set, and the
+deck as it is now passed there with the old load too. The bench mirror is now fed by 1.25 Mohm of
+rhigh from the LDO supply anyway, so the load's bias collapses with the supply as the LDO's own
+would.
