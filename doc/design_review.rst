@@ -106,8 +106,9 @@ rows S1 to S8 from the second.
        read_error row had been judged without mismatch.
      - high
      - The boost is removed, so nothing in the core changes between modes. The tester's meter on
-       TEST in mode 11 is at least 1 Gohm with 50 pF (a PMU forcing zero current), which makes
-       cell 3's 25 kohm worth under 0.003 %.
+       TEST in mode 11 is at least 1 Gohm with 50 pF (a PMU forcing zero current). The read path
+       (cell 3's 25 kohm, the switch and a 50 kohm resistor that limits the pad's inrush) then
+       costs about 0.01 %.
      - ``readout`` at every corner; row ``read_error_mismatch`` holds every one of 40 mismatch
        samples at typical within 0.1 %.
    * - S4
@@ -118,7 +119,8 @@ rows S1 to S8 from the second.
      - Removed with the boost (S3). Nothing that stays switched between modes swings a large
        capacitance on VCORE.
      - ``modes`` at every corner runs 10-11-01-00 and 10-11-00 from power-up; row ``mode_exit``
-       holds VREF 50 us after the last change within 0.1 % of its normal-mode value.
+       holds VREF 50 us after the last change within 0.1 % of its normal-mode value, and the post
+       prints the lowest VCORE after each exit.
    * - S5
      - A supply dip through zero collapses VCORE, turns the filter PMOS on with VREF as its source
        and leaves VREF near one threshold above VCORE. A 20 us dip to 0 V at typical left VREF at

@@ -48,12 +48,16 @@ xbypp VREF BYPB VCORE VCORE sg13_hv_pmos w=4u l=0.4u
 xtap TAPD PB VDD VDD sg13_hv_pmos w=8u l=8u
 xtapsw TEST TAPB TAPD VDD sg13_hv_pmos w=4u l=0.4u
 
-* VREF read switch, VCORE to TEST
-* About 1.2 kohm at ss by estimate. The tester's meter of 1 Gohm or more draws under 1 nA, so the
-* switch and cell 3's 25 kohm together drop under 30 uV.
+* VREF read path, VCORE to TEST
+* 50 kohm of rppd on the pad side limits the current that the meter's uncharged 50 pF draws from
+* VCORE when mode 11 begins to about 14 uA. Without it VCORE fell to near zero within nanoseconds,
+* with VREF held on C_F, and forward-biased the isolbox under the bypass by 0.3 V or more.
+* The meter of 1 Gohm or more draws under 1 nA, so the resistor costs under 0.05 mV.
+* The switch is small, because its resistance (about 10 kohm by estimate) is in series with it.
 * The PMOS well is at VDD because the tester may hold TEST above VCORE in mode 01.
-xreadn VCORE READ TEST VSS sg13_hv_nmos w=32u l=0.45u ng=8
-xreadp VCORE READB TEST VDD sg13_hv_pmos w=4u l=0.4u
+xreadn VCORE READ READD VSS sg13_hv_nmos w=2u l=0.45u
+xreadp VCORE READB READD VDD sg13_hv_pmos w=4u l=0.4u
+xrread READD TEST VSS rppd w=1u l=192u
 
 * Wire loads
 xwpb PB VSS cparasitic c=20f

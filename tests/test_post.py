@@ -1,0 +1,71 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+spec = importlib.util.spec_from_file_location("post", Path(__file__).parent.parent / "bench" / "post.py")
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+
+# sample
+
+def test_sample_interpolates_a_ramp():
+    time = np.array([0.0, 10e-6, 20e-6])
+    values = np.array([0.0, 0.5, 0.7])
+    assert post.sample(time, values, 5e-6) == pytest.approx(0.25)
+    assert post.sample(time, values, 15e-6) == pytest.approx(0.6)
+    assert post.sample(time, values, 20e-6) == pytest.approx(0.7)
+
+
+def test_sample_fails_past_the_run():
+    time = np.array([0.0, 10e-6, 20e-6])
+    with pytest.raises(SystemExit):
+        post.sample(time, np.zeros(3), 21e-6)
+
+
+# lowest
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.70, 0.68, 0.69, 0.10], 0.68),
+    ([0.70, 0.69, 0.68, 0.10], 0.68),
+])
+def test_lowest_keeps_to_its_window(values, expected):
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    assert post.lowest(time, np.array(values), 0.5e-6, 2e-6) == pytest.approx(expected)
+
+
+def test_lowest_fails_on_an_empty_window():
+    time = np.array([0.0, 1e-6])
+    with pytest.raises(SystemExit):
+        post.lowest(time, np.array([0.7, 0.7]), 2e-6, 3e-6)
+
+
+# dip and modes posts on a garbled run
+
+def test_dip_fails_without_its_data(tmp_path):
+    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\n")
+    with pytest.raises(SystemExit):
+        post.dip(tmp_path)
+
+
+def test_modes_fails_on_a_short_run(tmp_path):
+    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\nvref_normal_b_v = 0.7\n")
+    rows = [f" {t:.6e}  0.7  {t:.6e}  0.7  {t:.6e}  0.7  {t:.6e}  0.7" for t in np.linspace(0, 100e-6, 11)]
+    (tmp_path / "modes.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(SystemExit):
+        post.modes(tmp_path)
+
+
+def test_modes_known_shift(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\nvref_normal_b_v = 0.7\n")
+    time = np.linspace(0, 200e-6, 201)
+    vref_a = np.where(time > 150e-6, 0.7007, 0.7)
+    vref_b = np.where(time > 100e-6, 0.6986, 0.7)
+    rows = [f" {t:.6e}  {a}  {t:.6e}  0.7  {t:.6e}  {b}  {t:.6e}  0.7" for t, a, b in zip(time, vref_a, vref_b)]
+    (tmp_path / "modes.dat").write_text("\n".join(rows) + "\n")
+    post.modes(tmp_path)
+    shifts = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith("exit_shift_pct")]
+    assert shifts == pytest.approx([0.1, 0.2], rel=1e-3)

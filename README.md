@@ -42,10 +42,12 @@ thesis, IIIT Hyderabad, 2024.
 | 0 | 1 | current tap | 0.5 uA copy of the bias current, pad held at 0.3 to 1.0 V |
 | 1 | 1 | read, filter bypassed | VCORE (equal to VREF) through a transmission gate, for a meter of at least 1 Gohm |
 
-Nothing in the core changes between modes. In mode 11 VCORE comes from cell 3's follower output,
-which has about 25 kohm, so the tester reads TEST with a meter that forces zero current: at least
-1 Gohm, with up to 50 pF on the pad (a PMU in voltage-measure mode). A 10 Mohm voltmeter would read
-about 0.25 % low. The production procedure is to set TM_BYP, wait for VREF to settle, read VREF on
+Nothing in the core changes between modes. In mode 11 VCORE reaches TEST through the read switch
+and 50 kohm of rppd, which keeps the pad's uncharged capacitance from pulling VCORE down when the
+mode begins. Together with cell 3's output resistance of about 25 kohm that is some 85 kohm, so the
+tester reads TEST with a meter that forces zero current: at least 1 Gohm, with up to 50 pF on the
+pad (a PMU in voltage-measure mode). A 10 Mohm voltmeter would read almost 1 % low by estimate.
+The production procedure is to set TM_BYP, wait for VREF to settle, read VREF on
 TEST in mode 11, and then read the current in mode 01.
 
 After any power-up, or a supply dip below about 1 V, the system must set TM_BYP for 50 us. A dip
@@ -66,30 +68,41 @@ is what repeated instances give for the group as a whole.
 All figures below come from one run of `signoff run signoff/rebref.toml` on the schematic
 netlists (no layout is drawn yet), at the three corners of the specification: typical (tt, 1.8 V,
 27 C), slow (ss, 1.62 V, -20 C, passives wcs) and fast (ff, 1.98 V, 105 C, passives bcs). The
-worst corner is given.
+worst corner is given. Rows with mismatch run 40 seeded samples at typical.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| VREF at typical | 0.665 to 0.735 V | 0.7027 V | typical |
-| VREF at every corner | 0.63 to 0.77 V | 0.7003 to 0.7069 V | fast, slow |
+| VREF at typical | 0.665 to 0.735 V | 0.7024 V | typical |
+| VREF at every corner | 0.63 to 0.77 V | 0.7001 to 0.7064 V | fast, slow |
 | Integrated noise, 0.1 Hz to 100 kHz | at most 40 uVrms | 10.5 uVrms | fast |
 | Worst PSRR, DC to 10 MHz | at least 32 dB | 56.0 dB | slow |
-| Box-method TC, -20 to 105 C | at most 100 ppm/C | 30.3 ppm/C (13.1 at typical) | slow |
+| Box-method TC, -20 to 105 C | at most 100 ppm/C | 32.0 ppm/C (14.2 at typical) | slow |
 | VREF sigma/mean, 40 mismatch samples | at most 0.008 | 0.0037 | typical |
 | Quiescent current | at most 10 uA | 6.49 uA | typical |
-| Settling in bypass after a 10 us ramp | at most 50 us | 10.7 us | slow |
+| Settling in bypass after a 10 us ramp | at most 50 us | 9.1 us | slow |
 | TEST current against the bias current | at most 3 % | 0.105 % | fast |
-| VREF shift from TM_BYP, TM_ITAP, leakage | at most 0.1 % | 0.0025 % | fast |
+| The same, 40 mismatch samples | at most 3 % | 1.94 % | typical |
+| VREF shift from TM_BYP, TM_ITAP, leakage | at most 0.1 % | 0.00008 % | typical |
 | Start-up, VCORE 190 us after the ramp | 0.63 to 0.77 V | met | every corner |
 | Start-up from a stopped bias loop, steady supply | 0.63 to 0.77 V | met | every corner |
-| Phase margin of each PTAT cell | at least 45 deg | 70.6 deg | fast |
-| VREF read on TEST in mode 11 | at most 0.1 % | 0.067 % | slow |
-| TEST settling in mode 11, 50 pF and 10 Mohm | at most 50 us | 22.4 us | slow |
+| Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 75.1 deg | fast |
+| VREF read on TEST in mode 11 | at most 0.1 % | 0.0097 % | slow |
+| The same, 40 mismatch samples | at most 0.1 % | 0.0079 % | typical |
+| TEST settling in mode 11, 50 pF and 1 Gohm | at most 50 us | 29.5 us | slow |
+| VREF 50 us after leaving mode 11 (10-11-01-00, 10-11-00) | at most 0.1 % | 0.0068 % | slow |
+| VCORE 300 us after a 20 us dip to 0.6 V and to 0 V | 0.63 to 0.77 V | met | every corner |
 
-The last two rows and the start-up from a stopped loop are our own. The rows that the
-specification holds on the extracted core (noise, PSRR, bypass settling and the shifts) are met on
-the schematic only, and the model row is not measured yet. Everything not yet met or built is
-listed in `signoff/pending`, which CI prints.
+The rows from the read-out on are our own, as are the start-up from a stopped loop and the tap
+under mismatch. The dip bench also prints VREF 300 us after the dip, which the bypass procedure
+above is for: 0.6930 V and 0.5643 V at typical after the dips to 0.6 V and 0 V, 0.6933 V and
+0.6601 V at slow, 0.6914 V and 0.3548 V at fast. The rows that the specification holds on the
+extracted core (noise, PSRR, bypass settling and the shifts) are met on the schematic only, and
+the model row is not measured yet. Everything not yet met or built is listed in `signoff/pending`,
+which CI prints.
+
+The benches were also run once at six crossings of the specification's ranges (`make crossings`,
+outside CI), and every row held there on the schematic. The generated record is
+`doc/crossings.md`.
 
 ## Using it
 
@@ -101,6 +114,7 @@ SIGNOFF PASS is signed off. While parts are pending it ends in SIGNOFF OPEN.
 |---|---|
 | `make run` | installs the Python packages, simulates every bench at typical and prints the table |
 | `make test` | installs the Python packages, runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md` |
 
 CI (`.ci/run`) calls `make test` and prints the pending list.
 
@@ -110,7 +124,9 @@ CI (`.ci/run`) calls `make test` and prints the pending list.
 | `bench/` | ngspice testbenches, the LDO input pair that loads VREF, and `post.py`, which reads each run |
 | `measure/` | box-method TC, noise integration, settling time and phase margin |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the failure notes |
+| `crossings/` | the configuration of the crossings, which includes the sign-off one, and the generator of their record |
+| `tests/` | pytest for the measurement and post code; `faults/` holds the planted circuit fault |
+| `doc/` | the design review, the failure notes and the crossings record |
 
 The specification also asks for a script of our own that measures LU.b and the wide-metal spacing
 rules on the layout. The kit's KLayout DRC deck, which `signoff` runs on a drawn block, holds

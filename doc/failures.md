@@ -108,3 +108,15 @@ the LDO supply. That run may have used the dip deck from before its step limit w
 deck as it is now passed there with the old load too. The bench mirror is now fed by 1.25 Mohm of
 rhigh from the LDO supply anyway, so the load's bias collapses with the supply as the LDO's own
 would.
+
+## Entering mode 11 pulled VCORE to near zero
+
+With the read switch alone between VCORE and TEST, the meter's 50 pF, still at 0 V, took VCORE
+from 0.70 V to about 0.04 V within a nanosecond at fast, and VREF, held on C_F behind the bypass,
+was left up to 0.66 V above it. That forward-biased the isolbox (the previous entry's numerical
+trouble at mode changes came from there), and it dragged VREF, the LDO's input, down to about
+0.34 V at typical for some 20 us. A 50 kohm rppd resistor now sits between the read switch and
+TEST, so the pad draws at most about 14 uA. The isolbox then stays within 74 mV of zero bias at
+slow (40 mV at fast, 51 mV at typical with bcs passives) in the modes bench, the read error at
+slow is 0.010 % and the read settles in 29 us. With 100 kohm the read took 41 us at slow, too
+close to 50 us.
