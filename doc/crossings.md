@@ -15,35 +15,29 @@ The corners of the specification move process, supply, temperature and passives 
 
 ## Rows
 
-These runs failed:
-
-- modes at typical_bcs: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.01004e-05, timestep = 1.25e-20: trouble with node "vldo#branch", tran simulation(s) aborted and 1 more; see build/crossings/typical_bcs/spec/modes/typical_bcs/run.log
-
-These rows were not measured:
-
-- `mode_exit` at typical_bcs
+Every row was met at every crossing.
 
 | Row | Limit | slow_vdd_high | fast_vdd_low | typical_wcs | typical_bcs | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|
-| `noise` | at most 40 uVrms | 0.93021 met | 10.515 met | 1.0866 met | 1.3397 met | 1.1502 met | 9.2132 met |
+| `noise` | at most 40 uVrms | 0.93021 met | 10.515 met | 1.0866 met | 1.3396 met | 1.1502 met | 9.2132 met |
 | `psrr` | at least 32 dB | 56.89 met | 56.18 met | 57.07 met | 56.04 met | 54.85 met | 57.81 met |
-| `tc` | at most 100 ppm/C | 31.637 met | 14.975 met | 19.476 met | 14.477 met | 25.343 met | 10.861 met |
+| `tc` | at most 100 ppm/C | 31.639 met | 14.971 met | 19.48 met | 14.48 met | 25.346 met | 10.864 met |
 | `iq` | at most 10 uA | 4.9436 met | 9.1138 met | 5.8574 met | 7.2686 met | 6.0451 met | 7.4325 met |
-| `settle` | at most 50 us | 6.4221 met | 2.447 met | 6.1676 met | 2.4036 met | 4.7712 met | 4.2414 met |
-| `itap` | at most 3 % | 0.01081 met | 0.05201 met | 0.01907 met | 0.01745 met | 0.1038 met | 0.1164 met |
-| `byp_shift` | at most 0.1 % | 3.1215e-05 met | 1.0624e-05 met | 1.7812e-05 met | 2.238e-05 met | 3.1212e-05 met | 0.002548 met |
-| `itap_shift` | at most 0.1 % | 2.5599e-06 met | 2.5996e-05 met | 1.1313e-05 met | 2.7191e-05 met | 3.8428e-06 met | 1.6938e-05 met |
-| `leak_shift` | at most 0.1 % | 3.1227e-05 met | 1.0636e-05 met | 1.782e-05 met | 2.238e-05 met | 3.1218e-05 met | 0.002548 met |
-| `tc_stretch` | at most 40 ppm/C | 31.637 met (stretch) | 14.975 met (stretch) | 19.476 met (stretch) | 14.477 met (stretch) | 25.343 met (stretch) | 10.861 met (stretch) |
-| `noise_stretch` | at most 20 uVrms | 0.93021 met (stretch) | 10.515 met (stretch) | 1.0866 met (stretch) | 1.3397 met (stretch) | 1.1502 met (stretch) | 9.2132 met (stretch) |
+| `settle` | at most 50 us | 6.4158 met | 2.4408 met | 6.164 met | 2.4003 met | 4.7678 met | 4.232 met |
+| `itap` | at most 3 % | 0.01081 met | 0.05198 met | 0.01907 met | 0.01745 met | 0.1038 met | 0.1164 met |
+| `byp_shift` | at most 0.1 % | 4.2282e-05 met | 1.0072e-06 met | 1.8048e-05 met | 5e-05 met | 3.9745e-05 met | 5.907e-07 met |
+| `itap_shift` | at most 0.1 % | 4.6678e-06 met | 3.3954e-06 met | 2.8054e-05 met | 5.016e-05 met | 1.6219e-05 met | 9.5297e-07 met |
+| `leak_shift` | at most 0.1 % | 4.2294e-05 met | 1.0089e-06 met | 1.8057e-05 met | 4.9996e-05 met | 3.9749e-05 met | 5.9444e-07 met |
+| `tc_stretch` | at most 40 ppm/C | 31.639 met (stretch) | 14.971 met (stretch) | 19.48 met (stretch) | 14.48 met (stretch) | 25.346 met (stretch) | 10.864 met (stretch) |
+| `noise_stretch` | at most 20 uVrms | 0.93021 met (stretch) | 10.515 met (stretch) | 1.0866 met (stretch) | 1.3396 met (stretch) | 1.1502 met (stretch) | 9.2132 met (stretch) |
 | `main_typical` | at least 0.665, at most 0.735 V | 0.70696 met | 0.69961 met | 0.70397 met | 0.70262 met | 0.7055 met | 0.70215 met |
 | `main_corners` | at least 0.63, at most 0.77 V | 0.70696 met | 0.69961 met | 0.70397 met | 0.70262 met | 0.7055 met | 0.70215 met |
-| `startup` | at least 0.63, at most 0.77 V | 0.70696 met | 0.69959 met | 0.70397 met | 0.70262 met | 0.7055 met | 0.70212 met |
+| `startup` | at least 0.63, at most 0.77 V | 0.70696 met | 0.6996 met | 0.70397 met | 0.70262 met | 0.7055 met | 0.70213 met |
 | `stability` | at least 45 deg | 76.2 met | 75.2 met | 76.25 met | 75.01 met | 74.98 met | 76.27 met |
-| `restart` | at least 0.63, at most 0.77 V | 0.70696 met | 0.69959 met | 0.70397 met | 0.70262 met | 0.7055 met | 0.70212 met |
-| `read_error` | at most 0.1 % | 0.0026792 met | 0.0017633 met | 0.0026869 met | 0.0021969 met | 0.0023353 met | 0.0046272 met |
-| `read_settle` | at most 50 us | 18.882 met | 12.294 met | 17.256 met | 13.543 met | 15.367 met | 15.48 met |
-| `mode_exit` | at most 0.1 % | 0.0121 met | 0.004608 met | 0.008481 met | not measured | 0.01058 met | 0.008526 met |
+| `restart` | at least 0.63, at most 0.77 V | 0.70696 met | 0.6996 met | 0.70397 met | 0.70262 met | 0.7055 met | 0.70213 met |
+| `read_error` | at most 0.1 % | 0.0082901 met | 0.0057761 met | 0.0084341 met | 0.0070135 met | 0.0081633 met | 0.0090884 met |
+| `read_settle` | at most 50 us | 27.325 met | 21.5 met | 26.443 met | 21.474 met | 24.221 met | 25.542 met |
+| `mode_exit` | at most 0.1 % | 0.003438 met | 0.0003559 met | 0.003114 met | 0.001138 met | 0.003053 met | 0.0007044 met |
 | `dip` | at least 0.63, at most 0.77 V | 0.70696 met | 0.69961 met | 0.70397 met | 0.70262 met | 0.7055 met | 0.70213 met |
 
 The specification holds `iq`, `tc_stretch` and `main_typical` at the typical corner only. They are judged at every crossing here as well, because `--corner` replaces each row's own corners.
@@ -64,65 +58,65 @@ Every figure that each bench printed, as `signoff sim` reported it. Where a benc
 | dc | vbe_v | 0.72982 | 0.55451 | 0.66959 | 0.66093 | 0.72219 | 0.56585 |
 | dc | tail1_v | 0.74595 | 0.75042 | 0.71248 | 0.70782 | 0.38283 | 1.1154 |
 | dc | iq_ua | 4.9436 | 9.1138 | 5.8574 | 7.2686 | 6.0451 | 7.4325 |
-| tc | tc_ppm | 31.637 | 14.975 | 19.476 | 14.477 | 25.343 | 10.861 |
-| tc | vcore_tc_ppm | 31.638 | 14.98 | 19.476 | 14.48 | 25.346 | 10.862 |
+| tc | tc_ppm | 31.639 | 14.971 | 19.48 | 14.48 | 25.346 | 10.864 |
+| tc | vcore_tc_ppm | 31.641 | 14.976 | 19.481 | 14.484 | 25.349 | 10.859 |
 | tc | vref_cold_v | 0.70696 | 0.70027 | 0.70419 | 0.70315 | 0.7055 | 0.70199 |
 | tc | vref_hot_v | 0.70976 | 0.6996 | 0.70567 | 0.70387 | 0.70765 | 0.70213 |
 | tc | vbe_slope_mv_per_c | -1.3135 | -1.3435 | -1.3136 | -1.3432 | -1.3429 | -1.314 |
-| noise | vn_uvrms | 0.93021 | 10.515 | 1.0866 | 1.3397 | 1.1502 | 9.2132 |
-| noise | vn_density_1hz_nv | 123.75 | 3696 | 189.62 | 233.49 | 153.77 | 3039.5 |
+| noise | vn_uvrms | 0.93021 | 10.515 | 1.0866 | 1.3396 | 1.1502 | 9.2132 |
+| noise | vn_density_1hz_nv | 123.75 | 3696 | 189.64 | 233.48 | 153.77 | 3039.5 |
 | psrr | psrr_db | 56.89 | 56.18 | 57.07 | 56.04 | 54.85 | 57.81 |
-| psrr | psrr_worst_hz | 1e-06 | 1.58e-06 | 1e-06 | 1e-06 | 1e-06 | 1.58e-06 |
+| psrr | psrr_worst_hz | 1e-06 | 1.58e-06 | 1e-06 | 1e-06 | 1e-06 | 1.26e-06 |
 | psrr | psrr_ac_low_db | 56.89 | 56.18 | 57.07 | 56.04 | 54.85 | 57.81 |
-| psrr | psrr_dc_db | 56.88 | 56.18 | 57.07 | 56.03 | 54.83 | 58.62 |
-| psrr | line_mv_per_v | 1.4314 | 1.552 | 1.4015 | 1.5793 | 1.8141 | 1.1719 |
-| startup | vcore_v | 0.70696 | 0.69959 | 0.70397 | 0.70262 | 0.7055 | 0.70212 |
+| psrr | psrr_dc_db | 56.89 | 56.18 | 57.08 | 56.03 | 54.83 | 58.62 |
+| psrr | line_mv_per_v | 1.4313 | 1.5521 | 1.4003 | 1.5791 | 1.814 | 1.1723 |
+| startup | vcore_v | 0.70696 | 0.6996 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
 | startup | iq_avg | -4.9436e-06 | -9.1138e-06 | -5.8574e-06 | -7.2686e-06 | -6.0451e-06 | -7.4325e-06 |
 | startup | iq_ua | 4.9436 | 9.1138 | 5.8574 | 7.2686 | 6.0451 | 7.4325 |
 | startup | nb_v | 0.62832 | 0.42505 | 0.54155 | 0.55039 | 0.63537 | 0.41442 |
 | settle | vref_final | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
 | settle | vdiv_final | 0.50045 | 0.38024 | 0.45914 | 0.45321 | 0.49522 | 0.38801 |
-| settle | settle_us | 6.4221 | 2.447 | 6.1676 | 2.4036 | 4.7712 | 4.2414 |
+| settle | settle_us | 6.4158 | 2.4408 | 6.164 | 2.4003 | 4.7678 | 4.232 |
 | settle | vdiv_settle_us | 0 | 0 | 0 | 0 | 0.19155 | 0 |
-| settle | switch_peak_ua | 14.621 | 8.6647 | 11.816 | 12.457 | 13.41 | 9.5217 |
-| settle | slew_us | 3.05 | 0.03 | 2.51 | 0.19 | 1.93 | 0.71 |
-| itap | track_pct | 0.01081 | 0.05201 | 0.01907 | 0.01745 | 0.1038 | 0.1164 |
+| settle | switch_peak_ua | 14.638 | 8.6684 | 11.82 | 12.462 | 13.416 | 9.5249 |
+| settle | slew_us | 3.05 | 0.03 | 2.51 | 0.19 | 1.93 | 0.69 |
+| itap | track_pct | 0.01081 | 0.05198 | 0.01907 | 0.01745 | 0.1038 | 0.1164 |
 | itap | ib_ua | 0.38041 | 0.70115 | 0.45073 | 0.55938 | 0.46603 | 0.57116 |
 | itap | inpn_ua | 0.72775 | 1.3473 | 0.86686 | 1.0644 | 0.87816 | 1.1065 |
-| pins | vref_normal_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70215 |
+| pins | vref_normal_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
 | pins | vcore_normal_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
-| pins | byp_shift_pct | 3.1215e-05 | 1.0624e-05 | 1.7812e-05 | 2.238e-05 | 3.1212e-05 | 0.002548 |
-| pins | itap_shift_pct | 2.5599e-06 | 2.5996e-05 | 1.1313e-05 | 2.7191e-05 | 3.8428e-06 | 1.6938e-05 |
-| pins | leak_shift_pct | 3.1227e-05 | 1.0636e-05 | 1.782e-05 | 2.238e-05 | 3.1218e-05 | 0.002548 |
-| pins | vref_minus_vcore_mv | -0.00022076 | -7.4409e-05 | -0.00012544 | -0.00015725 | -0.00022025 | 0.017891 |
-| pins | filter_current | 6.9312e-23 | 2.3021e-18 | 1.084e-20 | 1.3589e-20 | 6.9149e-23 | 5.5366e-16 |
+| pins | byp_shift_pct | 4.2282e-05 | 1.0072e-06 | 1.8048e-05 | 5e-05 | 3.9745e-05 | 5.907e-07 |
+| pins | itap_shift_pct | 4.6678e-06 | 3.3954e-06 | 2.8054e-05 | 5.016e-05 | 1.6219e-05 | 9.5297e-07 |
+| pins | leak_shift_pct | 4.2294e-05 | 1.0089e-06 | 1.8057e-05 | 4.9996e-05 | 3.9749e-05 | 5.9444e-07 |
+| pins | vref_minus_vcore_mv | -0.000299 | -7.0581e-06 | -0.00012712 | -0.00035128 | -0.00028043 | 4.1738e-06 |
+| pins | filter_current | 9.3875e-23 | 2.1837e-19 | 1.0985e-20 | 3.0356e-20 | 8.8043e-23 | 1.2913e-19 |
 | pins | filter_resistance | 3.1776e+15 | 3.1788e+10 | 1.154e+13 | 1.154e+13 | 3.1776e+15 | 3.1788e+10 |
-| pins | leak_times_rf_mv | 0.00022025 | 7.3179e-05 | 0.00012509 | 0.00015681 | 0.00021973 | 0.0176 |
+| pins | leak_times_rf_mv | 0.0002983 | 6.9414e-06 | 0.00012676 | 0.0003503 | 0.00027977 | 4.1048e-06 |
 | loops | bias_loop_gain | 0.37949 | 0.37079 | 0.37175 | 0.37855 | 0.39002 | 0.36257 |
 | loops | degeneration | 1.2073e+05 | 1.0105e+05 | 1.2159e+05 | 99497 | 98793 | 1.2349e+05 |
-| loops | pm_deg | 76.2 to 89.14 | 75.2 to 89.24 | 76.25 to 89.47 | 75.01 to 89.09 | 74.98 to 91.99 | 76.27 to 88.83 |
+| loops | pm_deg | 76.2 to 109.9 | 75.2 to 112.2 | 76.25 to 110.5 | 75.01 to 112.4 | 74.98 to 117.3 | 76.27 to 109.3 |
 | loops | cell1_crossover_hz | 2.5e+05 | 3.57e+05 | 2.506e+05 | 3.62e+05 | 3.568e+05 | 2.492e+05 |
 | loops | cell1_dc_gain_db | 57.73 | 55.34 | 57.3 | 56.82 | 57.26 | 55.71 |
 | loops | cell2_crossover_hz | 2.877e+05 | 3.92e+05 | 2.857e+05 | 4.053e+05 | 4.025e+05 | 2.794e+05 |
 | loops | cell2_dc_gain_db | 58.13 | 55.93 | 57.75 | 57.32 | 57.71 | 56.23 |
-| loops | cell3_crossover_hz | 2.993e+06 | 3.399e+06 | 2.945e+06 | 3.597e+06 | 3.602e+06 | 2.808e+06 |
+| loops | cell3_crossover_hz | 3.021e+06 | 3.432e+06 | 2.972e+06 | 3.631e+06 | 3.637e+06 | 2.833e+06 |
 | loops | cell3_dc_gain_db | 52.67 | 51.1 | 52.45 | 52.15 | 52.37 | 51.28 |
-| loops | cell3_read_crossover_hz | 60680 | 78770 | 60590 | 80700 | 80170 | 59700 |
+| loops | cell3_read_crossover_hz | 87000 | 1.289e+05 | 87670 | 1.294e+05 | 1.388e+05 | 86220 |
 | loops | cell3_read_dc_gain_db | 52.55 | 51.02 | 52.33 | 52.06 | 52.28 | 51.18 |
-| restart | vcore_v | 0.70696 | 0.69959 | 0.70397 | 0.70262 | 0.7055 | 0.70212 |
-| restart | restart_us | 0.072124 | 0.12308 | 0.092919 | 0.091509 | 0.11621 | 0.085365 |
+| restart | vcore_v | 0.70696 | 0.6996 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
+| restart | restart_us | 0.07213 | 0.12291 | 0.092456 | 0.091366 | 0.12156 | 0.085164 |
 | readout | vref_normal_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70215 |
-| readout | read_us | 18.882 | 12.294 | 17.256 | 13.543 | 15.367 | 15.48 |
-| readout | read_err_pct | 0.0026792 | 0.0017633 | 0.0026869 | 0.0021969 | 0.0023353 | 0.0046272 |
-| modes | vref_normal_a_v | 0.70696 | 0.69961 | 0.70397 | run failed | 0.7055 | 0.70215 |
-| modes | vref_normal_b_v | 0.70696 | 0.69961 | 0.70397 | run failed | 0.7055 | 0.70215 |
-| modes | exit_shift_pct | 0.005093 to 0.0121 | 0.002354 to 0.004608 | 0.004318 to 0.008481 | run failed | 0.003973 to 0.01058 | 0.005943 to 0.008526 |
-| modes | exit_vref_v | 0.70688 to 0.70693 | 0.69957 to 0.69959 | 0.70391 to 0.70394 | run failed | 0.70542 to 0.70547 | 0.70209 to 0.70211 |
-| modes | exit_vcore_v | 0.70696 | 0.69961 | 0.70397 | run failed | 0.7055 | 0.70213 |
-| modes | read_to_tap_vcore_min_v | 0.68462 | 0.68079 | 0.6838 | run failed | 0.69001 | 0.67749 |
-| modes | tap_to_normal_vcore_min_v | 0.70497 | 0.69629 | 0.70165 | run failed | 0.70332 | 0.69914 |
-| modes | read_to_normal_vcore_min_v | 0.68484 | 0.67972 | 0.68327 | run failed | 0.69105 | 0.67606 |
-| dip | vref_normal_a_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70215 |
-| dip | vref_normal_b_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70215 |
+| readout | read_us | 27.325 | 21.5 | 26.443 | 21.474 | 24.221 | 25.542 |
+| readout | read_err_pct | 0.0082901 | 0.0057761 | 0.0084341 | 0.0070135 | 0.0081633 | 0.0090884 |
+| modes | vref_normal_a_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
+| modes | vref_normal_b_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
+| modes | exit_shift_pct | 0.003263 to 0.003438 | 0.0001862 to 0.0003559 | 0.00296 to 0.003114 | 0.0009254 to 0.001138 | 0.002808 to 0.003053 | 0.0005813 to 0.0007044 |
+| modes | exit_vref_v | 0.70694 to 0.70694 | 0.69961 to 0.69961 | 0.70395 to 0.70395 | 0.70261 to 0.70261 | 0.70548 to 0.70548 | 0.70213 |
+| modes | exit_vcore_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
+| modes | read_to_tap_vcore_min_v | 0.70692 | 0.69905 | 0.70391 | 0.70233 | 0.70547 | 0.70133 |
+| modes | tap_to_normal_vcore_min_v | 0.70496 | 0.69628 | 0.70165 | 0.69997 | 0.70331 | 0.69913 |
+| modes | read_to_normal_vcore_min_v | 0.70679 | 0.6994 | 0.70381 | 0.70239 | 0.70528 | 0.70197 |
+| dip | vref_normal_a_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
+| dip | vref_normal_b_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
 | dip | dip_vcore_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
-| dip | dip_vref_v | 0.66035 to 0.69355 | 0.35114 to 0.69113 | 0.56798 to 0.69528 | 0.56036 to 0.6922 | 0.65121 to 0.68976 | 0.37208 to 0.69491 |
+| dip | dip_vref_v | 0.66032 to 0.69353 | 0.35158 to 0.69113 | 0.56797 to 0.69527 | 0.56034 to 0.69219 | 0.65118 to 0.68974 | 0.37451 to 0.69489 |

@@ -90,14 +90,16 @@ to 10 ns let the same sample run through (13.8 s for the run), so the bench now 
 
 ## Mode and dip transients stopped at the isolbox
 
-The modes bench at fast and the dip bench at slow stopped on 'timestep too small'. Both stopped
+The modes bench at fast and the dip bench at slow stopped on 'timestep too small', and so did the
+modes bench at tt with bcs passives in the first crossings run, even with 10 ns steps. Both stopped
 where the isolbox under the bypass NMOS, whose p-well is on VREF and whose isolation is on VCORE,
 was forward-biased: entering mode 11 drags VCORE down while VREF holds on C_F, and a dip to 0 V
 does the same. The kit's diode model of that junction has a step in its sidewall charge (about
 8e-17 C, at 0.40 V forward at -20 C and 0.28 V at 105 C), and the step control could not pass it.
 On the diode alone the charge is smooth with cjsw=0. The modes bench holds its steps to 10 ns, as
 the readout bench does, and the dip bench, where only a few nA move VCORE during the dip, takes
-steps of up to 100 ns. Steps of 5 to 50 ns still stopped there at slow.
+steps of up to 100 ns. Steps of 5 to 50 ns still stopped there at slow. The cause at mode changes
+was removed in the circuit (next entry), and the step limits stay.
 
 ## LDO load kept its bias through a dip
 
