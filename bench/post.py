@@ -221,19 +221,23 @@ def readout(folder):
 # Mode exits of the modes deck, and the time each copy is read after its last change
 READ_EXIT = 100e-6
 TAP_EXIT = 150e-6
+SEQUENCE_START = 50e-6
+SEQUENCE_EXIT = 530e-6
 HOLD = 50e-6
 
 
 def modes(folder):
     log = run_log(folder)
     real_op(log)
-    run = data(folder, "modes.dat", ["vref_a", "vcore_a", "vref_b", "vcore_b"])
+    run = data(folder, "modes.dat", ["vref_a", "vcore_a", "vref_b", "vcore_b", "vref_c", "vcore_c"])
     time = run["scale"]
 
-    # Copy A leaves the read mode for the tap and then for normal mode, copy B goes straight to normal
+    # Copy A leaves the read mode for the tap and then for normal mode, copy B goes straight to
+    # normal, and copy C runs through every other change
     copies = (
         ("a", TAP_EXIT, (("read_to_tap", READ_EXIT, TAP_EXIT), ("tap_to_normal", TAP_EXIT, TAP_EXIT + HOLD))),
         ("b", READ_EXIT, (("read_to_normal", READ_EXIT, READ_EXIT + HOLD),)),
+        ("c", SEQUENCE_EXIT, (("sequence", SEQUENCE_START, SEQUENCE_EXIT + HOLD),)),
     )
     for copy, last, exits in copies:
         reference = printed(log, f"vref_normal_{copy}_v")

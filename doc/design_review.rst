@@ -118,9 +118,10 @@ rows S1 to S8 from the second.
      - high
      - Removed with the boost (S3). Nothing that stays switched between modes swings a large
        capacitance on VCORE.
-     - ``modes`` at every corner runs 10-11-01-00 and 10-11-00 from power-up; row ``mode_exit``
-       holds VREF 50 us after the last change within 0.1 % of its normal-mode value, and the post
-       prints the lowest VCORE after each exit.
+     - ``modes`` at every corner runs 10-11-01-00 and 10-11-00 from power-up, and a third copy
+       through every other change between the four modes; row ``mode_exit`` holds VREF 50 us
+       after each copy's last change within 0.1 % of its normal-mode value, and the post prints
+       the lowest VCORE after each exit.
    * - S5
      - A supply dip through zero collapses VCORE, turns the filter PMOS on with VREF as its source
        and leaves VREF near one threshold above VCORE. A 20 us dip to 0 V at typical left VREF at

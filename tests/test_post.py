@@ -51,21 +51,21 @@ def test_dip_fails_without_its_data(tmp_path):
 
 
 def test_modes_fails_on_a_short_run(tmp_path):
-    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\nvref_normal_b_v = 0.7\n")
-    rows = [f" {t:.6e}  0.7  {t:.6e}  0.7  {t:.6e}  0.7  {t:.6e}  0.7" for t in np.linspace(0, 100e-6, 11)]
+    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\nvref_normal_b_v = 0.7\nvref_normal_c_v = 0.7\n")
+    rows = [" ".join(f"{t:.6e} 0.7" for _ in range(6)) for t in np.linspace(0, 200e-6, 21)]
     (tmp_path / "modes.dat").write_text("\n".join(rows) + "\n")
     with pytest.raises(SystemExit):
         post.modes(tmp_path)
 
 
 def test_modes_known_shift(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\nvref_normal_b_v = 0.7\n")
-    time = np.linspace(0, 200e-6, 201)
-    vref_a = np.where(time > 150e-6, 0.7007, 0.7)
-    vref_b = np.where(time > 100e-6, 0.6986, 0.7)
-    rows = [f" {t:.6e}  {a}  {t:.6e}  0.7  {t:.6e}  {b}  {t:.6e}  0.7" for t, a, b in zip(time, vref_a, vref_b)]
+    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\nvref_normal_b_v = 0.7\nvref_normal_c_v = 0.7\n")
+    time = np.linspace(0, 580e-6, 581)
+    vrefs = (np.where(time > 150e-6, 0.7007, 0.7), np.where(time > 100e-6, 0.6986, 0.7),
+             np.where(time > 530e-6, 0.70035, 0.7))
+    rows = [" ".join(f"{t:.6e} {v[k]} {t:.6e} 0.7" for v in vrefs) for k, t in enumerate(time)]
     (tmp_path / "modes.dat").write_text("\n".join(rows) + "\n")
     post.modes(tmp_path)
     shifts = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
               if line.startswith("exit_shift_pct")]
-    assert shifts == pytest.approx([0.1, 0.2], rel=1e-3)
+    assert shifts == pytest.approx([0.1, 0.2, 0.05], rel=1e-3)
