@@ -89,7 +89,7 @@ worst corner is given. Rows with mismatch run 40 seeded samples at typical.
 | VREF read on TEST in mode 11 | at most 0.1 % | 0.0097 % | slow |
 | The same, 40 mismatch samples | at most 0.1 % | 0.0079 % | typical |
 | TEST settling in mode 11, 50 pF and 1 Gohm | at most 50 us | 29.5 us | slow |
-| VREF 50 us after the last mode change (10-11-01-00, 10-11-00, and every other change in one sequence) | at most 0.1 % | 0.0068 % | slow |
+| VREF 50 us after the last mode change (10-11-01-00, 10-11-00, and every other change in one sequence) | at most 0.1 % | 0.0067 % | slow |
 | VCORE 300 us after a 20 us dip to 0.6 V and to 0 V | 0.63 to 0.77 V | met | every corner |
 
 The rows from the read-out on are our own, as are the start-up from a stopped loop and the tap
