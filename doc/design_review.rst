@@ -128,15 +128,17 @@ rows S1 to S8 from the second.
        0.5686 V 300 us later. Only the cut-off current recharges it afterwards.
      - medium
      - No circuit change within the specification. After any power-up or dip below about 1 V the
-       system sets TM_BYP for 50 us, as the README states.
+       system sets TM_BYP for 50 us, as the README states. The dip bench shows that a dip to
+       0.6 V also leaves VREF 9 mV low at typical (0.6930 V against 0.7024 V), so the rule covers
+       it too.
      - ``dip`` at every corner (20 us dips to 0.6 V and to 0 V), row ``dip`` on VCORE 300 us after
        the dip; VREF after the dip is printed.
    * - S6
      - The start-up latch was thought to be armed at power-up only, so a dip that stops the bias
        loop with VDD up would not recover.
      - none
-     - The latch's Y node follows VDD down and re-arms it. Dips of 0 to 0.9 V recovered VCORE
-       within 5 us of the dip's end.
+     - The latch's Y node follows VDD down and re-arms it. In the review's own runs, dips to 0.9,
+       0.8, 0.7, 0.6 and 0 V at typical and slow recovered VCORE within 5 us of the dip's end.
      - ``dip`` and ``restart`` at every corner.
    * - S7
      - The corners had been run only at the three corners of the specification, not at the
