@@ -37,7 +37,7 @@ Every row was met at every crossing.
 | `restart` | at least 0.63, at most 0.77 V | 0.70696 met | 0.6996 met | 0.70397 met | 0.70262 met | 0.7055 met | 0.70213 met |
 | `read_error` | at most 0.1 % | 0.0082901 met | 0.0057761 met | 0.0084341 met | 0.0070135 met | 0.0081633 met | 0.0090884 met |
 | `read_settle` | at most 50 us | 27.325 met | 21.5 met | 26.443 met | 21.474 met | 24.221 met | 25.542 met |
-| `mode_exit` | at most 0.1 % | 0.003438 met | 0.0003559 met | 0.003114 met | 0.001138 met | 0.003053 met | 0.0007044 met |
+| `mode_exit` | at most 0.1 % | 0.00407 met | 0.002484 met | 0.003091 met | 0.003525 met | 0.003033 met | 0.004675 met |
 | `dip` | at least 0.63, at most 0.77 V | 0.70696 met | 0.69961 met | 0.70397 met | 0.70262 met | 0.7055 met | 0.70213 met |
 
 The specification holds `iq`, `tc_stretch` and `main_typical` at the typical corner only. They are judged at every crossing here as well, because `--corner` replaces each row's own corners.
@@ -110,12 +110,14 @@ Every figure that each bench printed, as `signoff sim` reported it. Where a benc
 | readout | read_err_pct | 0.0082901 | 0.0057761 | 0.0084341 | 0.0070135 | 0.0081633 | 0.0090884 |
 | modes | vref_normal_a_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
 | modes | vref_normal_b_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
-| modes | exit_shift_pct | 0.003263 to 0.003438 | 0.0001862 to 0.0003559 | 0.00296 to 0.003114 | 0.0009254 to 0.001138 | 0.002808 to 0.003053 | 0.0005813 to 0.0007044 |
-| modes | exit_vref_v | 0.70694 to 0.70694 | 0.69961 to 0.69961 | 0.70395 to 0.70395 | 0.70261 to 0.70261 | 0.70548 to 0.70548 | 0.70213 |
+| modes | vref_normal_c_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
+| modes | exit_shift_pct | 0.003279 to 0.00407 | 0.0001829 to 0.002484 | 0.002662 to 0.003091 | 0.000902 to 0.003525 | 0.0001222 to 0.003033 | 0.0005703 to 0.004675 |
+| modes | exit_vref_v | 0.70694 to 0.70699 | 0.69961 to 0.69962 | 0.70395 to 0.70399 | 0.70261 to 0.70264 | 0.70548 to 0.7055 | 0.70213 to 0.70217 |
 | modes | exit_vcore_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
 | modes | read_to_tap_vcore_min_v | 0.70692 | 0.69905 | 0.70391 | 0.70233 | 0.70547 | 0.70133 |
 | modes | tap_to_normal_vcore_min_v | 0.70496 | 0.69628 | 0.70165 | 0.69997 | 0.70331 | 0.69913 |
-| modes | read_to_normal_vcore_min_v | 0.70679 | 0.6994 | 0.70381 | 0.70239 | 0.70528 | 0.70197 |
+| modes | read_to_normal_vcore_min_v | 0.70679 | 0.6994 | 0.70381 | 0.7024 | 0.70528 | 0.70197 |
+| modes | sequence_vcore_min_v | 0.66145 | 0.65868 | 0.6573 | 0.64464 | 0.64028 | 0.66541 |
 | dip | vref_normal_a_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
 | dip | vref_normal_b_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
 | dip | dip_vcore_v | 0.70696 | 0.69961 | 0.70397 | 0.70262 | 0.7055 | 0.70213 |
