@@ -68,9 +68,11 @@ let vref_normal_c_v = v(vref_c)
 print vref_normal_a_v vref_normal_b_v vref_normal_c_v
 
 save v(vref_a) v(xa.vcore) v(vref_b) v(xb.vcore) v(vref_c) v(xc.vcore)
-* Steps held to 10 ns. Entering mode 11 drags VCORE to near zero within a nanosecond while VREF
-* holds on C_F, and the isolbox junction between them crosses a step in the kit's sidewall charge
-* (0.28 V forward at 105 C). With 20 ns steps the fast run stopped there on 'timestep too small'.
+* Steps held to 10 ns. Before the read path had its 50 kohm, entering mode 11 dragged VCORE to near
+* zero within a nanosecond while VREF held on C_F, the isolbox junction between them crossed a step
+* in the kit's sidewall charge (0.28 V forward at 105 C), and with 20 ns steps the fast run stopped
+* there on 'timestep too small'. The limit was kept after the resistor went in; whether the deck now
+* runs with longer steps has not been tried.
 tran 20n 580u 0 10n
 wrdata modes.dat v(vref_a) v(xa.vcore) v(vref_b) v(xb.vcore) v(vref_c) v(xc.vcore)
 .endc

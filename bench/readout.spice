@@ -25,8 +25,10 @@ ctest test 0 50p
 op
 let vref_normal_v = v(vref)
 print vref_normal_v
-* Steps held to 10 ns: the read switch dumps the meter's 50 pF onto VCORE, and with free steps
-* some mismatch samples stopped on 'timestep too small' at the npn.
+* Steps held to 10 ns. Before the read path had its 50 kohm, the read switch put the meter's
+* uncharged 50 pF straight onto VCORE, and with free steps a mismatch sample stopped on 'timestep
+* too small' at the npn. The limit was kept after the resistor went in; whether the deck now runs
+* with free steps has not been tried.
 tran 20n 200u 0 10n
 wrdata readout.dat v(test) v(vref) v(xdut.vcore)
 .endc

@@ -53,7 +53,7 @@ xtapsw TEST TAPB TAPD VDD sg13_hv_pmos w=4u l=0.4u
 * VCORE when mode 11 begins to about 14 uA. Without it VCORE fell to near zero within nanoseconds,
 * with VREF held on C_F, and forward-biased the isolbox under the bypass by 0.3 V or more.
 * The meter of 1 Gohm or more draws under 1 nA, so the resistor costs under 0.05 mV.
-* The switch is small, because its resistance (about 10 kohm by estimate) is in series with it.
+* The switch can be small: its resistance (about 10 kohm by estimate) adds to the 50 kohm in series.
 * The PMOS well is at VDD because the tester may hold TEST above VCORE in mode 01.
 xreadn VCORE READ READD VSS sg13_hv_nmos w=2u l=0.45u
 xreadp VCORE READB READD VDD sg13_hv_pmos w=4u l=0.4u
