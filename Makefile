@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes dip
 
-.PHONY: all setup run test pytest signoff clean
+.PHONY: all setup run test pytest signoff clean layout plots
 
 all: test
 
@@ -15,15 +15,27 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# The drawn core: ctat and ptat from the kit's PCells, with KLayout's Python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/core.py build/layout
+
+# Pictures of the drawn cells for the documentation (committed)
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ctat.gds doc/ctat_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ptat.gds doc/ptat_layout.png
+
 # Every bench once at the typical corner, without mismatch, then the table of rows
-run: setup
+run: setup layout
 	signoff sim signoff/rebref.toml $(BENCHES) --corner typical --samples 0 --out build/run
 	cat build/run/spec/table.md
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
@@ -41,7 +53,7 @@ CROSSINGS := slow_vdd_high fast_vdd_low typical_wcs typical_bcs slow_bcs fast_wc
 # One run a crossing, so that signoff judges every row there on its own. signoff exits 1 on a
 # missed row, so its status is dropped to let every crossing run, and crossings/report.py fails
 # instead when a log, a table or a run is missing or failed.
-crossings: setup
+crossings: setup layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \

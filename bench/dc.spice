@@ -27,7 +27,7 @@ let vref_v = v(vref)
 let vcore_v = v(xdut.vcore)
 let vdiv_v = v(xdut.vdiv)
 let vbe_v = v(xdut.vbe)
-let tail1_v = v(vdd) - v(xdut.xptat.xc1.xcell.tail)
+let tail1_v = v(vdd) - v(xdut.xptat.xc1_xcell_tail)
 let iq_ua = -i(vdd) * 1e6
 print vref_v vcore_v vdiv_v vbe_v tail1_v iq_ua
 .endc

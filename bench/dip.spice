@@ -35,11 +35,11 @@ let vref_normal_b_v = v(vref_b)
 print vref_normal_a_v vref_normal_b_v
 
 save v(xa.vcore) v(vref_a) v(xb.vcore) v(vref_b)
-* Steps of up to 100 ns. The isolbox junction between VREF and VCORE meets a step of about 1e-16 C
+* Steps of up to 200 ns. The isolbox junction between VREF and VCORE meets a step of about 1e-16 C
 * in the kit's sidewall charge (0.40 V forward at -20 C), and while VCORE creeps up during the dip
-* only a few nA drive it, so by our estimate a step much under 20 ns has no solution there. With
-* steps of 5 to 50 ns the slow run stopped on 'timestep too small'.
-tran 100n 332u
+* only a few nA drive it, so a short step has no solution there. With the extracted core the slow
+* run stopped on 'timestep too small' at 28.8 us with steps of 20, 50 and 100 ns.
+tran 200n 332u
 wrdata dip.dat v(xa.vcore) v(vref_a) v(xb.vcore) v(vref_b)
 .endc
 .end

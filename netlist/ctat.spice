@@ -46,7 +46,5 @@ xr33 L32 L33 VSS rhigh w=0.5u l=143u
 xr34 L33 L34 VSS rhigh w=0.5u l=143u
 xr35 L34 VSS VSS rhigh w=0.5u l=143u
 
-* Wire loads
-xwvbe VBE VSS cparasitic c=20f
-xwvdiv VDIV VSS cparasitic c=20f
+* Drawn (layout/core.py): wire capacitance comes from extraction, so no estimated loads here
 .ends ctat

@@ -6,7 +6,7 @@
 * centroid. The counts go in m on the kit's device, whose mismatch sigma the kit scales by
 * 1/sqrt(m*W*L), so a side of m units gets the spread of the whole side in one draw.
 .subckt ptat_cell VDD VSS PB IN OUT FB tails=1 inputs=4 outputs=13 wpair=7.5u lpair=3u
-+ diodes=2 mirrors=1 wmirror=20u lmirror=6u well=80f
++ diodes=2 mirrors=1 wmirror=20u lmirror=6u
 
 * Tail, copies of the 8u/8u bias unit
 xt TAIL PB VDD VDD sg13_hv_pmos w=8u l=8u m={tails}
@@ -19,9 +19,6 @@ xm2 OUT FB TAIL TAIL sg13_hv_pmos w={wpair} l={lpair} m={outputs}
 * Mirror, diode on the IN side
 xn1 D1 D1 VSS VSS sg13_hv_nmos w={wmirror} l={lmirror} m={diodes}
 xn2 OUT D1 VSS VSS sg13_hv_nmos w={wmirror} l={lmirror} m={mirrors}
-
-* n-well to substrate
-xwwell TAIL VSS cparasitic c={well}
 .ends ptat_cell
 
 * Cells 1 and 2, 0.5 uA tail
@@ -32,18 +29,17 @@ xwwell TAIL VSS cparasitic c={well}
 .subckt ptat_stage VDD VSS PB IN OUT FB
 xcell VDD VSS PB IN OUT FB ptat_cell
 xcomp OUT VSS cap_cmim w=30u l=30u
-xwout OUT VSS cparasitic c=20f
 .ends ptat_stage
 
 * Cell 3, seven bias units for 3.5 uA (2.6 uA at slow) to slew the 40 pF bypass load
 * Pair 7:50 units of 25u/2u and mirror 7:7 of 17u/3u, so K = 7.14 and the cell sinks the whole tail.
 .subckt ptat_last VDD VSS PB IN OUT FB
 xcell VDD VSS PB IN OUT FB ptat_cell tails=7 inputs=7 outputs=50 wpair=25u lpair=2u
-+ diodes=7 mirrors=7 wmirror=17u lmirror=3u well=350f
-xwout OUT VSS cparasitic c=30f
++ diodes=7 mirrors=7 wmirror=17u lmirror=3u
 .ends ptat_last
 
 * Stack, each follower closed at its own feedback gate
+* Drawn (layout/core.py): wire capacitance comes from extraction, so no estimated loads here
 .subckt ptat VDD VSS PB VDIV VCORE
 xc1 VDD VSS PB VDIV N1 N1 ptat_stage
 xc2 VDD VSS PB N1 N2 N2 ptat_stage

@@ -1,0 +1,19 @@
+* rebref CTAT branch alone: VBE, the ladder tap VDIV and the ladder's ratio k/N
+* The branch is fed from the bias block's PB, as in the whole reference, and its tap is loaded
+* by the input gates of PTAT cell 1, which at DC draw nothing.
+.include ../netlist/bias.spice
+
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+xbias vdd 0 pb nb bias
+xdut vdd 0 pb vbe vdiv ctat
+
+.control
+op
+let vbe_v = v(vbe)
+let vdiv_v = v(vdiv)
+let ratio = v(vdiv) / v(vbe)
+print vbe_v vdiv_v ratio
+.endc
+.end

@@ -1,0 +1,417 @@
+"""Draws the rebref core, ctat and ptat, from the kit's PCells (python layout/core.py OUTDIR)."""
+
+import os
+import sys
+
+PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
+sys.path[:0] = [PDK + "/libs.tech/klayout/python",
+                PDK + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+from centroid import unit_positions, grid_positions  # noqa: E402
+
+# Layers of the kit (sg13g2.map)
+L = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
+TXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+VIA = 0.19      # Via1 to Via4 cut (V1.a to V4.a)
+PAD = 0.40      # landing pad of one cut on each metal: 0.105 enclosure, 0.16 um2 (Mn.d 0.144)
+TRACK_W = 0.30  # Metal2 track width (M2.a 0.20)
+TRACK_P = 0.80  # track pitch: 0.50 space (M2.b 0.21)
+GAP = 0.80      # Activ gap between units of a row (leaves 0.70 between via pads)
+TIE_GAP = 1.00  # Activ of a unit to Activ of the row's tie strip
+TIE_W = 1.00    # tie strip height (an ntap1 of 1 um, NBL.a)
+
+
+class Block:
+
+    def __init__(self, layout, name):
+        self.ly = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name):
+        return self.ly.layer(*L[name])
+
+    def rect(self, layer, x0, y0, x1, y1, cell=None):
+        cell = cell or self.cell
+        cell.shapes(self.layer(layer)).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def via(self, x, y, bottom, top, cell=None):
+        """One cut of each via from metal `bottom` up to metal `top`, with square pads."""
+        i0, i1 = METALS.index(bottom), METALS.index(top)
+        for i in range(i0, i1 + 1):
+            self.rect(METALS[i], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2, cell)
+        for i in range(i0, i1):
+            self.rect(VIAS[i], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2, cell)
+
+    def pcell(self, name, params, cell=None, x=0.0, y=0.0, rot=0, mirror=False):
+        pc = self.ly.create_cell(name, "SG13_dev", params)
+        cell = cell or self.cell
+        cell.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(rot, mirror, x, y)))
+        return pc
+
+    def label(self, metal, net, x, y, size=0.2):
+        h = size / 2
+        self.cell.shapes(self.ly.layer(*PIN[metal])).insert(db.DBox(x - h, y - h, x + h, y + h))
+        self.cell.shapes(self.ly.layer(*TXT[metal])).insert(db.DText(net, db.DTrans(x, y)))
+
+
+def mos_row(blk, name, kind, w, l, pattern, roles, tracks, ng=1):
+    """A row of equal MOS units in a cell of its own.
+
+    pattern has one letter a unit ("D" for a dummy), roles maps a letter to its (gate, drain)
+    nets, and tracks lists the nets of the Metal2 tracks over the row, nearest first. Sources
+    run down to the tie strip, which is the source net. With ng = 2 the drain is the middle
+    stripe and the two gates are joined in poly over it.
+    """
+    cell = blk.ly.create_cell(name)
+    fp = l + 0.38                                  # finger pitch
+    aw = ng * l + (ng - 1) * 0.38 + 0.68           # Activ of one unit
+    pitch = aw + GAP
+    width = len(pattern) * pitch - GAP
+    pc = "pmosHV" if kind == "pmos" else "nmosHV"
+    track_y = {net: w + 1.40 + k * TRACK_P for k, net in enumerate(tracks)}
+    for k, role in enumerate(pattern):
+        x = k * pitch
+        blk.pcell(pc, {"w": f"{w * ng}u", "l": f"{l}u", "ng": f"{ng}"}, cell, x, 0)
+        stripes = [x + 0.15 + j * fp for j in range(ng + 1)]
+        sources, drains = stripes[0::2], stripes[1::2]
+        xg0, xg1 = x + 0.34, x + 0.34 + l
+
+        # gate contact over the Activ
+        for j in range(ng):
+            blk.rect("GatPoly", xg0 + j * fp, w, xg1 + j * fp, w + 0.62, cell)
+        if ng > 1:
+            blk.rect("GatPoly", xg0, w + 0.20, xg1 + (ng - 1) * fp, w + 0.62, cell)
+        cx = xg0 + 0.12
+        while cx + 0.16 <= xg1 - 0.12 + 1e-9:
+            blk.rect("Cont", cx, w + 0.38, cx + 0.16, w + 0.54, cell)
+            cx += 0.36
+        blk.rect("Metal1", xg0 + 0.10, w + 0.33, xg1 - 0.10, w + 0.59, cell)
+
+        # sources down to the tie strip
+        for xs in sources:
+            blk.rect("Metal1", xs - 0.08, -TIE_GAP - 0.3, xs + 0.08, 0.1, cell)
+        if role == "D":
+            for xs in stripes:
+                blk.rect("Metal1", xs - 0.08, w - 0.1, xs + 0.08, w + 0.59, cell)
+            blk.rect("Metal1", x + 0.07, w + 0.33, x + aw - 0.07, w + 0.59, cell)
+            continue
+
+        # drain and gate up to their tracks
+        gate, drain = roles[role]
+        yd, yg = track_y[drain], track_y[gate]
+        xd = drains[-1]
+        for xs in drains:
+            blk.rect("Metal1", xs - 0.08, w - 0.1, xs + 0.08, yd, cell)
+            blk.via(xs, yd, "Metal1", "Metal2", cell)
+        xgc = (xg0 + xg1) / 2
+        blk.rect("Metal1", xgc - 0.10, w + 0.33, xgc + 0.10, yg, cell)
+        blk.via(xgc, yg, "Metal1", "Metal2", cell)
+
+    # tracks
+    for net, y in track_y.items():
+        blk.rect("Metal2", -0.5, y - TRACK_W / 2, width + 0.5, y + TRACK_W / 2, cell)
+
+    # tie strip, also the source bus
+    ty0 = -TIE_GAP - TIE_W
+    tie = "ntap1" if kind == "pmos" else "ptap1"
+    blk.pcell(tie, {"w": f"{width:.2f}u", "l": f"{TIE_W}u"}, cell, 0, ty0)
+
+    # implant, well and thick oxide in one piece over the row
+    blk.rect("ThickGateOx", -0.62, -0.62, width + 0.62, w + 0.82, cell)
+    if kind == "pmos":
+        blk.rect("pSD", -0.18, -0.40, width + 0.18, w + 0.80, cell)
+        blk.rect("NWell", -0.62, ty0 - 0.40, width + 0.62, w + 0.82, cell)
+    top = max(track_y.values()) + TRACK_W / 2 if tracks else w + 0.82
+    return cell, {"width": width, "tracks": track_y, "tie": (ty0, ty0 + TIE_W),
+                  "top": top, "bottom": ty0 - 0.4, "well_top": w + 0.82}
+
+
+def kit_cell(blk, name):
+    """A fixed cell of the kit (sg13g2_pr.gds), copied into the block's layout."""
+    src = db.Layout()
+    src.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+    target = blk.ly.create_cell(name)
+    target.copy_tree(src.cell(name))
+    return target
+
+
+# ---------------------------------------------------------------------------------------------
+# CTAT branch: feed PMOS, npn13G2 diode, rhigh ladder
+
+LADDER_N = 35        # equal units of the k/N ladder (netlist: ctat)
+LADDER_TAP = 11      # VDIV after unit 11 counted from VBE
+R_W, R_L = 0.5, 143.0
+R_PITCH = 1.6        # rhigh bodies 1.1 um apart
+
+
+def build_ctat(ly):
+    blk = Block(ly, "ctat")
+
+    # ladder, dummies in the end slots
+    # Node L(k) joins units k and k + 1 at the top for odd k and at the bottom for even k, so the
+    # ladder snakes through the row on short jumpers.
+    ybot, ytop = -0.28, R_L + 0.28       # centres of the rhigh contact pads
+    for k in range(LADDER_N + 2):
+        blk.pcell("rhigh", {"w": f"{R_W}u", "l": f"{R_L}u", "b": "0"}, None, k * R_PITCH, 0)
+    xc = [k * R_PITCH + R_W / 2 for k in range(LADDER_N + 2)]
+    for k in range(1, LADDER_N):
+        y = ytop if k % 2 else ybot
+        blk.rect("Metal1", xc[k] - 0.23, y - 0.13, xc[k + 1] + 0.23, y + 0.13)
+
+    # substrate ties under and over the ladder
+    strip_w = (LADDER_N + 2) * R_PITCH + 40.0
+    yb0, yt0 = -4.0, R_L + 3.0
+    blk.pcell("ptap1", {"w": f"{strip_w:.2f}u", "l": "1u"}, None, -1.0, yb0)
+    blk.pcell("ptap1", {"w": f"{(LADDER_N + 2) * R_PITCH + 2.4:.2f}u", "l": "1u"}, None,
+              -1.0, yt0)
+    # dummies to VSS
+    for k in (0, LADDER_N + 1):
+        blk.rect("Metal1", xc[k] - 0.23, yb0 + 0.5, xc[k] + 0.23, ybot + 0.13)
+        blk.rect("Metal1", xc[k] - 0.23, ytop - 0.13, xc[k] + 0.23, yt0 + 0.5)
+    # ladder foot, L(N) at the top
+    blk.rect("Metal1", xc[LADDER_N] - 0.23, ytop - 0.13, xc[LADDER_N] + 0.23, yt0 + 0.5)
+    # strips joined
+    xj = (LADDER_N + 2) * R_PITCH + 0.2
+    blk.rect("Metal1", xj, yb0 + 0.1, xj + 1.0, yt0 + 0.9)
+
+    # VDIV, straight up from the jumper of units TAP and TAP + 1
+    xt = (xc[LADDER_TAP] + xc[LADDER_TAP + 1]) / 2
+    blk.via(xt, ytop, "Metal1", "Metal3")
+    blk.rect("Metal3", xt - 0.2, ytop, xt + 0.2, yt0 + 6.0)
+    blk.label("Metal3", "VDIV", xt, yt0 + 5.6)
+
+    # VBE from unit 1, under the bottom strip
+    yvbe = yb0 - 2.0
+    blk.via(xc[1], ybot, "Metal1", "Metal2")
+    blk.rect("Metal2", xc[1] - 0.2, yvbe, xc[1] + 0.2, ybot)
+
+    # npn13G2, the kit's fixed cell
+    npn = kit_cell(blk, "npn13G2")
+    xq, yq = (LADDER_N + 2) * R_PITCH + 8.0, yb0 + 8.0
+    blk.cell.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(xq, yq)))
+    # base and collector joined over the emitter
+    blk.rect("Metal1", xq - 0.2, yq - 2.2, xq + 0.2, yq - 1.02)
+    blk.rect("Metal1", xq - 0.2, yq + 1.01, xq + 0.2, yq + 2.2)
+    blk.via(xq, yq - 2.0, "Metal1", "Metal3")
+    blk.via(xq, yq + 2.0, "Metal1", "Metal3")
+    blk.rect("Metal3", xq - 0.2, yvbe - 0.2, xq + 0.2, yq + 2.2)
+    blk.via(xq, yvbe, "Metal2", "Metal3")
+    blk.rect("Metal2", xc[1] - 0.2, yvbe - 0.2, xq + 0.2, yvbe + 0.2)
+    blk.label("Metal3", "VBE", xq, yq + 1.5)
+    # emitter to the bottom strip
+    blk.rect("Metal2", xq - 3.6, yq - 0.3, xq - 0.9, yq + 0.3)
+    blk.via(xq - 3.6, yq, "Metal1", "Metal2")
+    blk.rect("Metal1", xq - 3.8, yb0 + 0.5, xq - 3.4, yq + 0.2)
+
+    # feed, two bias units
+    feed, g = mos_row(blk, "ctat_feed", "pmos", 8.0, 8.0, "DAAD", {"A": ("PB", "VBE")},
+                      ["VBE", "PB"])
+    xf, yf = xq + 8.0, yb0 + 14.0
+    blk.cell.insert(db.DCellInstArray(feed.cell_index(), db.DTrans(xf, yf)))
+    # feed to the diode
+    yv = yf + g["tracks"]["VBE"]
+    blk.via(xf - 0.3, yv, "Metal2", "Metal3")
+    blk.rect("Metal3", xq - 0.2, yq, xf - 0.1, yq + 0.4)
+    blk.rect("Metal3", xf - 0.5, yq, xf - 0.1, yv)
+    # ports
+    yp = yf + g["tracks"]["PB"]
+    blk.label("Metal2", "PB", xf + g["width"] + 0.2, yp)
+    ty0, ty1 = g["tie"]
+    blk.rect("Metal1", xf + g["width"] - 0.5, yf + ty0 + 0.1, xf + g["width"] + 2.0, yf + ty1 - 0.1)
+    blk.label("Metal1", "VDD", xf + g["width"] + 1.5, yf + (ty0 + ty1) / 2)
+    blk.label("Metal1", "VSS", 0.0, yb0 + 0.5)
+    return blk
+
+
+# ---------------------------------------------------------------------------------------------
+# PTAT stack: three cells in one column, cell 1 at the bottom
+
+# Pair patterns, one string a row
+# Cell 3 puts 7 inputs among 50 outputs in three rows of 19, point-symmetric about the middle unit.
+PAIR_12 = [unit_positions(4, 13)]
+PAIR_3 = grid_positions(19, [(-1, -6), (-1, 6), (0, -3), (0, 0), (0, 3), (1, -6), (1, 6)])
+
+# Per cell: tail units, pair rows with (w a finger, l, ng), mirror (A, B, w a finger, l, ng)
+# and the compensation cap. Fingers of 10 and 12.5 um keep every Activ within 20 um of its tie.
+CELLS = [
+    {"tails": 1, "pair": (PAIR_12, 7.5, 3.0, 1), "mirror": (2, 1, 10.0, 6.0, 2), "cap": True},
+    {"tails": 1, "pair": (PAIR_12, 7.5, 3.0, 1), "mirror": (2, 1, 10.0, 6.0, 2), "cap": True},
+    {"tails": 7, "pair": (PAIR_3, 12.5, 2.0, 2), "mirror": (7, 7, 17.0, 3.0, 1), "cap": False},
+]
+CAP = 30.0           # cap_cmim side, 1.35 pF
+WELL_GAP = 2.5       # n-well to n-well of another net
+ROW_GAP = 2.0        # a row's last shape to the next row's well or tie
+PAIR_GAP = 0.8       # a pair row's tracks to the next pair row's tie, in the same well
+
+
+def build_ptat(ly):
+    blk = Block(ly, "ptat")
+
+    # rows
+    cells = []
+    for c, spec in enumerate(CELLS):
+        tail = mos_row(blk, f"ptat_c{c + 1}_tail", "pmos", 8.0, 8.0,
+                       "D" + "A" * spec["tails"] + "D", {"A": ("PB", "TAIL")}, ["PB", "TAIL"])
+        patterns, w, l, ng = spec["pair"]
+        pairs = [mos_row(blk, f"ptat_c{c + 1}_pair{r + 1}", "pmos", w, l, "D" + p + "D",
+                         {"A": ("IN", "D1"), "B": ("OUT", "OUT")}, ["IN", "D1", "OUT"], ng)
+                 for r, p in enumerate(patterns)]
+        na, nb, w, l, ng = spec["mirror"]
+        mirror = mos_row(blk, f"ptat_c{c + 1}_mirror", "nmos", w, l,
+                         "D" + unit_positions(na, nb) + "D",
+                         {"A": ("D1", "D1"), "B": ("D1", "OUT")}, ["D1", "OUT"], ng)
+        cells.append((tail, pairs, mirror))
+    half = max(g["width"] for t, p, m in cells for _, g in [t, m] + p) / 2
+
+    # side columns: quiet nets on the left, supplies on the right
+    x_vcore = -half - 2.0
+    x_chain = x_vcore - 1.0
+    x_cap = x_chain - 32.5           # the cap's Metal5 island lands on the chain
+    x_vss = x_cap - 3.0
+    x_d1 = half + 2.0
+    x_pb = half + 4.0
+    x_vdd = half + 6.0
+
+    def place(row, y, flip=False):
+        cell, g = row
+        x = -g["width"] / 2
+        trans = db.DTrans(db.DTrans.M0, db.DVector(x, y)) if flip else db.DTrans(x, y)
+        blk.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return x
+
+    def track(y, x_from, x_to, via_x, to="Metal3"):
+        blk.rect("Metal2", min(x_from, x_to) - 0.2, y - TRACK_W / 2, max(x_from, x_to) + 0.2,
+                 y + TRACK_W / 2)
+        blk.via(via_x, y, "Metal2", to)
+
+    y = 0.0
+    chain = []                       # chain segments (y from, y to)
+    y_out_prev = -2.0
+    for c, (tail, pairs, mirror) in enumerate(cells):
+        (tc, tg), (mc, mg) = tail, mirror
+
+        # tail row, tie at the bottom
+        yt = y - tg["bottom"]
+        xt = place(tail, yt)
+
+        # pair rows over it, in one well of their own
+        yp = yt + tg["well_top"] + WELL_GAP - pairs[0][1]["bottom"]
+        y_rows = []
+        for cell, g in pairs:
+            y_rows.append(yp)
+            place((cell, g), yp)
+            yp += g["top"] + PAIR_GAP + TIE_GAP + TIE_W
+        top_g = pairs[-1][1]
+        blk.rect("NWell", -pairs[0][1]["width"] / 2 - 0.62, y_rows[0], pairs[0][1]["width"] / 2
+                 + 0.62, y_rows[-1])
+
+        # mirror row turned over, its tracks just over the last pair row's
+        y_pair_out = y_rows[-1] + top_g["tracks"]["OUT"]
+        ym = y_pair_out + TRACK_P + mg["tracks"]["OUT"]
+        xm = place(mirror, ym, flip=True)
+
+        # TAIL: the tail row's drain track up to the first pair tie, and tie to tie at both ends
+        y_tail = yt + tg["tracks"]["TAIL"]
+        ties = [yr + (g["tie"][0] + g["tie"][1]) / 2 for yr, (_, g) in zip(y_rows, pairs)]
+        for k in range(4):
+            xk = xt + tg["width"] * (k + 0.5) / 4
+            blk.via(xk, y_tail, "Metal1", "Metal2")
+            blk.rect("Metal1", xk - 0.2, y_tail, xk + 0.2, ties[0])
+        half_pair = pairs[0][1]["width"] / 2
+        for xk in (-half_pair - 0.6, half_pair - 0.3):
+            blk.rect("Metal1", xk, ties[0], xk + 0.9, ties[-1])
+
+        # VDD: the tail's tie strip to the right column
+        y_vdd = yt + (tg["tie"][0] + tg["tie"][1]) / 2
+        blk.rect("Metal1", xt + tg["width"] - 0.5, y_vdd - 0.4, x_vdd + 0.2, y_vdd + 0.4)
+        blk.via(x_vdd, y_vdd, "Metal1", "Metal3")
+
+        # PB: the tail's gate track to the right column
+        track(yt + tg["tracks"]["PB"], xt + tg["width"], x_pb, x_pb)
+
+        # D1: every pair row's and the mirror's tracks joined at the right
+        y_d1 = [yr + g["tracks"]["D1"] for yr, (_, g) in zip(y_rows, pairs)]
+        for yy in y_d1:
+            track(yy, half_pair, x_d1, x_d1)
+        y_d1.append(ym - mg["tracks"]["D1"])
+        track(y_d1[-1], mg["width"] / 2, x_d1, x_d1)
+        blk.rect("Metal3", x_d1 - 0.2, y_d1[0], x_d1 + 0.2, y_d1[-1])
+
+        # IN to the chain, OUT to the chain or, in the last cell, to the VCORE column
+        x_out = x_vcore if c == len(cells) - 1 else x_chain
+        y_in = [yr + g["tracks"]["IN"] for yr, (_, g) in zip(y_rows, pairs)]
+        y_out = [yr + g["tracks"]["OUT"] for yr, (_, g) in zip(y_rows, pairs)]
+        for yy in y_in:
+            track(yy, -half_pair, x_chain, x_chain)
+        for yy in y_out:
+            track(yy, -half_pair, x_out, x_out)
+        y_out.append(ym - mg["tracks"]["OUT"])
+        track(y_out[-1], -mg["width"] / 2, x_out, x_out)
+        chain.append((y_out_prev, y_in[-1]))
+        y_out_prev = y_out[0]
+        y_out_span = (y_out[0], y_out[-1])
+
+        # VSS: the mirror's tie strip to the left column
+        y_vss = ym - (mg["tie"][0] + mg["tie"][1]) / 2
+        blk.rect("Metal1", x_vss - 0.2, y_vss - 0.4, xm + 0.5, y_vss + 0.4)
+        blk.via(x_vss, y_vss, "Metal1", "Metal3")
+
+        # compensation cap: top plate (TopMetal1) to the chain, bottom plate to VSS
+        if CELLS[c]["cap"]:
+            yo = y_out[0]
+            yc = yo - CAP / 2
+            blk.pcell("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"}, None, x_cap, yc)
+            xi = x_cap + 32.5
+            blk.rect("TopMetal1", x_cap + CAP - 1.5, yo - 1.0, xi + 1.0, yo + 1.0)
+            blk.rect("Metal5", xi - 0.6, yo - 0.6, xi + 0.6, yo + 0.6)
+            blk.rect("TopVia1", xi - 0.21, yo - 0.21, xi + 0.21, yo + 0.21)
+            blk.via(xi, yo, "Metal3", "Metal5")
+            blk.rect("Metal5", x_vss - 0.3, yc + 1.0, x_cap, yc + 3.0)
+            blk.via(x_vss, yc + 2.0, "Metal3", "Metal5")
+        y = ym - mg["bottom"] + ROW_GAP
+
+    # columns
+    for y0, y1 in chain:
+        blk.rect("Metal3", x_chain - 0.2, y0, x_chain + 0.2, y1)
+    blk.rect("Metal3", x_vcore - 0.2, y_out_span[0], x_vcore + 0.2, y + 2.0)
+    for x in (x_vss, x_pb, x_vdd):
+        blk.rect("Metal3", x - 0.2, -2.0, x + 0.2, y + 2.0)
+
+    # ports
+    blk.label("Metal3", "VDIV", x_chain, -1.8)
+    blk.label("Metal3", "VCORE", x_vcore, y + 1.8)
+    blk.label("Metal3", "VSS", x_vss, -1.8)
+    blk.label("Metal3", "PB", x_pb, -1.8)
+    blk.label("Metal3", "VDD", x_vdd, -1.8)
+    return blk
+
+
+def write(blk, path):
+    blk.ly.write(path)
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    os.makedirs(out, exist_ok=True)
+    for build in (build_ctat, build_ptat):
+        ly = db.Layout()
+        ly.dbu = 0.001
+        blk = build(ly)
+        # only the block and what it uses
+        for c in [c for c in ly.each_cell() if c.is_top() and c.cell_index() != blk.cell.cell_index()]:
+            c.delete()
+        ly.write(os.path.join(out, blk.cell.name + ".gds"))
+        print("wrote", os.path.join(out, blk.cell.name + ".gds"), blk.cell.dbbox())

@@ -63,57 +63,129 @@ subcircuit of our own. The mismatch figures therefore come from one shared draw 
 kit scales that draw's sigma by 1/sqrt(m W L), so a group gets the spread of its whole area, which
 is what repeated instances give for the group as a whole.
 
+## Layout
+
+The core, ctat and ptat, is drawn by `layout/core.py`, a KLayout Python script that places the
+kit's PCells (pmosHV, nmosHV, rhigh, cmim, ntap1, ptap1) and the kit's fixed npn13G2 cell and
+draws every wire as a plain rectangle. `make layout` writes `build/layout/ctat.gds` and
+`build/layout/ptat.gds`, and `make plots` renders them to the pictures below. The other blocks
+(bias, filter, testmode) are not drawn yet and stay schematic.
+
+Every MOS group is one row of equal units with a dummy at each end. The row's tie strip runs along
+its source side and is also the source bus, so each source reaches its tie in a few micrometres
+of Metal1. Gates are contacted on the other side, and drains and gates climb in Metal1 to Metal2
+tracks over the row. Dummies short gate, drain and source to the source net.
+
+| Group | Units | Placement |
+|---|---|---|
+| Pair, cells 1 and 2 | 4 : 13 of 7.5u/3u | one row, `BABBBABBBBBABBBAB` |
+| Pair, cell 3 | 7 : 50 of 25u/2u (two 12.5 um fingers) | three rows of 19, point-symmetric about the middle unit |
+| Mirror, cells 1 and 2 | 2 : 1 of 20u/6u (two 10 um fingers) | `ABA` |
+| Mirror, cell 3 | 7 : 7 of 17u/3u | one row with an inner dummy in the middle, both centroids on it |
+| Tails | 1, 1 and 7 units of 8u/8u | one row a cell |
+| CTAT feed | 2 units of 8u/8u | one row |
+| Ladder | 35 units of rhigh 0.5u/143u | one row of straight units, the tap at a jumper |
+
+The three PTAT cells stand in one column, centred, each with its tail row at the bottom, the pair
+rows in an n-well of their own on TAIL above it, and the mirror row turned over on top, so that
+its tracks face the pair's. The cell outputs and VDIV climb a Metal3 column on the left, beside
+the two 30 um compensation caps and the VSS column. PB and VDD come in on the right, so the quiet
+nets never run next to the supply. In ctat the ladder snakes through its row on Metal1 jumpers,
+VDIV leaves straight up from the jumper between units 11 and 12, and the npn13G2 and the feed row
+sit beside the ladder's foot with VDD on the far side.
+
+The CTAT feed is meant to be matched to the bias unit. The bias block is not drawn yet, so the feed
+units have only their own dummies, and that centroid is left for when the bias block is drawn.
+
+![ptat](doc/ptat_layout.png)
+
+![ctat](doc/ctat_layout.png)
+
+Each drawn block has a configuration of kind analog (`signoff/ptat.toml`, `signoff/ctat.toml`)
+with the specification's three corners, in which `signoff` runs the kit's KLayout DRC deck, LVS
+by Magic and netgen, and one row on the block alone with the block extracted:
+
+| Block | Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| ctat | VDIV / VBE, the ladder's k/N | 0.680 to 0.692 | 0.6857 | 0.6857 | 0.6857 |
+| ctat | VDIV | 0.30 to 0.65 V | 0.4555 V | 0.5002 V | 0.3805 V |
+| ptat | VCORE - VDIV, VDIV through the tap's 2.94 Mohm | 190 to 340 mV | 246.9 mV | 206.5 mV | 319.3 mV |
+
+The extraction gives wiring capacitance only. The junction between each pair's n-well (on TAIL)
+and the substrate is in neither the extracted netlist nor the device models, so it is not
+simulated. The schematic used to carry estimates of 80 fF (cells 1 and 2) and 350 fF (cell 3)
+there.
+
+These figures come from one `signoff run` of each block configuration, on the extracted block.
+DRC found no violation and LVS matched in both. ptat covers 30,936 um2 (167 by 185 um) and ctat
+18,248 um2, as `signoff` gives the cells' areas.
+
+The planted layout fault `tests/faults/ladder_tap_off.patch` draws the ladder tap on the next
+jumper along the top edge, between units 13 and 14. LVS still matches, because the ladder's units
+merge in series and resistor bodies are not compared, and the ladder-ratio row catches it at
+0.6286.
+
+The specification also asks for a script of our own that measures LU.b and the wide-metal spacing
+rules. The project writes no check that the sign-off command makes, and the kit deck that
+`signoff` runs holds both. Its logs for this layout show LU.b executed in the front-end run and
+M1.e, M1.f and M2.e to M5.f in the back-end run, with recommended rules enabled, so TM2.bR (the
+5 um TopMetal2 rule) ran as well. The maximal deck, which `signoff` runs too, checked LU.a (n-well
+ties within 20 um of P+ Activ), LU.c, LU.c1, LU.d and LU.d1. None of them reported an error. The
+core uses TopMetal1 only for the cap_cmim top plates and their leads, and no TopMetal2 at all.
+
 ## Results
 
-All figures below come from one run of `signoff run signoff/rebref.toml` on the schematic
-netlists (no layout is drawn yet), at the three corners of the specification: typical (tt, 1.8 V,
-27 C), slow (ss, 1.62 V, -20 C, passives wcs) and fast (ff, 1.98 V, 105 C, passives bcs). The
-worst corner is given. Rows with mismatch run 40 seeded samples at typical.
+All figures below come from one run of `signoff run signoff/rebref.toml` with the core extracted
+from its layout (ctat and ptat, capacitance only) and bias, filter and testmode as schematic, at
+the three corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C,
+passives wcs) and fast (ff, 1.98 V, 105 C, passives bcs). `signoff` labels these rows
+"schematic" in its table because three blocks are still schematic. The worst corner is given.
+Rows with mismatch run 40 seeded samples at typical.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | VREF at typical | 0.665 to 0.735 V | 0.7024 V | typical |
-| VREF at every corner | 0.63 to 0.77 V | 0.7001 to 0.7064 V | fast, slow |
+| VREF at every corner | 0.63 to 0.77 V | 0.7002 to 0.7064 V | fast, slow |
 | Integrated noise, 0.1 Hz to 100 kHz | at most 40 uVrms | 10.5 uVrms | fast |
 | Worst PSRR, DC to 10 MHz | at least 32 dB | 56.0 dB | slow |
-| Box-method TC, -20 to 105 C | at most 100 ppm/C | 32.0 ppm/C (14.2 at typical) | slow |
-| VREF sigma/mean, 40 mismatch samples | at most 0.008 | 0.0037 | typical |
+| Box-method TC, -20 to 105 C | at most 100 ppm/C | 32.2 ppm/C (14.2 at typical) | slow |
+| VREF sigma/mean, 40 mismatch samples | at most 0.008 | 0.0038 | typical |
 | Quiescent current | at most 10 uA | 6.49 uA | typical |
-| Settling in bypass after a 10 us ramp | at most 50 us | 9.1 us | slow |
+| Settling in bypass after a 10 us ramp | at most 50 us | 8.6 us | slow |
 | TEST current against the bias current | at most 3 % | 0.105 % | fast |
-| The same, 40 mismatch samples | at most 3 % | 1.94 % | typical |
-| VREF shift from TM_BYP, TM_ITAP, leakage | at most 0.1 % | 0.00008 % | typical |
+| The same, 40 mismatch samples | at most 3 % | 1.88 % | typical |
+| VREF shift from TM_BYP, TM_ITAP, leakage | at most 0.1 % | 0.00098 % | fast |
 | Start-up, VCORE 190 us after the ramp | 0.63 to 0.77 V | met | every corner |
 | Start-up from a stopped bias loop, steady supply | 0.63 to 0.77 V | met | every corner |
-| Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 75.1 deg | fast |
+| Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 74.6 deg | fast |
 | VREF read on TEST in mode 11 | at most 0.1 % | 0.0097 % | slow |
 | The same, 40 mismatch samples | at most 0.1 % | 0.0079 % | typical |
-| TEST settling in mode 11, 50 pF and 1 Gohm | at most 50 us | 29.5 us | slow |
-| VREF 50 us after the last mode change (10-11-01-00, 10-11-00, and every other change in one sequence) | at most 0.1 % | 0.0067 % | slow |
+| TEST settling in mode 11, 50 pF and 1 Gohm | at most 50 us | 29.4 us | slow |
+| VREF 50 us after the last mode change (10-11-01-00, 10-11-00, and every other change in one sequence) | at most 0.1 % | 0.0063 % | slow |
 | VCORE 300 us after a 20 us dip to 0.6 V and to 0 V | 0.63 to 0.77 V | met | every corner |
 
 The rows from the read-out on are our own, as are the start-up from a stopped loop and the tap
 under mismatch. The dip bench also prints VREF 300 us after the dip, which the bypass procedure
-above is for: 0.6930 V and 0.5643 V at typical after the dips to 0.6 V and 0 V, 0.6933 V and
-0.6601 V at slow, 0.6914 V and 0.3548 V at fast. The rows that the specification holds on the
-extracted core (noise, PSRR, bypass settling and the shifts) are met on the schematic only, and
-the model row is not measured yet. Everything not yet met or built is listed in `signoff/pending`,
-which CI prints.
+above is for: 0.6931 V and 0.5642 V at typical after the dips to 0.6 V and 0 V, 0.6935 V and
+0.6610 V at slow, 0.6914 V and 0.3551 V at fast. The model row is not measured yet. Everything not
+yet met or built is listed in `signoff/pending`, which CI prints.
 
 The benches were also run once at six crossings of the specification's ranges (`make crossings`,
-outside CI), and every row held there on the schematic. The generated record is
-`doc/crossings.md`.
+outside CI), and every row held there on the schematic, before the core was drawn. The generated
+record is `doc/crossings.md`.
 
 ## Using it
 
-The tools needed are ngspice, GNU make, Python 3 and `signoff`, the sign-off command installed on
-the design machine. `signoff` judges every row at every corner. Only a run that ends in
+The tools needed are ngspice, GNU make, Python 3, a Python with KLayout's `klayout` module (named
+by `$PYTHON_EXE`) and `signoff`, the sign-off command installed on the design machine. `signoff` judges every row at every corner. Only a run that ends in
 SIGNOFF PASS is signed off. While parts are pending it ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make run` | installs the Python packages, simulates every bench at typical and prints the table |
-| `make test` | installs the Python packages, runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make test` | installs the Python packages, runs pytest, draws the layout, then runs `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws ctat and ptat with `$PYTHON_EXE`, which must have the klayout module |
+| `make plots` | redraws the layout pictures in `doc/` from the GDS |
 | `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md` |
 
 CI (`.ci/run`) calls `make test` and prints the pending list.
@@ -123,14 +195,9 @@ CI (`.ci/run`) calls `make test` and prints the pending list.
 | `netlist/` | the five blocks and the top cell `rebref`, hand-written SPICE |
 | `bench/` | ngspice testbenches, the LDO input pair that loads VREF, and `post.py`, which reads each run |
 | `measure/` | box-method TC, noise integration, settling time and phase margin |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | `core.py`, which draws the core, its centroid patterns, and `plot.py` for the pictures |
+| `signoff/` | the sign-off configurations (the whole reference and the two drawn blocks), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, which includes the sign-off one, and the generator of their record |
-| `tests/` | pytest for the measurement and post code; `faults/` holds the planted circuit fault |
-| `doc/` | the design review, the failure notes and the crossings record |
+| `tests/` | pytest for the measurement and post code; `faults/` holds the planted circuit and layout faults |
+| `doc/` | the design review, the failure notes, the crossings record and the layout pictures |
 
-The specification also asks for a script of our own that measures LU.b and the wide-metal spacing
-rules on the layout. The kit's KLayout DRC deck, which `signoff` runs on a drawn block, holds
-LU.b in its latch-up rules and M1.e, M1.f, Mn.e and Mn.f in its metal rules, and the project
-writes no check that the sign-off command makes, so there is no such script. The 5 um TopMetal2
-rule is TM2.bR, one of the deck's recommended rules, which run only when the deck is asked for
-them. Whether `signoff` asks for them has not been checked, and this stays open with the layout.

@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while building rebref, with its cause and the fix. All runs are
-schematic simulations under `signoff sim` or `signoff run`.
+Each entry is a failure met while building rebref, with its cause and the fix. The runs are
+simulations under `signoff sim` or `signoff run`, on the schematic up to the entries on the drawn
+core, and DRC, LVS and extracted simulations from there on.
 
 ## First TC of 260 ppm/C
 
@@ -122,3 +123,34 @@ TEST, so the pad draws at most about 14 uA. The isolbox then stays within 74 mV 
 slow (40 mV at fast, 51 mV at typical with bcs passives) in the modes bench, the read error at
 slow is 0.010 % and the read settles in 29 us. With 100 kohm the read took 41 us at slow, too
 close to 50 us.
+
+## Core layout: supply leads that missed the tie strip
+
+The first ctat layout failed LVS twice. The VDD lead to the right of the feed row began at the
+edge of the ntap1 strip's Activ, but the PCell's Metal1 stops 0.08 um short of that edge, so the
+leads did not touch (DRC also flagged the 0.08 um notch as M1.b), and the feed's wells and sources
+were a net of their own. Then the ptap1 strip over the ladder ended 0.2 um before the Metal1 that
+joins it to the bottom strip, so the top strip and a dummy resistor reached VSS only through the
+substrate. Both leads now overlap the strips' Metal1, and the same inset caught the tie-to-tie
+links of the cell 3 pair rows later, which now run over the strips' ends.
+
+## Core layout: mirror drawn twice as wide
+
+The mirror of cells 1 and 2 is drawn with two fingers to keep its Activ within 20 um of the
+substrate tie (LU.b). The first script took the finger width as the device width and drew 40u/6u
+units, which LVS reported as W = 80 against 40 in the schematic. The row function now takes the
+width of one finger and gives the PCell the whole width.
+
+## Core layout: cell 3's pair in one row
+
+Cell 3's 57 pair units, drawn with 12.5 um fingers for the n-well tie distance, made a row 345 um
+long, twice the width of everything else, and the block covered 57,735 um2. The pair is now three
+rows of 19 in one n-well, a 2-D centroid about the middle unit, and the block covers 30,936 um2.
+
+## Supply dip stopped at the isolbox on the extracted core
+
+With ctat and ptat extracted, the dip bench at slow stopped on 'timestep too small' at 28.8 us,
+during the dip to 0 V, with steps of at most 100 ns. Steps of 20 and 50 ns stopped there too.
+Switching the npn13G2's self-heating off in the extracted netlist made no difference. Steps of up
+to 200 ns pass at all three corners, and VCORE recovers as on the schematic (0.7064 V at slow).
+
