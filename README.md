@@ -158,7 +158,7 @@ Rows with mismatch run 40 seeded samples at typical.
 | Start-up, VCORE 190 us after the ramp | 0.63 to 0.77 V | met | every corner |
 | Start-up from a stopped bias loop, steady supply | 0.63 to 0.77 V | met | every corner |
 | Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 74.6 deg | fast |
-| VREF read on TEST in mode 11 | at most 0.1 % | 0.0097 % | slow |
+| VREF read on TEST in mode 11 | at most 0.1 % | 0.0096 % | slow |
 | The same, 40 mismatch samples | at most 0.1 % | 0.0079 % | typical |
 | TEST settling in mode 11, 50 pF and 1 Gohm | at most 50 us | 29.4 us | slow |
 | VREF 50 us after the last mode change (10-11-01-00, 10-11-00, and every other change in one sequence) | at most 0.1 % | 0.0063 % | slow |
