@@ -1,17 +1,17 @@
 * rebref PTAT stack alone: VCORE - VDIV, the stack's PTAT step
-* VDIV comes from a source through 2.94 Mohm, the ladder tap's own resistance (11 of 35 units of
-* 390 kohm against the other 24), and PB from the bias block. VCORE carries the bypass switch
-* and filter load of the whole reference only as capacitance, which does not move the DC step.
+* The stack is fed as in the whole reference: PB from the bias block and VDIV from the CTAT
+* branch's ladder tap, both as schematic. VCORE's next stage, the filter PMOS and the bypass
+* switch, is off in normal mode and draws only leakage at DC, which the whole reference's rows
+* judge, so VCORE is left unloaded here.
 .include ../netlist/bias.spice
+.include ../netlist/ctat.spice
 
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
 xbias vdd 0 pb nb bias
-vsrc src 0 0.45
-rsrc src vdiv 2.94meg
+xctat vdd 0 pb vbe vdiv ctat
 xdut vdd 0 pb vdiv vcore ptat
-cload vcore 0 40p
 
 .control
 op

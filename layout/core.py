@@ -399,10 +399,6 @@ def build_ptat(ly):
     return blk
 
 
-def write(blk, path):
-    blk.ly.write(path)
-
-
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(out, exist_ok=True)

@@ -109,7 +109,7 @@ by Magic and netgen, and one row on the block alone with the block extracted:
 |---|---|---|---|---|---|
 | ctat | VDIV / VBE, the ladder's k/N | 0.680 to 0.692 | 0.6857 | 0.6857 | 0.6857 |
 | ctat | VDIV | 0.30 to 0.65 V | 0.4555 V | 0.5002 V | 0.3805 V |
-| ptat | VCORE - VDIV, VDIV through the tap's 2.94 Mohm | 190 to 340 mV | 246.9 mV | 206.5 mV | 319.3 mV |
+| ptat | VCORE - VDIV, fed from the CTAT ladder tap (schematic) | 190 to 340 mV | 246.9 mV | 206.2 mV | 319.7 mV |
 
 The extraction gives wiring capacitance only. The junction between each pair's n-well (on TAIL)
 and the substrate is in neither the extracted netlist nor the device models, so it is not
