@@ -27,6 +27,26 @@ plots: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ctat.gds doc/ctat_layout.png
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ptat.gds doc/ptat_layout.png
 
+# Datasheet curves at three corners, from the transistors and the Verilog-A model (committed).
+# matplotlib lives in a virtual environment of its own, because CI and the benches do without it.
+PLOT_CORNERS := typical slow fast
+PLOT_BENCHES := tc noise psrr settle model
+PLOT_VENV := build/plots-venv
+
+.PHONY: datasheet-plots
+
+$(PLOT_VENV)/.matplotlib:
+	$(PYTHON) -m venv --system-site-packages $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
+
+datasheet-plots: setup layout $(PLOT_VENV)/.matplotlib
+	for corner in $(PLOT_CORNERS); do \
+	  signoff sim signoff/rebref.toml $(PLOT_BENCHES) --corner $$corner --samples 0 \
+	    --out build/plots/$$corner || exit 1; \
+	done
+	$(PLOT_VENV)/bin/python doc/plots.py --runs build/plots --out doc
+
 # Every bench once at the typical corner, without mismatch, then the table of rows
 run: setup layout
 	signoff sim signoff/rebref.toml $(BENCHES) --corner typical --samples 0 --out build/run
@@ -62,3 +82,18 @@ crossings: setup layout
 	done
 	$(PYTHON) crossings/report.py --runs build/crossings --benches "$(CROSSINGS_BENCHES)" \
 	  --corners "$(CROSSINGS)" --out doc/crossings.md
+
+# Normal-mode wake-up at fast, transistors against the Verilog-A model (outside CI). As with the
+# crossings, signoff's status is dropped so that a missed row of the model bench still leaves a
+# record, and wakeup/report.py fails instead when either run gave no wake-up time.
+.PHONY: wakeup
+
+wakeup: setup layout
+	rm -rf build/wakeup
+	mkdir -p build/wakeup
+	signoff sim wakeup/rebref.toml wakeup --corner fast --samples 0 --out build/wakeup/transistor \
+	  2>&1 | tee build/wakeup/transistor.log
+	signoff sim signoff/rebref.toml model --corner fast --samples 0 --out build/wakeup/model \
+	  2>&1 | tee build/wakeup/model.log
+	$(PYTHON) wakeup/report.py --transistor build/wakeup/transistor --model build/wakeup/model \
+	  --out doc/wakeup.md

@@ -1,0 +1,18 @@
+* rebref model fit: the core (bias, ctat and ptat) against temperature
+.include @HEADER@
+.include @NETLIST@
+
+vdd vdd 0 {vdd}
+
+xbias vdd 0 pb nb bias
+xctat vdd 0 pb vbe vdiv ctat
+xptat vdd 0 pb vdiv vcore ptat
+
+.control
+op
+print v(vcore)
+save v(vbe) v(vdiv) v(vcore) i(vdd)
+dc temp -20 105 5
+wrdata core.dat v(vbe) v(vdiv) v(vcore) i(vdd)
+.endc
+.end

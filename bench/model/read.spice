@@ -1,0 +1,31 @@
+* rebref model fit: TEST forced by the tester in mode 11 (read)
+.include @HEADER@
+.include @NETLIST@
+.include @TOP@
+.include @LDO@
+
+vdd vdd 0 {vdd}
+vldo vddl 0 {vdd}
+
+xdut vdd 0 vref byp itap test rebref
+xldo vddl 0 vref ldo_pair
+
+* TM_BYP and TM_ITAP high, through 10 kohm
+vbyp bypd 0 {vdd}
+rbyp bypd byp 10k
+vitap itapd 0 {vdd}
+ritap itapd itap 10k
+
+* Force and measure unit on TEST, within 20 mV of VCORE
+vtest testd 0 0.7
+rtest testd test 10
+
+.control
+op
+let low = v(xdut.vcore) - 0.02
+let high = v(xdut.vcore) + 0.02
+save i(vtest)
+dc vtest $&low $&high 2m
+wrdata read.dat i(vtest)
+.endc
+.end

@@ -1,0 +1,112 @@
+// rebref behavioural model, one parameter set a corner (written by model/fit.py)
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Tsividis reference temperature
+`define T_REF 300.15
+// Width of the smooth logic threshold at the test pins, for the solver only
+`define LOGIC_EDGE 0.02
+
+module rebref(vdd, vss, vref, tm_byp, tm_itap, test);
+    inout vdd, vss, vref, tm_byp, tm_itap, test;
+    electrical vdd, vss, vref, tm_byp, tm_itap, test;
+    electrical core, supply_1, supply_2, hiss;
+
+    // Fit conditions
+    parameter real vdd_fit = 1.8 from (0:inf);
+    parameter real temp_fit = 27 from (-273.15:inf);
+
+    // CTAT: npn V_BE and the k/N ladder
+    parameter real vbe_ref = 0.66 from (0:inf);
+    parameter real vg0 = 1.1 from (0:inf);
+    parameter real xti = 3 from (-inf:inf);
+    parameter real ladder = 0.6857 from (0:1);
+
+    // PTAT: three stacked cells
+    parameter real ptat_gain = 7 from (-inf:inf);
+    parameter real ptat_offset = 0 from (-inf:inf);
+    parameter real ptat_curve = 0 from (-inf:inf);
+
+    // Supply rejection of VCORE, and coupling from VDD straight onto VREF
+    parameter real line = 1e-3 from (-inf:inf);
+    parameter real zero_1 = 1e4 from (0:inf);
+    parameter real pole_1 = 1e5 from (0:inf);
+    parameter real zero_2 = 1e6 from (0:inf);
+    parameter real pole_2 = 1e7 from (0:inf);
+    parameter real c_couple = 1e-15 from [0:inf);
+
+    // Noise of VCORE
+    parameter real noise_white = 1e-13 from [0:inf);
+    parameter real noise_flicker = 1e-10 from [0:inf);
+    parameter real noise_slope = 1 from (0:3);
+    parameter real noise_pole = 1e5 from (0:inf);
+
+    // Filter: cut-off PMOS and C_F
+    parameter real i_off = 1e-14 from (0:inf);
+    parameter real v_off = 0.026 from (0:inf);
+    parameter real e_off = 0.5 from [0:inf);
+    parameter real c_filter = 40e-12 from (0:inf);
+
+    // Bypass switch with the core's slew limit, and the mode-11 read path
+    parameter real i_slew = 3e-6 from (0:inf);
+    parameter real r_bypass = 3e4 from (0:inf);
+    parameter real r_read = 8e4 from (0:inf);
+
+    // Bias current at the TEST pad and supply current
+    parameter real i_tap = 5e-7 from (0:inf);
+    parameter real tap_exponent = 1 from (-inf:inf);
+    parameter real i_supply = 6e-6 from (0:inf);
+    parameter real supply_exponent = 1 from (-inf:inf);
+
+    real temp, vt, ratio, vbe, vcore, ripple, off, slope, v_filter, bypass, current_tap, read_mode;
+
+    analog begin
+        temp = $temperature;
+        vt = $vt;
+        ratio = temp / `T_REF;
+
+        // VREF against temperature
+        vbe = vg0 - (vg0 - vbe_ref) * ratio - xti * vt * ln(ratio);
+        vcore = ladder * vbe + ptat_gain * vt + ptat_offset + ptat_curve * vt * ln(ratio);
+
+        // Supply ripple through two lead-lag sections
+        ripple = V(vdd, vss) - vdd_fit;
+        I(supply_1, vss) <+ V(supply_1, vss) - ripple;
+        I(supply_1, vss) <+ ddt(V(supply_1, vss) / (`M_TWO_PI * pole_1) - ripple / (`M_TWO_PI * zero_1));
+        I(supply_2, vss) <+ V(supply_2, vss) - V(supply_1, vss);
+        I(supply_2, vss) <+ ddt(V(supply_2, vss) / (`M_TWO_PI * pole_2) - V(supply_1, vss) / (`M_TWO_PI * zero_2));
+
+        // Core noise, white and flicker, rolled off by one pole
+        I(hiss, vss) <+ V(hiss, vss);
+        I(hiss, vss) <+ ddt(V(hiss, vss)) / (`M_TWO_PI * noise_pole);
+        I(hiss, vss) <+ white_noise(noise_white, "core_white");
+        I(hiss, vss) <+ flicker_noise(noise_flicker, noise_slope, "core_flicker");
+
+        V(core, vss) <+ vcore + line * V(supply_2, vss) + V(hiss, vss);
+
+        // Filter element: forward off current against its reverse copy
+        // The noise is the pair's shot noise scaled by V_T/v_off, so 4kTg at V = 0 for any slope.
+        off = i_off * exp(e_off / $vt(temp_fit + `P_CELSIUS0) * (1 - (temp_fit + `P_CELSIUS0) / temp));
+        slope = v_off * temp / (temp_fit + `P_CELSIUS0);
+        v_filter = V(core, vref);
+        I(core, vref) <+ off * (1 - limexp(-v_filter / slope));
+        I(core, vref) <+ white_noise(2 * `P_Q * off * vt / slope * (1 + limexp(-v_filter / slope)), "filter");
+        I(vref, vss) <+ ddt(c_filter * V(vref, vss));
+        I(vdd, vref) <+ ddt(c_couple * V(vdd, vref));
+
+        // Test modes
+        bypass = 0.5 * (1 + tanh((V(tm_byp, vss) - 0.5 * V(vdd, vss)) / `LOGIC_EDGE));
+        current_tap = 0.5 * (1 + tanh((V(tm_itap, vss) - 0.5 * V(vdd, vss)) / `LOGIC_EDGE));
+        read_mode = bypass * current_tap;
+
+        I(core, vref) <+ bypass * i_slew * tanh(v_filter / (i_slew * r_bypass));
+        I(core, vref) <+ white_noise(4 * `P_K * temp * bypass / r_bypass, "bypass");
+        I(core, test) <+ read_mode * V(core, test) / r_read;
+        I(vdd, test) <+ (1 - bypass) * current_tap * i_tap * pow(ratio, tap_exponent)
+            * (1 - limexp(-V(vdd, test) / vt));
+
+        // Quiescent current
+        I(vdd, vss) <+ i_supply * pow(ratio, supply_exponent) * (1 - limexp(-V(vdd, vss) / vt));
+    end
+endmodule

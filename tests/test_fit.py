@@ -1,0 +1,233 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import trapezoid
+
+from model import fit
+
+SOURCE = (Path(__file__).parent.parent / "model" / "rebref.va").read_text()
+TEMPS = np.arange(-20.0, 106.0, 5.0)
+
+
+# Temperature laws
+
+def test_vbe_law_recovered():
+    vbe = fit.vbe_law(TEMPS, 1.17, 0.66, 3.2)
+    law, residual = fit.fit_vbe(TEMPS, vbe)
+    assert law["vg0"] == pytest.approx(1.17, abs=1e-9)
+    assert law["vbe_ref"] == pytest.approx(0.66, abs=1e-9)
+    assert law["xti"] == pytest.approx(3.2, abs=1e-7)
+    assert residual < 1e-12
+
+
+def test_parabola_in_temperature_recovered():
+    # 2 mV of bow over the range, as a first-order compensated reference shows
+    vref = 0.7 + 1e-5 * (TEMPS - 27) - 2e-3 * ((TEMPS - 42.5) / 62.5) ** 2
+    law, residual = fit.fit_ptat(TEMPS, vref)
+    assert residual < 60e-6
+    assert np.max(np.abs(fit.ptat_law(TEMPS, **{k[5:]: v for k, v in law.items()}) - vref)) < 60e-6
+
+
+def test_ptat_law_recovered():
+    step = fit.ptat_law(TEMPS, 6.7, 0.07, 3.8)
+    law, _ = fit.fit_ptat(TEMPS, step)
+    assert law == pytest.approx({"ptat_gain": 6.7, "ptat_offset": 0.07, "ptat_curve": 3.8}, rel=1e-7)
+
+
+def test_law_that_does_not_follow_fails():
+    steps = 0.25 + 0.01 * (np.arange(len(TEMPS)) % 2)
+    with pytest.raises(ValueError, match="law leaves"):
+        fit.fit_ptat(TEMPS, steps)
+
+
+def test_ladder_ratio():
+    vbe = fit.vbe_law(TEMPS, 1.17, 0.66, 3.2)
+    assert fit.fit_ladder(vbe, 24 / 35 * vbe) == pytest.approx(24 / 35, rel=1e-12)
+    with pytest.raises(ValueError, match="not one constant"):
+        fit.fit_ladder(vbe, 24 / 35 * vbe + 0.01 * (TEMPS > 50))
+
+
+def test_power_law_recovered():
+    current = 5e-7 * ((TEMPS + 273.15) / 300.15) ** 1.3
+    i_ref, exponent = fit.fit_power("tap", TEMPS, current)
+    assert i_ref == pytest.approx(5e-7, rel=1e-9)
+    assert exponent == pytest.approx(1.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("temps, values", [
+    (TEMPS, np.where(TEMPS == 50, np.nan, 0.66)),
+    (TEMPS[::-1], np.full(len(TEMPS), 0.66)),
+    (TEMPS[:-3], np.full(len(TEMPS) - 3, 0.66)),
+    (TEMPS, np.full(len(TEMPS) - 1, 0.66)),
+    (TEMPS[:3], np.full(3, 0.66)),
+    (["cold", "warm"], [0.66, 0.65]),
+])
+def test_garbled_sweep_fails(temps, values):
+    with pytest.raises(ValueError):
+        fit.fit_vbe(temps, values)
+
+
+def test_negative_current_fails():
+    with pytest.raises(ValueError, match="positive"):
+        fit.fit_power("tap", TEMPS, np.full(len(TEMPS), -5e-7))
+
+
+# Supply gain and noise
+
+def test_supply_poles_recovered():
+    freq = np.logspace(-6, 7, 131)
+    gain = fit.lead_lag(freq, 1.5e-3, 7e3, 2e5, 1.5e6, 4e6)
+    law, error_db = fit.fit_supply(freq, gain)
+    assert law["line"] == pytest.approx(1.5e-3, rel=1e-9)
+    assert sorted([law["zero_1"], law["zero_2"]]) == pytest.approx([7e3, 1.5e6], rel=1e-3)
+    assert sorted([law["pole_1"], law["pole_2"]]) == pytest.approx([2e5, 4e6], rel=1e-3)
+    assert error_db < 0.01
+
+
+def test_supply_sweep_must_start_at_one_microhertz():
+    freq = np.logspace(-3, 7, 101)
+    with pytest.raises(ValueError, match="1 uHz"):
+        fit.fit_supply(freq, fit.lead_lag(freq, 1.5e-3, 7e3, 2e5, 1.5e6, 4e6))
+
+
+def test_coupling_from_the_flat_top():
+    freq = np.logspace(2, 7, 51)
+    # c / (c + C_F) for 10 fF against 40 pF
+    ratio = 10e-15 / (10e-15 + 40e-12)
+    assert fit.fit_coupling(freq, np.full(51, ratio + 0j), 40e-12) == pytest.approx(10e-15, rel=1e-9)
+
+
+def test_noise_density_recovered():
+    freq = np.logspace(-1, 6, 71)
+    density = np.sqrt(fit.noise_density(freq, 8e-14, 4e-11, 1.07, 2e5))
+    law, error = fit.fit_noise(freq, density)
+    assert law == pytest.approx({"noise_white": 8e-14, "noise_flicker": 4e-11, "noise_slope": 1.07,
+                                 "noise_pole": 2e5}, rel=1e-4)
+    assert error < 1e-6
+
+
+def test_noise_with_a_hole_fails():
+    freq = np.logspace(-1, 6, 71)
+    density = np.sqrt(fit.noise_density(freq, 8e-14, 4e-11, 1.07, 2e5))
+    density[30] = 0
+    with pytest.raises(ValueError, match="positive"):
+        fit.fit_noise(freq, density)
+
+
+# Filter element
+
+def test_filter_law_recovered():
+    volts = np.linspace(-0.1, 0.7, 161)
+    current = fit.filter_current(volts, 2.6e-15, 0.03)
+    off, slope, spread, _ = fit.fit_filter(volts, current, 27.0)
+    assert off == pytest.approx(2.6e-15, rel=1e-4)
+    assert slope == pytest.approx(0.03, rel=1e-4)
+    assert spread < 1e-3
+
+
+def test_filter_charge_time_kept():
+    # An ohmic element does not follow the law, but the fit keeps the time to charge C_F
+    volts = np.linspace(-0.1, 0.7, 161)
+    current = 3e-15 * volts
+    off, slope, _, rate = fit.fit_filter(volts, current, -20.0)
+    forward = volts >= fit.thermal_voltage(-20.0) / 4
+    model = fit.filter_current(volts[forward], off, slope)
+    charge_time = trapezoid(1 / current[forward], volts[forward])
+    assert trapezoid(1 / model, volts[forward]) == pytest.approx(charge_time, rel=1e-9)
+    assert slope > 0.1
+    assert rate == pytest.approx(1 / charge_time, rel=1e-12)
+
+
+def test_filter_current_with_reversed_sign_fails():
+    volts = np.linspace(-0.1, 0.7, 161)
+    with pytest.raises(ValueError, match="from VCORE to VREF"):
+        fit.fit_filter(volts, -fit.filter_current(volts, 2.6e-15, 0.026), 27.0)
+
+
+def test_filter_needs_the_forward_range():
+    volts = np.linspace(-0.1, 0.3, 81)
+    with pytest.raises(ValueError, match="0.5 V"):
+        fit.fit_filter(volts, fit.filter_current(volts, 2.6e-15, 0.026), 27.0)
+
+
+def test_activation_energy_recovered():
+    temps = np.array([17.0, 27.0, 37.0])
+    kelvin = temps + 273.15
+    current = 1e-15 * np.exp(0.6 / (fit.BOLTZMANN / fit.CHARGE) * (1 / 300.15 - 1 / kelvin))
+    assert fit.fit_activation(temps, current) == pytest.approx(0.6, rel=1e-9)
+
+
+def test_capacitance_recovered():
+    freq = np.logspace(2, 5, 16)
+    assert fit.fit_capacitance(freq, 1e-13 + 2j * np.pi * freq * 40e-12) == \
+        pytest.approx(40e-12, rel=1e-12)
+
+
+# Bypass and read paths
+
+def test_bypass_recovered():
+    volts = np.linspace(0, 0.8, 161)
+    current = fit.bypass_current(volts, 0.702, 3.5e-6, 2.8e4)
+    law, v_core, error = fit.fit_bypass(volts, current)
+    assert law == pytest.approx({"i_slew": 3.5e-6, "r_bypass": 2.8e4}, rel=1e-5)
+    assert v_core == pytest.approx(0.702, abs=1e-7)
+    assert error < 1e-6
+
+
+def test_bypass_sweep_that_never_crosses_fails():
+    volts = np.linspace(0, 0.6, 121)
+    with pytest.raises(ValueError, match="cross"):
+        fit.fit_bypass(volts, fit.bypass_current(volts, 0.702, 3.5e-6, 2.8e4))
+
+
+def test_read_resistance_and_its_sign():
+    volts = np.linspace(0.68, 0.72, 21)
+    assert fit.fit_read(volts, (0.7 - volts) / 8e4) == pytest.approx(8e4, rel=1e-9)
+    with pytest.raises(ValueError, match="fall"):
+        fit.fit_read(volts, (volts - 0.7) / 8e4)
+
+
+# Comparison and model card
+
+def test_vref_error_either_way():
+    transistors = np.full(len(TEMPS), 0.702)
+    high = transistors + np.where(TEMPS == 105, 1.5e-3, 0.2e-3)
+    low = transistors - np.where(TEMPS == -20, 1.5e-3, 0.2e-3)
+    assert fit.vref_error(TEMPS, high, TEMPS, transistors) == pytest.approx(1.5e-3, rel=1e-9)
+    assert fit.vref_error(TEMPS, low, TEMPS, transistors) == pytest.approx(1.5e-3, rel=1e-9)
+    assert fit.vref_error(TEMPS, transistors, TEMPS, high) == pytest.approx(1.5e-3, rel=1e-9)
+
+
+def test_vref_error_on_different_sweeps_fails():
+    with pytest.raises(ValueError, match="differ"):
+        fit.vref_error(TEMPS, np.full(len(TEMPS), 0.7), TEMPS + 1, np.full(len(TEMPS), 0.7))
+
+
+def full_set():
+    return {name: (1.0, "core") for name in fit.model_parameters(SOURCE)}
+
+
+def test_model_card_lists_every_parameter():
+    card = fit.model_card("rebref_fit", full_set(), SOURCE)
+    assert card.startswith(".model rebref_fit rebref\n")
+    assert card.count("\n+ ") == len(fit.model_parameters(SOURCE))
+    assert "+ i_off=1\n" in card
+
+
+def test_parameter_without_a_bench_fails():
+    fitted = full_set()
+    del fitted["i_off"]
+    with pytest.raises(ValueError, match="no bench behind i_off"):
+        fit.model_card("rebref_fit", fitted, SOURCE)
+    fitted = full_set()
+    fitted["e_off"] = (0.5, "")
+    with pytest.raises(ValueError, match="no bench behind e_off"):
+        fit.model_card("rebref_fit", fitted, SOURCE)
+
+
+def test_parameter_not_in_the_model_fails():
+    fitted = full_set()
+    fitted["r_filter"] = (1e11, "filter")
+    with pytest.raises(ValueError, match="not in the model"):
+        fit.model_card("rebref_fit", fitted, SOURCE)
