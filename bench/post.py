@@ -205,6 +205,18 @@ def settle(folder):
     show("slew_us", max(time[near[0]] - ramp_end, 0.0) * 1e6)
 
 
+def wakeup(folder):
+    # Normal mode from zero, outside CI: VREF within the band of its operating point for good
+    log = run_log(folder)
+    real_op(log)
+    final = printed(log, "vref_final")
+    run = data(folder, "wakeup.dat", ["vref", "vcore"])
+    try:
+        show("wake_s", measure.settling_time(run["scale"], run["vref"], final, BAND, 10e-6))
+    except ValueError as error:
+        fail(str(error))
+
+
 def readout(folder):
     log = run_log(folder)
     real_op(log)
@@ -319,7 +331,7 @@ def main():
 
 BENCHES = {name: function for name, function in globals().items()
            if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
-                       "modes", "dip")}
+                       "modes", "dip", "wakeup")}
 
 if __name__ == "__main__":
     main()

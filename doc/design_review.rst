@@ -54,14 +54,20 @@ rows S1 to S8 from the second.
      - A cut-off PMOS passes at most its off current, so wake-up from zero takes 20 to 35 time
        constants rather than five, and a linear RC model is far too optimistic.
      - medium
-     - The model's filter element will use I = I_off * (1 - exp(-V/V_T)).
-     - Not built yet: the model is on the pending list.
+     - The model's filter element is I = I_off * (1 - exp(-V/V_T)), with V_T fitted to the swept
+       current and I_off set to keep the transistors' time to charge C_F.
+     - ``make wakeup`` (outside CI): a 50 s transistor transient at fast from zero gives 12.08 s,
+       the model 12.34 s (+2.2 %, limit 10 %), recorded in doc/wakeup.md. The review's 0.5 s
+       transient would end long before VREF settles with the drawn filter.
    * - R7
      - At slow the filter pole is near 2e-4 Hz, below the sweeps, so the model would be fitted by
        extrapolation.
      - low
-     - The model will take I_off from a DC sweep at each corner, and ``psrr`` starts at 1 uHz.
-     - ``psrr`` sweeps from 1 uHz; the model part is pending.
+     - The model takes I_off from a DC sweep of the filter and the test-mode block at each corner's
+       own temperature, and ``psrr`` starts at 1 uHz.
+     - The ``model`` bench at every corner; it stops when a parameter has no simulation behind it
+       or the corner's temperature has no sweep (``tests/test_fit.py`` covers the first). ``psrr``
+       and the model's supply fit sweep from 1 uHz.
    * - R8
      - VREF's only DC path at slow is 1e-15 to 1e-14 S. A failed .op silently becomes a short
        transient in which VREF has not moved, and an rshunt would itself pull VREF by millivolts.

@@ -12,6 +12,7 @@ import measure  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 SOURCE = "schematic with the extracted core"
+MODEL_SOURCE = "solid: extracted core, default gmin, LDO pair; dashed: Verilog-A model"
 
 # 800 x 500 px
 SIZE = (8, 5)
@@ -27,31 +28,36 @@ class DataError(Exception):
     pass
 
 
-# Data file of each bench: name, vectors in the order the deck writes them, complex or not, the
-# vector we plot, and the span its scale must cover (None where the whole sweep is shown)
+# Data file of each curve: the bench that writes it, its name, vectors in the order the deck
+# writes them, complex or not, the vector we plot, and the span its scale must cover (None where
+# the whole sweep is shown)
 BENCHES = {
-    "tc": ("tc.dat", ("v(vref)", "v(xdut.vcore)", "v(xdut.vdiv)", "v(xdut.vbe)"), False,
+    "tc": ("tc", "tc.dat", ("v(vref)", "v(xdut.vcore)", "v(xdut.vdiv)", "v(xdut.vbe)"), False,
            "v(vref)", TEMPERATURES),
-    "model": ("model_tc.dat", ("v(vref)",), False, "v(vref)", TEMPERATURES),
-    "noise": ("noise.dat", ("onoise_spectrum",), False, "onoise_spectrum", None),
-    "psrr": ("psrr.dat", ("v(vref)",), True, "v(vref)", None),
-    "settle": ("settle.dat", ("v(vref)", "v(xdut.vcore)", "v(xdut.vdiv)", "i(switch)"), False,
-               "v(vref)", SETTLE_WINDOW),
+    "model": ("model", "model_tc.dat", ("v(vref)",), False, "v(vref)", TEMPERATURES),
+    "noise": ("noise", "noise.dat", ("onoise_spectrum",), False, "onoise_spectrum", None),
+    "model_noise": ("model", "model_noise.dat", ("onoise_spectrum",), False, "onoise_spectrum",
+                    None),
+    "psrr": ("psrr", "psrr.dat", ("v(vref)",), True, "v(vref)", None),
+    "model_psrr": ("model", "model_psrr.dat", ("v(vref)",), True, "v(vref)", None),
+    "settle": ("settle", "settle.dat", ("v(vref)", "v(xdut.vcore)", "v(xdut.vdiv)", "i(switch)"),
+               False, "v(vref)", SETTLE_WINDOW),
 }
 
-# Benches swept in frequency, drawn on a log axis
-LOG_SCALE = ("noise", "psrr")
+# Curves swept in frequency, drawn on a log axis
+LOG_SCALE = ("noise", "model_noise", "psrr", "model_psrr")
 
 
 # Loading
 
-def data_path(runs, bench, corner):
-    return Path(runs) / corner / "spec" / bench / corner / BENCHES[bench][0]
+def data_path(runs, curve, corner):
+    bench, name = BENCHES[curve][:2]
+    return Path(runs) / corner / "spec" / bench / corner / name
 
 
 def load_curve(path, bench):
     """Scale and plotted vector of one run, checked for non-finite values and the span we draw."""
-    name, vectors, complex_vectors, plotted, span = BENCHES[bench]
+    name, vectors, complex_vectors, plotted, span = BENCHES[bench][1:]
     if not path.is_file():
         raise DataError(f"missing {name}: {path}")
     try:
@@ -151,26 +157,20 @@ def plot_temperature(transistors, model, path):
     save(fig, path)
 
 
-def plot_noise(curves, path):
+def plot_frequency(curves, model, path, title, ylabel, log_y):
     corners = list(curves)
-    fig, ax = figure("Output noise density at VREF", source_line(corners))
-    for corner, (frequency, density) in curves.items():
-        ax.loglog(frequency, density, color=color(corners, corner), label=corner)
-    ax.grid(True, which="minor", alpha=0.15)
+    fig, ax = figure(title, MODEL_SOURCE)
+    ax.set_xscale("log")
+    if log_y:
+        ax.set_yscale("log")
+        ax.grid(True, which="minor", alpha=0.15)
+    for style, source, label in (("-", curves, "transistors"), ("--", model, "model")):
+        for corner, (frequency, values) in source.items():
+            ax.plot(frequency, values, color=color(corners, corner), linestyle=style,
+                    label=f"{corner}, {label}")
     ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("Noise density (V/√Hz)")
-    ax.legend()
-    save(fig, path)
-
-
-def plot_psrr(curves, path):
-    corners = list(curves)
-    fig, ax = figure("PSRR at VREF, 1 V AC on the supply", source_line(corners))
-    for corner, (frequency, rejection) in curves.items():
-        ax.semilogx(frequency, rejection, color=color(corners, corner), label=corner)
-    ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("PSRR (dB)")
-    ax.legend()
+    ax.set_ylabel(ylabel)
+    ax.legend(ncols=2, fontsize=9)
     save(fig, path)
 
 
@@ -197,10 +197,13 @@ def main(argv=None):
     # Every curve read and checked before the first picture is written
     try:
         curves = {bench: load_curves(args.runs, bench) for bench in BENCHES}
-        noise = {corner: (frequency, noise_density(values, data_path(args.runs, "noise", corner)))
-                 for corner, (frequency, values) in curves["noise"].items()}
-        psrr = {corner: (frequency, psrr_db(values, data_path(args.runs, "psrr", corner)))
-                for corner, (frequency, values) in curves["psrr"].items()}
+        noise, psrr = {}, {}
+        for curve in ("noise", "model_noise"):
+            noise[curve] = {corner: (frequency, noise_density(values, data_path(args.runs, curve, corner)))
+                            for corner, (frequency, values) in curves[curve].items()}
+        for curve in ("psrr", "model_psrr"):
+            psrr[curve] = {corner: (frequency, psrr_db(values, data_path(args.runs, curve, corner)))
+                           for corner, (frequency, values) in curves[curve].items()}
         settle = {corner: window(time, vref, *SETTLE_WINDOW)
                   for corner, (time, vref) in curves["settle"].items()}
     except DataError as error:
@@ -209,8 +212,10 @@ def main(argv=None):
 
     args.out.mkdir(parents=True, exist_ok=True)
     plot_temperature(curves["tc"], curves["model"], args.out / "vref_temperature.png")
-    plot_noise(noise, args.out / "noise_density.png")
-    plot_psrr(psrr, args.out / "psrr.png")
+    plot_frequency(noise["noise"], noise["model_noise"], args.out / "noise_density.png",
+                   "Output noise density at VREF", "Noise density (V/√Hz)", log_y=True)
+    plot_frequency(psrr["psrr"], psrr["model_psrr"], args.out / "psrr.png",
+                   "PSRR at VREF, 1 V AC on the supply", "PSRR (dB)", log_y=False)
     plot_settling(settle, args.out / "bypass_settling.png")
     return 0
 

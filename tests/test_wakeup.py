@@ -18,7 +18,6 @@ def load(name, path):
 
 
 report = load("wakeup_report", "wakeup/report.py")
-post = load("wakeup_post", "wakeup/post.py")
 
 
 def run_folder(tmp_path, name, rows):
@@ -90,22 +89,27 @@ def post_folder(tmp_path, log, final_vref):
     (tmp_path / "wakeup.dat").write_text("\n".join(rows) + "\n")
 
 
+def run_post(tmp_path):
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "post.py"), "wakeup"], capture_output=True,
+                          text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+
+
 def test_post_reads_an_exponential(tmp_path):
     post_folder(tmp_path, "vref_final = 0.7\n", 0.7)
-    assert post.wake_time(tmp_path) == pytest.approx(2.0 * np.log(200), rel=0.01)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    wake = float(done.stdout.split("wake_s =")[1])
+    assert wake == pytest.approx(2.0 * np.log(200), rel=0.01)
 
 
 def test_post_fails_when_vref_never_settles(tmp_path):
     post_folder(tmp_path, "vref_final = 0.7\n", 0.6)
-    with pytest.raises(post.PostError):
-        post.wake_time(tmp_path)
+    done = run_post(tmp_path)
+    assert done.returncode == 1 and "not settled" in done.stderr
 
 
 def test_post_fails_on_garbled_data(tmp_path):
     (tmp_path / "run.log").write_text("vref_final = 0.7\n")
     (tmp_path / "wakeup.dat").write_text("0 0 0 0\n1e-3 nonsense 1e-3 0.7\n")
-    with pytest.raises(post.PostError):
-        post.wake_time(tmp_path)
-    done = subprocess.run([sys.executable, str(ROOT / "wakeup" / "post.py")], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    done = run_post(tmp_path)
     assert done.returncode == 1 and "post:" in done.stderr

@@ -154,7 +154,7 @@ def document(corner, result, length_s, extracted):
         "## Runs",
         "",
         f"The transistor figure is from `{TRANSISTOR_COMMAND.format(corner=corner)}`, which runs "
-        f"bench/wakeup.spice on the schematic with {core}. wakeup/post.py takes the time from its "
+        f"bench/wakeup.spice on the schematic with {core}. bench/post.py takes the time from its "
         "waveform.",
         "",
         f"The model figure is from `{MODEL_COMMAND.format(corner=corner)}`, which runs the Verilog-A "

@@ -135,12 +135,13 @@ core uses TopMetal1 only for the cap_cmim top plates and their leads, and no Top
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/rebref.toml` with the core extracted
-from its layout (ctat and ptat, capacitance only) and bias, filter and testmode as schematic, at
-the three corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C,
-passives wcs) and fast (ff, 1.98 V, 105 C, passives bcs). `signoff` labels these rows
+All figures below come from one run of `signoff run signoff/rebref.toml` in CI, from a clean clone
+of commit aa00a83, with the core extracted from its layout (ctat and ptat, capacitance only) and
+bias, filter and testmode as schematic, at the three corners of the specification: typical (tt,
+1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs) and fast (ff, 1.98 V, 105 C, passives bcs). `signoff` labels these rows
 "schematic" in its table because three blocks are still schematic. The worst corner is given.
-Rows with mismatch run 40 seeded samples at typical.
+Rows with mismatch run 40 seeded samples at typical. The model rows are the Verilog-A model's,
+fitted in the same run from the same netlists.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -163,16 +164,89 @@ Rows with mismatch run 40 seeded samples at typical.
 | TEST settling in mode 11, 50 pF and 1 Gohm | at most 50 us | 29.4 us | slow |
 | VREF 50 us after the last mode change (10-11-01-00, 10-11-00, and every other change in one sequence) | at most 0.1 % | 0.0063 % | slow |
 | VCORE 300 us after a 20 us dip to 0.6 V and to 0 V | 0.63 to 0.77 V | met | every corner |
+| Verilog-A model against the transistors, VREF from -20 to 105 C | at most 2 mV | 0.11 mV | slow |
+| Normal-mode wake-up from zero, model (stretch, reported) | none | 12.3 s, 2.1 h, 19.5 h | fast, typical, slow |
 
 The rows from the read-out on are our own, as are the start-up from a stopped loop and the tap
 under mismatch. The dip bench also prints VREF 300 us after the dip, which the bypass procedure
 above is for: 0.6931 V and 0.5642 V at typical after the dips to 0.6 V and 0 V, 0.6935 V and
-0.6610 V at slow, 0.6914 V and 0.3551 V at fast. The model row is not measured yet. Everything not
-yet met or built is listed in `signoff/pending`, which CI prints.
+0.6610 V at slow, 0.6914 V and 0.3551 V at fast. The model rows come from the Verilog-A model
+fitted at each corner (see "Model"), and the planted circuit faults `bypass_well_on_substrate`
+(row leak_shift) and `bypass_pmos_body_on_vdd` (row model) are both caught. Everything not yet met
+or built would be listed in `signoff/pending`, which CI prints, and the list is empty now. The
+datasheet is `doc/datasheet.md`.
 
 The benches were also run once at six crossings of the specification's ranges (`make crossings`,
 outside CI), and every row held there on the schematic, before the core was drawn. The generated
 record is `doc/crossings.md`.
+
+## Model
+
+`model/rebref.va` is a Verilog-A model of the whole reference with the pins of the top cell. OpenVAF
+compiles it, and ngspice loads it with `pre_osdi` and takes its parameters from a `.model` card.
+There is one parameter set for each corner, because every parameter is fitted from block
+simulations at that corner. The model is built from the same equations as the circuit:
+
+    VREF(T) = (k/N) * V_BE(T) + dV_PTAT(T)
+    V_BE(T) = V_G0 * (1 - T/T_r) + V_BE,r * T/T_r - XTI * V_T * ln(T/T_r)
+    dV_PTAT(T) = a * V_T + b + c * V_T * ln(T/T_r)
+
+with T_r = 300.15 K. The supply reaches VCORE through a DC line gain and two lead-lag sections
+(the PSRR poles and zeros), and reaches VREF directly through a small coupling capacitance. VCORE
+carries white and 1/f noise under one pole. The filter element between VCORE and VREF is
+I = I_off * (1 - exp(-V/V_T)), with the shot noise of its forward and reverse currents, and C_F
+from VREF to VSS. This element, not a resistor, sets the wake-up from zero (design review R6). In
+bypass a switch with the core's slew limit, i_slew * tanh(V / (i_slew * r_bypass)), joins VCORE to
+VREF. In mode 11 TEST follows VCORE through r_read, and in mode 01 TEST sources the bias current
+I_tap * (T/T_r)^x. The supply current follows the same kind of power law.
+
+| Parameters | Block simulation they come from |
+|---|---|
+| V_G0, V_BE,r, XTI, k/N, a, b, c, supply current | the core (bias, ctat, ptat) swept from -20 to 105 C |
+| I_off, V_T, its activation energy, C_F | the filter and the test-mode block forced from VCORE and VREF, swept in V at the corner's temperature and 10 K and 20 K from it, and an AC sweep for C_F |
+| line gain, two zeros, two poles, coupling | the whole circuit, AC from the supply from 1 uHz to 10 MHz (VCORE and VREF) |
+| white and flicker density, noise pole | .noise of VCORE in the whole circuit, 0.1 Hz to 1 MHz |
+| I_tap and its exponent | the whole circuit in mode 01 with the pad held at 0.65 V, swept in temperature |
+| i_slew, r_bypass | the whole circuit in mode 10 with VREF forced from 0 to 0.8 V |
+| r_read | the whole circuit in mode 11 with TEST forced within 20 mV of VCORE |
+
+The command bench `model` (`model/bench.py`, decks in `bench/model/`) does all of this at the
+corner that `signoff` gives it. It runs the block simulations through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, so the core is the extracted one, fits the parameters with numpy and scipy
+(`model/fit.py`), compiles the model, and runs it. A parameter of the model that no simulation
+produced stops the run, as does a law that does not follow its simulation. Nothing is kept between
+runs. The bench prints:
+
+| Figure | Meaning |
+|---|---|
+| `vref_err_mv` | largest difference between the model's VREF and the transistors' over -20 to 105 C (row `model`, at most 2 mV) |
+| `wake_s` | normal-mode wake-up from VREF at zero to within 0.5 % of final (stretch row `wakeup`, reported) |
+| `psrr_db`, `vn_uvrms` | the model's worst PSRR from DC to 10 MHz and its noise from 0.1 Hz to 100 kHz |
+| `byp_settle_us`, `read_settle_us` | the model's settling in bypass from VREF at zero, and TEST's in mode 11 into 50 pF and 1 Gohm |
+| `vref_test_v`, `tap_test_ua` | the model's readings in the production test at 27 C and 1.8 V |
+
+Three things in the bench are there for the simulator rather than the circuit. The filter sweep
+runs with gmin at 1e-18 S, because ngspice's default of 1e-12 S across each diode of the isolbox
+under the bypass switch outweighs the devices at typical and slow. The other benches keep the
+default, so their VREF node has about 6e-12 S more conductance than the devices give, which makes
+their noise at typical and slow pessimistic and their leakage shift optimistic (doc/failures.md has
+the figures). The model's temperature sweep runs in bypass, because in normal mode VREF's only
+conductance is the filter element and ngspice holds such a node only to about a millivolt. The
+model has no other DC path into VREF, so VREF equals VCORE in either mode. Its normal-mode AC and
+noise leave the LDO pair out, whose gate node makes that operating point singular at slow.
+
+The slope voltage V_T of the filter law is fitted rather than taken as kT/q. At typical and fast
+the bypass NMOS adds subthreshold current once VREF is near VSS, and at slow the element is close
+to ohmic, so I_off is set to give the transistors' time to charge C_F over the swept range.
+`make wakeup` (outside CI) checks that against a 50 s transistor transient at fast from zero and
+writes `doc/wakeup.md`: 12.08 s on transistors and 12.34 s from the model, 2.2 % apart, within the
+10 % that design review R6 asks for. The review planned a 0.5 s transient for an expected 0.35 s,
+which the drawn filter far exceeds.
+
+The planted fault `tests/faults/bypass_pmos_body_on_vdd.patch` ties the bypass PMOS's body to VDD,
+as for an ordinary PMOS, instead of to the filter's VCORE well. Its drain junction on VREF then
+leaks from a well 1.1 V above it and lifts VREF by tens of millivolts when hot. The model's filter
+law carries no current at V = 0, so it has no place for a leak into VREF, and the model row fails.
 
 ## Using it
 
@@ -187,17 +261,21 @@ SIGNOFF PASS is signed off. While parts are pending it ends in SIGNOFF OPEN.
 | `make layout` | draws ctat and ptat with `$PYTHON_EXE`, which must have the klayout module |
 | `make plots` | redraws the layout pictures in `doc/` from the GDS |
 | `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md` |
+| `make wakeup` | runs the wake-up at fast on transistors and with the model, and writes `doc/wakeup.md` |
+| `make datasheet-plots` | runs tc, noise, psrr, settle and model at the three corners and redraws the datasheet curves in `doc/` (needs matplotlib, which it installs in a virtual environment of its own) |
 
 CI (`.ci/run`) calls `make test` and prints the pending list.
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | the five blocks and the top cell `rebref`, hand-written SPICE |
-| `bench/` | ngspice testbenches, the LDO input pair that loads VREF, and `post.py`, which reads each run |
+| `bench/` | ngspice testbenches, the LDO input pair that loads VREF, and `post.py`, which reads each run; `bench/model/` holds the decks of the model bench |
+| `model/` | the Verilog-A model, its fit and its command bench |
+| `wakeup/` | the configuration, post script and report of `make wakeup` |
 | `measure/` | box-method TC, noise integration, settling time and phase margin |
 | `layout/` | `core.py`, which draws the core, its centroid patterns, and `plot.py` for the pictures |
 | `signoff/` | the sign-off configurations (the whole reference and the two drawn blocks), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, which includes the sign-off one, and the generator of their record |
-| `tests/` | pytest for the measurement and post code; `faults/` holds the planted circuit and layout faults |
-| `doc/` | the design review, the failure notes, the crossings record and the layout pictures |
+| `tests/` | pytest for the measurement, post, fit, plot and report code; `faults/` holds the planted circuit and layout faults |
+| `doc/` | the datasheet and its curves (drawn by `doc/plots.py`), the design review, the failure notes, the crossings and wake-up records and the layout pictures |
 

@@ -154,3 +154,49 @@ during the dip to 0 V, with steps of at most 100 ns. Steps of 20 and 50 ns stopp
 Switching the npn13G2's self-heating off in the extracted netlist made no difference. Steps of up
 to 200 ns pass at all three corners, and VCORE recovers as on the schematic (0.7064 V at slow).
 
+
+## Model noise came out white
+
+The first model put its core noise on an internal node through `I(hiss) <+ white_noise(...)`,
+with a capacitor for the roll-off, and ngspice's .noise showed a flat density at every frequency
+although the AC response of the same node had its pole. With every internal branch written
+against VSS (`I(hiss, vss)`), the noise rolls off as it should. All internal nodes of the model
+are now referred to VSS.
+
+## Filter element from the filter block alone
+
+The model's first filter element came from a DC sweep of the filter block, 2.6e-15 A of off
+current at typical, which puts the pole at 4e-4 Hz. The whole circuit's VREF pole at typical is at
+0.025 Hz. The difference is the isolbox under the bypass switch: ngspice puts its default gmin of
+1e-12 S across each of its diodes, about 6e-12 S from VCORE to VREF in all, far more than the
+devices conduct at typical and slow. The model's sweep now holds the filter and the test-mode
+block together, since the open bypass switch also conducts, and runs with gmin at 1e-18 S, so that
+the model follows the devices and not the solver.
+
+We tried the lower gmin for every bench as well. At slow the pins bench then fell back to
+ngspice's transient operating point with gmin at 1e-15 and 1e-16 S, and the temperature sweep
+derailed (VREF 0.065 V at 105 C), which is the ill-conditioned VREF node of design review R8. The
+benches keep the default gmin. That conductance makes the bench noise at typical and slow
+pessimistic (1.20 against 0.47 uVrms at typical with gmin at 1e-18 S) and the leakage shift
+optimistic. A single operating point at slow with gmin at 1e-18 S put VREF 0.20 mV below VCORE
+(0.028 %), against 0.2 uV with the default, still within the 0.1 % row.
+
+## Filter law with the thermal voltage
+
+With V_T = kT/q the law I = I_off * (1 - exp(-V/V_T)) missed the swept current by a factor of 7
+to 12. Two things do not follow it. The bypass NMOS adds subthreshold current once VREF is within
+about 0.15 V of VSS, and at slow the element is close to ohmic over the whole 0.7 V. The slope
+voltage V_T is now fitted too, weighted by the time that a wake-up spends at each voltage, and
+I_off is then set so that the time to charge C_F over the swept range equals the transistors'.
+At fast the model's wake-up is then 12.3 s against 12.1 s on transistors.
+
+## Model VREF wandered at cold
+
+The model's temperature sweep in normal mode gave VREF up to 1.4 mV off its own law at -20 C in the
+fast corner, with a different sign at each step. The filter element is VREF's only DC conductance
+there, about 5e-16 S, and ngspice's DC solution does not hold such a node to better than a
+millivolt. At slow the normal-mode operating point failed outright once the LDO input pair loaded
+VREF, with ngspice naming the pair's internal gate node as singular. The model has no DC path into
+VREF besides the filter element, so the temperature sweep now runs in bypass, where VREF equals
+VCORE exactly as it does in normal mode. The normal-mode supply and noise analyses start from the
+fitted VCORE with ngspice's pivot tolerance lowered to 1e-20, and leave the LDO pair out.

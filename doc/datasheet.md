@@ -1,0 +1,169 @@
+# rebref datasheet
+
+rebref is a 0.70 V voltage reference for IHP SG13G2 that feeds the error amplifier of the LDO
+powering a clock PLL. It is a sub-bandgap reference without an amplifier: an npn13G2 junction and
+an rhigh k/N ladder give the falling term, three stacked subthreshold differential cells add the
+rising one, and a cut-off PMOS with 40 pF of cap_cmim filters the result. The output VREF is a
+node of very high impedance and must drive a MOS gate only. Its integrated noise is the main
+figure. A test mode bypasses the slow filter and copies the bias current to a TEST pad, so that a
+tester can check the part in microseconds.
+
+The supply is 1.62 to 1.98 V and the junction temperature -20 to 105 C. Nothing is trimmed.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| VREF | output | filtered reference for the LDO's sg13_hv input pair (a MOS gate only, see "Load on VREF") |
+| TM_BYP | input, weak pull-down | bypasses the filter when high |
+| TM_ITAP | input, weak pull-down | puts the bias current (mode 01) or VCORE (mode 11) on TEST when high |
+| TEST | output | test pad, off in normal mode |
+
+The test pins swing from VSS to VDD. Each has a pull-down sized to draw about 1 uA while the pin
+is held high, so a floating pin leaves the part in normal mode.
+
+| TM_BYP | TM_ITAP | Mode | VREF | TEST |
+|---|---|---|---|---|
+| 0 | 0 | normal | filtered VCORE | off |
+| 1 | 0 | bypass | VCORE through the bypass switch, settles in microseconds | off |
+| 0 | 1 | current tap | filtered VCORE | copy of the bias current, into a pad held at 0.3 to 1.0 V |
+| 1 | 1 | read | VCORE through the bypass switch | VCORE through a switch and 50 kohm, for a meter of at least 1 Gohm |
+
+## Electrical characteristics
+
+VDD 1.62 to 1.98 V, junction -20 to 105 C, VREF loaded by the LDO input pair (20u/2u sg13_hv
+NMOS), unless stated otherwise. Min and max are the worst of the three corners of the
+specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs) and fast (ff,
+1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical.
+
+The sources are:
+- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit aa00a83. The core (ctat and
+  ptat) is extracted from its layout with capacitance only, and bias, filter and testmode are
+  schematic.
+- **Plots**: `make datasheet-plots` on the same commit, which runs the tc, noise, psrr, settle and
+  model benches on the same netlists at each corner.
+- **Model**: the `model` bench of the CI run, the Verilog-A model fitted at each corner.
+- **Wake-up**: `make wakeup` on the netlists of the same commit (doc/wakeup.md).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| VREF | at the corner's temperature | 0.7002 | 0.7024 | 0.7064 | V | CI, dc |
+| VREF over temperature | -20 to 105 C, each process corner | 0.6995 | | 0.7093 | V | Plots, tc |
+| VREF spread, sigma/mean | 27 C, mismatch | | 0.38 | | % | CI, dc |
+| Temperature coefficient, box method | -20 to 105 C | | 14.2 | 32.2 | ppm/C | CI, tc |
+| Line regulation | DC | | 1.48 | 1.58 | mV/V | Plots, psrr |
+| PSRR, worst from DC to 10 MHz | | 56.0 | 56.6 | | dB | CI, psrr |
+| Integrated noise | 0.1 Hz to 100 kHz | | 1.2 | 10.5 | uVrms | CI, noise |
+| Integrated noise, model | 0.1 Hz to 100 kHz | | 0.44 | 10.5 | uVrms | Model |
+| Quiescent current | 1.8 V, 27 C, normal mode | | 6.49 | | uA | CI, startup |
+| Settling in bypass | to 0.5 %, after a 10 us supply ramp | | 3.8 | 8.6 | us | CI, settle |
+| Settling in bypass, model | to 0.5 %, VREF from zero with the core up | | 11.0 | 15.8 | us | Model |
+| Normal-mode wake-up, model | to 0.5 %, VREF from zero | 12.3 s | 2.1 h | 19.5 h | | Model |
+| Bias current, copied to TEST | mode 01, pad 0.3 to 1.0 V | 0.375 | 0.499 | 0.708 | uA | CI, itap |
+| TEST current against the bias current | mode 01, pad 0.3 to 1.0 V | | | 0.105 | % | CI, itap |
+| The same, mismatch | 27 C | | | 1.88 | % | CI, itap |
+| VREF read on TEST against normal-mode VREF | mode 11, meter 1 Gohm, 50 pF | | | 0.0096 | % | CI, readout |
+| The same, mismatch | 27 C | | | 0.0079 | % | CI, readout |
+| TEST settling in mode 11 | to 0.5 %, meter 1 Gohm, 50 pF | | | 29.4 | us | CI, readout |
+| VREF shift from TM_BYP, TM_ITAP or leakage | DC | | | 0.00098 | % | CI, pins |
+| VREF after leaving the test modes | 50 us after the last change | | | 0.0063 | % | CI, modes |
+| Model against transistors, VREF | -20 to 105 C | | | 0.11 | mV | Model |
+
+The noise and PSRR benches run with ngspice's default gmin, which places about 6e-12 S across the
+filter at the isolbox under the bypass switch. At typical and slow that conductance, not the
+devices, sets the filter's corner in those benches, so their noise is pessimistic there. The model
+takes the filter element from a sweep with gmin at 1e-18 S and gives the lower noise in the table.
+At fast the devices dominate and the two agree. The worst PSRR is at DC in both, where the filter
+plays no part. The model's wake-up times use the same physical filter element. A 50 s transistor
+transient at fast gives 12.08 s against the model's 12.34 s.
+
+The curves below come from the Plots runs:
+
+![VREF against temperature](vref_temperature.png)
+
+![Noise density at VREF](noise_density.png)
+
+![PSRR](psrr.png)
+
+![Bypass settling](bypass_settling.png)
+
+The PSRR curves of the transistors flatten near 75 dB because the bench puts the same ripple on the
+LDO pair's supply, which couples onto VREF through the pair's gate capacitance. The model's small-signal runs
+leave the pair out and show only the reference's own coupling. The transistor noise keeps a floor
+of about 0.15 nV/rtHz above 1 kHz, which the noise bench's device list puts on the rhigh units of
+the CTAT ladder. The model reaches VREF only through its filter and does not show it. Up to
+100 kHz the floor adds about 0.05 uVrms.
+
+## Production test
+
+The part is tested at 1.8 V and room temperature (27 C in the model). The sequence below settles
+VREF through the bypass, reads it on TEST, and then reads the bias current.
+
+| Step | TM_BYP | TM_ITAP | Tester action | Wait before reading | Limits |
+|---|---|---|---|---|---|
+| 1. Power up and bypass | 1 | 0 | ramp VDD to 1.8 V | 50 us | |
+| 2. Read VREF | 1 | 1 | PMU measures voltage on TEST, at least 1 Gohm and at most 50 pF | 100 us | 0.688 to 0.718 V |
+| 3. Read the bias current | 0 | 1 | PMU forces 0.65 V on TEST and measures current | 50 us | 0.41 to 0.61 uA |
+| 4. Leave test | 0 | 0 | release TEST | 50 us | |
+
+The wait times cover the slowest corner with margin. In bypass VREF settles within 8.6 us of the
+end of a 10 us supply ramp on transistors, and within 15.8 us from zero in the model, so step 1
+allows 50 us. TEST settles into 50 pF within 29.4 us in mode 11 on transistors and within 25.5 us
+in the model, so step 2 allows 100 us. No bench times the tap current after the change from mode
+11 to mode 01, and the model switches the tap without delay, so step 3 allows 50 us plus the PMU's
+own settling. VREF is within 0.0063 % of its normal-mode value 50 us after the last mode change.
+
+The limits are the model's readings at 27 C and 1.8 V at each process corner (the model bench of
+the CI run), widened by four sigma of mismatch. The sigmas come from the 40 mismatch samples of the
+same run at typical: VREF from the dc bench, the TEST current at 0.65 V from the itap bench.
+
+| Reading | Model, fast | Model, typical | Model, slow | Mismatch sigma | Limits |
+|---|---|---|---|---|---|
+| VREF on TEST, mode 11 | 0.69943 V | 0.70227 V | 0.70688 V | 2.67 mV (0.38 %) | 0.688 to 0.718 V |
+| TEST current, mode 01 at 0.65 V | 0.5652 uA | 0.4991 uA | 0.4457 uA | 1.9 % | 0.41 to 0.61 uA |
+
+The VREF window lies inside the specification's 0.63 to 0.77 V for every corner. A part outside it
+is far from its population and should be rejected even if its VREF would still pass. The read path
+costs at most 0.0096 % (0.07 mV), and the tester's temperature matters little: 32 ppm/C at worst
+gives 0.07 mV for 3 C.
+
+The meter on TEST in mode 11 must force zero current. TEST reaches VCORE through 70 to 97 kohm
+(the model's r_read at fast and slow: cell 3's output resistance, the read switch and the 50 kohm
+that limits the pad's inrush), so a 10 Mohm voltmeter would read about 1 % low.
+
+## Power-up and supply dips
+
+After any power-up, and after any dip of VDD below about 1 V, the system must hold TM_BYP high for
+50 us. Without it, VREF is recharged only by the filter's off current. During a dip through zero
+VCORE collapses, and the filter PMOS turns on with VREF as its source and pulls VREF down to about
+one threshold above VCORE. A power-up starts VREF from zero. The dip bench at 300 us after a 20 us
+dip to 0 V found VREF at 0.5642 V (typical), 0.6610 V (slow) and 0.3551 V (fast), while VCORE had
+recovered at every corner. Dips to 0.6 V left VREF within 13 mV of its value before the dip.
+
+Without the bypass, the model's normal-mode wake-up from zero to within 0.5 % is:
+
+| Corner | Wake-up |
+|---|---|
+| fast (ff, 1.98 V, 105 C) | 12.3 s |
+| typical (tt, 1.8 V, 27 C) | 7,660 s (2.1 h) |
+| slow (ss, 1.62 V, -20 C) | 70,200 s (19.5 h) |
+
+## Load on VREF
+
+VREF must drive the gate of a MOS device and nothing else. Its only DC conductance is the filter
+element, whose slope at zero bias in the model is I_off/V_T, from the parameters that the model
+bench of the CI run fitted at each corner. A DC current into or out of VREF shifts it by that
+current over the conductance, so a shift of 0.1 % (0.7 mV) takes only:
+
+| Corner | I_off | V_T | Filter conductance | Leakage for 0.7 mV |
+|---|---|---|---|---|
+| fast | 3.09e-12 A | 102.8 mV | 3.0e-11 S | 21 fA |
+| typical | 4.64e-15 A | 62.0 mV | 7.5e-14 S | 52 aA |
+| slow | 7.45e-15 A | 2.17 V | 3.4e-15 S | 2.4 aA |
+
+The kit's thick-oxide sg13_hv gate draws no DC current in the models, so the LDO's input pair is a
+suitable load. VREF must not reach a pad, a probe, an ESD structure or any junction outside its own
+well. Capacitance on VREF adds to the 40 pF of C_F, so it slows the bypass settling and the
+wake-up in proportion but does no other harm. The LDO pair's gate is about 0.2 pF.
