@@ -203,7 +203,7 @@ I_tap * (T/T_r)^x. The supply current follows the same kind of power law.
 | Parameters | Block simulation they come from |
 |---|---|
 | V_G0, V_BE,r, XTI, k/N, a, b, c, supply current | the core (bias, ctat, ptat) swept from -20 to 105 C |
-| I_off, V_T, its activation energy, C_F | the filter and the test-mode block forced from VCORE and VREF, swept in V at the corner's temperature and 10 K and 20 K from it, and an AC sweep for C_F |
+| I_off, V_T, its activation energy, C_F | the filter and the test-mode block forced from VCORE and VREF, swept in V at the corner's temperature and at two more 10 K apart within -20 to 105 C, and an AC sweep for C_F |
 | line gain, two zeros, two poles, coupling | the whole circuit, AC from the supply from 1 uHz to 10 MHz (VCORE and VREF) |
 | white and flicker density, noise pole | .noise of VCORE in the whole circuit, 0.1 Hz to 1 MHz |
 | I_tap and its exponent | the whole circuit in mode 01 with the pad held at 0.65 V, swept in temperature |
@@ -250,9 +250,10 @@ law carries no current at V = 0, so it has no place for a leak into VREF, and th
 
 ## Using it
 
-The tools needed are ngspice, GNU make, Python 3, a Python with KLayout's `klayout` module (named
-by `$PYTHON_EXE`) and `signoff`, the sign-off command installed on the design machine. `signoff` judges every row at every corner. Only a run that ends in
-SIGNOFF PASS is signed off. While parts are pending it ends in SIGNOFF OPEN.
+The tools needed are ngspice, OpenVAF, GNU make, Python 3, a Python with KLayout's `klayout` module
+(named by `$PYTHON_EXE`) and `signoff`, the sign-off command installed on the design machine.
+`signoff` judges every row at every corner. Only a run that ends in SIGNOFF PASS is signed off.
+While parts are pending it ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|

@@ -173,10 +173,11 @@ devices conduct at typical and slow. The model's sweep now holds the filter and 
 block together, since the open bypass switch also conducts, and runs with gmin at 1e-18 S, so that
 the model follows the devices and not the solver.
 
-We tried the lower gmin for every bench as well. At slow the pins bench then fell back to
-ngspice's transient operating point with gmin at 1e-15 and 1e-16 S, and the temperature sweep
-derailed (VREF 0.065 V at 105 C), which is the ill-conditioned VREF node of design review R8. The
-benches keep the default gmin. That conductance makes the bench noise at typical and slow
+We tried the lower gmin on the benches as well. With 1e-18 S we ran every bench but modes and dip
+(stopped once the answer was clear), and at slow the pins bench fell back to ngspice's transient
+operating point. It did so with 1e-15 and 1e-16 S too, and with 1e-15 S the temperature sweep at
+slow derailed (VREF 0.065 V at 105 C). This is the ill-conditioned VREF node of design review R8,
+so the benches keep the default gmin. That conductance makes the bench noise at typical and slow
 pessimistic (1.20 against 0.47 uVrms at typical with gmin at 1e-18 S) and the leakage shift
 optimistic. A single operating point at slow with gmin at 1e-18 S put VREF 0.20 mV below VCORE
 (0.028 %), against 0.2 uV with the default, still within the 0.1 % row.
