@@ -166,7 +166,7 @@ def transistor_runs(folder, fills, corner_temp):
     take({"i_tap": i_tap, "tap_exponent": tap_exponent}, "tap")
 
     simulate(folder, "bypass.spice", fills, ["bypass.dat"])
-    bypass = read(folder, "bypass.dat", ["current", "vcore"])
+    bypass = read(folder, "bypass.dat", ["current"])
     switch, v_core, error = fit.fit_bypass(bypass["scale"], bypass["current"])
     take(switch, "bypass")
     print(f"fit bypass: VCORE {v_core:.5g} V unloaded, within {error * 100:.2g} % of the peak")

@@ -25,8 +25,8 @@ rtest test 0 1g
 ctest test 0 50p
 
 .control
-save i(vforce) v(xdut.vcore)
+save i(vforce)
 dc vforce 0 0.8 5m
-wrdata bypass.dat i(vforce) v(xdut.vcore)
+wrdata bypass.dat i(vforce)
 .endc
 .end

@@ -10,7 +10,6 @@ xptat vdd 0 pb vdiv vcore ptat
 
 .control
 op
-print v(vcore)
 save v(vbe) v(vdiv) v(vcore) i(vdd)
 dc temp -20 105 5
 wrdata core.dat v(vbe) v(vdiv) v(vcore) i(vdd)

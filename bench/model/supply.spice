@@ -21,9 +21,6 @@ rtest test 0 1g
 ctest test 0 50p
 
 .control
-op
-print v(vref) v(xdut.vcore)
-
 * Only the IP's supply carries the ripple, so that VREF's coupling is the IP's own
 alter vdd ac = 1
 ac dec 10 1u 10meg
