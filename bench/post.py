@@ -261,21 +261,66 @@ def modes(folder):
             show(f"{name}_vcore_min_v", lowest(time, run[f"vcore_{copy}"], start, stop))
 
 
-# Supply dip of the dip deck: the supply is back at vdd from DIP_END
+# Power-up: the wake block's bypass pulse and VREF against VCORE at the end
+
+def high_intervals(time, values, threshold):
+    """Start and end times of each interval in which a waveform is above a threshold."""
+    high = values > threshold
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    starts = [time[k + 1] for k in edges if not high[k]]
+    ends = [time[k + 1] for k in edges if high[k]]
+    if high[0]:
+        starts.insert(0, time[0])
+    if high[-1]:
+        ends.append(np.inf)
+    return list(zip(starts, ends))
+
+
+def powerup(folder):
+    run = data(folder, "powerup.dat", ["vref", "vcore", "bypw", "vdd"])
+    time = run["scale"]
+    pulses = high_intervals(time, run["bypw"], 0.5 * run["vdd"][-1])
+    if not pulses:
+        fail("BYPW never went high")
+    start, end = pulses[-1]
+    if not np.isfinite(end):
+        fail("BYPW is still high at the end of the run")
+    show("bypw_us", (end - start) * 1e6)
+    show("bypw_start_us", start * 1e6)
+    show("bypw_pulses", len(pulses))
+    show("end_error_pct", abs(run["vref"][-1] - run["vcore"][-1]) / run["vcore"][-1] * 100, 4)
+    show("end_vref_v", run["vref"][-1])
+
+
+# Supply dip of the dip deck: each copy is back at vdd from DIP_END
+DIP_START = 10e-6
+DIP_FLOOR_END = 31e-6
 DIP_END = 32e-6
 RECOVERY = 300e-6
+SHALLOW = ("14", "12", "10")
+DEEP = ("06", "00")
 
 
 def dip(folder):
     log = run_log(folder)
     real_op(log)
-    run = data(folder, "dip.dat", ["vcore_a", "vref_a", "vcore_b", "vref_b"])
+    before = printed(log, "vref_before_v")
+    columns = [f"{kind}_{level}" for level in SHALLOW + DEEP for kind in ("vref", "vcore")]
+    run = data(folder, "dip.dat", columns)
     time = run["scale"]
-    # Copy A dips to 0.6 V, copy B to 0 V
-    for copy in "ab":
-        show("dip_vcore_v", sample(time, run[f"vcore_{copy}"], DIP_END + RECOVERY))
-    for copy in "ab":
-        show("dip_vref_v", sample(time, run[f"vref_{copy}"], DIP_END + RECOVERY))
+    for level in SHALLOW + DEEP:
+        vref, vcore = run[f"vref_{level}"], run[f"vcore_{level}"]
+        low = lowest(time, vref, DIP_START, DIP_END + RECOVERY)
+        show("dip_vcore_v", sample(time, vcore, DIP_END + RECOVERY))
+        show("dip_vref_shift_pct", abs(sample(time, vref, DIP_END + RECOVERY) - before) / before * 100, 4)
+        show("dip_vref_low_v", low)
+
+        # VREF must hold on C_F through a dip that leaves the core running. In a deeper dip the
+        # filter PMOS itself pulls VREF down to a threshold above VCORE, or to VCORE when hot.
+        if level in SHALLOW:
+            show("dip_hold_pct", (before - low) / before * 100, 4)
+        else:
+            show("dip_gap_v", sample(time, vref - vcore, DIP_FLOOR_END))
 
 
 # Current tap
@@ -331,7 +376,7 @@ def main():
 
 BENCHES = {name: function for name, function in globals().items()
            if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
-                       "modes", "dip", "wakeup")}
+                       "modes", "dip", "wakeup", "powerup")}
 
 if __name__ == "__main__":
     main()

@@ -1,6 +1,6 @@
 * rebref test modes: filter bypass, bias current tap and VREF read-out on TEST
 
-.subckt testmode VDD VSS TM_BYP TM_ITAP PB VCORE VREF TEST
+.subckt testmode VDD VSS TM_BYP TM_ITAP BYPW PB VCORE VREF TEST
 
 * Pin pull-downs
 * Gate at VDD and 20 um long, so about 1 uA flows with the pin high and none with it low
@@ -33,15 +33,23 @@ xreadp2 READB BYP VDD VDD sg13_hv_pmos w=1u l=0.4u
 xread1n READ READB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xread1p READ READB VDD VDD sg13_hv_pmos w=1u l=0.4u
 
+* Switch enable, SW = OR(BYP, BYPW)
+xswp1 SWU BYP VDD VDD sg13_hv_pmos w=1u l=0.4u
+xswp2 SWB BYPW SWU VDD sg13_hv_pmos w=1u l=0.4u
+xswn1 SWB BYP VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xswn2 SWB BYPW VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xsw1n SW SWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xsw1p SW SWB VDD VDD sg13_hv_pmos w=1u l=0.4u
+
 * Filter bypass
 * The NMOS carries the charging current, 10 uA at ss with VREF 0.1 V low.
 * Its p-well is isolated and tied to VREF, and the isolation to VCORE. Every junction on VREF is
 * then at zero bias in normal mode. An n+ drain in the substrate leaks about 6e-17 A at ss -20 C,
 * which against R_F of order 1e14 ohm there would move VREF by tens of mV.
-xbypn VCORE BYP VREF VREF sg13_hv_nmos w=1u l=0.45u
+xbypn VCORE SW VREF VREF sg13_hv_nmos w=1u l=0.45u
 xbypiso VREF VCORE VSS isolbox w=6u l=6u
 * PMOS in the filter well, for on-resistance near VREF = VCORE
-xbypp VREF BYPB VCORE VCORE sg13_hv_pmos w=4u l=0.4u
+xbypp VREF SWB VCORE VCORE sg13_hv_pmos w=4u l=0.4u
 
 * Bias current tap, a copy of the bias mirror unit
 * The switch also acts as a cascode while TEST is low, which keeps the tap drain near 1 V.

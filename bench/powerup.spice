@@ -1,0 +1,29 @@
+* rebref power-up testbench
+.include ../netlist/rebref.spice
+.include ldo_pair.spice
+
+.param vdd=1.8
+
+* Supplies, 10 us ramp
+vdd vdd 0 dc 0 pwl(0 0 10u {vdd})
+vldo vddl 0 dc 0 pwl(0 0 10u {vdd})
+
+xdut vdd 0 vref byp itap test rebref
+xldo vddl 0 vref ldo_pair
+
+* Test pins low through 10 kohm
+vbyp bypd 0 0
+rbyp bypd byp 10k
+vitap itapd 0 0
+ritap itapd itap 10k
+
+* Tester on TEST
+rtest test 0 1g
+ctest test 0 50p
+
+.control
+save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd)
+tran 1u 1m uic
+wrdata powerup.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd)
+.endc
+.end

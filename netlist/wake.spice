@@ -1,0 +1,92 @@
+* rebref wake: supply monitor and retriggerable bypass one-shot
+
+* Inverting Schmitt trigger, minimum-size logic
+.subckt wake_schmitt VDD VSS IN OUT
+xp1 UP IN VDD VDD sg13_hv_pmos w=1u l=0.4u
+xp2 OUT IN UP VDD sg13_hv_pmos w=1u l=0.4u
+xp3 UP OUT VSS VDD sg13_hv_pmos w=1u l=0.4u
+xn2 OUT IN DOWN VSS sg13_hv_nmos w=0.5u l=0.45u
+xn1 DOWN IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xn3 DOWN OUT VDD VSS sg13_hv_nmos w=0.5u l=0.45u
+.ends wake_schmitt
+
+* Change detector on one code line: clears the timer while the line and its late copy differ
+.subckt wake_edge VDD VSS IN TIMER
+xinvn INB IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xinvp INB IN VDD VDD sg13_hv_pmos w=1u l=0.4u
+
+* Late copy, about 0.3 us behind at typical
+* Long, weak devices into 250 fF, so the clearing pulse outlasts the 0.1 us that C_T takes to empty.
+xlaten LATEB IN VSS VSS sg13_hv_nmos w=0.3u l=20u
+xlatep LATEB IN VDD VDD sg13_hv_pmos w=0.3u l=10u
+xlatec LATEB VSS cap_cmim w=13u l=13u
+xbufn LATE LATEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xbufp LATE LATEB VDD VDD sg13_hv_pmos w=1u l=0.4u
+
+* Clear paths, rising and falling edge
+xrise1 TIMER IN RISE VSS sg13_hv_nmos w=2u l=0.45u
+xrise2 RISE LATEB VSS VSS sg13_hv_nmos w=2u l=0.45u
+xfall1 TIMER INB FALL VSS sg13_hv_nmos w=2u l=0.45u
+xfall2 FALL LATE VSS VSS sg13_hv_nmos w=2u l=0.45u
+.ends wake_edge
+
+.subckt wake VDD VSS PB NB T5 T4 T3 T2 T1 T0 TV BYPW
+
+* Supply monitor
+* The sense stack conducts once VDD exceeds a limiter drop, one PMOS and one NMOS diode. The long
+* PMOS diode runs near strong inversion, where its overdrive rises with temperature and offsets the
+* falling thresholds, so V_DIP spreads only from about 1.2 V (fast) to 1.5 V (slow).
+* Limiter, 1/16 of the 8u/8u bias unit
+xlim LIMIT PB VDD VDD sg13_hv_pmos w=1u l=16u
+xsensep STACK STACK LIMIT LIMIT sg13_hv_pmos w=0.3u l=15u
+xsensen STACK STACK VSS VSS sg13_hv_nmos w=4u l=1u
+xmirror SENSE STACK LOOP VSS sg13_hv_nmos w=4u l=1u
+xloop LOOP NB VSS VSS sg13_hv_nmos w=4u l=1u
+
+* Reference, 1/32 of the bias unit, against the mirrored stack current
+* SENSE high means armed: VDD below V_DIP, or no bias current at all.
+xref SENSE PB VDD VDD sg13_hv_pmos w=1u l=32u
+
+* SENSE follows VDD up at power-up and after a dip through zero, before the bias loop runs. If the
+* loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
+xkick VDD SENSE cap_cmim w=6u l=6u
+xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
+xarmb VDD VSS SENSE ARMB wake_schmitt
+xarmn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
+
+* Timer, 1/16 of the bias unit into C_T
+* T_W = C_T * V_INV / I_T: 8 pF, about 0.9 V and 33 nA give about 210 us at typical.
+xtimer TIMER PB VDD VDD sg13_hv_pmos w=1u l=16u
+xct TIMER VSS cap_cmim w=73u l=73u
+xclear TIMER ARM VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+* A dip below the logic's range leaves no ARM, so the timer must forget by itself. The p+ diode
+* empties C_T into the falling supply, and the plain inverter (no hysteresis, unlike a Schmitt
+* trigger, whose state survives the dip) then reads the timer as running again.
+xforget TIMER VDD dpantenna w=5u l=5u
+xdonen DONEB TIMER VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xdonep DONEB TIMER VDD VDD sg13_hv_pmos w=1u l=0.4u
+
+* Restart on any change of the code at the ladder
+xedge5 VDD VSS T5 TIMER wake_edge
+xedge4 VDD VSS T4 TIMER wake_edge
+xedge3 VDD VSS T3 TIMER wake_edge
+xedge2 VDD VSS T2 TIMER wake_edge
+xedge1 VDD VSS T1 TIMER wake_edge
+xedge0 VDD VSS T0 TIMER wake_edge
+xedgev VDD VSS TV TIMER wake_edge
+
+* BYPW = ARMB and DONEB, so the bypass stays open while armed
+xnandn1 BYPWB ARMB GATE VSS sg13_hv_nmos w=1u l=0.45u
+xnandn2 GATE DONEB VSS VSS sg13_hv_nmos w=1u l=0.45u
+xnandp1 BYPWB ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
+xnandp2 BYPWB DONEB VDD VDD sg13_hv_pmos w=1u l=0.4u
+xoutn BYPW BYPWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xoutp BYPW BYPWB VDD VDD sg13_hv_pmos w=1u l=0.4u
+
+* Wire loads
+xwpb PB VSS cparasitic c=20f
+xwtimer TIMER VSS cparasitic c=20f
+xwbypw BYPW VSS cparasitic c=20f
+.ends wake
