@@ -15,12 +15,15 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The drawn core: ctat and ptat from the kit's PCells, with KLayout's Python
+# The drawn core: ctat and ptat from the kit's PCells, with KLayout's Python. ptat is simulated
+# from our own extraction, which is Magic's netlist with the pair wells' junctions added.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
+	signoff extract signoff/ptat.toml ptat
+	$(KLAYOUT_PYTHON) layout/wells.py build/layout/ptat.gds build/extracted/ptat.spice build/layout
 
 # Pictures of the drawn cells for the documentation (committed)
 plots: layout

@@ -1,8 +1,8 @@
-* rebref loop-gain testbench
-.include ../netlist/rebref.spice
-.include ldo_pair.spice
-
-.param vdd=1.8
+* rebref loop-gain testbench, run by bench/loops.py
+.include @HEADER@
+.include @NETLIST@
+.include @OPEN@
+.include @LDO@
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -11,9 +11,7 @@ vldo vddl 0 {vdd}
 * The top cell's blocks, with the PTAT stack opened at each feedback gate
 xbias vdd 0 pb nb bias
 xctat vdd 0 pb vbe vdiv ctat
-xc1 vdd 0 pb vdiv n1 fb1 ptat_stage
-xc2 vdd 0 pb n1 n2 fb2 ptat_stage
-xc3 vdd 0 pb n2 vcore fb3 ptat_last
+xptat vdd 0 pb vdiv vcore n1 n2 fb1 fb2 fb3 ptat_open
 xfilter vcore vref 0 filter
 xtestmode vdd 0 byp itap pb vcore vref test testmode
 xldo vddl 0 vref ldo_pair
@@ -21,9 +19,7 @@ xldo vddl 0 vref ldo_pair
 * A second copy in mode 11, where cell 3 also drives C_F through the bypass and the meter on TEST
 xbiasr vdd 0 pbr nbr bias
 xctatr vdd 0 pbr vber vdivr ctat
-xc1r vdd 0 pbr vdivr n1r n1r ptat_stage
-xc2r vdd 0 pbr n1r n2r n2r ptat_stage
-xc3r vdd 0 pbr n2r vcorer fb4 ptat_last
+xptatr vdd 0 pbr vdivr vcorer n1r n2r n1r n2r fb4 ptat_open
 xfilterr vcorer vrefr 0 filter
 xtestmoder vdd 0 hold hold pbr vcorer vrefr testr testmode
 xldor vddl 0 vrefr ldo_pair

@@ -298,9 +298,9 @@ def itap(folder):
 
 # Stability
 
-def loops(folder):
-    log = run_log(folder)
-    real_op(log)
+def loops(folder, log=None):
+    # bench/loops.py runs the deck itself and hands over its log
+    real_op(run_log(folder) if log is None else log)
     # Loop 4 is cell 3 again, in mode 11, driving C_F through the bypass and the meter on TEST
     for loop, cell in enumerate(("cell1", "cell2", "cell3", "cell3_read"), start=1):
         voltage = data(folder, f"loop{loop}v.dat", ["out", "fb"], complex_vectors=True)

@@ -121,8 +121,10 @@ def read_crossing(runs, corner, benches, expected):
     for bench in benches:
         if bench not in results:
             fail(f"{log_path} holds no result of bench {bench}")
-        if not (runs / corner / "spec" / bench / corner / "run.log").is_file():
-            fail(f"bench {bench} left no run.log at {corner}")
+        # a deck leaves run.log, a command bench (loops) command.log
+        folder = runs / corner / "spec" / bench / corner
+        if not any((folder / name).is_file() for name in ("run.log", "command.log")):
+            fail(f"bench {bench} left no run.log or command.log at {corner}")
 
     table = table_rows(runs / corner / "spec" / "table.md")
     by_about = {row.get("about", row["name"]): row for row in expected}

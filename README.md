@@ -111,14 +111,43 @@ by Magic and netgen, and one row on the block alone with the block extracted:
 | ctat | VDIV | 0.30 to 0.65 V | 0.4555 V | 0.5002 V | 0.3805 V |
 | ptat | VCORE - VDIV, fed from the CTAT ladder tap (schematic) | 190 to 340 mV | 246.9 mV | 206.2 mV | 319.7 mV |
 
-The extraction gives wiring capacitance only. The junction between each pair's n-well (on TAIL)
-and the substrate is in neither the extracted netlist nor the device models, so it is not
-simulated. The schematic used to carry estimates of 80 fF (cells 1 and 2) and 350 fF (cell 3)
-there.
-
 These figures come from one `signoff run` of each block configuration, on the extracted block.
 DRC found no violation and LVS matched in both. ptat covers 30,936 um2 (167 by 185 um) and ctat
 18,248 um2, as `signoff` gives the cells' areas.
+
+Magic's extraction gives wiring capacitance only, and the junction between each pair's n-well
+(on TAIL) and the substrate is in no device model. The kit has no device or extraction rule for
+that junction, so `layout/wells.py` adds it. It measures the three pair wells in the GDS and
+writes `build/layout/ptat_pex.spice`, which is Magic's netlist of ptat with one capacitor from
+each TAIL net to VSS. `signoff/rebref.toml` names that file as ptat's own extraction, so every
+bench simulates the junctions, and `signoff` checks that the file matches the schematic and holds
+Magic's wiring. The committed copy of the junction lines, `layout/ptat_wells.spice`, must equal
+the one just built. The block's own configuration, `signoff/ptat.toml`, stays on Magic's netlist,
+because `make layout` extracts ptat through it and its one row is a DC figure.
+
+The capacitance per unit comes from the kit's only n-well to substrate data, the outer junction of
+the isolbox (subcircuit `ddnwpsub` in the kit's ngspice `diodes.lib`): 70.13 aF/um2 of area,
+471.3 aF/um of sidewall and 5.6 fF of corners, taken at zero bias, where it is largest. Its bottom
+is an nBuLay rather than a plain well, but both meet the same lightly doped substrate.
+
+| Well | Area | Perimeter | Junction | Estimate before the layout |
+|---|---|---|---|---|
+| Cell 1 pair, and cell 2 pair | 917.2 um2 | 192.6 um | 160.7 fF | 80 fF |
+| Cell 3 pair | 6,498.6 um2 | 352.2 um | 627.4 fF | 350 fF |
+
+A deck cannot open a loop inside the extracted ptat, so the loops bench is a command,
+`bench/loops.py`. It takes ptat from the netlist that `signoff` gives, moves the gates of each
+cell's output units from the cell's output onto a port of their own, and runs Middlebrook's two
+injections at those ports. With the junctions, cell 3's phase margin falls by about 6.5 deg and
+the worst PSRR stays at DC. The figures below come from `signoff sim signoff/rebref.toml loops
+psrr --corner CORNER --samples 0` on the extracted core, and from the same command with Magic's
+netlist alone for the figures without the junctions.
+
+| Corner | Phase margin, cells 1, 2, 3 and 3 in mode 11 | Without the junctions | Worst PSRR, with and without | PSRR at 10 MHz, with and without |
+|---|---|---|---|---|
+| typical | 74.6, 83.8, 82.8, 111.3 deg | 74.5, 84.1, 89.3, 111.3 deg | 56.6, 56.6 dB | 73.4, 72.7 dB |
+| slow | 75.0, 84.3, 83.1, 114.9 deg | 74.9, 84.6, 89.5, 114.9 deg | 56.0, 56.0 dB | 74.2, 73.6 dB |
+| fast | 74.3, 83.1, 82.6, 110.9 deg | 74.4, 83.6, 89.2, 110.9 deg | 56.8, 56.8 dB | 73.1, 72.4 dB |
 
 The planted layout fault `tests/faults/ladder_tap_off.patch` draws the ladder tap on the next
 jumper along the top edge, between units 13 and 14. LVS still matches, because the ladder's units
@@ -259,7 +288,7 @@ While parts are pending it ends in SIGNOFF OPEN.
 |---|---|
 | `make run` | installs the Python packages, simulates every bench at typical and prints the table |
 | `make test` | installs the Python packages, runs pytest, draws the layout, then runs `signoff run` on each configuration in `signoff/` |
-| `make layout` | draws ctat and ptat with `$PYTHON_EXE`, which must have the klayout module |
+| `make layout` | draws ctat and ptat with `$PYTHON_EXE`, which must have the klayout module, extracts ptat with `signoff extract` and adds the pair wells' junctions |
 | `make plots` | redraws the layout pictures in `doc/` from the GDS |
 | `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md` |
 | `make wakeup` | runs the wake-up at fast on transistors and with the model, and writes `doc/wakeup.md` |
@@ -270,11 +299,11 @@ CI (`.ci/run`) calls `make test` and prints the pending list.
 | Folder | Contents |
 |---|---|
 | `netlist/` | the five blocks and the top cell `rebref`, hand-written SPICE |
-| `bench/` | ngspice testbenches, the LDO input pair that loads VREF, and `post.py`, which reads each run; `bench/model/` holds the decks of the model bench |
+| `bench/` | ngspice testbenches, the LDO input pair that loads VREF, `post.py`, which reads each run, and `loops.py`, which opens the extracted PTAT cells; `bench/model/` holds the decks of the model bench |
 | `model/` | the Verilog-A model, its fit and its command bench |
 | `wakeup/` | the configuration, post script and report of `make wakeup` |
 | `measure/` | box-method TC, noise integration, settling time and phase margin |
-| `layout/` | `core.py`, which draws the core, its centroid patterns, and `plot.py` for the pictures |
+| `layout/` | `core.py`, which draws the core, its centroid patterns, `wells.py` and its output for the pair wells' junctions, and `plot.py` for the pictures |
 | `signoff/` | the sign-off configurations (the whole reference and the two drawn blocks), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, which includes the sign-off one, and the generator of their record |
 | `tests/` | pytest for the measurement, post, fit, plot and report code; `faults/` holds the planted circuit and layout faults |

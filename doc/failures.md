@@ -201,3 +201,23 @@ VREF, with ngspice naming the pair's internal gate node as singular. The model h
 VREF besides the filter element, so the temperature sweep now runs in bypass, where VREF equals
 VCORE exactly as it does in normal mode. The normal-mode supply and noise analyses start from the
 fitted VCORE with ngspice's pivot tolerance lowered to 1e-20, and leave the LDO pair out.
+
+## Loop gain on the schematic PTAT cells
+
+After the core was drawn, the loops bench still built the stack from the schematic subcircuits
+ptat_stage and ptat_last, because a deck cannot open a loop inside the extracted ptat. `signoff`
+replaces only the cell ptat, so the stability row was judged on the schematic cells, without the
+wiring and without the pair wells' junctions, which had left the schematic with the other wire
+loads. The loops bench is now a command that opens the extracted ptat at each cell's feedback
+gates. Cell 3's margin at typical went from 90.6 deg on the schematic cells to 89.3 deg on the
+extracted ones, and to 82.8 deg with the junctions.
+
+## Pair well junctions refused in the extraction
+
+The first extraction with the junctions put them in as cparasitic, as the schematics do for wire
+loads, and `signoff` refused the file because cparasitic is no kit device, resistor or capacitor
+there. The kit's isolbox junction (ddnwpsub) was refused too, as a subcircuit that the check does
+not know. The junctions are now plain capacitors like Magic's own, with values from ddnwpsub's
+capacitance parameters. `signoff extract` through a configuration that names its own extraction
+writes that file instead of Magic's, and with the file missing it fails and leaves no netlist at
+all, so only `signoff/rebref.toml` names it and `make layout` extracts through `signoff/ptat.toml`.
