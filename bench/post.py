@@ -287,6 +287,8 @@ def powerup(folder):
         fail("BYPW is still high at the end of the run")
     show("bypw_us", (end - start) * 1e6)
     show("bypw_start_us", start * 1e6)
+    show("bypw_start_vdd_v", sample(time, run["vdd"], start))
+    show("bypw_end_vdd_v", sample(time, run["vdd"], end))
     show("bypw_pulses", len(pulses))
     show("end_error_pct", abs(run["vref"][-1] - run["vcore"][-1]) / run["vcore"][-1] * 100, 4)
     show("end_vref_v", run["vref"][-1])

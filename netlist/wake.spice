@@ -47,10 +47,17 @@ xloop LOOP NB VSS VSS sg13_hv_nmos w=4u l=1u
 * SENSE high means armed: VDD below V_DIP, or no bias current at all.
 xref SENSE PB VDD VDD sg13_hv_pmos w=1u l=32u
 
-* SENSE follows VDD up at power-up and after a dip through zero, before the bias loop runs. If the
-* loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
-xkick VDD SENSE cap_cmim w=6u l=6u
+* Arms while MEMORY is a PMOS threshold or more below VDD: at power-up, and after a dip deep
+* enough to stop the bias loop, where the comparator can't act. In such a dip PB falls to VSS, so
+* xrecall conducts backwards and MEMORY follows VDD down; it comes back within a few microseconds.
+xrecall MEMORY PB VDD VDD sg13_hv_pmos w=1u l=16u
+xmemory MEMORY VSS cap_cmim w=8u l=8u
+xdetect SENSE MEMORY VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* If the loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
 xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* ARM, with hysteresis on SENSE's slow edge
 xarmb VDD VSS SENSE ARMB wake_schmitt
 xarmn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
@@ -60,11 +67,6 @@ xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
 xtimer TIMER PB VDD VDD sg13_hv_pmos w=1u l=16u
 xct TIMER VSS cap_cmim w=73u l=73u
 xclear TIMER ARM VSS VSS sg13_hv_nmos w=2u l=0.45u
-
-* A dip below the logic's range leaves no ARM, so the timer must forget by itself. The p+ diode
-* empties C_T into the falling supply, and the plain inverter (no hysteresis, unlike a Schmitt
-* trigger, whose state survives the dip) then reads the timer as running again.
-xforget TIMER VDD dpantenna w=5u l=5u
 xdonen DONEB TIMER VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xdonep DONEB TIMER VDD VDD sg13_hv_pmos w=1u l=0.4u
 

@@ -1,0 +1,32 @@
+* rebref slow supply ramp testbench
+.include ../netlist/rebref.spice
+.include ldo_pair.spice
+
+.param vdd=1.8
+.param ramp=1m
+
+* Supplies
+vdd vdd 0 dc 0 pwl(0 0 {ramp} {vdd})
+vldo vddl 0 dc 0 pwl(0 0 {ramp} {vdd})
+
+xdut vdd 0 vref byp itap test rebref
+xldo vddl 0 vref ldo_pair
+
+* Test pins low through 10 kohm
+vbyp bypd 0 0
+rbyp bypd byp 10k
+vitap itapd 0 0
+ritap itapd itap 10k
+
+* Tester on TEST
+rtest test 0 1g
+ctest test 0 50p
+
+.tran 1u {ramp + 1m} uic
+
+.control
+save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd)
+run
+wrdata powerup.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd)
+.endc
+.end
