@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes dip
+BENCHES := dc tc noise psrr startup settle itap pins lvload loops restart readout modes dip
 
 .PHONY: all setup run test pytest signoff clean layout plots
 

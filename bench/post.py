@@ -89,6 +89,22 @@ def pins(folder):
     show("leak_times_rf_mv", current * resistance * 1e3)
 
 
+def lvload(folder):
+    log = run_log(folder)
+    real_op(log)
+
+    # The thin-oxide gates must draw current, or the load is not what the bench says
+    for name in ("lv_gate_pa", "lv_gate_700mv_pa"):
+        gate = printed(log, name)
+        if not gate > 0:
+            fail(f"{name} = {gate:g}: the thin-oxide pair draws no gate current")
+    for name in ("lv_shift_mv", "lv_shift_pct"):
+        printed(log, name)
+    limit = printed(log, "load_limit_fa")
+    if not limit > 0:
+        fail(f"load_limit_fa = {limit:g}: no current flows from VCORE into VREF 0.1 % below it")
+
+
 # Temperature
 
 def tc(folder):
@@ -331,7 +347,7 @@ def main():
 
 BENCHES = {name: function for name, function in globals().items()
            if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
-                       "modes", "dip", "wakeup")}
+                       "modes", "dip", "wakeup", "lvload")}
 
 if __name__ == "__main__":
     main()

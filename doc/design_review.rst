@@ -56,8 +56,9 @@ rows S1 to S8 from the second.
      - medium
      - The model's filter element is I = I_off * (1 - exp(-V/V_T)), with V_T fitted to the swept
        current and I_off set to keep the transistors' time to charge C_F.
-     - ``make wakeup`` (outside CI): a 50 s transistor transient at fast from zero gives 12.08 s,
-       the model 12.34 s (+2.2 %, limit 10 %), recorded in doc/wakeup.md. The review's 0.5 s
+     - ``make wakeup`` (outside CI): a 50 s transistor transient at fast from zero gives 28.38 s
+       with the 90 um filter device, the model 29.37 s (+3.5 %, limit 10 %), recorded in
+       doc/wakeup.md. The review's 0.5 s
        transient would end long before VREF settles with the drawn filter.
    * - R7
      - At slow the filter pole is near 2e-4 Hz, below the sweeps, so the model would be fitted by

@@ -69,3 +69,30 @@ def test_modes_known_shift(tmp_path, capsys):
     shifts = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
               if line.startswith("exit_shift_pct")]
     assert shifts == pytest.approx([0.1, 0.2, 0.05], rel=1e-3)
+
+
+# lvload post
+
+LVLOAD_LOG = """lv_shift_mv = -240.0
+lv_shift_pct = -34.2
+lv_gate_pa = 0.0013
+lv_gate_700mv_pa = 0.456
+load_limit_fa = 0.011
+"""
+
+
+def test_lvload_accepts_a_real_operating_point(tmp_path):
+    (tmp_path / "run.log").write_text(LVLOAD_LOG)
+    post.lvload(tmp_path)
+
+
+def test_lvload_fails_on_the_transient_fallback(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\n" + LVLOAD_LOG)
+    with pytest.raises(SystemExit):
+        post.lvload(tmp_path)
+
+
+def test_lvload_fails_without_gate_current(tmp_path):
+    (tmp_path / "run.log").write_text(LVLOAD_LOG.replace("lv_gate_pa = 0.0013", "lv_gate_pa = 0"))
+    with pytest.raises(SystemExit):
+        post.lvload(tmp_path)

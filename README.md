@@ -180,6 +180,22 @@ The benches were also run once at six crossings of the specification's ranges (`
 outside CI), and every row held there on the schematic, before the core was drawn. The generated
 record is `doc/crossings.md`.
 
+## Known limitations
+
+VREF is for a thick-oxide gate only. A thin-oxide (sg13_lv) input pair draws tenths of a
+picoampere at 0.70 V, while a 0.1 % shift of VREF takes only 7.3 fA at fast and 11 aA at typical.
+Such a pair pulls VREF down by 51 mV at fast, 240 mV at typical and 410 mV at slow. The `lvload`
+bench prints the shift, the gate current and the largest DC load for 0.1 % at every corner, and
+no row judges them (datasheet, "Load on VREF").
+
+The noise bench leaves out the noise of the junctions on VREF, because the kit's junction models
+give shot noise 2qI, which vanishes at zero bias. At fast the junctions of the bypass switch
+conduct about seven times more than the filter PMOS and set the filter corner near 0.05 Hz. The
+bench gives 3.75 uVrms at fast, within the 5 uVrms goal (stretch row `noise_goal`). With those
+junctions' thermal noise counted by hand it would be about 6.7 uVrms, and the goal needs a smaller
+junction area on VREF in the test-mode block (design failures, "Noise goal and the junctions on
+VREF").
+
 ## Model
 
 `model/rebref.va` is a Verilog-A model of the whole reference with the pins of the top cell. OpenVAF
@@ -239,8 +255,9 @@ The slope voltage V_T of the filter law is fitted rather than taken as kT/q. At 
 the bypass NMOS adds subthreshold current once VREF is near VSS, and at slow the element is close
 to ohmic, so I_off is set to give the transistors' time to charge C_F over the swept range.
 `make wakeup` (outside CI) checks that against a 50 s transistor transient at fast from zero and
-writes `doc/wakeup.md`: 12.08 s on transistors and 12.34 s from the model, 2.2 % apart, within the
-10 % that design review R6 asks for. The review planned a 0.5 s transient for an expected 0.35 s,
+writes `doc/wakeup.md`. With the 90 um filter device it gives 28.38 s on transistors and 29.37 s
+from the model, 3.5 % apart, within the 10 % that design review R6 asks for (12.08 and 12.34 s with
+the 3 um device of commit aa00a83). The review planned a 0.5 s transient for an expected 0.35 s,
 which the drawn filter far exceeds.
 
 The planted fault `tests/faults/bypass_pmos_body_on_vdd.patch` ties the bypass PMOS's body to VDD,
@@ -270,7 +287,7 @@ CI (`.ci/run`) calls `make test` and prints the pending list.
 | Folder | Contents |
 |---|---|
 | `netlist/` | the five blocks and the top cell `rebref`, hand-written SPICE |
-| `bench/` | ngspice testbenches, the LDO input pair that loads VREF, and `post.py`, which reads each run; `bench/model/` holds the decks of the model bench |
+| `bench/` | ngspice testbenches, the LDO input pair that loads VREF and its thin-oxide variant, and `post.py`, which reads each run; `bench/model/` holds the decks of the model bench |
 | `model/` | the Verilog-A model, its fit and its command bench |
 | `wakeup/` | the configuration, post script and report of `make wakeup` |
 | `measure/` | box-method TC, noise integration, settling time and phase margin |

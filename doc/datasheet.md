@@ -152,16 +152,35 @@ Without the bypass, the model's normal-mode wake-up from zero to within 0.5 % is
 
 ## Load on VREF
 
-VREF must drive the gate of a MOS device and nothing else. Its only DC conductance is the filter
-element, whose slope at zero bias in the model is I_off/V_T, from the parameters that the model
-bench of the CI run fitted at each corner. A DC current into or out of VREF shifts it by that
-current over the conductance, so a shift of 0.1 % (0.7 mV) takes only:
+VREF must drive the gate of a thick-oxide (sg13_hv) MOS device and nothing else. Its only DC paths
+run to VCORE, through the filter PMOS and the junctions of the open bypass switch, all at zero
+bias. A DC current into or out of VREF shifts it by that current over their conductance, so a
+shift of 0.1 % (0.70 mV) takes only the currents below. The lvload bench forces the filter and
+test-mode blocks 0.70 mV apart with gmin at 1e-18 S and prints the current as `load_limit_fa`.
+The model's filter law, I_off * (1 - exp(-V/V_T)) at V = 0.70 mV with the parameters that the
+model bench fits at each corner, gives a similar figure. At every corner the bypass switch's
+junctions carry most of the current (6.4 of the 7.3 fA at fast).
 
-| Corner | I_off | V_T | Filter conductance | Leakage for 0.7 mV |
-|---|---|---|---|---|
-| fast | 3.09e-12 A | 102.8 mV | 3.0e-11 S | 21 fA |
-| typical | 4.64e-15 A | 62.0 mV | 7.5e-14 S | 52 aA |
-| slow | 7.45e-15 A | 2.17 V | 3.4e-15 S | 2.4 aA |
+| Corner | Largest DC load for 0.1 % | Model law at 0.70 mV |
+|---|---|---|
+| fast | 7.3 fA | 5.5 fA |
+| typical | 11 aA | 7.6 aA |
+| slow | 2.3 aA | 2.3 aA |
+
+A thin-oxide (sg13_lv) gate is not a suitable load. The lvload bench also loads VREF with an LDO
+input pair of 20u/2u sg13_lv devices on the 1.2 V supply. Held at 0.70 V its gate draws far more
+than the limits above, so VREF falls until the gate current has dropped to what the junctions
+and the filter pass:
+
+| Corner | Gate current at 0.70 V | VREF shift | Gate current once settled |
+|---|---|---|---|
+| fast | 1.40 pA | -51 mV (-7.3 %) | 0.38 pA |
+| typical | 0.46 pA | -240 mV (-34.2 %) | 1.3 fA |
+| slow | 0.11 pA | -410 mV (-58.1 %) | 1.3 fA |
+
+Both tables come from `signoff sim signoff/rebref.toml lvload --corner typical,slow,fast
+--samples 0` and the model bench at the same corners, with the 90 um filter device, schematic
+filter, testmode and bias, and the core extracted.
 
 The kit's thick-oxide sg13_hv gate draws no DC current in the models, so the LDO's input pair is a
 suitable load. VREF must not reach a pad, a probe, an ESD structure or any junction outside its own

@@ -201,3 +201,40 @@ VREF, with ngspice naming the pair's internal gate node as singular. The model h
 VREF besides the filter element, so the temperature sweep now runs in bypass, where VREF equals
 VCORE exactly as it does in normal mode. The normal-mode supply and noise analyses start from the
 fitted VCORE with ngspice's pivot tolerance lowered to 1e-20, and leave the LDO pair out.
+
+## Filter stack for the noise goal
+
+To move the filter corner at fast below 0.01 Hz, R_F had to rise from about 3e10 to at least
+4.5e11 ohm. A stack of sixteen 3 um PMOS in series, gates and well on VCORE, gave only 1.8e11 ohm
+at fast (forced 0.70 mV apart, gmin at 1e-18 S). The junctions of the inner diffusions to the
+VCORE well shunt the channel, so each added device gains less. One device 90 um long gives
+7.5e11 ohm at fast, 2.8e14 at typical and 9.9e14 at slow, and its only junction on VREF is its
+own drain at zero bias. The noise bench at fast went from 10.5 to 3.75 uVrms.
+
+## Noise goal and the junctions on VREF
+
+With the long filter device the noise bench meets the 5 uVrms goal at fast (3.75 uVrms, 2.87 with
+gmin at 1e-18 S), but the figure leaves out the noise of the junctions on VREF. The kit's junction
+models give shot noise 2qI, which is zero at zero bias, while a junction in equilibrium has the
+thermal noise of its conductance. At fast those junctions conduct far more than the filter
+channel. Forcing VREF 0.70 mV below VCORE at fast with gmin at 1e-18 S, the bypass PMOS's drain
+(4u/0.4u) passed 4.2 fA, the isolbox under the bypass NMOS 2.1 fA and the filter PMOS 0.93 fA. The
+whole node has about 1.05e-11 S, its corner with 36.4 pF is 0.046 Hz, and kT/C in band is then
+6.3 uV. With the core's 2.3 uV that is about 6.7 uVrms at fast, above the goal. A longer filter
+cannot help, because the test-mode junctions alone set the corner near 0.04 Hz. The goal needs
+the junction conductance on VREF below about 1e-12 S at fast (2.3e-12 S for the whole node), which
+means a much smaller bypass PMOS drain or none, and the smallest isolbox that holds the bypass
+NMOS. That is a change of the test-mode block and is left open, and the goal is reported from the
+bench as it is.
+
+## Thin-oxide load held up by gmin
+
+The first thin-oxide load bench solved two copies of the reference, one loaded by the sg13_hv pair
+and one by the sg13_lv pair, with ngspice's default gmin. The lv pair draws about 0.46 pA at
+0.70 V at typical, and VREF came out 62 mV low, where 0.37 pA over the 6e-12 S of gmin across the
+isolbox balances it. That is the solver, not the circuit. With gmin at 1e-18 S the sg13_hv copy's
+VREF node was singular at slow, and the operating point failed even through the transient
+fallback. The bench now solves the lv-loaded copy alone at gmin 1e-18 S and takes the shift
+against its own VCORE, which equals VREF in normal mode (row leak_shift). VREF then settles
+240 mV low at typical, 410 mV at slow and 51 mV at fast, where the gate current has fallen to
+what the junctions and the filter can pass.

@@ -6,7 +6,7 @@ In normal mode (TM_BYP and TM_ITAP low) nothing drives VREF after a power-up fro
 
 | Corner | Transistor wake-up | Model wake-up | Difference | Limit | Result |
 |---|---|---|---|---|---|
-| fast | 12.08 s | 12.34 s | +2.2 % | 10 % | met |
+| fast | 28.38 s | 29.37 s | +3.5 % | 10 % | met |
 
 The model is within 10 % of the transistors at fast.
 
