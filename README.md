@@ -244,11 +244,13 @@ runs. The bench prints:
 Three things in the bench are there for the simulator rather than the circuit. The filter sweep
 runs with gmin at 1e-18 S, because ngspice's default of 1e-12 S across each diode of the isolbox
 under the bypass switch outweighs the devices at typical and slow. The other benches keep the
-default, so their VREF node has about 6e-12 S more conductance than the devices give, which makes
-their noise at typical and slow pessimistic and their leakage shift optimistic (doc/failures.md has
-the figures). The model's temperature sweep runs in bypass, because in normal mode VREF's only
-conductance is the filter element and ngspice holds such a node only to about a millivolt. The
-model has no other DC path into VREF, so VREF equals VCORE in either mode. Its normal-mode AC and
+default, so their VREF node has about 6e-12 S more conductance than the devices give, which raises
+their noise and lowers their leakage shift against a run at 1e-18 S (doc/failures.md has the
+figures). With the 90 um filter device this holds at fast too, where the devices give about
+1.05e-11 S, and the noise bench gives 3.75 uVrms at fast against 2.87 with gmin at 1e-18 S. The
+model's temperature sweep runs in bypass, because in normal mode VREF's only conductance is the
+filter element and ngspice holds such a node only to about a millivolt. The model has no other DC
+path into VREF, so VREF equals VCORE in either mode. Its normal-mode AC and
 noise leave the LDO pair out, whose gate node makes that operating point singular at slow.
 
 The slope voltage V_T of the filter law is fitted rather than taken as kT/q. At typical and fast
