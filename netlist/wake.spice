@@ -52,7 +52,7 @@ xref SENSE PB VDD VDD sg13_hv_pmos w=1u l=32u
 * xrecall conducts backwards and MEMORY follows VDD down; it comes back within a few microseconds.
 xrecall MEMORY PB VDD VDD sg13_hv_pmos w=1u l=16u
 xmemory MEMORY VSS cap_cmim w=8u l=8u
-xdetect SENSE MEMORY VDD VDD sg13_hv_pmos w=2u l=0.4u
+xdetect SENSE MEMORY VDD VDD sg13_hv_pmos w=0.5u l=2u
 
 * If the loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
 xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
