@@ -24,6 +24,8 @@ layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
 	signoff extract signoff/ptat.toml ptat
 	$(KLAYOUT_PYTHON) layout/wells.py build/layout/ptat.gds build/extracted/ptat.spice build/layout
+	signoff extract signoff/ctat.toml ctat
+	$(PYTHON) layout/selfheat.py build/extracted/ctat.spice build/layout/ctat_pex.spice
 
 # Pictures of the drawn cells for the documentation (committed)
 plots: layout
