@@ -34,13 +34,14 @@ xfall2 FALL LATE VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * Supply monitor
 * The sense stack conducts once VDD exceeds a limiter drop, one PMOS and one NMOS diode. The long
-* PMOS diode runs near strong inversion, where its overdrive rises with temperature and offsets the
-* falling thresholds, so V_DIP spreads only from about 1.2 V (fast) to 1.5 V (slow).
+* PMOS diode runs near strong inversion, where its overdrive rises with temperature and partly
+* offsets the falling thresholds: V_DIP is about 1.05 V (fast) to 1.45 V (slow). Its devices are
+* large for matching, because V_DIP must stay below 1.62 V on every sample at slow.
 * Limiter, 1/16 of the 8u/8u bias unit
 xlim LIMIT PB VDD VDD sg13_hv_pmos w=1u l=16u
-xsensep STACK STACK LIMIT LIMIT sg13_hv_pmos w=0.3u l=15u
-xsensen STACK STACK VSS VSS sg13_hv_nmos w=4u l=1u
-xmirror SENSE STACK LOOP VSS sg13_hv_nmos w=4u l=1u
+xsensep STACK STACK LIMIT LIMIT sg13_hv_pmos w=0.6u l=12u
+xsensen STACK STACK VSS VSS sg13_hv_nmos w=8u l=2u
+xmirror SENSE STACK LOOP VSS sg13_hv_nmos w=8u l=2u
 xloop LOOP NB VSS VSS sg13_hv_nmos w=4u l=1u
 
 * Reference, 1/32 of the bias unit, against the mirrored stack current

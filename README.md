@@ -7,8 +7,10 @@ stacked subthreshold differential cells add a PTAT term of about 82 mV each:
 
     VREF = (k/N) * V_BE + 3 * n * V_T * ln(K)
 
-A cut-off PMOS and 40 pF of cap_cmim low-pass the result. A production test mode bypasses that
-slow filter and copies the bias current onto a TEST pad. The technique is the sub-bandgap chapter
+A cut-off PMOS and 40 pF of cap_cmim low-pass the result. A wake block closes a bypass across that
+slow filter for a few hundred microseconds after every power-up and supply dip, so VREF follows
+VCORE without help from the system. A production test mode bypasses the filter on demand and
+copies the bias current onto a TEST pad. The technique is the sub-bandgap chapter
 (sections 4.1 and 4.2) of A. Pathy, "Low Supply Voltage, Low Quiescent Current, High PSRR
 Reference Current and Reference Voltage Generation Circuits for Low Power Applications", MS
 thesis, IIIT Hyderabad, 2024.
@@ -19,9 +21,10 @@ thesis, IIIT Hyderabad, 2024.
    [bias]──PB────[ctat]──VDIV────►[ptat]──VCORE──┬──[filter]──────┴── VREF ──► LDO input pair
    beta-mult.    npn13G2 and      3 stacked      │  cut-off PMOS   │
    rppd, start-up rhigh ladder    diff. cells    │  and cap_cmim   │
-                                                 └──[testmode]─────┘
-                                                    bypass (TM_BYP), read switch (mode 11)
-      │                    PB ───────────────────► current tap (TM_ITAP) ──► TEST
+      │  NB                                      └──[testmode]─────┘
+      │   │                                         bypass (TM_BYP or BYPW), read switch (mode 11)
+      │   └──►[wake]──BYPW──────────────────────►   current tap (TM_ITAP) ──► TEST
+      │       supply monitor, dip memory, one-shot
  VSS ─┴────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -37,7 +40,7 @@ thesis, IIIT Hyderabad, 2024.
 
 | TM_BYP | TM_ITAP | Mode | TEST |
 |---|---|---|---|
-| 0 | 0 | normal, filter in place | off |
+| 0 | 0 | normal, filter in place (bypassed while the wake block's BYPW is high) | off |
 | 1 | 0 | filter bypassed, VREF settles in microseconds | off |
 | 0 | 1 | current tap | 0.5 uA copy of the bias current, pad held at 0.3 to 1.0 V |
 | 1 | 1 | read, filter bypassed | VCORE (equal to VREF) through a transmission gate, for a meter of at least 1 Gohm |
@@ -50,10 +53,32 @@ pad (a PMU in voltage-measure mode). A 10 Mohm voltmeter would read almost 1 % l
 The production procedure is to set TM_BYP, wait for VREF to settle, read VREF on
 TEST in mode 11, and then read the current in mode 01.
 
-After any power-up, or a supply dip below about 1 V, the system must set TM_BYP for 50 us. A dip
-through zero turns the filter PMOS on with VREF as its source, and VREF is left near one threshold
-above VCORE. The bias loop and VCORE recover within microseconds by themselves, but without the
-bypass only the filter's cut-off current recharges VREF, which takes seconds to hours.
+After a power-up or a supply dip there is nothing for the system to do: the wake block bypasses the
+filter by itself (next section). TM_BYP is for production test, where it settles VREF in
+microseconds and, with TM_ITAP, puts VCORE on TEST.
+
+## Wake-up after power-up and dips
+
+The filter's cut-off PMOS passes femtoamperes, so on its own VREF would take hours to reach VCORE
+after a power-up, and a dip that collapses VCORE would leave VREF low for as long (design review
+S5 and S10). The wake block (`netlist/wake.spice`) closes the bypass switch itself, through BYPW,
+for T_W after the bias loop runs and VDD is above V_DIP. It is built from sg13_hv devices, current
+comparisons, inverters and a Schmitt trigger, with no amplifier.
+
+| Part | How it works |
+|---|---|
+| Supply monitor | A 1/16 copy of the bias current flows through one long PMOS diode and one NMOS diode once VDD exceeds V_DIP. Its mirror outweighs a 1/32 copy at SENSE and pulls it low. SENSE high arms the block, through a Schmitt trigger. The long PMOS diode runs near strong inversion, where its overdrive rises with temperature and partly cancels the falling thresholds. |
+| Dip memory | MEMORY is charged to VDD by a copy of the bias current. A dip deep enough to stop the bias loop also takes PB to VSS, so the copy conducts backwards and MEMORY follows VDD down. After the dip a PMOS with its gate on MEMORY arms the block for the microseconds that MEMORY takes to recharge. This covers dips in which the logic has too little supply to arm itself, and power-up. |
+| Timer | A 1/16 copy of the bias current charges 8 pF of cap_cmim, and ARM empties it. BYPW is high while the block is not armed and the timer is below an inverter's threshold. |
+| Restart | Each of T<5:0> and TV has a change detector that empties the timer for about 0.3 us after an edge, so a change of the trim code starts T_W again. The lines are tied to VSS until the trim is built. |
+
+BYPW stays low while the block is armed. In a dip the bypass is therefore open, and C_F holds VREF
+instead of following VCORE down (design review S12). The bypass closes once the supply is back and
+stays closed for T_W, which is much longer than the core needs to settle, so VREF is at VCORE when
+the filter takes over. V_DIP from a DC sweep of the sense branch on the schematic is 1.18 V (fast),
+1.37 V (typical) and 1.51 V (slow), below the 1.62 V supply minimum at every corner.
+
+WAKE_FIGURES
 
 The matched groups of the core are whole numbers of one unit device, so that the layout can place
 them in common centroid: each cell's pair (4:13 units of 7.5u/3u in cells 1 and 2, 7:50 units of
