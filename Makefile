@@ -1,17 +1,27 @@
 # rebref: simulate, test and sign off
 
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes dip
+BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes modes_read modes_sequence dip
 
 .PHONY: all setup run test pytest signoff clean layout plots
 
 all: test
 
-setup: build/.setup
+# Python packages in a virtual environment of our own, because the system's Python may be
+# externally managed (PEP 668). It sees the system's packages too. Every recipe finds its python3
+# first, and so do the post scripts and the model bench that signoff starts.
+ifndef HOST_PYTHON
+HOST_PYTHON := $(shell command -v python3)
+endif
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 
-build/.setup: requirements.txt
-	mkdir -p build
+setup: $(VENV)/.setup
+
+$(VENV)/.setup: requirements.txt
+	@test -n "$(HOST_PYTHON)" || { echo "python3 is not on PATH" >&2; exit 1; }
+	$(HOST_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -36,7 +46,7 @@ PLOT_VENV := build/plots-venv
 .PHONY: datasheet-plots
 
 $(PLOT_VENV)/.matplotlib:
-	$(PYTHON) -m venv --system-site-packages $(PLOT_VENV)
+	$(HOST_PYTHON) -m venv --system-site-packages $(PLOT_VENV)
 	$(PLOT_VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
 	touch $@
 
@@ -65,7 +75,8 @@ clean:
 
 # Benches run at the crossings of the specification's ranges (outside CI), and the crossings
 # themselves, which are the corners of crossings/rebref.toml
-CROSSINGS_BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes dip
+CROSSINGS_BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes modes_read \
+  modes_sequence dip
 CROSSINGS := slow_vdd_high fast_vdd_low typical_wcs typical_bcs slow_bcs fast_wcs
 
 .PHONY: crossings

@@ -230,7 +230,7 @@ def readout(folder):
     show("read_err_pct", abs(test[-1] - reference) / reference * 100)
 
 
-# Mode exits of the modes deck, and the time each copy is read after its last change
+# Mode exits: each modes deck runs one sequence, and VREF is read HOLD after its last change
 READ_EXIT = 100e-6
 TAP_EXIT = 150e-6
 SEQUENCE_START = 50e-6
@@ -238,27 +238,35 @@ SEQUENCE_EXIT = 530e-6
 HOLD = 50e-6
 
 
-def modes(folder):
+def mode_exit(folder, name, last, windows):
     log = run_log(folder)
     real_op(log)
-    run = data(folder, "modes.dat", ["vref_a", "vcore_a", "vref_b", "vcore_b", "vref_c", "vcore_c"])
+    reference = printed(log, "vref_normal_v")
+    run = data(folder, f"{name}.dat", ["vref", "vcore"])
     time = run["scale"]
 
-    # Copy A leaves the read mode for the tap and then for normal mode, copy B goes straight to
-    # normal, and copy C runs through every other change
-    copies = (
-        ("a", TAP_EXIT, (("read_to_tap", READ_EXIT, TAP_EXIT), ("tap_to_normal", TAP_EXIT, TAP_EXIT + HOLD))),
-        ("b", READ_EXIT, (("read_to_normal", READ_EXIT, READ_EXIT + HOLD),)),
-        ("c", SEQUENCE_EXIT, (("sequence", SEQUENCE_START, SEQUENCE_EXIT + HOLD),)),
-    )
-    for copy, last, exits in copies:
-        reference = printed(log, f"vref_normal_{copy}_v")
-        vref = sample(time, run[f"vref_{copy}"], last + HOLD)
-        show("exit_shift_pct", abs(vref - reference) / reference * 100, 4)
-        show("exit_vref_v", vref)
-        show("exit_vcore_v", sample(time, run[f"vcore_{copy}"], last + HOLD))
-        for name, start, stop in exits:
-            show(f"{name}_vcore_min_v", lowest(time, run[f"vcore_{copy}"], start, stop))
+    vref = sample(time, run["vref"], last + HOLD)
+    show("exit_shift_pct", abs(vref - reference) / reference * 100, 4)
+    show("exit_vref_v", vref)
+    show("exit_vcore_v", sample(time, run["vcore"], last + HOLD))
+    for window, start, stop in windows:
+        show(f"{window}_vcore_min_v", lowest(time, run["vcore"], start, stop))
+
+
+def modes(folder):
+    # 10-11-01-00, the production test
+    mode_exit(folder, "modes", TAP_EXIT,
+              (("read_to_tap", READ_EXIT, TAP_EXIT), ("tap_to_normal", TAP_EXIT, TAP_EXIT + HOLD)))
+
+
+def modes_read(folder):
+    # 10-11-00
+    mode_exit(folder, "modes_read", READ_EXIT, (("read_to_normal", READ_EXIT, READ_EXIT + HOLD),))
+
+
+def modes_sequence(folder):
+    # every other change between the four modes
+    mode_exit(folder, "modes_sequence", SEQUENCE_EXIT, (("sequence", SEQUENCE_START, SEQUENCE_EXIT + HOLD),))
 
 
 # Supply dip of the dip deck: the supply is back at vdd from DIP_END
@@ -331,7 +339,7 @@ def main():
 
 BENCHES = {name: function for name, function in globals().items()
            if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
-                       "modes", "dip", "wakeup")}
+                       "modes", "modes_read", "modes_sequence", "dip", "wakeup")}
 
 if __name__ == "__main__":
     main()

@@ -50,22 +50,35 @@ def test_dip_fails_without_its_data(tmp_path):
         post.dip(tmp_path)
 
 
-def test_modes_fails_on_a_short_run(tmp_path):
-    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\nvref_normal_b_v = 0.7\nvref_normal_c_v = 0.7\n")
-    rows = [" ".join(f"{t:.6e} 0.7" for _ in range(6)) for t in np.linspace(0, 200e-6, 21)]
-    (tmp_path / "modes.dat").write_text("\n".join(rows) + "\n")
+def modes_run(folder, name, stop, vref):
+    (folder / "run.log").write_text("vref_normal_v = 0.7\n")
+    time = np.linspace(0, stop, int(round(stop / 1e-6)) + 1)
+    rows = [f"{t:.6e} {vref(t)} {t:.6e} 0.7" for t in time]
+    (folder / f"{name}.dat").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("name, stop", [("modes", 190e-6), ("modes_read", 140e-6), ("modes_sequence", 570e-6)])
+def test_modes_fails_on_a_short_run(tmp_path, name, stop):
+    modes_run(tmp_path, name, stop, lambda t: 0.7)
+    with pytest.raises(SystemExit):
+        getattr(post, name)(tmp_path)
+
+
+def test_modes_fails_without_the_normal_mode_reading(tmp_path):
+    modes_run(tmp_path, "modes", 200e-6, lambda t: 0.7)
+    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\n")
     with pytest.raises(SystemExit):
         post.modes(tmp_path)
 
 
-def test_modes_known_shift(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("vref_normal_a_v = 0.7\nvref_normal_b_v = 0.7\nvref_normal_c_v = 0.7\n")
-    time = np.linspace(0, 580e-6, 581)
-    vrefs = (np.where(time > 150e-6, 0.7007, 0.7), np.where(time > 100e-6, 0.6986, 0.7),
-             np.where(time > 530e-6, 0.70035, 0.7))
-    rows = [" ".join(f"{t:.6e} {v[k]} {t:.6e} 0.7" for v in vrefs) for k, t in enumerate(time)]
-    (tmp_path / "modes.dat").write_text("\n".join(rows) + "\n")
-    post.modes(tmp_path)
+@pytest.mark.parametrize("name, stop, last, vref, shift", [
+    ("modes", 200e-6, 150e-6, 0.7007, 0.1),
+    ("modes_read", 150e-6, 100e-6, 0.6986, 0.2),
+    ("modes_sequence", 580e-6, 530e-6, 0.70035, 0.05),
+])
+def test_modes_known_shift(tmp_path, capsys, name, stop, last, vref, shift):
+    modes_run(tmp_path, name, stop, lambda t: vref if t > last else 0.7)
+    getattr(post, name)(tmp_path)
     shifts = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
               if line.startswith("exit_shift_pct")]
-    assert shifts == pytest.approx([0.1, 0.2, 0.05], rel=1e-3)
+    assert shifts == pytest.approx([shift], rel=1e-3)

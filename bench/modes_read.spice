@@ -1,0 +1,35 @@
+* rebref mode-exit testbench, 10-11-00
+.include ../netlist/rebref.spice
+.include ldo_pair.spice
+
+.param vdd=1.8
+
+* Supplies
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vldo vddl 0 dc {vdd} pwl(0 0 10u {vdd})
+
+xdut vdd 0 vref byp itap test rebref
+xldo vddl 0 vref ldo_pair
+
+* Mode 10 during the ramp, 11 from 50 us, 00 from 100 us
+vbyp bypd 0 dc 0 pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0)
+rbyp bypd byp 10k
+vitap itapd 0 dc 0 pwl(0 0 50u 0 50.1u {vdd} 100u {vdd} 100.1u 0)
+ritap itapd itap 10k
+
+* Tester on TEST, a meter that forces zero current
+rtest test 0 1g
+ctest test 0 50p
+
+.control
+op
+let vref_normal_v = v(vref)
+print vref_normal_v
+
+save v(vref) v(xdut.vcore)
+* Steps held to 200 ns. With free steps VREF 50 us after the last change came out up to 0.17 mV
+* off at slow, while limits from 10 to 200 ns agree within about 1 uV.
+tran 20n 150u 0 200n
+wrdata modes_read.dat v(vref) v(xdut.vcore)
+.endc
+.end

@@ -250,22 +250,27 @@ law carries no current at V = 0, so it has no place for a leak into VREF, and th
 
 ## Using it
 
-The tools needed are ngspice, OpenVAF, GNU make, Python 3, a Python with KLayout's `klayout` module
-(named by `$PYTHON_EXE`) and `signoff`, the sign-off command installed on the design machine.
-`signoff` judges every row at every corner. Only a run that ends in SIGNOFF PASS is signed off.
-While parts are pending it ends in SIGNOFF OPEN.
+The tools needed are ngspice, OpenVAF, GNU make, Python 3 with its venv module, a Python with
+KLayout's `klayout` module (named by `$PYTHON_EXE`) and `signoff`, the sign-off command installed on
+the design machine. `signoff` judges every row at every corner. Only a run that ends in SIGNOFF PASS
+is signed off. While parts are pending it ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make run` | installs the Python packages, simulates every bench at typical and prints the table |
-| `make test` | installs the Python packages, runs pytest, draws the layout, then runs `signoff run` on each configuration in `signoff/` |
+| `make run` | installs the Python packages in `build/venv`, simulates every bench at typical and prints the table |
+| `make test` | installs the Python packages in `build/venv`, runs pytest, draws the layout, then runs `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws ctat and ptat with `$PYTHON_EXE`, which must have the klayout module |
 | `make plots` | redraws the layout pictures in `doc/` from the GDS |
 | `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md` |
 | `make wakeup` | runs the wake-up at fast on transistors and with the model, and writes `doc/wakeup.md` |
 | `make datasheet-plots` | runs tc, noise, psrr, settle and model at the three corners and redraws the datasheet curves in `doc/` (needs matplotlib, which it installs in a virtual environment of its own) |
 
-CI (`.ci/run`) calls `make test` and prints the pending list.
+The Python packages go into a virtual environment, `build/venv`, because the system's Python may
+be externally managed (PEP 668). It sees the system's packages as well, and every make target puts
+it first on PATH, so the benches' post scripts and the model bench run in it too.
+
+CI (`.ci/run`) installs make and python3-venv where they are missing, checks the tools, calls
+`make test`, and prints the pending list and the run's wall and CPU time in minutes.
 
 | Folder | Contents |
 |---|---|

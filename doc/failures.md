@@ -201,3 +201,20 @@ VREF, with ngspice naming the pair's internal gate node as singular. The model h
 VREF besides the filter element, so the temperature sweep now runs in bypass, where VREF equals
 VCORE exactly as it does in normal mode. The normal-mode supply and noise analyses start from the
 fitted VCORE with ngspice's pivot tolerance lowered to 1e-20, and leave the LDO pair out.
+
+## Modes bench held up CI
+
+In a CI run on a clean clone the modes bench took 22 minutes at typical and about 45 at slow and
+fast on the extracted core, long after every other bench had finished, and the whole run used 236
+CPU minutes. The deck held three copies of the whole circuit over 580 us with steps of at most
+10 ns, a limit set against the isolbox trouble at mode changes (see "Mode and dip transients
+stopped at the isolbox") and kept after the 50 kohm read resistor had removed its cause. On this
+machine, shared with other runs, the deck took 16 minutes at slow and 15 at fast.
+
+Each sequence is now a deck of its own (`modes`, `modes_read`, `modes_sequence`), which runs only
+until its reading at 200, 150 and 580 us. We ran them at slow and fast with step limits of 10, 50,
+100 and 200 ns, 1 us and none (the full sequence at 10 and 200 ns, 1 us and none), and every run
+went through. From 10 to 200 ns, VREF 50 us after the last change agrees with the old deck within
+about 1 uV and the VCORE minima within 0.05 mV. With 1 us, VREF after 10-11-01-00 and 10-11-00 at
+slow came out 2.2 to 2.7 uV higher, and without a limit 0.17 mV higher after 10-11-00. The decks
+hold their steps to 200 ns and take 10 to 50 s each at the three corners.
