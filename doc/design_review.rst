@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work, and again later from a second reading of the plan and
 the specification. Each finding below names the case that fails, how serious it is, what we
 changed, and the testbench or run that now covers it. Rows R1 to R10 come from the first review,
-rows S1 to S8 from the second.
+rows S1 to S8 from the second, and rows S9 to S15 from a third, of the signed-off design and the
+plan beyond the specification (wake block, trim, logic supply).
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +162,64 @@ rows S1 to S8 from the second.
      - low
      - Kept at one bias unit, since 40 samples stay within 3 %.
      - Row ``itap_mismatch`` holds every one of 40 mismatch samples at typical within 3 %.
+   * - S9
+     - A real LDO with a thin-oxide (sg13_lv) input pair draws about 0.2 pA of gate current at
+       0.7 V, which the filter cannot source, and VREF settled 22.5 mV low at typical.
+     - medium
+     - The load must be a thick-oxide gate. The datasheet gives the largest DC gate current that
+       keeps VREF within 0.1 % at each corner and the thin-oxide figure, and the README lists it
+       as a known limitation.
+     - ``lvload`` at every corner, an sg13_lv pair on VREF from the 1.2 V supply; its shift is
+       printed by the reported row ``lvload_shift``, which gates nothing.
+   * - S10
+     - Normal mode needed the system: without a TM_BYP pulse after power-up the wake-up took hours,
+       and a 20 us dip to 0 V left VREF at 0.564 V (typical) for as long.
+     - high
+     - The wake block closes the bypass by itself for T_W after every power-up and dip.
+     - ``powerup`` at every corner and on 40 mismatch samples (rows ``powerup``,
+       ``powerup_mismatch``, ``wake_pulse``, ``wake_pulse_mismatch``); ``dip`` at every corner
+       (``dip_recovery``). Slow ramps of 1 and 10 ms in ``make crossings`` (doc/ramps.md).
+   * - S11
+     - When VDDD decays slowly with a code loaded, the level-shifted lines change at their own
+       times, and a one-shot fired on TV alone can end before the last bit arrives.
+     - medium
+     - The wake block restarts T_W on a change of any of T<5:0> and TV, one change detector a
+       line, so the pulse counts from the last change. The VDDD-presence gate that drops all seven
+       lines together comes with the level shifters.
+     - The supplies bench with the trim (not built yet; ``trim`` is on the pending list).
+   * - S12
+     - A BYPW that rises when VDD falls below V_DIP closes the bypass during the dip, so VREF
+       follows the collapsing VCORE down. A row on VREF 300 us after the dip would miss it.
+     - medium
+     - BYPW is low while the block is armed and rises only once the loop runs and VDD is back above
+       V_DIP. Our own first cut also showed that a dip to 0.6 V leaves the logic too little supply
+       to arm, so the timer kept its state and no pulse followed (VREF 1.3 % low at typical, 1.8 %
+       at slow). A dip memory now arms the block after any dip deep enough to stop the bias loop.
+     - ``dip`` at every corner, dips to 1.4, 1.2, 1.0, 0.6 and 0 V: ``dip_hold`` (lowest VREF in
+       the three shallow dips) and ``dip_recovery`` (VREF 300 us after each). The planted fault
+       ``wake_pulse_in_dip`` (BYPW from the timer alone) fails ``dip_hold``.
+   * - S13
+     - With kT/C of 12 uV at fast and the filter corner near 0.12 Hz, in-band noise at fast stays
+       near 10.5 uVrms. Under 5 uVrms needs R_F of at least 4.5e11 ohm at fast.
+     - low
+     - The filter PMOS is 0.3u/90u, 7.5e11 ohm at fast with 0.7 mV across it. The models give the
+       junctions on VREF no noise, and at fast the bypass switch's junctions on VREF conduct more
+       than the filter, so the true noise at fast is estimated at about 6.7 uVrms (doc/failures.md).
+     - ``noise`` at fast with its contributors; stretch row ``noise_goal`` (5 uVrms); ``pins`` at
+       fast.
+   * - S14
+     - Since the core was drawn, the junction of each PTAT pair's n-well on the substrate was in
+       neither the extraction nor the models, so phase margin and PSRR were simulated without it.
+       The loops bench also still opened the schematic PTAT cells, not the extracted ones.
+     - low
+     - ``layout/wells.py`` adds each pair well's junction, from the drawn area and perimeter and
+       the kit's n-well values, to Magic's netlist of ptat, which signoff then simulates. The
+       loops bench opens the extracted ptat at each feedback gate.
+     - ``loops`` and ``psrr`` at every corner (rows ``stability`` and ``psrr``).
+   * - S15
+     - CI took 46.5 minutes on a clean clone, with 236 CPU minutes, because the modes bench ran
+       three copies of the whole circuit in one deck with a 10 ns step limit over 580 us.
+     - high
+     - The three sequences run as three decks in parallel with 200 ns steps. CI prints its wall
+       and CPU time.
+     - CI on a clean clone: CI_TIME.

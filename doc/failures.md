@@ -258,3 +258,20 @@ fallback. The bench now solves the lv-loaded copy alone at gmin 1e-18 S and take
 against its own VCORE, which equals VREF in normal mode (row leak_shift). VREF then settles
 240 mV low at typical, 410 mV at slow and 51 mV at fast, where the gate current has fallen to
 what the junctions and the filter can pass.
+
+## Modes bench held up CI
+
+In a CI run on a clean clone the modes bench took 22 minutes at typical and about 45 at slow and
+fast on the extracted core, long after every other bench had finished, and the whole run used 236
+CPU minutes. The deck held three copies of the whole circuit over 580 us with steps of at most
+10 ns, a limit set against the isolbox trouble at mode changes (see "Mode and dip transients
+stopped at the isolbox") and kept after the 50 kohm read resistor had removed its cause. On this
+machine, shared with other runs, the deck took 16 minutes at slow and 15 at fast.
+
+Each sequence is now a deck of its own (`modes`, `modes_read`, `modes_sequence`), which runs only
+until its reading at 200, 150 and 580 us. We ran them at slow and fast with step limits of 10, 50,
+100 and 200 ns, 1 us and none (the full sequence at 10 and 200 ns, 1 us and none), and every run
+went through. From 10 to 200 ns, VREF 50 us after the last change agrees with the old deck within
+about 1 uV and the VCORE minima within 0.05 mV. With 1 us, VREF after 10-11-01-00 and 10-11-00 at
+slow came out 2.2 to 2.7 uV higher, and without a limit 0.17 mV higher after 10-11-00. The decks
+hold their steps to 200 ns and take 10 to 50 s each at the three corners.
