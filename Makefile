@@ -25,8 +25,9 @@ $(VENV)/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The drawn core: ctat and ptat from the kit's PCells, with KLayout's Python. ptat is simulated
-# from our own extraction, which is Magic's netlist with the pair wells' junctions added.
+# The drawn core: ctat and ptat from the kit's PCells, with KLayout's Python. Both are simulated
+# from our own extraction: Magic's netlist with the pair wells' junctions added to ptat, and with
+# the npn13G2's self-heating off in ctat, as in the schematic.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout:
@@ -35,7 +36,7 @@ layout:
 	signoff extract signoff/ptat.toml ptat
 	$(KLAYOUT_PYTHON) layout/wells.py build/layout/ptat.gds build/extracted/ptat.spice build/layout
 	signoff extract signoff/ctat.toml ctat
-	$(PYTHON) layout/selfheat.py build/extracted/ctat.spice build/layout/ctat_pex.spice
+	$(HOST_PYTHON) layout/selfheat.py build/extracted/ctat.spice build/layout/ctat_pex.spice
 
 # Pictures of the drawn cells for the documentation (committed)
 plots: layout
@@ -81,7 +82,10 @@ clean:
 # Benches run at the crossings of the specification's ranges (outside CI), and the crossings
 # themselves, which are the corners of crossings/rebref.toml
 CROSSINGS_BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes modes_read \
-  modes_sequence dip
+  modes_sequence dip powerup
+# Slow supply ramps for the wake block, at the specification's slow and fast corners
+RAMP_CORNERS := slow fast
+RAMPS := 1m,10m
 CROSSINGS := slow_vdd_high fast_vdd_low typical_wcs typical_bcs slow_bcs fast_wcs
 
 .PHONY: crossings
@@ -98,6 +102,12 @@ crossings: setup layout
 	done
 	$(PYTHON) crossings/report.py --runs build/crossings --benches "$(CROSSINGS_BENCHES)" \
 	  --corners "$(CROSSINGS)" --out doc/crossings.md
+	for corner in $(RAMP_CORNERS); do \
+	  signoff sim crossings/rebref.toml ramp --corner $$corner --samples 0 --at ramp=$(RAMPS) \
+	    --out build/crossings/ramp_$$corner 2>&1 | tee build/crossings/ramp_$$corner.log; \
+	done
+	$(PYTHON) crossings/ramps.py --runs build/crossings --corners "$(RAMP_CORNERS)" --ramps $(RAMPS) \
+	  --out doc/ramps.md
 
 # Normal-mode wake-up at fast, transistors against the Verilog-A model (outside CI). As with the
 # crossings, signoff's status is dropped so that a missed row of the model bench still leaves a

@@ -4,14 +4,15 @@
 
 .param vdd=1.8
 
-* Supplies
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vldo vddl 0 dc {vdd} pwl(0 0 10u {vdd})
+* Supplies, steady from the operating point, so that the wake block's pulse is long over and every
+* mode change meets the filter alone
+vdd vdd 0 {vdd}
+vldo vddl 0 {vdd}
 
 xdut vdd 0 vref byp itap test rebref
 xldo vddl 0 vref ldo_pair
 
-* Mode 10 during the ramp, 11 from 50 us, 00 from 100 us
+* Mode 10 from the start, 11 from 50 us, 00 from 100 us
 vbyp bypd 0 dc 0 pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0)
 rbyp bypd byp 10k
 vitap itapd 0 dc 0 pwl(0 0 50u 0 50.1u {vdd} 100u {vdd} 100.1u 0)

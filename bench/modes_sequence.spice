@@ -4,9 +4,10 @@
 
 .param vdd=1.8
 
-* Supplies
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vldo vddl 0 dc {vdd} pwl(0 0 10u {vdd})
+* Supplies, steady from the operating point, so that the wake block's pulse is long over and every
+* mode change meets the filter alone
+vdd vdd 0 {vdd}
+vldo vddl 0 {vdd}
 
 xdut vdd 0 vref byp itap test rebref
 xldo vddl 0 vref ldo_pair

@@ -25,11 +25,9 @@ ctest test 0 50p
 op
 let vref_normal_v = v(vref)
 print vref_normal_v
-* Steps held to 10 ns. Before the read path had its 50 kohm, the read switch put the meter's
-* uncharged 50 pF straight onto VCORE, and with free steps a mismatch sample stopped on 'timestep
-* too small' at the npn. The limit was kept after the resistor went in; whether the deck now runs
-* with free steps has not been tried.
-tran 20n 200u 0 10n
+* Steps held to 200 ns. Steps of 10, 50, 100 and 200 ns gave the same figures within 0.01 us and
+* 0.0001 % at every corner, and 40 mismatch samples at typical ran through at 200 ns.
+tran 20n 200u 0 200n
 wrdata readout.dat v(test) v(vref) v(xdut.vcore)
 .endc
 .end
