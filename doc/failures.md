@@ -275,3 +275,39 @@ went through. From 10 to 200 ns, VREF 50 us after the last change agrees with th
 about 1 uV and the VCORE minima within 0.05 mV. With 1 us, VREF after 10-11-01-00 and 10-11-00 at
 slow came out 2.2 to 2.7 uV higher, and without a limit 0.17 mV higher after 10-11-00. The decks
 hold their steps to 200 ns and take 10 to 50 s each at the three corners.
+
+## Wake pulse lost after a dip to 0.6 V
+
+The first wake block armed itself from its supply comparator alone, with a capacitor from VDD to
+SENSE to arm it at power-up, and a Schmitt trigger on the timer. In a 20 us dip to 0.6 V the
+logic had too little supply to arm, the timer kept most of its charge, the Schmitt trigger kept
+its state, and no pulse followed. The filter PMOS had pulled VREF 10 mV down during the dip, so
+VREF stayed 1.3 % low at typical 300 us later. A plain inverter in place of the Schmitt trigger
+mended typical, where the timer leaks back into VDD through its current source, but not slow, where
+the timer held 1.2 V and VREF stayed 1.8 % low. The block now has a dip memory: a node charged to
+VDD by a copy of the bias current, which follows VDD down in any dip that stops the bias loop,
+and a PMOS that arms the block until the node has recharged.
+
+## V_DIP above the supply under mismatch
+
+With a 0.3u/15u PMOS diode and 4u/1u NMOS in the sense stack, V_DIP was 1.51 V at slow, and 6 of
+40 mismatch samples at slow (`signoff sim signoff/rebref.toml powerup --corner slow --samples 40`)
+never raised BYPW after the 1.62 V ramp. The stack now uses a 0.6u/12u PMOS diode and 8u/2u NMOS
+devices, which put V_DIP at 1.44 V at slow, and every one of the 40 samples at slow starts the
+pulse within 14 us of the ramp's start.
+
+## Operating points after the wake block went in
+
+The extracted ctat loses the schematic's selft=0 on the npn13G2, so its self-heating node was back.
+The dip bench at fast then failed its operating point at that node. ctat is now simulated from our
+own extraction, Magic's netlist with selft=0 restored (layout/selfheat.py). The loops bench, which
+opens the PTAT cells and holds two copies of the reference, failed its operating point from the
+solver's own start once the switch enables were in the test-mode block, with or without the wake
+block. It now gives .nodeset hints for the wake and switch-enable nodes.
+
+## Dip bench stopped at the recovery edge
+
+With the dip memory's PMOS at 2u/0.4u, the dip bench at fast stopped on 'timestep too small' at
+the supply source on the rising edge after the dip to 0 V, with steps of at most 200, 250 or
+300 ns (150 ns passed). A 0.5u/2u device, which still outweighs the nanoamperes on SENSE, passes
+with 200 ns at every corner.
