@@ -18,6 +18,9 @@ from model import fit  # noqa: E402
 DECKS = ROOT / "bench" / "model"
 SOURCE = ROOT / "model" / "rebref.va"
 BAND = 0.005
+RAMP = 10e-6
+# The model's supply trip is 1 mV wide, so VDD must clear v_dip by more than that
+TRIP_MARGIN = 0.01
 TEST_TEMP = 27.0
 TEST_VDD = 1.8
 
@@ -174,6 +177,17 @@ def transistor_runs(folder, fills, corner_temp):
     simulate(folder, "read.spice", fills, ["read.dat"])
     sweep = read(folder, "read.dat", ["current"])
     take({"r_read": fit.fit_read(sweep["scale"], sweep["current"])}, "read")
+
+    # Wake block: pulse width after a power-up ramp, trip point on a slow ramp
+    simulate(folder, "pulse.spice", fills, ["pulse.dat"])
+    pulse = read(folder, "pulse.dat", ["fast", "fast_bypw", "slow", "slow_bypw"])
+    wake = fit.fit_wake(pulse["scale"], pulse["fast_bypw"], pulse["fast"],
+                        pulse["scale"], pulse["slow_bypw"], pulse["slow"])
+    take(wake, "pulse")
+    print(f"fit pulse: BYPW high for {wake['t_wake'] * 1e6:.4g} us, V_DIP {wake['v_dip']:.4g} V")
+    if wake["v_dip"] > float(fills["VDD"]) - TRIP_MARGIN:
+        raise BenchError(f"V_DIP {wake['v_dip']:.4g} V is within {TRIP_MARGIN * 1e3:g} mV of VDD, so "
+                         "the model would stay armed")
     return fitted
 
 
@@ -222,6 +236,11 @@ def model_runs(folder, fills, fitted):
     wake = read(folder, "model_wake.dat", ["vref"])
     show("wake_s", settle(wake["scale"], wake["vref"], vcore))
 
+    # Power-up from zero, VREF charged through the bypass while BYPW is high
+    simulate(folder, "powerup.spice", fills, ["model_powerup.dat"])
+    powerup = read(folder, "model_powerup.dat", ["vref"])
+    show("powerup_wake_us", settle(powerup["scale"], powerup["vref"], vcore, RAMP) * 1e6)
+
     # Bypass and read settling, for the production test's wait times
     log = simulate(folder, "settle.spice", fills, ["model_bypass.dat", "model_read.dat"])
     bypass = read(folder, "model_bypass.dat", ["vref"])
@@ -235,9 +254,10 @@ def model_runs(folder, fills, fitted):
     show("tap_test_ua", printed(log, "tap_test") * 1e6)
 
 
-def settle(time, values, final):
+def settle(time, values, final, start=None):
     try:
-        return measure.settling_time(time, values, final, BAND, float(time[0]))
+        return measure.settling_time(time, values, final, BAND,
+                                     float(time[0]) if start is None else start)
     except ValueError as error:
         raise BenchError(str(error)) from None
 
@@ -254,7 +274,7 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         fills = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
                  "TOP": top_cell(folder), "LDO": ROOT / "bench" / "ldo_pair.spice",
-                 "VDD": float(env["SIGNOFF_VDD"])}
+                 "VDD": float(env["SIGNOFF_VDD"]), "RAMP": f"{RAMP:g}"}
         fitted = transistor_runs(folder, fills, float(env["SIGNOFF_TEMP"]))
         model_runs(folder, fills, fitted)
     except (BenchError, ValueError, OSError) as error:

@@ -300,6 +300,55 @@ def fit_read(volts, current):
     return float(-1 / slope)
 
 
+# Wake pulse
+
+def pulses(time, values, threshold):
+    """Start and end times of each interval above a threshold, the crossings interpolated.
+
+    An interval still high at the end has None as its end.
+    """
+    high = values > threshold
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    crossings = [time[k] + (threshold - values[k]) * (time[k + 1] - time[k])
+                 / (values[k + 1] - values[k]) for k in edges]
+    starts = [float(at) for k, at in zip(edges, crossings) if not high[k]]
+    ends = [float(at) for k, at in zip(edges, crossings) if high[k]]
+    if high[0]:
+        starts.insert(0, float(time[0]))
+    if high[-1]:
+        ends.append(None)
+    return list(zip(starts, ends))
+
+
+def one_pulse(name, time, bypw, vdd):
+    """The single BYPW pulse of a supply ramp, against half the final supply."""
+    time, bypw = _sweep(name, time, bypw)
+    vdd = real_array(name + " supply", vdd)
+    same_length((name, name + " supply"), bypw, vdd)
+    found = pulses(time, bypw, 0.5 * vdd[-1])
+    if not found:
+        raise ValueError(f"{name}: no pulse")
+    if len(found) > 1:
+        raise ValueError(f"{name}: {len(found)} pulses where one is expected")
+    start, end = found[0]
+    if end is None:
+        raise ValueError(f"{name}: the pulse is still high at the end")
+    return start, end
+
+
+def fit_wake(fast_time, fast_bypw, fast_vdd, slow_time, slow_bypw, slow_vdd):
+    """t_wake from the pulse after a fast supply ramp, v_dip from VDD at the edge on a slow one."""
+    start, end = one_pulse("BYPW on the fast ramp", fast_time, fast_bypw, fast_vdd)
+    edge, _ = one_pulse("BYPW on the slow ramp", slow_time, slow_bypw, slow_vdd)
+    slow_time = np.asarray(slow_time, dtype=float)
+    slow_vdd = np.asarray(slow_vdd, dtype=float)
+    ramp_end = slow_time[np.argmax(slow_vdd >= 0.999 * slow_vdd[-1])]
+    if edge >= ramp_end:
+        raise ValueError("BYPW on the slow ramp: the pulse begins after the ramp, so VDD gives no "
+                         "trip point")
+    return {"t_wake": end - start, "v_dip": float(np.interp(edge, slow_time, slow_vdd))}
+
+
 # Comparison
 
 def vref_error(model_temp, model, transistor_temp, transistor):

@@ -7,11 +7,15 @@
 `define T_REF 300.15
 // Width of the smooth logic threshold at the test pins, for the solver only
 `define LOGIC_EDGE 0.02
+// Width of the supply trip, narrow because VDD at slow is only 30 mV above the rising trip point
+`define TRIP_EDGE 0.001
+// Conductance that scales the currents on the wake timer node
+`define TIMER_G 1e-6
 
 module rebref(vdd, vss, vref, tm_byp, tm_itap, test);
     inout vdd, vss, vref, tm_byp, tm_itap, test;
     electrical vdd, vss, vref, tm_byp, tm_itap, test;
-    electrical core, supply_1, supply_2, hiss;
+    electrical core, supply_1, supply_2, hiss, wake_timer;
 
     // Fit conditions
     parameter real vdd_fit = 1.8 from (0:inf);
@@ -59,7 +63,12 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test);
     parameter real i_supply = 6e-6 from (0:inf);
     parameter real supply_exponent = 1 from (-inf:inf);
 
+    // Wake block: supply trip point and bypass pulse width
+    parameter real v_dip = 1.37 from (0:inf);
+    parameter real t_wake = 210e-6 from (0:inf);
+
     real temp, vt, ratio, vbe, vcore, ripple, off, slope, v_filter, bypass, current_tap, read_mode;
+    real armed, wake_pulse, switch_on;
 
     analog begin
         temp = $temperature;
@@ -95,13 +104,26 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test);
         I(vref, vss) <+ ddt(c_filter * V(vref, vss));
         I(vdd, vref) <+ ddt(c_couple * V(vdd, vref));
 
+        // Wake one-shot
+        // The timer is set to 2 V while armed and decays with a time constant of t_wake / ln 2 once
+        // VDD is back, so it passes 1 V, where the pulse ends, after t_wake. Every term is linear in
+        // the timer, so it rests at zero, the finished state, in an operating point and in a
+        // transient started with uic, and BYPW stays low with VDD steady.
+        armed = 0.5 * (1 - tanh((V(vdd, vss) - v_dip) / `TRIP_EDGE));
+        I(wake_timer, vss) <+ `TIMER_G * t_wake / `M_LN2 * ddt(V(wake_timer, vss));
+        I(wake_timer, vss) <+ `TIMER_G * 1e3 * armed * (V(wake_timer, vss) - 2);
+        I(wake_timer, vss) <+ `TIMER_G * (1 - armed) * V(wake_timer, vss);
+        wake_pulse = (1 - armed) * 0.5 * (1 + tanh((V(wake_timer, vss) - 1) / 0.01));
+
         // Test modes
+        // The bypass switch closes on TM_BYP or BYPW, the tap and read enables on the pins alone
         bypass = 0.5 * (1 + tanh((V(tm_byp, vss) - 0.5 * V(vdd, vss)) / `LOGIC_EDGE));
         current_tap = 0.5 * (1 + tanh((V(tm_itap, vss) - 0.5 * V(vdd, vss)) / `LOGIC_EDGE));
         read_mode = bypass * current_tap;
+        switch_on = 1 - (1 - bypass) * (1 - wake_pulse);
 
-        I(core, vref) <+ bypass * i_slew * tanh(v_filter / (i_slew * r_bypass));
-        I(core, vref) <+ white_noise(4 * `P_K * temp * bypass / r_bypass, "bypass");
+        I(core, vref) <+ switch_on * i_slew * tanh(v_filter / (i_slew * r_bypass));
+        I(core, vref) <+ white_noise(4 * `P_K * temp * switch_on / r_bypass, "bypass");
         I(core, test) <+ read_mode * V(core, test) / r_read;
         I(vdd, test) <+ (1 - bypass) * current_tap * i_tap * pow(ratio, tap_exponent)
             * (1 - limexp(-V(vdd, test) / vt));

@@ -10,11 +10,12 @@
 vcore vcore 0 0.7
 vref vref 0 0.7
 
-* The filter and, in parallel, the test-mode switches that are off in normal mode
+* The filter and, in parallel, the test-mode switches that are off in normal mode, with the wake
+* block's BYPW low as after its pulse
 vdd vdd 0 {vdd}
 xbias vdd 0 pb nb bias
 xfilter vcore vref 0 filter
-xtestmode vdd 0 byp itap pb vcore vref test testmode
+xtestmode vdd 0 byp itap 0 pb vcore vref test testmode
 
 * Test pins low through 10 kohm
 vbyp bypd 0 0

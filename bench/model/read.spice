@@ -16,6 +16,11 @@ rbyp bypd byp 10k
 vitap itapd 0 {vdd}
 ritap itapd itap 10k
 
+* With the wake block in the top cell this operating point failed at ngspice's default gmin of
+* 1e-12 S at typical, and it converges at once with 1e-15 S. The path from VCORE to TEST is tens
+* of kohm, far beyond gmin's reach.
+.option gmin=1e-15
+
 * Force and measure unit on TEST, within 20 mV of VCORE
 vtest testd 0 0.7
 rtest testd test 10

@@ -229,6 +229,19 @@ bypass a switch with the core's slew limit, i_slew * tanh(V / (i_slew * r_bypass
 VREF. In mode 11 TEST follows VCORE through r_read, and in mode 01 TEST sources the bias current
 I_tap * (T/T_r)^x. The supply current follows the same kind of power law.
 
+The wake block is a one-shot on an internal timer node. While VDD is below v_dip the model is
+armed and the timer is held at 2 V. Once VDD is above v_dip the timer decays with a time constant
+of t_wake / ln 2, and BYPW is high until it passes 1 V, that is for t_wake. BYPW closes the bypass
+switch as TM_BYP does, while the tap and read enables follow the pins alone. With VDD steady the
+timer rests at zero, so an operating point or a transient started with `uic` has BYPW low. v_dip
+is taken on a rising supply, the edge that starts the pulse. At slow it is only about 30 mV below
+VDD, so the model's trip is 1 mV wide, and the bench stops if VDD clears v_dip by less than 10 mV.
+
+The model arms on VDD alone, while the transistors also wait for the bias loop to start. After a
+10 us ramp at typical, BYPW rises at 15.4 us on transistors and at 8.0 us in the model, and VREF
+settles 15.6 us after the end of the ramp on transistors against 9.0 us in the model (`powerup`
+and `model` benches at typical, extracted core).
+
 | Parameters | Block simulation they come from |
 |---|---|
 | V_G0, V_BE,r, XTI, k/N, a, b, c, supply current | the core (bias, ctat, ptat) swept from -20 to 105 C |
@@ -238,6 +251,7 @@ I_tap * (T/T_r)^x. The supply current follows the same kind of power law.
 | I_tap and its exponent | the whole circuit in mode 01 with the pad held at 0.65 V, swept in temperature |
 | i_slew, r_bypass | the whole circuit in mode 10 with VREF forced from 0 to 0.8 V |
 | r_read | the whole circuit in mode 11 with TEST forced within 20 mV of VCORE |
+| v_dip, t_wake | the bias and wake blocks after a 10 us supply ramp from zero (the width of BYPW) and after a 2 ms ramp (VDD at BYPW's rising edge) |
 
 The command bench `model` (`model/bench.py`, decks in `bench/model/`) does all of this at the
 corner that `signoff` gives it. It runs the block simulations through `$SIGNOFF_HEADER` and
@@ -249,20 +263,23 @@ runs. The bench prints:
 | Figure | Meaning |
 |---|---|
 | `vref_err_mv` | largest difference between the model's VREF and the transistors' over -20 to 105 C (row `model`, at most 2 mV) |
-| `wake_s` | normal-mode wake-up from VREF at zero to within 0.5 % of final (stretch row `wakeup`, reported) |
+| `wake_s` | normal-mode wake-up from VREF at zero to within 0.5 % of final, with VDD already up and no wake pulse (stretch row `wakeup`, reported) |
+| `powerup_wake_us` | power-up after a 10 us supply ramp from zero with VREF at zero and the pins low, from the end of the ramp until VREF stays within 0.5 % of final |
 | `psrr_db`, `vn_uvrms` | the model's worst PSRR from DC to 10 MHz and its noise from 0.1 Hz to 100 kHz |
 | `byp_settle_us`, `read_settle_us` | the model's settling in bypass from VREF at zero, and TEST's in mode 11 into 50 pF and 1 Gohm |
 | `vref_test_v`, `tap_test_ua` | the model's readings in the production test at 27 C and 1.8 V |
 
-Three things in the bench are there for the simulator rather than the circuit. The filter sweep
+Four things in the bench are there for the simulator rather than the circuit. The filter sweep
 runs with gmin at 1e-18 S, because ngspice's default of 1e-12 S across each diode of the isolbox
-under the bypass switch outweighs the devices at typical and slow. The other benches keep the
-default, so their VREF node has about 6e-12 S more conductance than the devices give, which makes
-their noise at typical and slow pessimistic and their leakage shift optimistic (doc/failures.md has
-the figures). The model's temperature sweep runs in bypass, because in normal mode VREF's only
-conductance is the filter element and ngspice holds such a node only to about a millivolt. The
-model has no other DC path into VREF, so VREF equals VCORE in either mode. Its normal-mode AC and
-noise leave the LDO pair out, whose gate node makes that operating point singular at slow.
+under the bypass switch outweighs the devices at typical and slow. The read sweep runs with gmin
+at 1e-15 S, because with the wake block in the top cell its operating point does not converge at
+the default. The other benches keep the default, so their VREF node has about 6e-12 S more
+conductance than the devices give, which makes their noise at typical and slow pessimistic and
+their leakage shift optimistic (doc/failures.md has the figures). The model's temperature sweep
+runs in bypass, because in normal mode VREF's only conductance is the filter element and ngspice
+holds such a node only to about a millivolt. The model has no other DC path into VREF, so VREF
+equals VCORE in either mode. Its normal-mode AC and noise leave the LDO pair out, whose gate node
+makes that operating point singular at slow.
 
 The slope voltage V_T of the filter law is fitted rather than taken as kT/q. At typical and fast
 the bypass NMOS adds subthreshold current once VREF is near VSS, and at slow the element is close

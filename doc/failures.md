@@ -221,3 +221,33 @@ not know. The junctions are now plain capacitors like Magic's own, with values f
 capacitance parameters. `signoff extract` through a configuration that names its own extraction
 writes that file instead of Magic's, and with the file missing it fails and leaves no netlist at
 all, so only `signoff/rebref.toml` names it and `make layout` extracts through `signoff/ptat.toml`.
+
+## Model bench after the wake block joined the top cell
+
+The model bench stopped at its first transistor deck once the wake block was in. The filter deck
+still instantiated the test-mode block without its new BYPW port, and now ties BYPW low as it is
+after the pulse. The read deck's operating point in mode 11, with TEST forced through 10 ohm, then
+failed at typical with every fallback. With the wake block replaced by a tie-off it converged
+through gmin stepping, and with the tester's current forced instead of its voltage it converged or
+failed depending on the first sweep point. It converges at once with gmin at 1e-15 S, which the
+read deck now sets, and which is negligible against a read path of tens of kohm.
+
+## Wake one-shot in the model
+
+The model's first one-shot ran its timer down at a constant current, written as a tanh of the timer
+voltage so that it stopped at zero. In the normal-mode wake-up, which starts from `uic` with steps
+of milliseconds, Newton left the timer at -317 V, where the tanh is flat, and VREF started at
+1.55 V. `wake_s` went from 7664 s to 1562 s at typical. The production-test operating point needed
+ngspice's transient fallback, because a timer node on the flat part of the tanh has no conductance.
+The timer now decays exponentially through a linear conductance, with the time constant set so that
+it passes the 1 V threshold after t_wake.
+
+At slow the first model bench gave `wake_s` = 0 and 84 uVrms of noise. The rising trip point there
+is 1.589 V against a supply of 1.62 V, and with the 20 mV logic edge of the test pins the model
+stayed 4 % armed, which by its equations holds the timer near 2 V and the bypass closed. The supply trip now has its
+own edge of 1 mV, and the bench stops if VDD clears v_dip by less than 10 mV.
+
+`wake_s` at typical is now 7663.96 s against 7663.81 s without the one-shot, and every other figure
+of the bench is unchanged. A model with the timer node present but not coupled to the bypass switch
+reproduces the old waveform byte for byte, so the difference is ngspice's rounding with the new
+matrix entries, within its reltol of 1e-4.
