@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc tc noise psrr startup settle itap pins lvload loops restart readout modes modes_read modes_sequence dip powerup
 
-.PHONY: all setup run test pytest signoff clean layout plots
+.PHONY: all setup run test pytest signoff clean draw layout plots
 
 all: test
 
@@ -30,16 +30,18 @@ $(VENV)/.setup: requirements.txt
 # the npn13G2's self-heating off in ctat, as in the schematic.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-layout:
+draw:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
+
+layout: draw
 	signoff extract signoff/ptat.toml ptat
 	$(KLAYOUT_PYTHON) layout/wells.py build/layout/ptat.gds build/extracted/ptat.spice build/layout
 	signoff extract signoff/ctat.toml ctat
 	$(HOST_PYTHON) layout/selfheat.py build/extracted/ctat.spice build/layout/ctat_pex.spice
 
 # Pictures of the drawn cells for the documentation (committed)
-plots: layout
+plots: draw
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ctat.gds doc/ctat_layout.png
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ptat.gds doc/ptat_layout.png
 
