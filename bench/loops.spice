@@ -50,12 +50,6 @@ ritap itapd itap 10k
 rtest test 0 1g
 ctest test 0 50p
 
-* The wake blocks finished and the bypass switches set as the modes say: the operating point of
-* this deck fails from the solver's own start since the switch enables went in
-.nodeset v(xwake.timer)={vdd} v(xwake.memory)={vdd} v(xwake.sense)=0 v(bypw)=0
-.nodeset v(xwaker.timer)={vdd} v(xwaker.memory)={vdd} v(xwaker.sense)=0 v(bypwr)=0
-.nodeset v(xtestmode.sw)=0 v(xtestmode.swb)={vdd} v(xtestmoder.sw)={vdd} v(xtestmoder.swb)=0
-
 .control
 op
 

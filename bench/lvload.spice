@@ -39,7 +39,7 @@ vfcore fcore 0 0.7
 vfref fref 0 0.6993
 xfbias vdd 0 fpb fnb bias
 xffilter fcore fref 0 filter
-xftestmode vdd 0 fbyp fitap fpb fcore fref ftest testmode
+xftestmode vdd 0 fbyp fitap 0 fpb fcore fref ftest testmode
 vfbyp fbypd 0 0
 rfbyp fbypd fbyp 10k
 vfitap fitapd 0 0

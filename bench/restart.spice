@@ -11,9 +11,11 @@ vldo vddl 0 {vdd}
 xdut vdd 0 vref byp itap test rebref
 xldo vddl 0 vref ldo_pair
 
-* Bias loop and PTAT stack in their zero state
-* With the tails off, the stack's nodes hang on leakage alone, and the .op needs them held too.
+* Bias loop, PTAT stack and wake block in their zero state
+* With the tails off these nodes hang on leakage alone. The operating point still ends in ngspice's
+* transient fallback; the row reads the transient that starts from these values.
 .ic v(xdut.pb)={vdd} v(xdut.nb)=0 v(xdut.xptat.n1)=0 v(xdut.xptat.n2)=0 v(xdut.vcore)=0 v(vref)=0
+.ic v(xdut.xwake.memory)=0 v(xdut.xwake.timer)=0 v(xdut.xwake.limit)={vdd} v(xdut.xwake.stack)=0
 
 * Test pins low through 10 kohm
 vbyp bypd 0 0

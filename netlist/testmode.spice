@@ -34,8 +34,10 @@ xread1n READ READB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xread1p READ READB VDD VDD sg13_hv_pmos w=1u l=0.4u
 
 * Switch enable, SW = OR(BYP, BYPW)
-xswp1 SWU BYP VDD VDD sg13_hv_pmos w=1u l=0.4u
-xswp2 SWB BYPW SWU VDD sg13_hv_pmos w=1u l=0.4u
+* BYPW's PMOS sits on the supply side. With TM_BYP high the middle node is then held at VDD, where
+* the other order left it a threshold above SWB and operating points failed to converge.
+xswp1 SWU BYPW VDD VDD sg13_hv_pmos w=1u l=0.4u
+xswp2 SWB BYP SWU VDD sg13_hv_pmos w=1u l=0.4u
 xswn1 SWB BYP VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xswn2 SWB BYPW VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xsw1n SW SWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u

@@ -135,20 +135,23 @@ that limits the pad's inrush), so a 10 Mohm voltmeter would read about 1 % low.
 
 ## Power-up and supply dips
 
-After any power-up, and after any dip of VDD below about 1 V, the system must hold TM_BYP high for
-50 us. Without it, VREF is recharged only by the filter's off current. During a dip through zero
-VCORE collapses, and the filter PMOS turns on with VREF as its source and pulls VREF down to about
-one threshold above VCORE. A power-up starts VREF from zero. The dip bench at 300 us after a 20 us
-dip to 0 V found VREF at 0.5642 V (typical), 0.6610 V (slow) and 0.3551 V (fast), while VCORE had
-recovered at every corner. Dips to 0.6 V left VREF within 13 mV of its value before the dip.
+Nothing is required of the system after a power-up or a supply dip. The wake block closes the
+filter bypass by itself once the bias loop runs and VDD is above V_DIP, holds it for T_W, and
+then leaves VREF to the filter. During a dip the bypass stays open, so C_F holds VREF while VCORE
+is down. A dip deep enough to stop the bias loop (below about 1 V) pulls VREF down through the
+filter PMOS, and the pulse that follows restores it.
 
-Without the bypass, the model's normal-mode wake-up from zero to within 0.5 % is:
+POWERUP_TABLE
 
-| Corner | Wake-up |
-|---|---|
-| fast (ff, 1.98 V, 105 C) | 12.3 s |
-| typical (tt, 1.8 V, 27 C) | 7,660 s (2.1 h) |
-| slow (ss, 1.62 V, -20 C) | 70,200 s (19.5 h) |
+TM_BYP is for production test. It closes the same switch, so it can also be held high by a system
+that wants VREF to follow VCORE at once, for instance during a long supply ramp. On a slow ramp the
+pulse ends while VDD is still rising, and VCORE then moves with its line regulation while VREF
+follows only through the filter (doc/ramps.md has 1 ms and 10 ms ramps at the slow and fast
+corners). A system that ramps VDD over more than about 1 ms should hold TM_BYP high until the
+ramp has ended.
+
+Without the wake block, the model's normal-mode wake-up from zero through the filter alone would
+take WAKE_FILTER_ONLY.
 
 ## Load on VREF
 

@@ -341,3 +341,11 @@ own edge of 1 mV, and the bench stops if VDD clears v_dip by less than 10 mV.
 of the bench is unchanged. A model with the timer node present but not coupled to the bypass switch
 reproduces the old waveform byte for byte, so the difference is ngspice's rounding with the new
 matrix entries, within its reltol of 1e-4.
+
+## Restart bench started with the loop running
+
+The restart bench holds PB at VDD and NB, the stack and VREF at zero in its .ic, and its operating
+point ends in ngspice's transient fallback. Before the wake block went in, the fallback at slow left
+the bias loop running, so VCORE was above 0.63 V from the first time point (restart_us = 0) and
+the row did not see a start from the zero state. With the wake block's memory and timer also held
+at zero, VCORE at slow now starts from zero and crosses 0.63 V after 15 us.
