@@ -1,7 +1,7 @@
 # rebref: simulate, test and sign off
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc tc noise psrr startup settle itap pins lvload loops restart readout modes modes_read modes_sequence dip powerup
+BENCHES := dc tc noise psrr startup settle itap pins lvload loops restart readout modes modes_read modes_sequence dip dip_shallow powerup
 
 .PHONY: all setup run test pytest signoff clean draw layout plots
 
@@ -84,7 +84,7 @@ clean:
 # Benches run at the crossings of the specification's ranges (outside CI), and the crossings
 # themselves, which are the corners of crossings/rebref.toml
 CROSSINGS_BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes modes_read \
-  modes_sequence dip powerup
+  modes_sequence dip dip_shallow powerup
 # Slow supply ramps for the wake block, at the specification's slow and fast corners
 RAMP_CORNERS := slow fast
 RAMPS := 1m,10m

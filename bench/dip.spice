@@ -18,26 +18,21 @@ rtest test 0 1g
 ctest test 0 50p
 .ends dipped
 
-* Dips to 1.4, 1.2, 1.0, 0.6 and 0 V
-xd14 dipped level=1.4
-xd12 dipped level=1.2
-xd10 dipped level=1.0
+* Dips to 0.6 and 0 V, deep enough to stop the bias loop
 xd06 dipped level=0.6
 xd00 dipped level=0
 
 .control
 op
-let vref_before_v = v(xd14.vref)
+let vref_before_v = v(xd06.vref)
 print vref_before_v
 
-save v(xd14.vref) v(xd14.xdut.vcore) v(xd12.vref) v(xd12.xdut.vcore) v(xd10.vref) v(xd10.xdut.vcore)
-+ v(xd06.vref) v(xd06.xdut.vcore) v(xd00.vref) v(xd00.xdut.vcore)
+save v(xd06.vref) v(xd06.xdut.vcore) v(xd00.vref) v(xd00.xdut.vcore)
 * Steps of up to 200 ns. The isolbox junction between VREF and VCORE meets a step of about 1e-16 C
 * in the kit's sidewall charge (0.40 V forward at -20 C), and while VCORE creeps up during the dip
 * only a few nA drive it, so a short step has no solution there. With the extracted core the slow
 * run stopped on 'timestep too small' at 28.8 us with steps of 20, 50 and 100 ns.
 tran 200n 332u
-wrdata dip.dat v(xd14.vref) v(xd14.xdut.vcore) v(xd12.vref) v(xd12.xdut.vcore) v(xd10.vref) v(xd10.xdut.vcore)
-+ v(xd06.vref) v(xd06.xdut.vcore) v(xd00.vref) v(xd00.xdut.vcore)
+wrdata dip.dat v(xd06.vref) v(xd06.xdut.vcore) v(xd00.vref) v(xd00.xdut.vcore)
 .endc
 .end

@@ -327,14 +327,14 @@ SHALLOW = ("14", "12", "10")
 DEEP = ("06", "00")
 
 
-def dip(folder):
+def dipped(folder, name, levels):
     log = run_log(folder)
     real_op(log)
     before = printed(log, "vref_before_v")
-    columns = [f"{kind}_{level}" for level in SHALLOW + DEEP for kind in ("vref", "vcore")]
-    run = data(folder, "dip.dat", columns)
+    columns = [f"{kind}_{level}" for level in levels for kind in ("vref", "vcore")]
+    run = data(folder, f"{name}.dat", columns)
     time = run["scale"]
-    for level in SHALLOW + DEEP:
+    for level in levels:
         vref, vcore = run[f"vref_{level}"], run[f"vcore_{level}"]
         low = lowest(time, vref, DIP_START, DIP_END + RECOVERY)
         show("dip_vcore_v", sample(time, vcore, DIP_END + RECOVERY))
@@ -347,6 +347,14 @@ def dip(folder):
             show("dip_hold_pct", (before - low) / before * 100, 4)
         else:
             show("dip_gap_v", sample(time, vref - vcore, DIP_FLOOR_END))
+
+
+def dip(folder):
+    dipped(folder, "dip", DEEP)
+
+
+def dip_shallow(folder):
+    dipped(folder, "dip_shallow", SHALLOW)
 
 
 # Current tap
@@ -402,7 +410,7 @@ def main():
 
 BENCHES = {name: function for name, function in globals().items()
            if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
-                       "modes", "modes_read", "modes_sequence", "dip", "wakeup", "powerup", "lvload")}
+                       "modes", "modes_read", "modes_sequence", "dip", "dip_shallow", "wakeup", "powerup", "lvload")}
 
 if __name__ == "__main__":
     main()

@@ -28,7 +28,7 @@ rtest test 0 1g
 ctest test 0 50p
 
 .control
-tran 20n 200u
+tran 20n 200u 0 200n
 meas tran vcore_v find v(xdut.vcore) at=200u
 wrdata restart.dat v(xdut.vcore) v(xdut.pb) v(xdut.nb)
 .endc

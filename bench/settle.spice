@@ -28,7 +28,7 @@ let vdiv_final = v(xdut.vdiv)
 print vref_final vdiv_final
 * The bypass NMOS's drain current, which charges C_F (R2)
 save v(vref) v(xdut.vcore) v(xdut.vdiv) @n.xdut.xtestmode.xbypn.nsg13_hv_nmos[ids]
-tran 20n 300u
+tran 20n 300u 0 100n
 wrdata settle.dat v(vref) v(xdut.vcore) v(xdut.vdiv) @n.xdut.xtestmode.xbypn.nsg13_hv_nmos[ids]
 .endc
 .end

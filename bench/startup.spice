@@ -23,9 +23,10 @@ ctest test 0 50p
 
 
 .control
-tran 20n 200u
+tran 20n 500u 0 200n
 meas tran vcore_v find v(xdut.vcore) at=200u
-meas tran iq_avg avg i(vdd) from=150u to=200u
+* Quiescent current once the wake block's pulse is over
+meas tran iq_avg avg i(vdd) from=450u to=500u
 let iq_ua = -iq_avg * 1e6
 print iq_ua
 wrdata startup.dat v(xdut.vcore) v(xdut.pb) v(xdut.nb) v(xdut.vdiv)

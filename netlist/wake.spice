@@ -70,8 +70,11 @@ xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
 xtimer TIMER PB VDD VDD sg13_hv_pmos w=1u l=16u
 xct TIMER VSS cap_cmim w=73u l=73u
 xclear TIMER ARM VSS VSS sg13_hv_nmos w=2u l=0.45u
-xdonen DONEB TIMER VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xdonep DONEB TIMER VDD VDD sg13_hv_pmos w=1u l=0.4u
+
+* Long devices, so the inverter draws little through the tens of microseconds that the timer
+* spends near its threshold
+xdonen DONEB TIMER VSS VSS sg13_hv_nmos w=0.3u l=8u
+xdonep DONEB TIMER VDD VDD sg13_hv_pmos w=0.6u l=8u
 
 * Restart on any change of the code at the ladder
 xedge5 VDD VSS T5 TIMER wake_edge
