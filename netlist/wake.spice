@@ -55,6 +55,7 @@ xsense SENSE VSS cap_cmim w=6u l=6u
 * xrecall conducts backwards and MEMORY follows VDD down; it comes back within a few microseconds.
 xrecall MEMORY PB VDD VDD sg13_hv_pmos w=1u l=16u
 xmemory MEMORY VSS cap_cmim w=8u l=8u
+* Weak: it only has to outweigh the nanoamperes on SENSE
 xdetect SENSE MEMORY VDD VDD sg13_hv_pmos w=0.5u l=2u
 
 * If the loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
@@ -69,6 +70,7 @@ xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
 * T_W = C_T * V_INV / I_T: 8 pF, about 0.9 V and 33 nA give about 210 us at typical.
 xtimer TIMER PB VDD VDD sg13_hv_pmos w=1u l=16u
 xct TIMER VSS cap_cmim w=73u l=73u
+* Empties C_T in about 0.1 us
 xclear TIMER ARM VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * Long devices, so the inverter draws little through the tens of microseconds that the timer

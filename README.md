@@ -94,7 +94,7 @@ The core, ctat and ptat, is drawn by `layout/core.py`, a KLayout Python script t
 kit's PCells (pmosHV, nmosHV, rhigh, cmim, ntap1, ptap1) and the kit's fixed npn13G2 cell and
 draws every wire as a plain rectangle. `make layout` writes `build/layout/ctat.gds` and
 `build/layout/ptat.gds`, and `make plots` renders them to the pictures below. The other blocks
-(bias, filter, testmode) are not drawn yet and stay schematic.
+(bias, filter, testmode, wake) are not drawn yet and stay schematic.
 
 Every MOS group is one row of equal units with a dummy at each end. The row's tie strip runs along
 its source side and is also the source bus, so each source reaches its tie in a few micrometres
@@ -349,9 +349,10 @@ is signed off. While parts are pending it ends in SIGNOFF OPEN.
 |---|---|
 | `make run` | installs the Python packages in `build/venv`, simulates every bench at typical and prints the table |
 | `make test` | installs the Python packages in `build/venv`, runs pytest, draws the layout, then runs `signoff run` on each configuration in `signoff/` |
-| `make layout` | draws ctat and ptat with `$PYTHON_EXE`, which must have the klayout module, extracts both with `signoff extract`, adds the pair wells' junctions to ptat and turns the npn13G2's self-heating off in ctat |
+| `make draw` | draws ctat and ptat with `$PYTHON_EXE`, which must have the klayout module |
+| `make layout` | draws the core, extracts both cells with `signoff extract`, adds the pair wells' junctions to ptat and turns the npn13G2's self-heating off in ctat |
 | `make plots` | redraws the layout pictures in `doc/` from the GDS |
-| `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md` |
+| `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md`, then the 1 ms and 10 ms supply ramps at slow and fast, and writes `doc/ramps.md` |
 | `make wakeup` | runs the wake-up at fast on transistors and with the model, and writes `doc/wakeup.md` |
 | `make datasheet-plots` | runs tc, noise, psrr, settle and model at the three corners and redraws the datasheet curves in `doc/` (needs matplotlib, which it installs in a virtual environment of its own) |
 
@@ -364,14 +365,14 @@ CI (`.ci/run`) installs make and python3-venv where they are missing, checks the
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | the five blocks and the top cell `rebref`, hand-written SPICE |
+| `netlist/` | the six blocks and the top cell `rebref`, hand-written SPICE |
 | `bench/` | ngspice testbenches, the LDO input pair that loads VREF and its thin-oxide variant, `post.py`, which reads each run, and `loops.py`, which opens the extracted PTAT cells; `bench/model/` holds the decks of the model bench |
 | `model/` | the Verilog-A model, its fit and its command bench |
 | `wakeup/` | the configuration, post script and report of `make wakeup` |
 | `measure/` | box-method TC, noise integration, settling time and phase margin |
-| `layout/` | `core.py`, which draws the core, its centroid patterns, `wells.py` and its output for the pair wells' junctions, and `plot.py` for the pictures |
+| `layout/` | `core.py`, which draws the core, its centroid patterns, `wells.py` and its output for the pair wells' junctions, `selfheat.py` for the npn13G2's setting in ctat, and `plot.py` for the pictures |
 | `signoff/` | the sign-off configurations (the whole reference and the two drawn blocks), the locked limits and the pending list |
-| `crossings/` | the configuration of the crossings, which includes the sign-off one, and the generator of their record |
+| `crossings/` | the configuration of the crossings, which includes the sign-off one and adds the ramp bench, and the generators of their records |
 | `tests/` | pytest for the measurement, post, fit, plot and report code; `faults/` holds the planted circuit and layout faults |
-| `doc/` | the datasheet and its curves (drawn by `doc/plots.py`), the design review, the failure notes, the crossings and wake-up records and the layout pictures |
+| `doc/` | the datasheet and its curves (drawn by `doc/plots.py`), the design review, the failure notes, the crossings, ramp and wake-up records and the layout pictures |
 
