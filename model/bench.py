@@ -170,7 +170,7 @@ def transistor_runs(folder, fills, corner_temp):
 
     simulate(folder, "bypass.spice", fills, ["bypass.dat"])
     bypass = read(folder, "bypass.dat", ["current"])
-    switch, v_core, error = fit.fit_bypass(bypass["scale"], bypass["current"])
+    switch, v_core, error = fit.fit_bypass(bypass["scale"][::-1], bypass["current"][::-1])
     take(switch, "bypass")
     print(f"fit bypass: VCORE {v_core:.5g} V unloaded, within {error * 100:.2g} % of the peak")
 

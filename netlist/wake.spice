@@ -45,10 +45,11 @@ xmirror SENSE STACK LOOP VSS sg13_hv_nmos w=8u l=2u
 xloop LOOP NB VSS VSS sg13_hv_nmos w=4u l=1u
 
 * Reference, 1/32 of the bias unit, against the mirrored stack current
-* SENSE high means armed: VDD below V_DIP, or no bias current at all. The capacitor keeps the
-* Schmitt trigger's own edge, fed back through its gate capacitance, from jerking SENSE.
+* SENSE high means armed: VDD below V_DIP, or no bias current at all. The capacitor lifts SENSE with
+* VDD at power-up, so that the block is armed before its logic has the supply to arm itself, and
+* keeps the Schmitt trigger's own edge, fed back through its gate capacitance, from jerking SENSE.
 xref SENSE PB VDD VDD sg13_hv_pmos w=1u l=32u
-xsense SENSE VSS cap_cmim w=6u l=6u
+xsense VDD SENSE cap_cmim w=6u l=6u
 
 * Arms while MEMORY is a PMOS threshold or more below VDD: at power-up, and after a dip deep
 * enough to stop the bias loop, where the comparator can't act. In such a dip PB falls to VSS, so

@@ -26,7 +26,9 @@ ctest test 0 50p
 
 .control
 save i(vforce)
-dc vforce 0 0.8 5m
+* Swept down from 0.8 V: the operating point with VREF held at zero, which drags VCORE down
+* through the switch, fails at slow, and the sweep reaches it by continuation instead
+dc vforce 0.8 0 -5m
 wrdata bypass.dat i(vforce)
 .endc
 .end
