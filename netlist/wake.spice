@@ -1,15 +1,5 @@
 * rebref wake: supply monitor and retriggerable bypass one-shot
 
-* Inverting Schmitt trigger, minimum-size logic
-.subckt wake_schmitt VDD VSS IN OUT
-xp1 UP IN VDD VDD sg13_hv_pmos w=1u l=0.4u
-xp2 OUT IN UP VDD sg13_hv_pmos w=1u l=0.4u
-xp3 UP OUT VSS VDD sg13_hv_pmos w=1u l=0.4u
-xn2 OUT IN DOWN VSS sg13_hv_nmos w=0.5u l=0.45u
-xn1 DOWN IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xn3 DOWN OUT VDD VSS sg13_hv_nmos w=0.5u l=0.45u
-.ends wake_schmitt
-
 * Change detector on one code line: clears the timer while the line and its late copy differ
 .subckt wake_edge VDD VSS IN TIMER
 xinvn INB IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
@@ -24,10 +14,12 @@ xbufn LATE LATEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xbufp LATE LATEB VDD VDD sg13_hv_pmos w=1u l=0.4u
 
 * Clear paths, rising and falling edge
+* In each stack the device that is off at code 0 sits on the timer side, so the middle node is held
+* at VSS and not left a threshold below the timer.
 xrise1 TIMER IN RISE VSS sg13_hv_nmos w=2u l=0.45u
 xrise2 RISE LATEB VSS VSS sg13_hv_nmos w=2u l=0.45u
-xfall1 TIMER INB FALL VSS sg13_hv_nmos w=2u l=0.45u
-xfall2 FALL LATE VSS VSS sg13_hv_nmos w=2u l=0.45u
+xfall1 TIMER LATE FALL VSS sg13_hv_nmos w=2u l=0.45u
+xfall2 FALL INB VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends wake_edge
 
 .subckt wake VDD VSS PB NB T5 T4 T3 T2 T1 T0 TV BYPW
@@ -47,7 +39,7 @@ xloop LOOP NB VSS VSS sg13_hv_nmos w=4u l=1u
 * Reference, 1/32 of the bias unit, against the mirrored stack current
 * SENSE high means armed: VDD below V_DIP, or no bias current at all. The capacitor lifts SENSE with
 * VDD at power-up, so that the block is armed before its logic has the supply to arm itself, and
-* keeps the Schmitt trigger's own edge, fed back through its gate capacitance, from jerking SENSE.
+* keeps the edge of ARM, fed back through the gate capacitance, from jerking SENSE.
 xref SENSE PB VDD VDD sg13_hv_pmos w=1u l=32u
 xsense VDD SENSE cap_cmim w=6u l=6u
 
@@ -62,10 +54,17 @@ xdetect SENSE MEMORY VDD VDD sg13_hv_pmos w=0.5u l=2u
 * If the loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
 xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
 
-* ARM, with hysteresis on SENSE's slow edge
-xarmb VDD VSS SENSE ARMB wake_schmitt
+* ARM, with hysteresis in current
+* While armed, a 1/64 copy of the bias current joins the reference, so VDD must rise further to
+* disarm than it fell to arm. A Schmitt trigger here, and gate stacks with their off device at the
+* bottom, left inner nodes on subthreshold current at DC, and operating points of the whole
+* reference then converged only now and then.
+xarmbn ARMB SENSE VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xarmbp ARMB SENSE VDD VDD sg13_hv_pmos w=1u l=0.4u
 xarmn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
+xhyst HYST PB VDD VDD sg13_hv_pmos w=0.5u l=32u
+xhystsw SENSE ARMB HYST VDD sg13_hv_pmos w=1u l=0.4u
 
 * Timer, 1/16 of the bias unit into C_T
 * T_W = C_T * V_INV / I_T: 8 pF, about 0.9 V and 33 nA give about 210 us at typical.
@@ -89,8 +88,9 @@ xedge0 VDD VSS T0 TIMER wake_edge
 xedgev VDD VSS TV TIMER wake_edge
 
 * BYPW = ARMB and DONEB, so the bypass stays open while armed
-xnandn1 BYPWB ARMB GATE VSS sg13_hv_nmos w=1u l=0.45u
-xnandn2 GATE DONEB VSS VSS sg13_hv_nmos w=1u l=0.45u
+* DONEB, low once the pulse is over, gates the upper NMOS, which keeps GATE at VSS at rest
+xnandn1 BYPWB DONEB GATE VSS sg13_hv_nmos w=1u l=0.45u
+xnandn2 GATE ARMB VSS VSS sg13_hv_nmos w=1u l=0.45u
 xnandp1 BYPWB ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
 xnandp2 BYPWB DONEB VDD VDD sg13_hv_pmos w=1u l=0.4u
 xoutn BYPW BYPWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u

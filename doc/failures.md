@@ -300,10 +300,14 @@ pulse within 14 us of the ramp's start.
 
 The extracted ctat loses the schematic's selft=0 on the npn13G2, so its self-heating node was back.
 The dip bench at fast then failed its operating point at that node. ctat is now simulated from our
-own extraction, Magic's netlist with selft=0 restored (layout/selfheat.py). The loops bench, which
-opens the PTAT cells and holds two copies of the reference, failed its operating point from the
-solver's own start once the switch enables were in the test-mode block, with or without the wake
-block. It now gives .nodeset hints for the wake and switch-enable nodes.
+own extraction, Magic's netlist with selft=0 restored (layout/selfheat.py). After that, every
+operating point with TM_BYP high still failed from the solver's own start (settle, the loops
+bench's mode-11 copy, the model's bypass sweep), with or without the wake block. The switch enable
+SW = OR(BYP, BYPW) had the BYP PMOS on the supply side, and with TM_BYP high the node between
+the two PMOS sat a threshold above SWB on subthreshold current alone. With BYPW's PMOS on the
+supply side that node is held at VDD, and the operating points converge at once. The model's
+bypass sweep at slow still failed at its first point, VREF held at zero, and now runs down from
+0.8 V.
 
 ## Dip bench stopped at the recovery edge
 
@@ -349,3 +353,19 @@ point ends in ngspice's transient fallback. Before the wake block went in, the f
 the bias loop running, so VCORE was above 0.63 V from the first time point (restart_us = 0) and
 the row did not see a start from the zero state. With the wake block's memory and timer also held
 at zero, VCORE at slow now starts from zero and crosses 0.63 V after 15 us.
+
+## Supply current read during the wake pulse
+
+The start-up bench read the quiescent current from 150 to 200 us after the ramp, inside the wake
+pulse. With a minimum-size inverter on the timer, that inverter drew crossbar current while the
+timer ramped through its threshold, and Iq read 7.7 uA at typical and 20.2 uA at fast. The
+inverter now has 8 um long devices, and the bench reads Iq from 450 to 500 us, after the pulse:
+6.54 uA at typical.
+
+## Two pulses on the power-up ramp at slow
+
+With the long-device timer inverter, BYPW followed VDD for 0.6 us at slow while VDD passed 0.8 to
+0.9 V during the ramp, before the block was armed. The model's pulse fit refused the run, since it
+expects one pulse. SENSE's capacitor now goes to VDD instead of VSS, so SENSE rises with VDD and
+the block is armed before its logic has the supply to arm itself.
+
