@@ -309,6 +309,14 @@ supply side that node is held at VDD, and the operating points converge at once.
 bypass sweep at slow still failed at its first point, VREF held at zero, and now runs down from
 0.8 V.
 
+A clean-clone CI run then failed the pins bench at slow on the transient fallback. The same deck
+converged or fell back depending on lines of its control block after the op, so convergence was
+marginal. The wake block had a Schmitt trigger on SENSE and two gate stacks whose resting off
+device sat at the bottom, each leaving an inner node on subthreshold current at DC. The Schmitt
+trigger is now an inverter with hysteresis in current, and both stacks have the resting off device
+on top. dc, pins, noise, psrr, settle, lvload and modes_read at the three corners then converged
+without the fallback, and so did both variants of the pins deck at slow.
+
 ## Dip bench stopped at the recovery edge
 
 With the dip memory's PMOS at 2u/0.4u, the dip bench at fast stopped on 'timestep too small' at
