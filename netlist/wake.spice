@@ -36,11 +36,11 @@ xsensen STACK STACK VSS VSS sg13_hv_nmos w=8u l=2u
 xmirror SENSE STACK LOOP VSS sg13_hv_nmos w=8u l=2u
 xloop LOOP NB VSS VSS sg13_hv_nmos w=4u l=1u
 
-* Reference, 1/32 of the bias unit, against the mirrored stack current
+* Reference, 1/40 of the bias unit, against the mirrored stack current
 * SENSE high means armed: VDD below V_DIP, or no bias current at all. The capacitor lifts SENSE with
 * VDD at power-up, so that the block is armed before its logic has the supply to arm itself, and
 * keeps the edge of ARM, fed back through the gate capacitance, from jerking SENSE.
-xref SENSE PB VDD VDD sg13_hv_pmos w=1u l=32u
+xref SENSE PB VDD VDD sg13_hv_pmos w=1u l=40u
 xsense VDD SENSE cap_cmim w=6u l=6u
 
 * Arms while MEMORY is a PMOS threshold or more below VDD: at power-up, and after a dip deep
@@ -55,7 +55,7 @@ xdetect SENSE MEMORY VDD VDD sg13_hv_pmos w=0.5u l=2u
 xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
 
 * ARM, with hysteresis in current
-* While armed, a 1/64 copy of the bias current joins the reference, so VDD must rise further to
+* While armed, a 1/160 copy of the bias current joins the reference, so VDD must rise further to
 * disarm than it fell to arm. A Schmitt trigger here, and gate stacks with their off device at the
 * bottom, left inner nodes on subthreshold current at DC, and operating points of the whole
 * reference then converged only now and then.
@@ -63,7 +63,7 @@ xarmbn ARMB SENSE VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xarmbp ARMB SENSE VDD VDD sg13_hv_pmos w=1u l=0.4u
 xarmn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
-xhyst HYST PB VDD VDD sg13_hv_pmos w=0.5u l=32u
+xhyst HYST PB VDD VDD sg13_hv_pmos w=0.5u l=80u
 xhystsw SENSE ARMB HYST VDD sg13_hv_pmos w=1u l=0.4u
 
 * Timer, 1/16 of the bias unit into C_T
