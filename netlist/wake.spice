@@ -54,17 +54,17 @@ xdetect SENSE MEMORY VDD VDD sg13_hv_pmos w=0.5u l=2u
 * If the loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
 xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
 
-* ARM, with hysteresis in current
-* While armed, a 1/160 copy of the bias current joins the reference, so VDD must rise further to
-* disarm than it fell to arm. A Schmitt trigger here, and gate stacks with their off device at the
-* bottom, left inner nodes on subthreshold current at DC, and operating points of the whole
-* reference then converged only now and then.
-xarmbn ARMB SENSE VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xarmbp ARMB SENSE VDD VDD sg13_hv_pmos w=1u l=0.4u
+* ARM
+* No hysteresis: a Schmitt trigger here, and gate stacks with their off device at the bottom, left
+* inner nodes on subthreshold current at DC, and operating points of the whole reference converged
+* only now and then; hysteresis in current, a bias copy switched onto SENSE while armed, made the
+* edge of ARM regenerative through nanoamperes, and transients stopped there on a small timestep.
+* A supply that hovers at V_DIP only restarts T_W. Long devices, as on the timer, since SENSE passes
+* the threshold slowly.
+xarmbn ARMB SENSE VSS VSS sg13_hv_nmos w=0.3u l=8u
+xarmbp ARMB SENSE VDD VDD sg13_hv_pmos w=0.6u l=8u
 xarmn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
-xhyst HYST PB VDD VDD sg13_hv_pmos w=0.5u l=80u
-xhystsw SENSE ARMB HYST VDD sg13_hv_pmos w=1u l=0.4u
 
 * Timer, 1/16 of the bias unit into C_T
 * T_W = C_T * V_INV / I_T: 8 pF, about 0.9 V and 33 nA give about 210 us at typical.
@@ -100,4 +100,8 @@ xoutp BYPW BYPWB VDD VDD sg13_hv_pmos w=1u l=0.4u
 xwpb PB VSS cparasitic c=20f
 xwtimer TIMER VSS cparasitic c=20f
 xwbypw BYPW VSS cparasitic c=20f
+xwarmb ARMB VSS cparasitic c=5f
+xwarm ARM VSS cparasitic c=5f
+xwdoneb DONEB VSS cparasitic c=5f
+xwbypwb BYPWB VSS cparasitic c=5f
 .ends wake

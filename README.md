@@ -67,7 +67,7 @@ comparisons and inverters, with no amplifier.
 
 | Part | How it works |
 |---|---|
-| Supply monitor | A 1/16 copy of the bias current flows through one long PMOS diode and one NMOS diode once VDD exceeds V_DIP. Its mirror outweighs a 1/40 copy at SENSE and pulls it low. SENSE high arms the block. While armed, a 1/160 copy joins the reference, which gives V_DIP its hysteresis. The long PMOS diode runs near strong inversion, where its overdrive rises with temperature and partly cancels the falling thresholds. A capacitor from VDD lifts SENSE at power-up. |
+| Supply monitor | A 1/16 copy of the bias current flows through one long PMOS diode and one NMOS diode once VDD exceeds V_DIP. Its mirror outweighs a 1/40 copy at SENSE and pulls it low. SENSE high arms the block, through an inverter without hysteresis, since a supply that hovers at V_DIP only restarts T_W. The long PMOS diode runs near strong inversion, where its overdrive rises with temperature and partly cancels the falling thresholds. A capacitor from VDD lifts SENSE at power-up. |
 | Dip memory | MEMORY is charged to VDD by a copy of the bias current. A dip deep enough to stop the bias loop also takes PB to VSS, so the copy conducts backwards and MEMORY follows VDD down. After the dip a PMOS with its gate on MEMORY arms the block for the microseconds that MEMORY takes to recharge. This covers dips in which the logic has too little supply to arm itself, and power-up. |
 | Timer | A 1/16 copy of the bias current charges 8 pF of cap_cmim, and ARM empties it. BYPW is high while the block is not armed and the timer is below an inverter's threshold. |
 | Restart | Each of T<5:0> and TV has a change detector that empties the timer for about 0.3 us after an edge, so a change of the trim code starts T_W again. The lines are tied to VSS until the trim is built. |
