@@ -377,3 +377,15 @@ With the long-device timer inverter, BYPW followed VDD for 0.6 us at slow while 
 expects one pulse. SENSE's capacitor now goes to VDD instead of VSS, so SENSE rises with VDD and
 the block is armed before its logic has the supply to arm itself.
 
+
+## Power-up samples stopped as the pulse began
+
+On 40 mismatch samples at typical the power-up bench stopped on 'timestep too small', reported at
+the npn13G2 of ctat, in some samples at the moment the wake block's ARM falls and BYPW is about to
+rise: 1 sample with a Schmitt trigger on SENSE, 8 with hysteresis in current, 6 with a
+minimum-size inverter, 1 with 8 um long devices in the ARM inverter, and 1 other sample with the
+bypass enable's inverter made long as well. With ngspice's trtol raised to 20 in the deck, 4
+samples stopped. Any of trtol = 20, chgtol = 1e-16, abstol = 1e-11 or the long ARM inverter let one
+failing sample run through, and no figure of the samples that ran moved, so we read it as
+numerical. The long inverters stay, because they also cut the crossbar current while SENSE passes
+the threshold, and the two mismatch rows of the power-up bench stand pending with the one sample.
