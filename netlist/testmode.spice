@@ -40,10 +40,8 @@ xswp1 SWU BYPW VDD VDD sg13_hv_pmos w=1u l=0.4u
 xswp2 SWB BYP SWU VDD sg13_hv_pmos w=1u l=0.4u
 xswn1 SWB BYP VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xswn2 SWB BYPW VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-* Long devices turn the switch on over some 20 ns, which spreads the charge that the wake pulse
-* dumps from VCORE into an empty C_F
-xsw1n SW SWB VSS VSS sg13_hv_nmos w=0.3u l=8u
-xsw1p SW SWB VDD VDD sg13_hv_pmos w=0.6u l=8u
+xsw1n SW SWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xsw1p SW SWB VDD VDD sg13_hv_pmos w=1u l=0.4u
 
 * Filter bypass
 * The NMOS carries the charging current, 10 uA at ss with VREF 0.1 V low.

@@ -384,8 +384,10 @@ On 40 mismatch samples at typical the power-up bench stopped on 'timestep too sm
 the npn13G2 of ctat, in some samples at the moment the wake block's ARM falls and BYPW is about to
 rise: 1 sample with a Schmitt trigger on SENSE, 8 with hysteresis in current, 6 with a
 minimum-size inverter, 1 with 8 um long devices in the ARM inverter, and 1 other sample with the
-bypass enable's inverter made long as well. With ngspice's trtol raised to 20 in the deck, 4
+bypass enable's inverter made long as well. That last change also unbalanced the bypass switch's
+edges and tripled the charge it leaves on VREF when it opens (VREF - VCORE after power-up 0.020 %
+at fast against 0.0005 %), so it was taken back. With ngspice's trtol raised to 20 in the deck, 4
 samples stopped. Any of trtol = 20, chgtol = 1e-16, abstol = 1e-11 or the long ARM inverter let one
 failing sample run through, and no figure of the samples that ran moved, so we read it as
-numerical. The long inverters stay, because they also cut the crossbar current while SENSE passes
-the threshold, and the two mismatch rows of the power-up bench stand pending with the one sample.
+numerical. The long ARM inverter stays, because it also cuts the crossbar current while SENSE passes the
+threshold, and the two mismatch rows of the power-up bench stand pending with the one sample.
