@@ -385,8 +385,8 @@ the npn13G2 of ctat, in some samples at the moment the wake block's ARM falls an
 rise: 1 sample with a Schmitt trigger on SENSE, 8 with hysteresis in current, 6 with a
 minimum-size inverter, 1 with 8 um long devices in the ARM inverter, and 1 other sample with the
 bypass enable's inverter made long as well. That last change also unbalanced the bypass switch's
-edges and tripled the charge it leaves on VREF when it opens (VREF - VCORE after power-up 0.020 %
-at fast against 0.0005 %), so it was taken back. With ngspice's trtol raised to 20 in the deck, 4
+edges and raised the charge that it leaves on VREF when it opens (VREF - VCORE after power-up
+0.020 % at fast against 0.0005 %), so it was taken back. With ngspice's trtol raised to 20 in the deck, 4
 samples stopped. Any of trtol = 20, chgtol = 1e-16, abstol = 1e-11 or the long ARM inverter let one
 failing sample run through, and no figure of the samples that ran moved, so we read it as
 numerical. The long ARM inverter stays, because it also cuts the crossbar current while SENSE passes the
