@@ -78,7 +78,24 @@ stays closed for T_W, which is much longer than the core needs to settle, so VRE
 the filter takes over. V_DIP from a DC sweep of the sense branch on the schematic is 1.18 V (fast),
 1.37 V (typical) and 1.51 V (slow), below the 1.62 V supply minimum at every corner.
 
-WAKE_FIGURES
+The same CI run gives, on transistors (powerup and dip benches) and from the model's fit of the
+wake block (V_DIP, VDD at BYPW's rising edge on a 2 ms ramp):
+
+| | Fast | Typical | Slow |
+|---|---|---|---|
+| V_DIP, rising supply (model fit) | 1.04 V | 1.29 V | 1.46 V |
+| T_W, the width of BYPW | 147 us | 205 us | 266 us |
+| Start of BYPW after the start of a 10 us ramp | 10.1 us | 13.4 us | 18.3 us |
+| VREF - VCORE 1 ms after the ramp | 0.0004 % | 0.0013 % | 0.0016 % |
+| Power-up to VREF within 0.5 %, from the end of the ramp (model) | 2.8 us | 8.1 us | 14.6 us |
+
+Dips to 1.4 V leave the block idle where V_DIP lies lower, and VREF holds on C_F. Deeper dips arm
+it, and the bypass opens for T_W once VDD is back, after which VREF is within 0.0015 % of its value
+before the dip. During dips to 0.6 and 0 V the filter PMOS itself pulls VREF down to a threshold
+above VCORE (to 0.353 V at fast in the dip to 0 V), so the lowest VREF there says nothing about the
+bypass, and those dips have no row on it. On slow supply ramps the pulse ends while VDD is still
+rising. `make crossings` runs ramps of 1 ms and 10 ms at slow and fast and records the result in
+`doc/ramps.md`.
 
 The matched groups of the core are whole numbers of one unit device, so that the layout can place
 them in common centroid: each cell's pair (4:13 units of 7.5u/3u in cells 1 and 2, 7:50 units of
@@ -190,49 +207,58 @@ core uses TopMetal1 only for the cap_cmim top plates and their leads, and no Top
 ## Results
 
 All figures below come from one run of `signoff run signoff/rebref.toml` in CI, from a clean clone
-of commit aa00a83, with the core extracted from its layout (ctat and ptat, capacitance only) and
-bias, filter and testmode as schematic, at the three corners of the specification: typical (tt,
-1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs) and fast (ff, 1.98 V, 105 C, passives bcs). `signoff` labels these rows
-"schematic" in its table because three blocks are still schematic. The worst corner is given.
-Rows with mismatch run 40 seeded samples at typical. The model rows are the Verilog-A model's,
-fitted in the same run from the same netlists.
+of commit ad0b669, with the core extracted from its layout (ctat and ptat, capacitance, the pair
+wells' junctions added) and bias, filter, testmode and wake as schematic, at the three corners of
+the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs) and fast (ff,
+1.98 V, 105 C, passives bcs). `signoff` labels these rows "schematic" in its table because four
+blocks are still schematic. The worst corner is given. Rows with mismatch run 40 seeded samples at
+typical. The model rows are the Verilog-A model's, fitted in the same run from the same netlists.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | VREF at typical | 0.665 to 0.735 V | 0.7024 V | typical |
-| VREF at every corner | 0.63 to 0.77 V | 0.7002 to 0.7064 V | fast, slow |
-| Integrated noise, 0.1 Hz to 100 kHz | at most 40 uVrms | 10.5 uVrms | fast |
+| VREF at every corner | 0.63 to 0.77 V | 0.7001 to 0.7064 V | fast, slow |
+| Integrated noise, 0.1 Hz to 100 kHz | at most 40 uVrms | 3.75 uVrms | fast |
 | Worst PSRR, DC to 10 MHz | at least 32 dB | 56.0 dB | slow |
-| Box-method TC, -20 to 105 C | at most 100 ppm/C | 32.2 ppm/C (14.2 at typical) | slow |
+| Box-method TC, -20 to 105 C | at most 100 ppm/C | 32.1 ppm/C (14.2 at typical) | slow |
 | VREF sigma/mean, 40 mismatch samples | at most 0.008 | 0.0038 | typical |
-| Quiescent current | at most 10 uA | 6.49 uA | typical |
+| Quiescent current, after the wake pulse | at most 10 uA | 6.54 uA | typical |
 | Settling in bypass after a 10 us ramp | at most 50 us | 8.6 us | slow |
 | TEST current against the bias current | at most 3 % | 0.105 % | fast |
-| The same, 40 mismatch samples | at most 3 % | 1.88 % | typical |
-| VREF shift from TM_BYP, TM_ITAP, leakage | at most 0.1 % | 0.00098 % | fast |
+| The same, 40 mismatch samples | at most 3 % | 1.81 % | typical |
+| VREF shift from TM_BYP, TM_ITAP, leakage | at most 0.1 % | 0.000033 % | slow |
 | Start-up, VCORE 190 us after the ramp | 0.63 to 0.77 V | met | every corner |
 | Start-up from a stopped bias loop, steady supply | 0.63 to 0.77 V | met | every corner |
-| Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 74.6 deg | fast |
-| VREF read on TEST in mode 11 | at most 0.1 % | 0.0096 % | slow |
+| Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 74.3 deg | fast |
+| VREF read on TEST in mode 11 | at most 0.1 % | 0.0097 % | slow |
 | The same, 40 mismatch samples | at most 0.1 % | 0.0079 % | typical |
 | TEST settling in mode 11, 50 pF and 1 Gohm | at most 50 us | 29.4 us | slow |
-| VREF 50 us after the last mode change (10-11-01-00, 10-11-00, and every other change in one sequence) | at most 0.1 % | 0.0063 % | slow |
-| VCORE 300 us after a 20 us dip to 0.6 V and to 0 V | 0.63 to 0.77 V | met | every corner |
+| VREF 50 us after the last mode change, 10-11-01-00 | at most 0.1 % | 0.0083 % | slow |
+| The same, 10-11-00 | at most 0.1 % | 0.0080 % | slow |
+| The same, every other change in one sequence | at most 0.1 % | 0.0016 % | slow |
+| VCORE 300 us after 20 us dips to 0.6 and 0 V, and to 1.4, 1.2 and 1.0 V | 0.63 to 0.77 V | met | every corner |
+| VREF 300 us after those dips, against before | at most 0.1 % | 0.0015 % | slow |
+| Lowest VREF in the dips to 1.4, 1.2 and 1.0 V, against before | at most 0.1 % | 0.060 % | typical |
+| VREF - VCORE 1 ms after a 10 us supply ramp | at most 0.05 % | 0.0016 % | slow |
+| The same, 40 mismatch samples | at most 0.05 % | 0.0014 % on 39 samples, one pending | typical |
+| Width of the wake pulse BYPW | 100 to 400 us | 147 to 266 us | fast, slow |
+| The same, 40 mismatch samples | 100 to 400 us | 195 to 214 us on 39 samples, one pending | typical |
 | Verilog-A model against the transistors, VREF from -20 to 105 C | at most 2 mV | 0.11 mV | slow |
-| Normal-mode wake-up from zero, model (stretch, reported) | none | 12.3 s, 2.1 h, 19.5 h | fast, typical, slow |
+| Noise goal (stretch) | at most 5 uVrms | 3.75 uVrms | fast |
+| Normal-mode wake-up from zero through the filter alone, model (stretch, reported) | none | 29.4 s, 7.0 h, 20.4 h | fast, typical, slow |
+| VREF shift with a thin-oxide LDO pair (reported) | none | -7.3 %, -34.2 %, -58.1 % | fast, typical, slow |
 
 The rows from the read-out on are our own, as are the start-up from a stopped loop and the tap
-under mismatch. The dip bench also prints VREF 300 us after the dip, which the bypass procedure
-above is for: 0.6931 V and 0.5642 V at typical after the dips to 0.6 V and 0 V, 0.6935 V and
-0.6610 V at slow, 0.6914 V and 0.3551 V at fast. The model rows come from the Verilog-A model
-fitted at each corner (see "Model"), and the planted circuit faults `bypass_well_on_substrate`
-(row leak_shift) and `bypass_pmos_body_on_vdd` (row model) are both caught. Everything not yet met
-or built would be listed in `signoff/pending`, which CI prints, and the list is empty now. The
-datasheet is `doc/datasheet.md`.
+under mismatch. The two mismatch rows of the power-up bench are pending: one sample of the 40
+(sample 4) stops on 'timestep too small' at the npn13G2 as the wake pulse begins, a numerical
+failure whose sample moved with each change of the wake block's edges (doc/failures.md), so each
+row has 39 figures, all met. The planted circuit faults `bypass_well_on_substrate` (row
+leak_shift), `bypass_pmos_body_on_vdd` (row model) and `wake_pulse_in_dip` (row dip_hold, BYPW
+taken from the timer alone) are all caught. The pending list, which CI prints, also holds the
+trim and its logic, which are not built yet. The datasheet is `doc/datasheet.md`.
 
-The benches were also run once at six crossings of the specification's ranges (`make crossings`,
-outside CI), and every row held there on the schematic, before the core was drawn. The generated
-record is `doc/crossings.md`.
+CI on the clean clone of ad0b669 took 9.4 minutes of wall time on 8 cores and 56.6 CPU minutes,
+as `.ci/run` prints at its end.
 
 ## Known limitations
 
