@@ -202,9 +202,10 @@ plan beyond the specification (wake block, trim, logic supply).
      - With kT/C of 12 uV at fast and the filter corner near 0.12 Hz, in-band noise at fast stays
        near 10.5 uVrms. Under 5 uVrms needs R_F of at least 4.5e11 ohm at fast.
      - low
-     - The filter PMOS is 0.3u/90u, 7.5e11 ohm at fast with 0.7 mV across it. The models give the
-       junctions on VREF no noise, and at fast the bypass switch's junctions on VREF conduct more
-       than the filter, so the true noise at fast is estimated at about 6.7 uVrms (doc/failures.md).
+     - The filter PMOS is 0.3u/90u, 7.5e11 ohm at fast with 0.7 mV across it. The kit's junction
+       models are silent at zero bias, and at fast the bypass switch's junctions on VREF conduct
+       more than the filter, so the noise bench gives 3.75 uVrms at fast while the Verilog-A model,
+       which gives the swept element its thermal noise, gives 5.8 uVrms (CI run of ad0b669).
      - ``noise`` at fast with its contributors; stretch row ``noise_goal`` (5 uVrms); ``pins`` at
        fast.
    * - S14
@@ -220,7 +221,8 @@ plan beyond the specification (wake block, trim, logic supply).
      - CI took 46.5 minutes on a clean clone, with 236 CPU minutes, because the modes bench ran
        three copies of the whole circuit in one deck with a 10 ns step limit over 580 us.
      - high
-     - The three sequences run as three decks in parallel with 200 ns steps. CI prints its wall
-       and CPU time.
+     - The three sequences run as three decks in parallel with 200 ns steps, the readout bench
+       takes 200 ns steps, start-up, restart and settle take 100 to 200 ns, and the dip bench is
+       split in two. CI prints its wall and CPU time.
      - CI on a clean clone of ad0b669: 9.4 minutes of wall time on 8 cores and 56.6 CPU minutes,
        printed by .ci/run.

@@ -5,8 +5,10 @@ powering a clock PLL. It is a sub-bandgap reference without an amplifier: an npn
 an rhigh k/N ladder give the falling term, three stacked subthreshold differential cells add the
 rising one, and a cut-off PMOS with 40 pF of cap_cmim filters the result. The output VREF is a
 node of very high impedance and must drive a MOS gate only. Its integrated noise is the main
-figure. A test mode bypasses the slow filter and copies the bias current to a TEST pad, so that a
-tester can check the part in microseconds.
+figure. After every power-up and supply dip a wake block bypasses the slow filter by itself for a
+few hundred microseconds, so VREF follows VCORE without help from the system. A test mode bypasses
+the filter on demand and copies the bias current to a TEST pad, so that a tester can check the part
+in microseconds.
 
 The supply is 1.62 to 1.98 V and the junction temperature -20 to 105 C. Nothing is trimmed.
 
@@ -26,7 +28,7 @@ is held high, so a floating pin leaves the part in normal mode.
 
 | TM_BYP | TM_ITAP | Mode | VREF | TEST |
 |---|---|---|---|---|
-| 0 | 0 | normal | filtered VCORE | off |
+| 0 | 0 | normal | filtered VCORE, bypassed for T_W after power-up and dips | off |
 | 1 | 0 | bypass | VCORE through the bypass switch, settles in microseconds | off |
 | 0 | 1 | current tap | filtered VCORE | copy of the bias current, into a pad held at 0.3 to 1.0 V |
 | 1 | 1 | read | VCORE through the bypass switch | VCORE through a switch and 50 kohm, for a meter of at least 1 Gohm |
@@ -39,47 +41,56 @@ specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs)
 1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical.
 
 The sources are:
-- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit aa00a83. The core (ctat and
-  ptat) is extracted from its layout with capacitance only, and bias, filter and testmode are
-  schematic.
-- **Plots**: `make datasheet-plots` on the same commit, which runs the tc, noise, psrr, settle and
-  model benches on the same netlists at each corner.
+- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit ad0b669. The core (ctat and
+  ptat) is extracted from its layout with capacitance only, the pair wells' junctions added, and
+  bias, filter, testmode and wake are schematic.
+- **Plots**: the runs of `make datasheet-plots` on the netlists of the same commit, which run the
+  tc, noise, psrr, settle and model benches at each corner.
 - **Model**: the `model` bench of the CI run, the Verilog-A model fitted at each corner.
-- **Wake-up**: `make wakeup` on the netlists of the same commit (doc/wakeup.md).
+- **Wake-up**: `make wakeup` with the 90 um filter device (doc/wakeup.md).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| VREF | at the corner's temperature | 0.7002 | 0.7024 | 0.7064 | V | CI, dc |
+| VREF | at the corner's temperature | 0.7001 | 0.7024 | 0.7064 | V | CI, dc |
 | VREF over temperature | -20 to 105 C, each process corner | 0.6995 | | 0.7093 | V | Plots, tc |
 | VREF spread, sigma/mean | 27 C, mismatch | | 0.38 | | % | CI, dc |
-| Temperature coefficient, box method | -20 to 105 C | | 14.2 | 32.2 | ppm/C | CI, tc |
+| Temperature coefficient, box method | -20 to 105 C | | 14.2 | 32.1 | ppm/C | CI, tc |
 | Line regulation | DC | | 1.48 | 1.58 | mV/V | Plots, psrr |
 | PSRR, worst from DC to 10 MHz | | 56.0 | 56.6 | | dB | CI, psrr |
-| Integrated noise | 0.1 Hz to 100 kHz | | 1.2 | 10.5 | uVrms | CI, noise |
-| Integrated noise, model | 0.1 Hz to 100 kHz | | 0.44 | 10.5 | uVrms | Model |
-| Quiescent current | 1.8 V, 27 C, normal mode | | 6.49 | | uA | CI, startup |
+| Integrated noise | 0.1 Hz to 100 kHz | | 1.09 | 3.75 | uVrms | CI, noise |
+| Integrated noise, model | 0.1 Hz to 100 kHz | | 0.17 | 5.8 | uVrms | Model |
+| Quiescent current | 1.8 V, 27 C, normal mode, after the wake pulse | | 6.54 | | uA | CI, startup |
 | Settling in bypass | to 0.5 %, after a 10 us supply ramp | | 3.8 | 8.6 | us | CI, settle |
-| Settling in bypass, model | to 0.5 %, VREF from zero with the core up | | 11.0 | 15.8 | us | Model |
-| Normal-mode wake-up, model | to 0.5 %, VREF from zero | 12.3 s | 2.1 h | 19.5 h | | Model |
+| Settling in bypass, model | to 0.5 %, VREF from zero with the core up | | 11.0 | 15.6 | us | Model |
+| Wake pulse width T_W | after a 10 us supply ramp | 147 | 205 | 266 | us | CI, powerup |
+| The same, mismatch | 27 C, 39 of 40 samples | 195 | | 214 | us | CI, powerup |
+| Wake trip point V_DIP | rising supply | 1.04 | 1.29 | 1.46 | V | Model fit of the wake block |
+| VREF - VCORE after power-up | 1 ms after a 10 us ramp, pins low | | 0.0013 | 0.0016 | % | CI, powerup |
+| Power-up to VREF within 0.5 % | from the end of a 10 us ramp | 2.8 | 8.1 | 14.6 | us | Model |
+| VREF after a 20 us dip | 300 us after the dip, to 1.4, 1.2, 1.0, 0.6 or 0 V | | | 0.0015 | % | CI, dip and dip_shallow |
+| Lowest VREF in a 20 us dip | dips to 1.4, 1.2 and 1.0 V | | | 0.060 | % | CI, dip_shallow |
+| Normal-mode wake-up through the filter alone, model | to 0.5 %, VREF from zero, no wake pulse | 29.4 s | 7.0 h | 20.4 h | | Model |
 | Bias current, copied to TEST | mode 01, pad 0.3 to 1.0 V | 0.375 | 0.499 | 0.708 | uA | CI, itap |
 | TEST current against the bias current | mode 01, pad 0.3 to 1.0 V | | | 0.105 | % | CI, itap |
-| The same, mismatch | 27 C | | | 1.88 | % | CI, itap |
-| VREF read on TEST against normal-mode VREF | mode 11, meter 1 Gohm, 50 pF | | | 0.0096 | % | CI, readout |
+| The same, mismatch | 27 C | | | 1.81 | % | CI, itap |
+| VREF read on TEST against normal-mode VREF | mode 11, meter 1 Gohm, 50 pF | | | 0.0097 | % | CI, readout |
 | The same, mismatch | 27 C | | | 0.0079 | % | CI, readout |
 | TEST settling in mode 11 | to 0.5 %, meter 1 Gohm, 50 pF | | | 29.4 | us | CI, readout |
-| VREF shift from TM_BYP, TM_ITAP or leakage | DC | | | 0.00098 | % | CI, pins |
-| VREF after leaving the test modes | 50 us after the last change | | | 0.0063 | % | CI, modes |
+| VREF shift from TM_BYP, TM_ITAP or leakage | DC | | | 0.000033 | % | CI, pins |
+| VREF after leaving the test modes | 50 us after the last change | | | 0.0083 | % | CI, modes, modes_read, modes_sequence |
 | Model against transistors, VREF | -20 to 105 C | | | 0.11 | mV | Model |
 
 The noise and PSRR benches run with ngspice's default gmin, which places about 6e-12 S across the
 filter at the isolbox under the bypass switch. At typical and slow that conductance, not the
 devices, sets the filter's corner in those benches, so their noise is pessimistic there. The model
 takes the filter element from a sweep with gmin at 1e-18 S and gives the lower noise in the table.
-At fast the devices dominate and the two agree. The worst PSRR is at DC in both, where the filter
-plays no part. The model's wake-up times use the same physical filter element. A 50 s transistor
-transient at fast gives 12.08 s against the model's 12.34 s.
+At fast the swept element includes the junctions of the bypass switch on VREF, which conduct more
+than the 90 um filter PMOS. The model gives their conductance its thermal noise, 5.8 uVrms, while
+the noise bench, whose junction models are silent at zero bias, gives 3.75 uVrms. The worst PSRR is
+at DC in both, where the filter plays no part. The model's wake-up times use the same physical
+filter element. A 50 s transistor transient at fast gives 28.38 s against the model's 29.37 s.
 
-The curves below come from the Plots runs:
+The curves below come from the Plots runs, on the netlists of commit ad0b669:
 
 ![VREF against temperature](vref_temperature.png)
 
@@ -109,20 +120,23 @@ VREF through the bypass, reads it on TEST, and then reads the bias current.
 | 4. Leave test | 0 | 0 | release TEST | 50 us | |
 
 The wait times cover the slowest corner with margin. In bypass VREF settles within 8.6 us of the
-end of a 10 us supply ramp on transistors, and within 15.8 us from zero in the model, so step 1
-allows 50 us. TEST settles into 50 pF within 29.4 us in mode 11 on transistors and within 25.5 us
+end of a 10 us supply ramp on transistors, and within 15.6 us from zero in the model, so step 1
+allows 50 us. TEST settles into 50 pF within 29.4 us in mode 11 on transistors and within 24.9 us
 in the model, so step 2 allows 100 us. No bench times the tap current after the change from mode
 11 to mode 01, and the model switches the tap without delay, so step 3 allows 50 us plus the PMU's
-own settling. VREF is within 0.0063 % of its normal-mode value 50 us after the last mode change.
+own settling. VREF is within 0.0083 % of its normal-mode value 50 us after the last mode change.
+The wake pulse that follows the power-up closes the same bypass switch as TM_BYP and touches
+nothing else, so it changes nothing in this sequence.
 
 The limits are the model's readings at 27 C and 1.8 V at each process corner (the model bench of
 the CI run), widened by four sigma of mismatch. The sigmas come from the 40 mismatch samples of the
-same run at typical: VREF from the dc bench, the TEST current at 0.65 V from the itap bench.
+same run at typical: VREF from the dc bench, and the bias current that the itap bench copies to
+TEST.
 
 | Reading | Model, fast | Model, typical | Model, slow | Mismatch sigma | Limits |
 |---|---|---|---|---|---|
 | VREF on TEST, mode 11 | 0.69943 V | 0.70227 V | 0.70688 V | 2.67 mV (0.38 %) | 0.688 to 0.718 V |
-| TEST current, mode 01 at 0.65 V | 0.5652 uA | 0.4991 uA | 0.4457 uA | 1.9 % | 0.41 to 0.61 uA |
+| TEST current, mode 01 at 0.65 V | 0.5651 uA | 0.4991 uA | 0.4457 uA | 2.0 % | 0.41 to 0.61 uA |
 
 The VREF window lies inside the specification's 0.63 to 0.77 V for every corner. A part outside it
 is far from its population and should be rejected even if its VREF would still pass. The read path
@@ -141,7 +155,13 @@ then leaves VREF to the filter. During a dip the bypass stays open, so C_F holds
 is down. A dip deep enough to stop the bias loop (below about 1 V) pulls VREF down through the
 filter PMOS, and the pulse that follows restores it.
 
-POWERUP_TABLE
+| | Fast | Typical | Slow | Source |
+|---|---|---|---|---|
+| V_DIP, rising supply | 1.04 V | 1.29 V | 1.46 V | model fit of the wake block |
+| Start of the pulse after the start of a 10 us ramp | 10.1 us | 13.4 us | 18.3 us | CI, powerup |
+| T_W | 147 us | 205 us | 266 us | CI, powerup |
+| VREF - VCORE 1 ms after the ramp | 0.0004 % | 0.0013 % | 0.0016 % | CI, powerup |
+| VREF 300 us after a 20 us dip to 0 V, against before | 0.0004 % | 0.0012 % | 0.0014 % | CI, dip |
 
 TM_BYP is for production test. It closes the same switch, so it can also be held high by a system
 that wants VREF to follow VCORE at once, for instance during a long supply ramp. On a slow ramp the
@@ -151,7 +171,7 @@ corners). A system that ramps VDD over more than about 1 ms should hold TM_BYP h
 ramp has ended.
 
 Without the wake block, the model's normal-mode wake-up from zero through the filter alone would
-take WAKE_FILTER_ONLY.
+take 29.4 s at fast, 7.0 h at typical and 20.4 h at slow.
 
 ## Load on VREF
 
