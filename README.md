@@ -274,7 +274,14 @@ conduct about seven times more than the filter PMOS and set the filter corner ne
 bench gives 3.75 uVrms at fast, within the 5 uVrms goal (stretch row `noise_goal`). With those
 junctions' thermal noise counted by hand it would be about 6.7 uVrms, and the goal needs a smaller
 junction area on VREF in the test-mode block (design failures, "Noise goal and the junctions on
-VREF").
+VREF"). The Verilog-A model, whose filter element carries those junctions and their thermal noise,
+gives 5.8 uVrms at fast.
+
+The wake pulse starts once VDD passes V_DIP and lasts T_W, so on a supply ramp slower than about
+1 ms it ends while VDD is still rising, and VREF misses the rest of VCORE's line regulation until
+the filter catches up. A system with such a ramp should hold TM_BYP high until the ramp has ended
+(`doc/ramps.md`). The change detectors on T<5:0> and TV are in the wake block but tied off, and no
+bench exercises them until the trim is built.
 
 ## Model
 
