@@ -257,6 +257,11 @@ leak_shift), `bypass_pmos_body_on_vdd` (row model) and `wake_pulse_in_dip` (row 
 taken from the timer alone) are all caught. The pending list, which CI prints, also holds the
 trim and its logic, which are not built yet. The datasheet is `doc/datasheet.md`.
 
+The benches were also run once at six crossings of the specification's ranges (`make crossings`,
+outside CI) on the netlists of ad0b669, with the core extracted, and every row held at every
+crossing, the wake block's included (T_W from 122 us at fast with 1.62 V to 318 us at slow with
+1.98 V). The generated record is `doc/crossings.md`.
+
 CI on the clean clone of ad0b669 took 9.4 minutes of wall time on 8 cores and 56.6 CPU minutes,
 as `.ci/run` prints at its end.
 
