@@ -178,7 +178,9 @@ plan beyond the specification (wake block, trim, logic supply).
      - The wake block closes the bypass by itself for T_W after every power-up and dip.
      - ``powerup`` at every corner and on 40 mismatch samples (rows ``powerup``,
        ``powerup_mismatch``, ``wake_pulse``, ``wake_pulse_mismatch``); ``dip`` at every corner
-       (``dip_recovery``). Slow ramps of 1 and 10 ms in ``make crossings`` (doc/ramps.md).
+       (``dip_recovery``). Slow ramps of 1 and 10 ms in ``make crossings`` (doc/ramps.md): met at
+       slow, missed at fast (VREF 0.15 % and 1.2 % below VCORE), which the datasheet answers with
+       TM_BYP held through a slow ramp.
    * - S11
      - When VDDD decays slowly with a code loaded, the level-shifted lines change at their own
        times, and a one-shot fired on TV alone can end before the last bit arrives.

@@ -95,7 +95,7 @@ before the dip. During dips to 0.6 and 0 V the filter PMOS itself pulls VREF dow
 above VCORE (to 0.353 V at fast in the dip to 0 V), so the lowest VREF there says nothing about the
 bypass, and those dips have no row on it. On slow supply ramps the pulse ends while VDD is still
 rising. `make crossings` runs ramps of 1 ms and 10 ms at slow and fast and records the result in
-`doc/ramps.md`.
+`doc/ramps.md`: at fast both leave VREF low (see "Known limitations").
 
 The matched groups of the core are whole numbers of one unit device, so that the layout can place
 them in common centroid: each cell's pair (4:13 units of 7.5u/3u in cells 1 and 2, 7:50 units of
@@ -282,10 +282,12 @@ junction area on VREF in the test-mode block (design failures, "Noise goal and t
 VREF"). The Verilog-A model, whose filter element carries those junctions and their thermal noise,
 gives 5.8 uVrms at fast.
 
-The wake pulse starts once VDD passes V_DIP and lasts T_W, so on a supply ramp slower than about
-1 ms it ends while VDD is still rising, and VREF misses the rest of VCORE's line regulation until
-the filter catches up. A system with such a ramp should hold TM_BYP high until the ramp has ended
-(`doc/ramps.md`). The change detectors on T<5:0> and TV are in the wake block but tied off, and no
+The wake pulse starts once VDD passes V_DIP and lasts T_W, so on a slow supply ramp it ends while
+VDD is still rising, and VREF misses the rest of VCORE's movement until the filter catches up. At
+fast, where V_DIP is lowest (1.04 V) and VCORE is still about 1 % low there, a 1 ms ramp leaves
+VREF 0.15 % below VCORE and a 10 ms ramp 1.2 %. At slow both ramps stay within 0.05 %
+(`doc/ramps.md`). A system whose supply ramp takes 1 ms or longer should hold TM_BYP high until
+the ramp has ended. The change detectors on T<5:0> and TV are in the wake block but tied off, and no
 bench exercises them until the trim is built.
 
 ## Model

@@ -167,8 +167,8 @@ TM_BYP is for production test. It closes the same switch, so it can also be held
 that wants VREF to follow VCORE at once, for instance during a long supply ramp. On a slow ramp the
 pulse ends while VDD is still rising, and VCORE then moves with its line regulation while VREF
 follows only through the filter (doc/ramps.md has 1 ms and 10 ms ramps at the slow and fast
-corners). A system that ramps VDD over more than about 1 ms should hold TM_BYP high until the
-ramp has ended.
+corners). At fast a 1 ms ramp leaves VREF 0.15 % below VCORE and a 10 ms ramp 1.2 %, so a system
+that ramps VDD over 1 ms or longer should hold TM_BYP high until the ramp has ended.
 
 Without the wake block, the model's normal-mode wake-up from zero through the filter alone would
 take 29.4 s at fast, 7.0 h at typical and 20.4 h at slow.

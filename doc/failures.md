@@ -391,3 +391,15 @@ samples stopped. Any of trtol = 20, chgtol = 1e-16, abstol = 1e-11 or the long A
 failing sample run through, and no figure of the samples that ran moved, so we read it as
 numerical. The long ARM inverter stays, because it also cuts the crossbar current while SENSE passes the
 threshold, and the two mismatch rows of the power-up bench stand pending with the one sample.
+
+## Slow supply ramps at fast
+
+`make crossings` ran 1 ms and 10 ms supply ramps at slow and fast (doc/ramps.md). At fast the
+pulse started at 1.03 to 1.06 V, where VCORE is still about 1 % low, and ended long before the ramp
+did, so VREF was left 0.15 % (1 ms) and 1.2 % (10 ms) below VCORE, to be recovered by the filter
+alone. This is the early one-shot of slow ramps. V_DIP at fast is that low because the sense stack
+was widened for margin at slow under mismatch, and its spread over the corners is mostly the
+thresholds' temperature coefficient. It is not mended: the datasheet asks a system with a ramp of
+1 ms or more to hold TM_BYP until the ramp ends. A trip point with less spread over temperature,
+or a pulse that lasts until VDD has stopped rising, would mend it.
+
