@@ -4,9 +4,10 @@
 
 .param vdd=1.8
 
-* Supplies
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vldo vddl 0 dc {vdd} pwl(0 0 10u {vdd})
+* Supplies steady, so that the wake block has finished its pulse and VREF charges through the
+* filter alone; the transient starts from the operating point with VREF held at zero
+vdd vdd 0 {vdd}
+vldo vddl 0 {vdd}
 
 xdut vdd 0 vref byp itap test rebref
 xldo vddl 0 vref ldo_pair
@@ -26,6 +27,8 @@ ctest test 0 50p
 * fast). Below 1e-15 S the wake-up time no longer moves.
 .option gmin=1e-18
 
+.ic v(vref)=0
+
 .control
 op
 let vref_final = v(vref)
@@ -33,7 +36,7 @@ print vref_final
 
 * From zero, normal mode throughout
 save v(vref) v(xdut.vcore)
-tran 100n 50 0 10m uic
+tran 100n 50 0 10m
 wrdata wakeup.dat v(vref) v(xdut.vcore)
 .endc
 .end

@@ -127,12 +127,13 @@ def document(corner, result, length_s, extracted):
         "",
         "# Normal-mode wake-up",
         "",
-        "In normal mode (TM_BYP and TM_ITAP low) nothing drives VREF after a power-up from zero. It is "
-        "charged only by the leakage of the devices between VCORE and VREF, which are the filter's "
-        "cut-off PMOS and the open bypass switch. VREF therefore climbs over seconds rather than "
-        "microseconds, and approaches its final value exponentially. The wake-up time runs from the "
-        "end of the 10 us supply ramp until VREF stays within 0.5 % of its normal-mode operating "
-        "point. We compare the transistor-level time "
+        "This is the wake-up through the filter alone, which the wake block's pulse spares a real "
+        "power-up. The supply is steady and the pulse is over, and VREF is released from zero in "
+        "normal mode (TM_BYP and TM_ITAP low). It is then charged only by the leakage of the devices "
+        "between VCORE and VREF, which are the filter's cut-off PMOS and the open bypass switch, so "
+        "it climbs over seconds rather than microseconds and approaches its final value "
+        "exponentially. The wake-up time runs until VREF stays within 0.5 % of its normal-mode "
+        "operating point. We compare the transistor-level time "
         f"with the Verilog-A model's at the {corner} corner, and the two must agree within "
         f"{result['limit_pct']:g} %.",
         "",

@@ -367,8 +367,8 @@ singular at slow.
 The slope voltage V_T of the filter law is fitted rather than taken as kT/q. At typical and fast
 the bypass NMOS adds subthreshold current once VREF is near VSS, and at slow the element is close
 to ohmic, so I_off is set to give the transistors' time to charge C_F over the swept range.
-`make wakeup` (outside CI) checks that against a 50 s transistor transient at fast from zero and
-writes `doc/wakeup.md`. With the 90 um filter device it gives 28.38 s on transistors and 29.37 s
+`make wakeup` (outside CI) checks that against a 50 s transistor transient at fast, from VREF at
+zero with the supply steady and the wake pulse over, and writes `doc/wakeup.md`. With the 90 um filter device it gives 28.38 s on transistors and 29.37 s
 from the model, 3.5 % apart, within the 10 % that design review R6 asks for (12.08 and 12.34 s with
 the 3 um device of commit aa00a83). The review planned a 0.5 s transient for an expected 0.35 s,
 which the drawn filter far exceeds.
