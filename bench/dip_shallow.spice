@@ -29,10 +29,7 @@ let vref_before_v = v(xd14.vref)
 print vref_before_v
 
 save v(xd14.vref) v(xd14.xdut.vcore) v(xd12.vref) v(xd12.xdut.vcore) v(xd10.vref) v(xd10.xdut.vcore)
-* Steps of up to 200 ns. The isolbox junction between VREF and VCORE meets a step of about 1e-16 C
-* in the kit's sidewall charge (0.40 V forward at -20 C), and while VCORE creeps up during the dip
-* only a few nA drive it, so a short step has no solution there. With the extracted core the slow
-* run stopped on 'timestep too small' at 28.8 us with steps of 20, 50 and 100 ns.
+* Steps of up to 200 ns, as in the deep-dip deck, where shorter steps stopped at the isolbox
 tran 200n 332u
 wrdata dip_shallow.dat v(xd14.vref) v(xd14.xdut.vcore) v(xd12.vref) v(xd12.xdut.vcore) v(xd10.vref) v(xd10.xdut.vcore)
 .endc

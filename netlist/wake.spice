@@ -54,13 +54,10 @@ xdetect SENSE MEMORY VDD VDD sg13_hv_pmos w=0.5u l=2u
 * If the loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
 xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
 
-* ARM
-* No hysteresis: a Schmitt trigger here, and gate stacks with their off device at the bottom, left
-* inner nodes on subthreshold current at DC, and operating points of the whole reference converged
-* only now and then; hysteresis in current, a bias copy switched onto SENSE while armed, made the
-* edge of ARM regenerative through nanoamperes, and transients stopped there on a small timestep.
-* A supply that hovers at V_DIP only restarts T_W. Long devices, as on the timer, since SENSE passes
-* the threshold slowly.
+* ARM, without hysteresis
+* A Schmitt trigger here, or a bias copy switched onto SENSE while armed, stalled operating points
+* or transients on nodes driven by nanoamperes (design failures). A supply that hovers at V_DIP
+* only restarts T_W. Long devices, since SENSE passes the threshold slowly.
 xarmbn ARMB SENSE VSS VSS sg13_hv_nmos w=0.3u l=8u
 xarmbp ARMB SENSE VDD VDD sg13_hv_pmos w=0.6u l=8u
 xarmn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u

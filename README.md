@@ -288,7 +288,10 @@ fast, where V_DIP is lowest (1.04 V) and VCORE is still about 1 % low there, a 1
 VREF 0.15 % below VCORE and a 10 ms ramp 1.2 %. At slow both ramps stay within 0.05 %
 (`doc/ramps.md`). A system whose supply ramp takes 1 ms or longer should hold TM_BYP high until
 the ramp has ended. The change detectors on T<5:0> and TV are in the wake block but tied off, and no
-bench exercises them until the trim is built.
+bench exercises them until the trim is built. No transient ends the wake pulse while a test mode
+is set: the readout bench enters mode 11 during the pulse, but the mode-exit benches start after
+it, so the production test's step 3 (mode 01 about 150 us after power-up, inside T_W) is not
+simulated with the pulse ending under it.
 
 ## Model
 
