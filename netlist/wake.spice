@@ -34,6 +34,7 @@ xlim LIMIT PB VDD VDD sg13_hv_pmos w=1u l=16u
 xsensep STACK STACK LIMIT LIMIT sg13_hv_pmos w=0.6u l=12u
 xsensen STACK STACK VSS VSS sg13_hv_nmos w=8u l=2u
 xmirror SENSE STACK LOOP VSS sg13_hv_nmos w=8u l=2u
+* NB's copy passes the stack's 30 nA with a few millivolts and stops it when the loop is down
 xloop LOOP NB VSS VSS sg13_hv_nmos w=4u l=1u
 
 * Reference, 1/40 of the bias unit, against the mirrored stack current
@@ -46,6 +47,7 @@ xsense VDD SENSE cap_cmim w=6u l=6u
 * Arms while MEMORY is a PMOS threshold or more below VDD: at power-up, and after a dip deep
 * enough to stop the bias loop, where the comparator can't act. In such a dip PB falls to VSS, so
 * xrecall conducts backwards and MEMORY follows VDD down; it comes back within a few microseconds.
+* 1/16 copy into about 100 fF
 xrecall MEMORY PB VDD VDD sg13_hv_pmos w=1u l=16u
 xmemory MEMORY VSS cap_cmim w=8u l=8u
 * Weak: it only has to outweigh the nanoamperes on SENSE
@@ -84,7 +86,7 @@ xedge1 VDD VSS T1 TIMER wake_edge
 xedge0 VDD VSS T0 TIMER wake_edge
 xedgev VDD VSS TV TIMER wake_edge
 
-* BYPW = ARMB and DONEB, so the bypass stays open while armed
+* BYPW = ARMB and DONEB, so the bypass stays open while armed; minimum-size logic
 * DONEB, low once the pulse is over, gates the upper NMOS, which keeps GATE at VSS at rest
 xnandn1 BYPWB DONEB GATE VSS sg13_hv_nmos w=1u l=0.45u
 xnandn2 GATE ARMB VSS VSS sg13_hv_nmos w=1u l=0.45u
