@@ -7,7 +7,8 @@
 
 vdd vdd 0 {vdd}
 xbias vdd 0 pb nb bias
-xdut vdd 0 pb vbe vdiv ctat
+* Code lines low: code 0, today's tap
+xdut vdd 0 pb vbe vdiv 0 0 0 0 0 0 ctat
 
 .control
 op

@@ -1,5 +1,29 @@
-* rebref CTAT branch: npn13G2 diode and k/N rhigh ladder
-.subckt ctat VDD VSS PB VBE VDIV
+* rebref CTAT branch: npn13G2 diode, k/N rhigh ladder and its trim tree
+
+* One switch of the trim tree: an NMOS with its gate at VDD passes a ladder node at 0.4 to 0.6 V.
+* Two make a 2:1 selector; A passes while SA is high, B while SB is high.
+* Minimum size: the tree carries no DC current (it feeds cell 1's gates), so its on-resistance of
+* about 30 kohm a switch only adds to the tap's 3 Mohm in settling, and small junctions leak least.
+.subckt ctat_mux2 A B SA SB OUT VSS
+xa OUT SA A VSS sg13_hv_nmos w=0.3u l=0.45u
+xb OUT SB B VSS sg13_hv_nmos w=0.3u l=0.45u
+.ends ctat_mux2
+
+* Four segments of the fine string, from LO up to HI, and the two tree levels under them
+* A segment is 1/32 of a ladder unit: 4.37 um of rhigh with its two heads gives 14.47 kohm, and 32
+* of them 463.1 kohm against the unit's 463.4 kohm (typical), so code 0 sits on today's tap. The
+* same material keeps k/N free of temperature coefficient; the heads carry the body's TC1 too.
+.subckt ctat_fine4 LO HI OUT T0 T0B T1 T1B VSS
+xs0 LO F1 VSS rhigh w=0.5u l=4.37u
+xs1 F1 F2 VSS rhigh w=0.5u l=4.37u
+xs2 F2 F3 VSS rhigh w=0.5u l=4.37u
+xs3 F3 HI VSS rhigh w=0.5u l=4.37u
+xm0 LO F1 T0B T0 M0 VSS ctat_mux2
+xm1 F2 F3 T0B T0 M1 VSS ctat_mux2
+xm2 M0 M1 T1B T1 OUT VSS ctat_mux2
+.ends ctat_fine4
+
+.subckt ctat VDD VSS PB VBE VDIV T5 T4 T3 T2 T1 T0
 
 * Feed, two bias units for 1 uA into the diode plus the ladder's 50 nA
 xpf VBE PB VDD VDD sg13_hv_pmos w=8u l=8u m=2
@@ -8,8 +32,13 @@ xpf VBE PB VDD VDD sg13_hv_pmos w=8u l=8u m=2
 * Self-heating is a few mK at under 1 uW. It is switched off because its thermal node stalls at zero current.
 xq VBE VBE VSS VSS npn13G2 selft=0
 
-* k/N ladder, N = 35 equal rhigh units of 286 squares (about 390 kohm each, 13.6 Mohm in all)
-* The tap sits k = 24 units above VSS, so k/N = 0.686 and the tap resistance is 2.9 Mohm.
+* k/N ladder, N = 35 equal rhigh units of 286 squares (about 460 kohm each with their heads)
+* Units 11 and 12 from VBE are the fine string: 64 segments from L12 (k = 23) up to L10 (k = 25).
+* Code 0 picks the node F32, k = 24 above VSS, so k/N = 0.686 and the tap resistance is 3.5 Mohm
+* (3.7 Mohm with the tree).
+* One code step is 1/32 of a unit, about 0.58 mV or 0.083 % of VREF; codes -32 to +31 reach
+* k = 23 to 24.97, about -2.7 to +2.6 % of VREF.
+
 xr1 VBE L1 VSS rhigh w=0.5u l=143u
 xr2 L1 L2 VSS rhigh w=0.5u l=143u
 xr3 L2 L3 VSS rhigh w=0.5u l=143u
@@ -20,8 +49,25 @@ xr7 L6 L7 VSS rhigh w=0.5u l=143u
 xr8 L7 L8 VSS rhigh w=0.5u l=143u
 xr9 L8 L9 VSS rhigh w=0.5u l=143u
 xr10 L9 L10 VSS rhigh w=0.5u l=143u
-xr11 L10 VDIV VSS rhigh w=0.5u l=143u
-xr12 VDIV L12 VSS rhigh w=0.5u l=143u
+
+* Fine string in sixteen pieces of four segments, F0 = L12 at the bottom and F64 = L10 at the top
+xf0 L12 F4 Q0 T0 T0B T1 T1B VSS ctat_fine4
+xf1 F4 F8 Q1 T0 T0B T1 T1B VSS ctat_fine4
+xf2 F8 F12 Q2 T0 T0B T1 T1B VSS ctat_fine4
+xf3 F12 F16 Q3 T0 T0B T1 T1B VSS ctat_fine4
+xf4 F16 F20 Q4 T0 T0B T1 T1B VSS ctat_fine4
+xf5 F20 F24 Q5 T0 T0B T1 T1B VSS ctat_fine4
+xf6 F24 F28 Q6 T0 T0B T1 T1B VSS ctat_fine4
+xf7 F28 F32 Q7 T0 T0B T1 T1B VSS ctat_fine4
+xf8 F32 F36 Q8 T0 T0B T1 T1B VSS ctat_fine4
+xf9 F36 F40 Q9 T0 T0B T1 T1B VSS ctat_fine4
+xf10 F40 F44 Q10 T0 T0B T1 T1B VSS ctat_fine4
+xf11 F44 F48 Q11 T0 T0B T1 T1B VSS ctat_fine4
+xf12 F48 F52 Q12 T0 T0B T1 T1B VSS ctat_fine4
+xf13 F52 F56 Q13 T0 T0B T1 T1B VSS ctat_fine4
+xf14 F56 F60 Q14 T0 T0B T1 T1B VSS ctat_fine4
+xf15 F60 L10 Q15 T0 T0B T1 T1B VSS ctat_fine4
+
 xr13 L12 L13 VSS rhigh w=0.5u l=143u
 xr14 L13 L14 VSS rhigh w=0.5u l=143u
 xr15 L14 L15 VSS rhigh w=0.5u l=143u
@@ -45,6 +91,39 @@ xr32 L31 L32 VSS rhigh w=0.5u l=143u
 xr33 L32 L33 VSS rhigh w=0.5u l=143u
 xr34 L33 L34 VSS rhigh w=0.5u l=143u
 xr35 L34 VSS VSS rhigh w=0.5u l=143u
+
+* Trim tree, one level a bit: node n = code + 32 drives VDIV. Bits 0 and 1 sit in the pieces above.
+* Code 0 (two's complement) gives n = 32, so with every line low the tree sits on today's tap.
+xt2_0 Q0 Q1 T2B T2 R0 VSS ctat_mux2
+xt2_1 Q2 Q3 T2B T2 R1 VSS ctat_mux2
+xt2_2 Q4 Q5 T2B T2 R2 VSS ctat_mux2
+xt2_3 Q6 Q7 T2B T2 R3 VSS ctat_mux2
+xt2_4 Q8 Q9 T2B T2 R4 VSS ctat_mux2
+xt2_5 Q10 Q11 T2B T2 R5 VSS ctat_mux2
+xt2_6 Q12 Q13 T2B T2 R6 VSS ctat_mux2
+xt2_7 Q14 Q15 T2B T2 R7 VSS ctat_mux2
+xt3_0 R0 R1 T3B T3 U0 VSS ctat_mux2
+xt3_1 R2 R3 T3B T3 U1 VSS ctat_mux2
+xt3_2 R4 R5 T3B T3 U2 VSS ctat_mux2
+xt3_3 R6 R7 T3B T3 U3 VSS ctat_mux2
+xt4_0 U0 U1 T4B T4 W0 VSS ctat_mux2
+xt4_1 U2 U3 T4B T4 W1 VSS ctat_mux2
+* Bit 5 carries the sign: n < 32 while T5 is high
+xt5 W0 W1 T5 T5B VDIV VSS ctat_mux2
+
+* Complements of the code lines for the tree, minimum-size inverters on VDD (no static current)
+xin0 T0B T0 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xip0 T0B T0 VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xin1 T1B T1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xip1 T1B T1 VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xin2 T2B T2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xip2 T2B T2 VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xin3 T3B T3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xip3 T3B T3 VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xin4 T4B T4 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xip4 T4B T4 VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xin5 T5B T5 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xip5 T5B T5 VDD VDD sg13_hv_pmos w=0.6u l=0.4u
 
 * Drawn (layout/core.py): wire capacitance comes from extraction, so no estimated loads here
 .ends ctat

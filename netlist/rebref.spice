@@ -8,7 +8,7 @@
 
 .subckt rebref VDD VSS VREF TM_BYP TM_ITAP TEST
 xbias VDD VSS PB NB bias
-xctat VDD VSS PB VBE VDIV ctat
+xctat VDD VSS PB VBE VDIV VSS VSS VSS VSS VSS VSS ctat
 xptat VDD VSS PB VDIV VCORE ptat
 xfilter VCORE VREF VSS filter
 xtestmode VDD VSS TM_BYP TM_ITAP BYPW PB VCORE VREF TEST testmode
