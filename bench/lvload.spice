@@ -1,6 +1,7 @@
 * rebref loaded by a thin-oxide LDO input pair
 .include ../netlist/rebref.spice
 .include ldo_pair_lv.spice
+.include code0.spice
 
 .param vdd=1.8
 .param vddd=1.2
@@ -16,7 +17,7 @@ vdd vdd 0 {vdd}
 vldo vddl 0 {vddd}
 
 * Gate current read by a 0 V source
-xdut vdd 0 vref byp itap test rebref
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref
 vgate vref inp 0
 xldo vddl 0 inp ldo_pair_lv
 

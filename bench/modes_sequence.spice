@@ -1,6 +1,7 @@
 * rebref mode-exit testbench, every other change between modes
 .include ../netlist/rebref.spice
 .include ldo_pair.spice
+.include code0.spice
 
 .param vdd=1.8
 
@@ -9,7 +10,7 @@
 vdd vdd 0 {vdd}
 vldo vddl 0 {vdd}
 
-xdut vdd 0 vref byp itap test rebref
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref
 xldo vddl 0 vref ldo_pair
 
 * 10-00-10-01-10-00-01-11-10-00-11-10-01-00, one change every 40 us from 50 us

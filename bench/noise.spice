@@ -1,6 +1,7 @@
 * rebref noise testbench
 .include ../netlist/rebref.spice
 .include ldo_pair.spice
+.include code0.spice
 
 .param vdd=1.8
 
@@ -8,7 +9,7 @@
 vdd vdd 0 {vdd}
 vldo vddl 0 {vdd}
 
-xdut vdd 0 vref byp itap test rebref
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref
 xldo vddl 0 vref ldo_pair
 
 * Test pins low through 10 kohm

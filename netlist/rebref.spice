@@ -5,14 +5,14 @@
 .include filter.spice
 .include testmode.spice
 .include wake.spice
+.include trimshift.spice
 
-.subckt rebref VDD VSS VREF TM_BYP TM_ITAP TEST
+.subckt rebref VDD VSS VREF TM_BYP TM_ITAP TEST VDDD C5 C4 C3 C2 C1 C0 CV
 xbias VDD VSS PB NB bias
-xctat VDD VSS PB VBE VDIV VSS VSS VSS VSS VSS VSS ctat
+xctat VDD VSS PB VBE VDIV T5 T4 T3 T2 T1 T0 ctat
 xptat VDD VSS PB VDIV VCORE ptat
 xfilter VCORE VREF VSS filter
 xtestmode VDD VSS TM_BYP TM_ITAP BYPW PB VCORE VREF TEST testmode
-
-* Code lines held at code 0 until the trim is wired
-xwake VDD VSS PB NB VSS VSS VSS VSS VSS VSS VSS BYPW wake
+xwake VDD VSS PB NB T5 T4 T3 T2 T1 T0 TV BYPW wake
+xtrimshift VDD VSS VDDD C5 C4 C3 C2 C1 C0 CV T5 T4 T3 T2 T1 T0 TV trimshift
 .ends rebref
