@@ -149,58 +149,200 @@ def kit_cell(blk, name):
 
 
 # ---------------------------------------------------------------------------------------------
-# CTAT branch: feed PMOS, npn13G2 diode, rhigh ladder
+# CTAT branch: feed PMOS, npn13G2 diode, rhigh ladder with its fine string and trim tree
 
-LADDER_N = 35        # equal units of the k/N ladder (netlist: ctat)
-LADDER_TAP = 11      # VDIV after unit 11 counted from VBE
+LONG_UNITS = 33      # of the ladder's 35 units, the other two being the fine string
 R_W, R_L = 0.5, 143.0
 R_PITCH = 1.6        # rhigh bodies 1.1 um apart
+
+# Last long unit above the fine string, counted from VBE. The string joins the bottom ends of
+# slots FINE_AT and FINE_AT + 1, so FINE_AT must be even.
+FINE_AT = 10
+
+SEGMENTS = 64        # fine string, 1/32 of a unit each
+SEG_L = 4.37
+LEVELS = 6           # trim tree, one level a code bit, T0 nearest the string
+SW_W, SW_L = 0.3, 0.45
+INV_P_W, INV_P_L = 0.6, 0.4
+
+# Trim tree rows, heights from the bottom of a switch's Activ
+TERMINAL_VIA = 1.75  # top terminal to the Metal2 drop
+TRACK_T = 2.5        # code line, Metal3
+TRACK_TB = 3.3       # its complement
+JOIN_Y = -0.9        # Metal1 joining the two outputs of a selector
+STRIP_Y = -2.6       # substrate tie strip under the row, 1 um high
+ROW_PITCH = 6.4      # keeps a gate's Metal1 pad at TRACK_TB 0.3 um under the next row's strip
+
+
+def upright_mos(blk, kind, w, l, x, y, up_to, down_to):
+    """A MOS turned upright: Activ centred on x from y up, one terminal at each end and the gate
+    contact on the right. The terminals' Metal1 runs to up_to and down_to; returns the gate's x, y."""
+    pc = "pmosHV" if kind == "pmos" else "nmosHV"
+    blk.pcell(pc, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, None, x + w / 2, y, rot=1)
+    top = y + l + 0.45                              # top contact's lower edge
+    blk.rect("Metal1", x - 0.1, top, x + 0.1, up_to)
+    blk.rect("Metal1", x - 0.1, down_to, x + 0.1, y + 0.23)
+
+    # gate head to the right of the Activ
+    xg, yg = x + w / 2 + 0.5, y + 0.34 + l / 2
+    blk.rect("GatPoly", x + w / 2, y + 0.34, xg + 0.15, y + 0.34 + l)
+    blk.rect("Cont", xg - 0.08, yg - 0.08, xg + 0.08, yg + 0.08)
+    return xg, yg
+
+
+def gate_up(blk, xg, yg, y):
+    """Gate contact up to the Metal3 track at y."""
+    blk.rect("Metal1", xg - 0.13, yg - 0.13, xg + 0.13, y + 0.2)
+    blk.via(xg, y, "Metal1", "Metal3")
 
 
 def build_ctat(ly):
     blk = Block(ly, "ctat")
+    assert FINE_AT % 2 == 0
 
-    # ladder, dummies in the end slots
-    # Node L(k) joins units k and k + 1 at the top for odd k and at the bottom for even k, so the
-    # ladder snakes through the row on short jumpers.
+    # long units, dummies in the end slots
+    # Slot k joins slot k + 1 at the top for odd k and at the bottom for even k, so the ladder
+    # snakes through the row on short jumpers. The fine string takes the place of one bottom jumper.
+    slots = LONG_UNITS + 2
     ybot, ytop = -0.28, R_L + 0.28       # centres of the rhigh contact pads
-    for k in range(LADDER_N + 2):
+    for k in range(slots):
         blk.pcell("rhigh", {"w": f"{R_W}u", "l": f"{R_L}u", "b": "0"}, None, k * R_PITCH, 0)
-    xc = [k * R_PITCH + R_W / 2 for k in range(LADDER_N + 2)]
-    for k in range(1, LADDER_N):
+    xc = [k * R_PITCH + R_W / 2 for k in range(slots)]
+    for k in range(1, LONG_UNITS):
+        if k == FINE_AT:
+            continue
         y = ytop if k % 2 else ybot
         blk.rect("Metal1", xc[k] - 0.23, y - 0.13, xc[k + 1] + 0.23, y + 0.13)
 
     # substrate ties under and over the ladder
-    strip_w = (LADDER_N + 2) * R_PITCH + 40.0
+    strip_w = slots * R_PITCH + 40.0
     yb0, yt0 = -4.0, R_L + 3.0
     blk.pcell("ptap1", {"w": f"{strip_w:.2f}u", "l": "1u"}, None, -1.0, yb0)
-    blk.pcell("ptap1", {"w": f"{(LADDER_N + 2) * R_PITCH + 2.4:.2f}u", "l": "1u"}, None,
-              -1.0, yt0)
+    blk.pcell("ptap1", {"w": f"{slots * R_PITCH + 2.4:.2f}u", "l": "1u"}, None, -1.0, yt0)
     # dummies to VSS
-    for k in (0, LADDER_N + 1):
+    for k in (0, slots - 1):
         blk.rect("Metal1", xc[k] - 0.23, yb0 + 0.5, xc[k] + 0.23, ybot + 0.13)
         blk.rect("Metal1", xc[k] - 0.23, ytop - 0.13, xc[k] + 0.23, yt0 + 0.5)
-    # ladder foot, L(N) at the top
-    blk.rect("Metal1", xc[LADDER_N] - 0.23, ytop - 0.13, xc[LADDER_N] + 0.23, yt0 + 0.5)
+    # ladder foot, the last long unit ends at the top
+    blk.rect("Metal1", xc[LONG_UNITS] - 0.23, ytop - 0.13, xc[LONG_UNITS] + 0.23, yt0 + 0.5)
     # strips joined
-    xj = (LADDER_N + 2) * R_PITCH + 0.2
+    xj = slots * R_PITCH + 0.2
     blk.rect("Metal1", xj, yb0 + 0.1, xj + 1.0, yt0 + 0.9)
-
-    # VDIV, straight up from the jumper of units TAP and TAP + 1
-    xt = (xc[LADDER_TAP] + xc[LADDER_TAP + 1]) / 2
-    blk.via(xt, ytop, "Metal1", "Metal3")
-    blk.rect("Metal3", xt - 0.2, ytop, xt + 0.2, yt0 + 6.0)
-    blk.label("Metal3", "VDIV", xt, yt0 + 5.6)
 
     # VBE from unit 1, under the bottom strip
     yvbe = yb0 - 2.0
     blk.via(xc[1], ybot, "Metal1", "Metal2")
     blk.rect("Metal2", xc[1] - 0.2, yvbe, xc[1] + 0.2, ybot)
 
+    # fine string under the ladder, segment 0 (from L12) at the right end
+    # Node n joins segments n - 1 and n in the gap left of segment n - 1, at the top for even n.
+    xf, yf = 1.0, -16.6
+    for s in range(SEGMENTS + 2):
+        blk.pcell("rhigh", {"w": f"{R_W}u", "l": f"{SEG_L}u", "b": "0"}, None,
+                  xf + s * R_PITCH, yf)
+    ftop, fbot = yf + SEG_L + 0.28, yf - 0.28
+
+    def seg_x(n):
+        return xf + (SEGMENTS - n) * R_PITCH + R_W / 2
+
+    def node_x(n):
+        return xf + (SEGMENTS - n) * R_PITCH + 1.05
+
+    def node_y(n):
+        return ftop if n % 2 == 0 else fbot
+
+    for n in range(1, SEGMENTS):
+        y = node_y(n)
+        blk.rect("Metal1", seg_x(n) - 0.23, y - 0.13, seg_x(n - 1) + 0.23, y + 0.13)
+    blk.rect("Metal1", seg_x(0) - 0.23, ftop - 0.13, node_x(0) + 0.2, ftop + 0.13)
+    blk.rect("Metal1", node_x(SEGMENTS) - 0.2, ftop - 0.13, seg_x(SEGMENTS - 1) + 0.23,
+             ftop + 0.13)
+
+    # ties over and under the string, dummies to them
+    x_inv_n = xf + (SEGMENTS + 2) * R_PITCH + 2.5
+    x_inv_p = x_inv_n + 4.0                     # keeps the n-well 2.65 um from the NMOS Activ
+    x_strip0, x_strip1 = xf - 3.0, x_inv_n + 1.5
+    strip_len = f"{x_strip1 - x_strip0:.2f}u"
+    yft, yfb = yf + 6.0, yf - 3.0
+    for y in (yft, yfb):
+        blk.pcell("ptap1", {"w": strip_len, "l": "1u"}, None, x_strip0, y)
+    for s in (0, SEGMENTS + 1):
+        x = xf + s * R_PITCH + R_W / 2
+        blk.rect("Metal1", x - 0.23, ftop - 0.13, x + 0.23, yft + 0.5)
+        blk.rect("Metal1", x - 0.23, yfb + 0.5, x + 0.23, fbot + 0.13)
+
+    # string ends up to the ladder on Metal3
+    y_route = -8.0
+    for n, slot in ((0, FINE_AT + 1), (SEGMENTS, FINE_AT)):
+        x = node_x(n)
+        blk.via(x, ftop, "Metal1", "Metal3")
+        blk.rect("Metal3", x - 0.2, ftop, x + 0.2, y_route + 0.2)
+        blk.rect("Metal3", min(x, xc[slot]) - 0.2, y_route - 0.2, max(x, xc[slot]) + 0.2,
+                 y_route + 0.2)
+        blk.rect("Metal3", xc[slot] - 0.2, y_route - 0.2, xc[slot] + 0.2, ybot)
+        blk.via(xc[slot], ybot, "Metal1", "Metal3")
+
+    # trim tree, level L in a row of its own under the string
+    # Switch j of level L sits under node 2^L j. Its input drops on Metal2 from the node or from
+    # the level above, and the outputs of each pair join on Metal1 and drop at the even switch.
+    y_rows = [yf - 6.8 - level * ROW_PITCH for level in range(LEVELS)]
+    for level, y0 in enumerate(y_rows):
+        count = SEGMENTS >> level
+        for j in range(count):
+            x = node_x(j << level)
+            top_from = node_y(j) if level == 0 else y_rows[level - 1] + JOIN_Y
+            blk.rect("Metal2", x - 0.15, y0 + TERMINAL_VIA, x + 0.15, top_from)
+            if level == 0:
+                blk.via(x, top_from, "Metal1", "Metal2")
+            blk.via(x, y0 + TERMINAL_VIA, "Metal1", "Metal2")
+            xg, yg = upright_mos(blk, "nmos", SW_W, SW_L, x, y0, y0 + TERMINAL_VIA + 0.2,
+                                 y0 + JOIN_Y)
+
+            # Selectors pass their even input on the complement, except the sign bit's.
+            on_complement = (j % 2 == 0) != (level == LEVELS - 1)
+            gate_up(blk, xg, yg, y0 + (TRACK_TB if on_complement else TRACK_T))
+            if j % 2:
+                blk.rect("Metal1", x - 0.1, y0 + JOIN_Y - 0.15, node_x((j - 1) << level) + 0.1,
+                         y0 + JOIN_Y + 0.15)
+            elif level < LEVELS - 1:
+                blk.via(x, y0 + JOIN_Y, "Metal1", "Metal2")
+
+        # complement of the code line, at the row's right end
+        for kind, w, l, x, down_to in (("nmos", SW_W, SW_L, x_inv_n, y0 + STRIP_Y + 0.5),
+                                       ("pmos", INV_P_W, INV_P_L, x_inv_p, y0 - 0.65)):
+            xg, yg = upright_mos(blk, kind, w, l, x, y0, y0 + TRACK_TB + 0.2, down_to)
+            gate_up(blk, xg, yg, y0 + TRACK_T)
+            blk.via(x, y0 + TRACK_TB, "Metal1", "Metal3")
+        blk.rect("Metal1", x_inv_p - 0.1, y0 - 0.65, x_inv_p + 2.5, y0 - 0.35)
+
+        # code line and complement, tie strip, thick oxide over the row
+        x_left = x_strip0 - 1.0
+        for y in (TRACK_T, TRACK_TB):
+            blk.rect("Metal3", x_left, y0 + y - 0.15, xg + 0.3, y0 + y + 0.15)
+        blk.label("Metal3", f"T{level}", x_left + 0.3, y0 + TRACK_T)
+        blk.pcell("ptap1", {"w": strip_len, "l": "1u"}, None, x_strip0, y0 + STRIP_Y)
+        blk.rect("ThickGateOx", node_x(SEGMENTS - 1) - 1.0, y0 - 0.65, x_inv_p + 1.3, y0 + 1.75)
+
+    # VDIV from the sign bit's selector
+    y_last = y_rows[-1]
+    blk.via(node_x(0), y_last + JOIN_Y, "Metal1", "Metal2")
+    blk.rect("Metal2", node_x(0) - 0.15, y_last - 3.6, node_x(0) + 0.15, y_last + JOIN_Y)
+    blk.via(node_x(0), y_last - 3.6, "Metal2", "Metal3")
+    blk.label("Metal3", "VDIV", node_x(0), y_last - 3.6)
+
+    # inverters' well and its tie, VDD
+    y_well0, y_well1 = y_rows[-1] - 1.5, y_rows[0] + 2.0
+    blk.rect("NWell", x_inv_p - 1.2, y_well0, x_inv_p + 3.5, y_well1)
+    x_ntap = x_inv_p + 2.0
+    blk.pcell("ntap1", {"w": "1u", "l": f"{y_well1 - y_well0 - 1.0:.2f}u"}, None, x_ntap,
+              y_well0 + 0.5)
+
+    # every tie strip to VSS on the left
+    blk.rect("Metal1", x_strip0 + 0.2, y_rows[-1] + STRIP_Y + 0.1, -0.5, yb0 + 0.5)
+
     # npn13G2, the kit's fixed cell
     npn = kit_cell(blk, "npn13G2")
-    xq, yq = (LADDER_N + 2) * R_PITCH + 8.0, yb0 + 8.0
+    xq, yq = slots * R_PITCH + 8.0, yb0 + 8.0
     blk.cell.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(xq, yq)))
     # base and collector joined over the emitter
     blk.rect("Metal1", xq - 0.2, yq - 2.2, xq + 0.2, yq - 1.02)
@@ -219,22 +361,29 @@ def build_ctat(ly):
     # feed, two bias units
     feed, g = mos_row(blk, "ctat_feed", "pmos", 8.0, 8.0, "DAAD", {"A": ("PB", "VBE")},
                       ["VBE", "PB"])
-    xf, yf = xq + 8.0, yb0 + 14.0
-    blk.cell.insert(db.DCellInstArray(feed.cell_index(), db.DTrans(xf, yf)))
+    xfeed, yfeed = xq + 8.0, yb0 + 14.0
+    blk.cell.insert(db.DCellInstArray(feed.cell_index(), db.DTrans(xfeed, yfeed)))
     # feed to the diode
-    yv = yf + g["tracks"]["VBE"]
-    blk.via(xf - 0.3, yv, "Metal2", "Metal3")
-    blk.rect("Metal3", xq - 0.2, yq, xf - 0.1, yq + 0.4)
-    blk.rect("Metal3", xf - 0.5, yq, xf - 0.1, yv)
+    yv = yfeed + g["tracks"]["VBE"]
+    blk.via(xfeed - 0.3, yv, "Metal2", "Metal3")
+    blk.rect("Metal3", xq - 0.2, yq, xfeed - 0.1, yq + 0.4)
+    blk.rect("Metal3", xfeed - 0.5, yq, xfeed - 0.1, yv)
     # ports
-    yp = yf + g["tracks"]["PB"]
-    blk.label("Metal2", "PB", xf + g["width"] + 0.2, yp)
+    yp = yfeed + g["tracks"]["PB"]
+    blk.label("Metal2", "PB", xfeed + g["width"] + 0.2, yp)
     ty0, ty1 = g["tie"]
-    blk.rect("Metal1", xf + g["width"] - 0.5, yf + ty0 + 0.1, xf + g["width"] + 2.0, yf + ty1 - 0.1)
-    blk.label("Metal1", "VDD", xf + g["width"] + 1.5, yf + (ty0 + ty1) / 2)
+    x_vdd, y_vdd = xfeed + g["width"] + 1.5, yfeed + (ty0 + ty1) / 2
+    blk.rect("Metal1", xfeed + g["width"] - 0.5, yfeed + ty0 + 0.1, x_vdd + 0.5, yfeed + ty1 - 0.1)
+    blk.label("Metal1", "VDD", x_vdd, y_vdd)
     blk.label("Metal1", "VSS", 0.0, yb0 + 0.5)
-    return blk
 
+    # inverters' tie up to the feed's
+    x_up = x_ntap + 0.5
+    blk.via(x_up, y_rows[0] + 1.0, "Metal1", "Metal3")
+    blk.rect("Metal3", x_up - 0.2, y_rows[0] + 1.0, x_up + 0.2, y_vdd + 0.2)
+    blk.rect("Metal3", x_vdd - 0.2, y_vdd - 0.2, x_up + 0.2, y_vdd + 0.2)
+    blk.via(x_vdd, y_vdd, "Metal1", "Metal3")
+    return blk
 
 # ---------------------------------------------------------------------------------------------
 # PTAT stack: three cells in one column, cell 1 at the bottom
