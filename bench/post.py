@@ -401,6 +401,61 @@ def loops(folder, log=None):
         show(f"{cell}_dc_gain_db", 20 * np.log10(abs(gain[0])), 4)
 
 
+# Logic supply: each check is 1 ms after an event, with the code that should then be at the ladder
+LINES = ["t5", "t4", "t3", "t2", "t1", "t0", "tv"]
+SUPPLIES = [("VDD up, VDDD already up", 1.06e-3, 0, False),
+            ("code -21 loaded", 2.1e-3, -21, True),
+            ("VDDD decayed", 4.1e-3, 0, False)]
+SUPPLIES_CYCLE = [("VDD up, VDDD off", 1.01e-3, 0, False),
+                  ("VDDD up", 2.06e-3, 0, False),
+                  ("code +21 loaded", 3.1e-3, 21, True),
+                  ("VDDD off", 4.16e-3, 0, False),
+                  ("VDDD on again", 5.21e-3, 0, False)]
+VDDD_OFF = 0.1
+
+
+def code_lines(code, valid):
+    """Expected T<5:0> and TV of a two's complement code."""
+    word = code % 64
+    return [(word >> bit) & 1 for bit in range(5, -1, -1)] + [int(valid)]
+
+
+def supplied(folder, name, checks):
+    run = data(folder, f"{name}.dat", ["vref", "vcore", "bypw", "vdd", "vddd"] + LINES)
+    time = run["scale"]
+    if time[-1] < checks[-1][1] - 1e-6:
+        fail(f"the run ends at {time[-1] * 1e3:g} ms, before the last check")
+    lines = np.array([run[line] for line in LINES])
+    wrong = 0
+    for event, when, code, valid in checks:
+        vdd = sample(time, run["vdd"], when)
+        levels = [int(sample(time, line, when) > vdd / 2) for line in lines]
+        if levels != code_lines(code, valid):
+            print(f"* {event}: lines {levels}, expected {code_lines(code, valid)}")
+            wrong += 1
+        vcore = sample(time, run["vcore"], when)
+        error = abs(sample(time, run["vref"], when) - vcore) / vcore * 100
+        print(f"* {event}: VREF - VCORE {error:.4f} % at {when * 1e3:g} ms")
+        show("vref_error_pct", error, 4)
+        if code:
+            show("change_error_pct", error, 4)
+    show("code_errors", wrong)
+
+    # Lines high while VDDD is off, against VDD at that moment
+    off = run["vddd"] < VDDD_OFF
+    high = np.any(lines[:, off] > 0.5 * np.maximum(run["vdd"][off], 0.2), axis=0)
+    show("lines_high_while_off", int(np.sum(high)))
+    show("bypw_pulses", len(high_intervals(time, run["bypw"], 0.5 * run["vdd"][-1])))
+
+
+def supplies(folder):
+    supplied(folder, "supplies", SUPPLIES)
+
+
+def supplies_cycle(folder):
+    supplied(folder, "supplies_cycle", SUPPLIES_CYCLE)
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         fail(f"usage: post.py {{{','.join(BENCHES)}}}")
@@ -410,7 +465,8 @@ def main():
 
 BENCHES = {name: function for name, function in globals().items()
            if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
-                       "modes", "modes_read", "modes_sequence", "dip", "dip_shallow", "wakeup", "powerup", "lvload")}
+                       "modes", "modes_read", "modes_sequence", "dip", "dip_shallow", "wakeup", "powerup", "lvload",
+                       "supplies", "supplies_cycle")}
 
 if __name__ == "__main__":
     main()

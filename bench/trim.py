@@ -18,7 +18,7 @@ import post  # noqa: E402
 DECK = ROOT / "bench" / "trim.spice"
 TARGET_V = 0.7000
 # Nominal code step, as the datasheet gives it to the tester
-STEP_V = 0.592e-3
+STEP_V = 0.590e-3
 CODES = range(-32, 32)
 
 

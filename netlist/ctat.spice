@@ -10,14 +10,16 @@ xb OUT SB B VSS sg13_hv_nmos w=0.3u l=0.45u
 .ends ctat_mux2
 
 * Four segments of the fine string, from LO up to HI, and the two tree levels under them
-* A segment is 1/32 of a ladder unit: 4.37 um of rhigh with its two heads gives 14.47 kohm, and 32
-* of them 463.1 kohm against the unit's 463.4 kohm (typical), so code 0 sits on today's tap. The
-* same material keeps k/N free of temperature coefficient; the heads carry the body's TC1 too.
+* A segment is 1/32 of a ladder unit, 14.47 kohm with its heads, and 32 of them make 463.1 kohm
+* against the unit's 463.4 kohm (typical), so code 0 sits on today's tap. Segments of about the
+* unit's area match as well as the units do: at 0.5u by 4.37u each one drew its own 3.5 % of rhigh
+* mismatch, and the realised step ran 3 % above nominal on average, which a one-shot trim at code
+* -21 turned into 0.09 % of error. The same material keeps k/N free of temperature coefficient.
 .subckt ctat_fine4 LO HI OUT T0 T0B T1 T1B VSS
-xs0 LO F1 VSS rhigh w=0.5u l=4.37u
-xs1 F1 F2 VSS rhigh w=0.5u l=4.37u
-xs2 F2 F3 VSS rhigh w=0.5u l=4.37u
-xs3 F3 HI VSS rhigh w=0.5u l=4.37u
+xs0 LO F1 VSS rhigh w=2.8u l=28.85u
+xs1 F1 F2 VSS rhigh w=2.8u l=28.85u
+xs2 F2 F3 VSS rhigh w=2.8u l=28.85u
+xs3 F3 HI VSS rhigh w=2.8u l=28.85u
 xm0 LO F1 T0B T0 M0 VSS ctat_mux2
 xm1 F2 F3 T0B T0 M1 VSS ctat_mux2
 xm2 M0 M1 T1B T1 OUT VSS ctat_mux2

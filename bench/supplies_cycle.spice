@@ -1,0 +1,45 @@
+* rebref logic-supply testbench: VDD up first, VDDD after it, a code loaded, VDDD off and on again
+.include ../netlist/rebref.spice
+.include ldo_pair.spice
+
+.param vdd=1.8
+.param vddd=1.2
+
+* Supplies: VDD from 0, VDDD up at 1.05 ms, off at 3.15 ms and on again at 4.2 ms, 10 us edges
+vdd vdd 0 dc 0 pwl(0 0 10u {vdd})
+vldo vddl 0 dc 0 pwl(0 0 10u {vdd})
+vvddd vddd 0 dc 0 pwl(0 0 1.05m 0 1.06m {vddd} 3.15m {vddd} 3.16m 0 4.2m 0 4.21m {vddd})
+
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref
+xldo vddl 0 vref ldo_pair
+
+* Trim register: code 0 from reset, code +21 (010101) and CV loaded at 2.1 ms with 100 ns edges,
+* lost with VDDD at 3.15 ms, and code 0 again from reset when VDDD returns
+vhigh high 0 dc 0 pwl(0 0 2.1m 0 2.1001m {vddd} 3.15m {vddd} 3.16m 0)
+rc5 0 c5 10k
+rc4 high c4 10k
+rc3 0 c3 10k
+rc2 high c2 10k
+rc1 0 c1 10k
+rc0 high c0 10k
+rcv high cv 10k
+
+* Test pins low through 10 kohm
+vbyp bypd 0 0
+rbyp bypd byp 10k
+vitap itapd 0 0
+ritap itapd itap 10k
+
+* Tester on TEST
+rtest test 0 1g
+ctest test 0 50p
+
+.control
+* The wake and trimshift nodes move on nanoamperes: with the default 1 pA and 1 uV tolerances the
+* run stopped with 'timestep too small' as the lines fell together
+option abstol=1e-14 vntol=1e-7
+save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv)
+tran 1u 5.21m uic
+wrdata supplies_cycle.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv)
+.endc
+.end
