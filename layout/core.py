@@ -160,7 +160,8 @@ R_PITCH = 1.6        # rhigh bodies 1.1 um apart
 FINE_AT = 10
 
 SEGMENTS = 64        # fine string, 1/32 of a unit each
-SEG_L = 4.37
+SEG_W, SEG_L = 2.8, 28.85
+SEG_PITCH = 3.7      # bodies 0.9 um apart, for SalBlock's 0.42 um space (Sal.b)
 LEVELS = 6           # trim tree, one level a code bit, T0 nearest the string
 SW_W, SW_L = 0.3, 0.45
 INV_P_W, INV_P_L = 0.6, 0.4
@@ -169,9 +170,10 @@ INV_P_W, INV_P_L = 0.6, 0.4
 TERMINAL_VIA = 1.75  # top terminal to the Metal2 drop
 TRACK_T = 2.5        # code line, Metal3
 TRACK_TB = 3.3       # its complement
-JOIN_Y = -0.9        # Metal1 joining the two outputs of a selector
-STRIP_Y = -2.6       # substrate tie strip under the row, 1 um high
-ROW_PITCH = 6.4      # keeps a gate's Metal1 pad at TRACK_TB 0.3 um under the next row's strip
+JOIN_UPPER = -0.9    # Metal2 joining the two outputs of a selector, upper half of the string
+JOIN_LOWER = -1.6    # Metal1 for the lower half, under the upper half's vias
+STRIP_Y = -3.2       # substrate tie strip under the row, 1 um high
+ROW_PITCH = 7.0      # keeps a gate's Metal1 pad at TRACK_TB 0.3 um under the next row's strip
 
 
 def upright_mos(blk, kind, w, l, x, y, up_to, down_to):
@@ -234,78 +236,131 @@ def build_ctat(ly):
     blk.via(xc[1], ybot, "Metal1", "Metal2")
     blk.rect("Metal2", xc[1] - 0.2, yvbe, xc[1] + 0.2, ybot)
 
-    # fine string under the ladder, segment 0 (from L12) at the right end
-    # Node n joins segments n - 1 and n in the gap left of segment n - 1, at the top for even n.
-    xf, yf = 1.0, -16.6
-    for s in range(SEGMENTS + 2):
-        blk.pcell("rhigh", {"w": f"{R_W}u", "l": f"{SEG_L}u", "b": "0"}, None,
-                  xf + s * R_PITCH, yf)
-    ftop, fbot = yf + SEG_L + 0.28, yf - 0.28
+    # fine string in two rows under the ladder
+    # Segments 0 to 31 run left to right in the lower row from L12, and 32 to 63 come back in the
+    # upper row to L10. The upper row sits half a pitch to the left, so that its taps drop on
+    # Metal2 over the middle of the lower row's segments and land between the lower half's taps.
+    half = SEGMENTS // 2
+    xf = 1.0
+    y_route = -8.0                       # Metal3 from L10 to the ladder, L12's 0.8 um lower
+    y_upper = y_route - 2.8 - SEG_L - 1.63
+    y_lower = y_upper - 3.0 - SEG_L - 1.63
+    row_x = (xf + SEG_PITCH / 2, xf)     # lower, upper
+    row_y = (y_lower, y_upper)
+    for row in (0, 1):
+        for slot in range(half + 2):
+            blk.pcell("rhigh", {"w": f"{SEG_W}u", "l": f"{SEG_L}u", "b": "0"}, None,
+                      row_x[row] + slot * SEG_PITCH, row_y[row])
 
-    def seg_x(n):
-        return xf + (SEGMENTS - n) * R_PITCH + R_W / 2
+    def head_y(row, top):
+        return row_y[row] + SEG_L + 0.28 if top else row_y[row] - 0.28
 
-    def node_x(n):
-        return xf + (SEGMENTS - n) * R_PITCH + 1.05
+    def slot_mid(row, slot):
+        return row_x[row] + slot * SEG_PITCH + SEG_W / 2
 
-    def node_y(n):
-        return ftop if n % 2 == 0 else fbot
+    def gap_x(row, slot):
+        return row_x[row] + slot * SEG_PITCH + (SEG_W + SEG_PITCH) / 2
 
+    def seg_slot(s):
+        return (0, s + 1) if s < half else (1, SEGMENTS - s)
+
+    def node(n):
+        """Where node n lies, in the gap between segments n - 1 and n (node 32 in the upper row)."""
+        if n < half:
+            return gap_x(0, n), head_y(0, n % 2 == 0)
+        return gap_x(1, SEGMENTS - n), head_y(1, n % 2 == 1)
+
+    # segments joined at alternate ends, the fold on Metal2 over the middle tie strip
     for n in range(1, SEGMENTS):
-        y = node_y(n)
-        blk.rect("Metal1", seg_x(n) - 0.23, y - 0.13, seg_x(n - 1) + 0.23, y + 0.13)
-    blk.rect("Metal1", seg_x(0) - 0.23, ftop - 0.13, node_x(0) + 0.2, ftop + 0.13)
-    blk.rect("Metal1", node_x(SEGMENTS) - 0.2, ftop - 0.13, seg_x(SEGMENTS - 1) + 0.23,
-             ftop + 0.13)
+        if n == half:
+            continue
+        y = node(n)[1]
+        xa, xb = slot_mid(*seg_slot(n - 1)), slot_mid(*seg_slot(n))
+        blk.rect("Metal1", min(xa, xb), y - 0.13, max(xa, xb), y + 0.13)
+    x_fold, y_fold = gap_x(0, half), head_y(0, True)
+    for s, x, y in ((0, *node(0)), (half - 1, x_fold, y_fold), (half, *node(half)),
+                    (SEGMENTS - 1, *node(SEGMENTS))):
+        xs = slot_mid(*seg_slot(s))
+        blk.rect("Metal1", min(x, xs) - 0.2, y - 0.13, max(x, xs) + 0.2, y + 0.13)
+    blk.via(x_fold, y_fold, "Metal1", "Metal2")
+    blk.rect("Metal2", node(half)[0] - 0.15, y_fold - 0.15, x_fold, y_fold + 0.15)
 
-    # ties over and under the string, dummies to them
-    x_inv_n = xf + (SEGMENTS + 2) * R_PITCH + 2.5
+    # ties over, between and under the rows, dummies to them
+    x_last = row_x[0] + (half + 1) * SEG_PITCH + SEG_W
+    x_inv_n = x_last + 2.5
     x_inv_p = x_inv_n + 4.0                     # keeps the n-well 2.65 um from the NMOS Activ
     x_strip0, x_strip1 = xf - 3.0, x_inv_n + 1.5
     strip_len = f"{x_strip1 - x_strip0:.2f}u"
-    yft, yfb = yf + 6.0, yf - 3.0
-    for y in (yft, yfb):
+    strips = (y_lower - 3.0, y_upper - 3.0, y_upper + SEG_L + 1.63)
+    for y in strips:
         blk.pcell("ptap1", {"w": strip_len, "l": "1u"}, None, x_strip0, y)
-    for s in (0, SEGMENTS + 1):
-        x = xf + s * R_PITCH + R_W / 2
-        blk.rect("Metal1", x - 0.23, ftop - 0.13, x + 0.23, yft + 0.5)
-        blk.rect("Metal1", x - 0.23, yfb + 0.5, x + 0.23, fbot + 0.13)
+    for row in (0, 1):
+        for slot in (0, half + 1):
+            x = slot_mid(row, slot)
+            blk.rect("Metal1", x - 0.23, head_y(row, True) - 0.13, x + 0.23,
+                     strips[row + 1] + 0.5)
+            blk.rect("Metal1", x - 0.23, strips[row] + 0.5, x + 0.23, head_y(row, False) + 0.13)
 
     # string ends up to the ladder on Metal3
-    y_route = -8.0
-    for n, slot in ((0, FINE_AT + 1), (SEGMENTS, FINE_AT)):
-        x = node_x(n)
-        blk.via(x, ftop, "Metal1", "Metal3")
-        blk.rect("Metal3", x - 0.2, ftop, x + 0.2, y_route + 0.2)
-        blk.rect("Metal3", min(x, xc[slot]) - 0.2, y_route - 0.2, max(x, xc[slot]) + 0.2,
-                 y_route + 0.2)
-        blk.rect("Metal3", xc[slot] - 0.2, y_route - 0.2, xc[slot] + 0.2, ybot)
+    # L12 climbs in the upper row's second gap, over node 63's Metal2, so that it does not cross
+    # L10's route.
+    x10, y10 = node(SEGMENTS)
+    x12, y12 = node(0)
+    x12_up = node(SEGMENTS - 1)[0]
+    blk.via(x10, y10, "Metal1", "Metal3")
+    blk.via(x12, y12, "Metal1", "Metal3")
+    blk.rect("Metal3", x12 - 0.2, y12 - 0.2, x12_up + 0.2, y12 + 0.2)
+    for x, y, y_turn, slot in ((x10, y10, y_route, FINE_AT),
+                               (x12_up, y12, y_route - 0.8, FINE_AT + 1)):
+        blk.rect("Metal3", x - 0.2, y, x + 0.2, y_turn + 0.2)
+        blk.rect("Metal3", min(x, xc[slot]) - 0.2, y_turn - 0.2, max(x, xc[slot]) + 0.2,
+                 y_turn + 0.2)
+        blk.rect("Metal3", xc[slot] - 0.2, y_turn - 0.2, xc[slot] + 0.2, ybot)
         blk.via(xc[slot], ybot, "Metal1", "Metal3")
 
     # trim tree, level L in a row of its own under the string
-    # Switch j of level L sits under node 2^L j. Its input drops on Metal2 from the node or from
-    # the level above, and the outputs of each pair join on Metal1 and drop at the even switch.
-    y_rows = [yf - 6.8 - level * ROW_PITCH for level in range(LEVELS)]
+    # Both halves of the string share the rows. Switch j of level L sits under tap 2^L j of its
+    # half and takes its input on Metal2 from the tap or from the level above. The outputs of a
+    # pair join on Metal1 in the lower half and on Metal2 in the upper, at two heights, and drop
+    # at the even switch. The sign bit's selector joins the two halves.
+    y_rows = [y_lower - 6.8 - level * ROW_PITCH for level in range(LEVELS)]
     for level, y0 in enumerate(y_rows):
-        count = SEGMENTS >> level
-        for j in range(count):
-            x = node_x(j << level)
-            top_from = node_y(j) if level == 0 else y_rows[level - 1] + JOIN_Y
-            blk.rect("Metal2", x - 0.15, y0 + TERMINAL_VIA, x + 0.15, top_from)
-            if level == 0:
-                blk.via(x, top_from, "Metal1", "Metal2")
-            blk.via(x, y0 + TERMINAL_VIA, "Metal1", "Metal2")
-            xg, yg = upright_mos(blk, "nmos", SW_W, SW_L, x, y0, y0 + TERMINAL_VIA + 0.2,
-                                 y0 + JOIN_Y)
+        last = level == LEVELS - 1
+        count = 1 if last else half >> level
+        for upper in (0, 1):
+            join = JOIN_LOWER if upper == 0 or last else JOIN_UPPER
+            for j in range(count):
+                n = upper * half + (j << level)
+                x = node(n)[0]
+                if level == 0:
+                    top_from = node(n)[1]
+                    blk.via(x, top_from, "Metal1", "Metal2")
+                else:
+                    top_from = y_rows[level - 1] + (JOIN_UPPER if upper else JOIN_LOWER)
+                blk.rect("Metal2", x - 0.15, y0 + TERMINAL_VIA, x + 0.15, top_from)
+                blk.via(x, y0 + TERMINAL_VIA, "Metal1", "Metal2")
+                xg, yg = upright_mos(blk, "nmos", SW_W, SW_L, x, y0, y0 + TERMINAL_VIA + 0.2,
+                                     y0 + join)
 
-            # Selectors pass their even input on the complement, except the sign bit's.
-            on_complement = (j % 2 == 0) != (level == LEVELS - 1)
-            gate_up(blk, xg, yg, y0 + (TRACK_TB if on_complement else TRACK_T))
-            if j % 2:
-                blk.rect("Metal1", x - 0.1, y0 + JOIN_Y - 0.15, node_x((j - 1) << level) + 0.1,
-                         y0 + JOIN_Y + 0.15)
-            elif level < LEVELS - 1:
-                blk.via(x, y0 + JOIN_Y, "Metal1", "Metal2")
+                # Selectors pass their even input on the complement, except the sign bit's.
+                on_complement = upper if last else j % 2 == 0
+                gate_up(blk, xg, yg, y0 + (TRACK_TB if on_complement else TRACK_T))
+                if last:
+                    continue
+                if upper:
+                    blk.via(x, y0 + join, "Metal1", "Metal2")
+                    if j % 2:
+                        x_pair = node(n - (1 << level))[0]
+                        blk.rect("Metal2", min(x, x_pair) - 0.15, y0 + join - 0.15,
+                                 max(x, x_pair) + 0.15, y0 + join + 0.15)
+                elif j % 2:
+                    blk.rect("Metal1", node(n - (1 << level))[0] - 0.1, y0 + join - 0.15,
+                             x + 0.1, y0 + join + 0.15)
+                else:
+                    blk.via(x, y0 + join, "Metal1", "Metal2")
+        if last:
+            blk.rect("Metal1", node(0)[0] - 0.1, y0 + JOIN_LOWER - 0.15, node(half)[0] + 0.1,
+                     y0 + JOIN_LOWER + 0.15)
 
         # complement of the code line, at the row's right end
         for kind, w, l, x, down_to in (("nmos", SW_W, SW_L, x_inv_n, y0 + STRIP_Y + 0.5),
@@ -321,14 +376,15 @@ def build_ctat(ly):
             blk.rect("Metal3", x_left, y0 + y - 0.15, xg + 0.3, y0 + y + 0.15)
         blk.label("Metal3", f"T{level}", x_left + 0.3, y0 + TRACK_T)
         blk.pcell("ptap1", {"w": strip_len, "l": "1u"}, None, x_strip0, y0 + STRIP_Y)
-        blk.rect("ThickGateOx", node_x(SEGMENTS - 1) - 1.0, y0 - 0.65, x_inv_p + 1.3, y0 + 1.75)
+        blk.rect("ThickGateOx", node(0)[0] - 1.0, y0 - 0.65, x_inv_p + 1.3, y0 + 1.75)
 
     # VDIV from the sign bit's selector
     y_last = y_rows[-1]
-    blk.via(node_x(0), y_last + JOIN_Y, "Metal1", "Metal2")
-    blk.rect("Metal2", node_x(0) - 0.15, y_last - 3.6, node_x(0) + 0.15, y_last + JOIN_Y)
-    blk.via(node_x(0), y_last - 3.6, "Metal2", "Metal3")
-    blk.label("Metal3", "VDIV", node_x(0), y_last - 3.6)
+    x_vdiv = node(0)[0]
+    blk.via(x_vdiv, y_last + JOIN_LOWER, "Metal1", "Metal2")
+    blk.rect("Metal2", x_vdiv - 0.15, y_last - 3.6, x_vdiv + 0.15, y_last + JOIN_LOWER)
+    blk.via(x_vdiv, y_last - 3.6, "Metal2", "Metal3")
+    blk.label("Metal3", "VDIV", x_vdiv, y_last - 3.6)
 
     # inverters' well and its tie, VDD
     y_well0, y_well1 = y_rows[-1] - 1.5, y_rows[0] + 2.0
