@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
@@ -441,10 +442,10 @@ def supplied(folder, name, checks):
             show("change_error_pct", error, 4)
     show("code_errors", wrong)
 
-    # Lines high while VDDD is off, against VDD at that moment
+    # Time with a line high while VDDD is off, against VDD at that moment
     off = run["vddd"] < VDDD_OFF
-    high = np.any(lines[:, off] > 0.5 * np.maximum(run["vdd"][off], 0.2), axis=0)
-    show("lines_high_while_off", int(np.sum(high)))
+    high = np.any(lines > 0.5 * np.maximum(run["vdd"], 0.2), axis=0) & off
+    show("off_high_us", trapezoid(high.astype(float), time) * 1e6, 4)
     show("bypw_pulses", len(high_intervals(time, run["bypw"], 0.5 * run["vdd"][-1])))
 
 

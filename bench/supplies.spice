@@ -35,9 +35,9 @@ rtest test 0 1g
 ctest test 0 50p
 
 .control
-* The wake and trimshift nodes move on nanoamperes: with the default 1 pA and 1 uV tolerances the
-* run stopped with 'timestep too small' as the lines fell together
-option abstol=1e-14 vntol=1e-7
+* Tighter tolerances: the wake and trimshift nodes move on nanoamperes, and with the defaults a
+* long step landed on a fast edge and the run stopped with 'timestep too small' at the npn13G2
+option abstol=1e-14 vntol=1e-7 trtol=1 chgtol=1e-16
 save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv)
 tran 1u 4.1m uic
 wrdata supplies.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv)

@@ -44,6 +44,7 @@ xpresn PRESENT ABSENT VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xpresp PRESENT ABSENT VDD VDD sg13_hv_pmos w=1u l=0.4u
 xkeep ABSENT PRESENT VDD VDD sg13_hv_pmos w=0.3u l=4u
 
+
 * Code lines and the valid flag
 xline5 VDD VSS VDDD ABSENT C5 T5 trimshift_line
 xline4 VDD VSS VDDD ABSENT C4 T4 trimshift_line

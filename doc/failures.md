@@ -403,3 +403,31 @@ thresholds' temperature coefficient. It is not mended: the datasheet asks a syst
 1 ms or more to hold TM_BYP until the ramp ends. A trip point with less spread over temperature,
 or a pulse that lasts until VDD has stopped rising, would mend it.
 
+
+## Trim step ran high under mismatch
+
+The first fine string used segments of 0.5 by 4.37 um, 1/32 of a unit's length. On 40 mismatch
+samples the realised step was 3 % above the nominal 0.59 mV on average and spread by another
+±3 %, because each small segment drew its own rhigh mismatch (about 3.5 % against a long unit's
+0.6 %) and the kit's draw is not centred on zero. A one-shot trim from the nominal step then
+missed by up to 0.093 % (sample 5, code -21), against 0.1 %. Segments of 2.8 by 28.85 um have
+about a long unit's area, so they match as the units do: the worst trimmed error on the same 40
+samples fell to 0.043 %.
+
+## Supplies benches stopped at the line edges
+
+The two supplies decks stopped on 'timestep too small', reported at ctat's npn13G2, as the code
+lines switched: during the VDD ramp, at a code load and at the presence detector's trip. A long
+step had landed on a fast edge. Tighter tolerances in those decks (abstol 1e-14, vntol 1e-7,
+trtol 1, chgtol 1e-16) let every corner run; each of abstol with vntol, trtol or gmin alone
+mended one case and not another.
+
+## VDDD presence detector is slow at the slow corner
+
+With VDDD switched off in 10 us, the code lines fell 0.4 us after VDDD passed 0.1 V at typical
+but 11 us after it at slow and 1.62 V, where the detector's two stacked PMOS thresholds take most
+of the supply. A capacitor from VDDD onto the detector's output inverter, meant to kick it over on a
+fast fall, did nothing at 10 us edges (4 nA of displacement current) and was taken out. A stronger
+stack would speed it up but leaks in the present state (31 nA at fast and 1.98 V with 2u/0.5u
+devices against 4 nA now). The lines still fall together, and the wake block restarts on that
+change, so VREF follows. The supplies rows allow the detector 20 us.
