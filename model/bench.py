@@ -23,6 +23,12 @@ RAMP = 10e-6
 TRIP_MARGIN = 0.01
 TEST_TEMP = 27.0
 TEST_VDD = 1.8
+# VREF against temperature at code 0 and at both ends of the trim range, with the sweep's step in C.
+# The ends take a coarser step to save CI time, because VREF's bow is smooth in temperature.
+CHECK_CODES = {0: 5, -32: 12.5, 31: 12.5}
+# The code that bench/model/retrim.spice loads, and when
+RETRIM_CODE = 31
+RETRIM_AT = 20e-6
 
 
 class BenchError(Exception):
@@ -31,7 +37,7 @@ class BenchError(Exception):
 
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-             "SIGNOFF_TEMP"]
+             "SIGNOFF_VDDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -93,6 +99,25 @@ def read(folder, name, columns, complex_vectors=False):
         raise BenchError(str(error)) from None
 
 
+def code_lines(prefix, code, high):
+    """alter lines that set the sources v<prefix>5 to v<prefix>0 to a trim code."""
+    return [f"alter v{prefix}{bit} dc = {high * level:g}"
+            for bit, level in zip(range(5, -1, -1), fit.code_bits(code))]
+
+
+def code_name(code):
+    return f"m{-code}" if code < 0 else str(code)
+
+
+def temperature_sweeps(prefix, high, stem):
+    """VREF against temperature at each checked code, one file a code."""
+    lines = []
+    for code, step in CHECK_CODES.items():
+        lines += code_lines(prefix, code, high)
+        lines += [f"dc temp -20 105 {step:g}", f"wrdata {stem}_{code_name(code)}.dat v(vref)"]
+    return "\n".join(lines), [f"{stem}_{code_name(code)}.dat" for code in CHECK_CODES]
+
+
 def filter_temperatures(corner):
     if corner - 10 < -20:
         return [corner, corner + 10, corner + 20]
@@ -123,6 +148,17 @@ def transistor_runs(folder, fills, corner_temp):
     print(f"fit core: V_BE law within {vbe_residual * 1e6:.0f} uV, PTAT law within "
           f"{ptat_residual * 1e6:.0f} uV")
 
+    # Ladder ratio at every trim code, at the corner's temperature
+    simulate(folder, "trim.spice", fills, ["trim.dat"])
+    sweep = read(folder, "trim.dat", ["vbe", "vdiv"])
+    if not np.array_equal(np.round(sweep["scale"]), list(fit.CODES)):
+        raise BenchError("trim.spice: the sweep does not visit every code once")
+    trim, trim_residual = fit.fit_trim(np.round(sweep["scale"]), sweep["vbe"], sweep["vdiv"])
+    take({"ladder_step": trim["ladder_step"]}, "trim")
+    print(f"fit trim: k/N {trim['ladder']:.6f} + {trim['ladder_step']:.5g} a code at "
+          f"{corner_temp:g} C, within {trim_residual:.2g} of a step; {fitted['ladder'][0]:.6f} at "
+          "code 0 over temperature")
+
     # Filter element at three temperatures, one of them the corner's own
     temps = filter_temperatures(corner_temp)
     if corner_temp not in temps:
@@ -149,8 +185,10 @@ def transistor_runs(folder, fills, corner_temp):
           "e_off": fit.fit_activation(temps, rates),
           "temp_fit": corner_temp, "c_filter": c_filter}, "filter")
 
-    # Supply gain and noise of VCORE; VREF against temperature for the comparison
-    simulate(folder, "supply.spice", fills, ["supply_ac.dat", "core_noise.dat", "transistor_tc.dat"])
+    # Supply gain and noise of VCORE; VREF against temperature at each checked code
+    sweeps, outputs = temperature_sweeps("c", fills["VDDD"], "transistor_tc")
+    simulate(folder, "supply.spice", dict(fills, CHECKS=sweeps),
+             ["supply_ac.dat", "core_noise.dat"] + outputs)
     supply = read(folder, "supply_ac.dat", ["vcore", "vref"], complex_vectors=True)
     rejection, error_db = fit.fit_supply(supply["scale"], supply["vcore"])
     take(rejection, "supply")
@@ -209,12 +247,15 @@ def model_runs(folder, fills, fitted):
     for name, (value, bench) in fitted.items():
         print(f"parameter {name} {value:.6g} from {bench}")
 
-    # VREF against temperature
-    simulate(folder, "check.spice", fills, ["model_tc.dat"])
-    model = read(folder, "model_tc.dat", ["vref"])
-    transistors = read(folder, "transistor_tc.dat", ["vref"])
-    show("vref_err_mv", fit.vref_error(model["scale"], model["vref"], transistors["scale"],
-                                       transistors["vref"]) * 1e3)
+    # VREF against temperature at each checked code
+    sweeps, outputs = temperature_sweeps("c", fills["VDDD"], "model_tc")
+    simulate(folder, "check.spice", dict(fills, CHECKS=sweeps), outputs)
+    for code in CHECK_CODES:
+        model = read(folder, f"model_tc_{code_name(code)}.dat", ["vref"])
+        transistors = read(folder, f"transistor_tc_{code_name(code)}.dat", ["vref"])
+        print(f"VREF against temperature at code {code}")
+        show("vref_err_mv", fit.vref_error(model["scale"], model["vref"], transistors["scale"],
+                                           transistors["vref"]) * 1e3)
 
     # Supply rejection and noise in normal mode
     simulate(folder, "small.spice", fills, ["model_psrr.dat", "model_noise.dat"])
@@ -248,6 +289,14 @@ def model_runs(folder, fills, fitted):
     reading = read(folder, "model_read.dat", ["test"])
     show("read_settle_us", settle(reading["scale"], reading["test"], printed(log, "test_final")) * 1e6)
 
+    # A new code loaded with VDD up: the wake pulse restarts and VREF follows through the bypass
+    final = fit.core_voltage(fitted, corner, fills["VDD"], RETRIM_CODE)
+    stop = RETRIM_AT + 2 * fitted["t_wake"][0]
+    simulate(folder, "retrim.spice", dict(fills, AT=f"{RETRIM_AT:g}", STOP=f"{stop:.6g}"),
+             ["model_retrim.dat"])
+    retrim = read(folder, "model_retrim.dat", ["vref"])
+    show("retrim_us", settle(retrim["scale"], retrim["vref"], final, RETRIM_AT) * 1e6)
+
     # Values at the production test's 27 C and 1.8 V
     log = simulate(folder, "test.spice", fills, [])
     show("vref_test_v", printed(log, "vref_test"))
@@ -274,7 +323,8 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         fills = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
                  "TOP": top_cell(folder), "LDO": ROOT / "bench" / "ldo_pair.spice",
-                 "VDD": float(env["SIGNOFF_VDD"]), "RAMP": f"{RAMP:g}"}
+                 "VDD": float(env["SIGNOFF_VDD"]), "VDDD": float(env["SIGNOFF_VDDD"]),
+                 "RAMP": f"{RAMP:g}"}
         fitted = transistor_runs(folder, fills, float(env["SIGNOFF_TEMP"]))
         model_runs(folder, fills, fitted)
     except (BenchError, ValueError, OSError) as error:

@@ -57,12 +57,13 @@ def ptat_law(temp_c, gain, offset, curve):
     return ptat_terms(temp_c) @ np.array([gain, offset, curve])
 
 
-def core_voltage(fitted, temp_c, vdd):
-    """VCORE of the fitted laws at one temperature and supply (the model's DC value)."""
+def core_voltage(fitted, temp_c, vdd, code=0):
+    """VCORE of the fitted laws at one temperature, supply and trim code (the model's DC value)."""
     value = {name: entry[0] for name, entry in fitted.items()}
     vbe = vbe_law([temp_c], value["vg0"], value["vbe_ref"], value["xti"])[0]
     ptat = ptat_law([temp_c], value["ptat_gain"], value["ptat_offset"], value["ptat_curve"])[0]
-    return float(value["ladder"] * vbe + ptat + value["line"] * (vdd - value["vdd_fit"]))
+    ladder = value["ladder"] + code * value["ladder_step"]
+    return float(ladder * vbe + ptat + value["line"] * (vdd - value["vdd_fit"]))
 
 
 def _linear(name, terms, values, tolerance):
@@ -103,6 +104,44 @@ def fit_ladder(vbe, vdiv, tolerance=1e-3):
         raise ValueError(f"ladder ratio {ratio.min():.5g} to {ratio.max():.5g} is not one constant "
                          "below 1")
     return middle
+
+
+CODES = range(-32, 32)
+
+
+def code_bits(code):
+    """Levels of C5 to C0 (1 high) for a two's complement trim code."""
+    if int(code) != code or code not in CODES:
+        raise ValueError(f"trim code {code} is outside -32 to 31")
+    word = int(code) % 64
+    return [(word >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def fit_trim(codes, vbe, vdiv, tolerance=0.1):
+    """k/N = ladder + code * step over the trim codes, at one temperature.
+
+    Returns k/N at code 0 and the step from a straight line through every code, and the largest
+    residual in steps.
+    """
+    codes = real_array("trim code", codes)
+    vbe = real_array("V_BE", vbe)
+    vdiv = real_array("VDIV", vdiv)
+    same_length(("trim code", "V_BE", "VDIV"), codes, vbe, vdiv)
+    if len(codes) < 3 or len(set(codes)) != len(codes):
+        raise ValueError("trim: at least 3 different codes are needed")
+    if 0 not in codes or np.ptp(codes) < 32:
+        raise ValueError("trim: the codes must include 0 and span at least 32 steps")
+    if np.any(vbe <= 0):
+        raise ValueError("V_BE must be positive")
+    ratio = vdiv / vbe
+    step, ladder = np.polyfit(codes, ratio, 1)
+    if not step > 0 or not 0 < ladder < 1:
+        raise ValueError(f"trim: k/N of {ladder:.5g} and a step of {step:.3g} do not make a ladder "
+                         "that rises with the code")
+    residual = float(np.max(np.abs(ladder + step * codes - ratio)) / step)
+    if residual > tolerance:
+        raise ValueError(f"trim: k/N leaves the straight line by {residual:.3g} of a step")
+    return {"ladder": float(ladder), "ladder_step": float(step)}, residual
 
 
 def fit_power(name, temp_c, current, tolerance=0.02):

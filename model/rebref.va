@@ -5,17 +5,25 @@
 
 // Tsividis reference temperature
 `define T_REF 300.15
-// Width of the smooth logic threshold at the test pins, for the solver only
+// Width of the smooth logic threshold at the test and trim pins, for the solver only
 `define LOGIC_EDGE 0.02
+// One bit of the trim register, high above half of VDDD
+`define BIT(pin) (0.5 * (1 + tanh((V(pin, vss) - 0.5 * V(vddd, vss)) / `LOGIC_EDGE)))
 // Width of the supply trip, narrow because VDD at slow is only 30 mV above the rising trip point
 `define TRIP_EDGE 0.001
-// Conductance that scales the currents on the wake timer node
+// Conductance that scales the currents on the wake timer node and the code nodes
 `define TIMER_G 1e-6
+// VDDD below which trimshift holds every code line low (0.5 to 0.7 V on transistors)
+`define VDDD_ON 0.6
+// Time constant of the code nodes. A change of the code clears the timer while the code node lags
+// it by more than CODE_EDGE, that is for about 1.5 us after a step of one code.
+`define CODE_LAG 1e-6
+`define CODE_EDGE 0.1
 
-module rebref(vdd, vss, vref, tm_byp, tm_itap, test);
-    inout vdd, vss, vref, tm_byp, tm_itap, test;
-    electrical vdd, vss, vref, tm_byp, tm_itap, test;
-    electrical core, supply_1, supply_2, hiss, wake_timer;
+module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv);
+    inout vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv;
+    electrical vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv;
+    electrical core, supply_1, supply_2, hiss, wake_timer, code, valid;
 
     // Fit conditions
     parameter real vdd_fit = 1.8 from (0:inf);
@@ -26,6 +34,7 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test);
     parameter real vg0 = 1.1 from (0:inf);
     parameter real xti = 3 from (-inf:inf);
     parameter real ladder = 0.6857 from (0:1);
+    parameter real ladder_step = 2.8e-4 from (0:inf);
 
     // PTAT: three stacked cells
     parameter real ptat_gain = 7 from (-inf:inf);
@@ -69,15 +78,29 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test);
 
     real temp, vt, ratio, vbe, vcore, ripple, off, slope, v_filter, bypass, current_tap, read_mode;
     real armed, wake_pulse, switch_on;
+    real vddd_on, code_read, valid_read, change, restart;
 
     analog begin
         temp = $temperature;
         vt = $vt;
         ratio = temp / `T_REF;
 
+        // Trim register, read at half of VDDD; every line is low while VDDD is off
+        vddd_on = 0.5 * (1 + tanh((V(vddd, vss) - `VDDD_ON) / `LOGIC_EDGE));
+        code_read = vddd_on * (-32 * `BIT(c5) + 16 * `BIT(c4) + 8 * `BIT(c3) + 4 * `BIT(c2)
+            + 2 * `BIT(c1) + `BIT(c0));
+        valid_read = vddd_on * `BIT(cv);
+
+        // Code at the ladder, and the valid flag, each on a node that lags its reading
+        I(code, vss) <+ `TIMER_G * (V(code, vss) - code_read);
+        I(code, vss) <+ `TIMER_G * `CODE_LAG * ddt(V(code, vss));
+        I(valid, vss) <+ `TIMER_G * (V(valid, vss) - valid_read);
+        I(valid, vss) <+ `TIMER_G * `CODE_LAG * ddt(V(valid, vss));
+
         // VREF against temperature
         vbe = vg0 - (vg0 - vbe_ref) * ratio - xti * vt * ln(ratio);
-        vcore = ladder * vbe + ptat_gain * vt + ptat_offset + ptat_curve * vt * ln(ratio);
+        vcore = (ladder + ladder_step * V(code, vss)) * vbe
+            + ptat_gain * vt + ptat_offset + ptat_curve * vt * ln(ratio);
 
         // Supply ripple through two lead-lag sections
         ripple = V(vdd, vss) - vdd_fit;
@@ -109,9 +132,15 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test);
         // VDD is back, so it passes 1 V, where the pulse ends, after t_wake. Every term is linear in
         // the timer, so it rests at zero, the finished state, in an operating point and in a
         // transient started with uic, and BYPW stays low with VDD steady.
+        // A change of the code or the valid flag sets the timer to 2 V again, as the change
+        // detectors clear C_T, so T_W counts from the last change. The change is the gap between a
+        // reading and its lagging node, which is zero in an operating point.
         armed = 0.5 * (1 - tanh((V(vdd, vss) - v_dip) / `TRIP_EDGE));
+        change = pow(code_read - V(code, vss), 2) + pow(valid_read - V(valid, vss), 2);
+        restart = tanh(change / (`CODE_EDGE * `CODE_EDGE));
         I(wake_timer, vss) <+ `TIMER_G * t_wake / `M_LN2 * ddt(V(wake_timer, vss));
         I(wake_timer, vss) <+ `TIMER_G * 1e3 * armed * (V(wake_timer, vss) - 2);
+        I(wake_timer, vss) <+ `TIMER_G * 1e4 * restart * (V(wake_timer, vss) - 2);
         I(wake_timer, vss) <+ `TIMER_G * (1 - armed) * V(wake_timer, vss);
         wake_pulse = (1 - armed) * 0.5 * (1 + tanh((V(wake_timer, vss) - 1) / 0.01));
 

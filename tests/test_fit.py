@@ -48,6 +48,101 @@ def test_ladder_ratio():
         fit.fit_ladder(vbe, 24 / 35 * vbe + 0.01 * (TEMPS > 50))
 
 
+# Trim code
+
+@pytest.mark.parametrize("code, bits", [
+    (0, [0, 0, 0, 0, 0, 0]),
+    (1, [0, 0, 0, 0, 0, 1]),
+    (5, [0, 0, 0, 1, 0, 1]),
+    (31, [0, 1, 1, 1, 1, 1]),
+    (-1, [1, 1, 1, 1, 1, 1]),
+    (-32, [1, 0, 0, 0, 0, 0]),
+    (-6, [1, 1, 1, 0, 1, 0]),
+])
+def test_code_bits_twos_complement(code, bits):
+    assert fit.code_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [32, -33, 1.5])
+def test_code_outside_the_range_fails(code):
+    with pytest.raises(ValueError, match="outside"):
+        fit.code_bits(code)
+
+
+CODES = np.arange(-32, 32)
+
+
+def base_emitter(codes):
+    # V_BE moves a little with the code, so that the fit must divide by it
+    return 0.66 - 1e-5 * np.asarray(codes)
+
+
+def ladder_tap(codes, bits=range(6)):
+    """VDIV of a ladder whose trim tree obeys only the given bits of the code."""
+    words = np.asarray(codes) % 64
+    kept = sum(((words >> bit) & 1) << bit for bit in bits)
+    signed = np.where(kept >= 32, kept - 64, kept)
+    return (24 / 35 + signed / (32 * 35)) * base_emitter(codes)
+
+
+VBE = base_emitter(CODES)
+
+
+def test_trim_law_recovered():
+    law, residual = fit.fit_trim(CODES, VBE, ladder_tap(CODES))
+    assert law["ladder"] == pytest.approx(24 / 35, rel=1e-12)
+    assert law["ladder_step"] == pytest.approx(1 / (32 * 35), rel=1e-9)
+    assert residual < 1e-6
+
+
+def test_trim_from_a_few_codes_in_any_order():
+    codes = np.array([31, -32, 0, 16, -1, 1, -16])
+    law, _ = fit.fit_trim(codes, base_emitter(codes), ladder_tap(codes))
+    assert law["ladder_step"] == pytest.approx(1 / (32 * 35), rel=1e-9)
+
+
+def test_trim_with_a_stuck_bit_fails():
+    tap = ladder_tap(CODES, bits=[0, 1, 3, 4, 5])
+    with pytest.raises(ValueError, match="straight line"):
+        fit.fit_trim(CODES, VBE, tap)
+
+
+def test_trim_falling_with_the_code_fails():
+    # Tree wired with the sign bit's selector swapped
+    tap = ladder_tap(np.where(CODES < 0, CODES + 32, CODES - 32))
+    with pytest.raises(ValueError, match="rises"):
+        fit.fit_trim(CODES, VBE, tap)
+    with pytest.raises(ValueError, match="rises"):
+        fit.fit_trim(CODES, VBE, ladder_tap(-CODES - 1))
+
+
+@pytest.mark.parametrize("codes", [np.arange(1, 40), np.arange(-4, 5), np.array([0, 0, 31, -32])])
+def test_trim_codes_that_cannot_fix_the_line_fail(codes):
+    vbe = np.full(len(codes), 0.66)
+    with pytest.raises(ValueError, match="codes"):
+        fit.fit_trim(codes, vbe, (24 / 35 + codes / 1120) * vbe)
+
+
+def test_trim_garbled_fails():
+    tap = ladder_tap(CODES)
+    tap[40] = np.nan
+    with pytest.raises(ValueError):
+        fit.fit_trim(CODES, VBE, tap)
+    with pytest.raises(ValueError):
+        fit.fit_trim(CODES, VBE[:-1], ladder_tap(CODES))
+
+
+def test_core_voltage_follows_the_code():
+    fitted = {name: (value, "core") for name, value in {
+        "vg0": 1.17, "vbe_ref": 0.66, "xti": 3.2, "ladder": 24 / 35, "ladder_step": 1 / 1120,
+        "ptat_gain": 7.0, "ptat_offset": 0.02, "ptat_curve": 0.0, "line": 1e-3,
+        "vdd_fit": 1.8}.items()}
+    vbe = fit.vbe_law([27.0], 1.17, 0.66, 3.2)[0]
+    zero = fit.core_voltage(fitted, 27.0, 1.8)
+    assert fit.core_voltage(fitted, 27.0, 1.8, 31) - zero == pytest.approx(31 / 1120 * vbe, rel=1e-9)
+    assert fit.core_voltage(fitted, 27.0, 1.8, -32) - zero == pytest.approx(-32 / 1120 * vbe, rel=1e-9)
+
+
 def test_power_law_recovered():
     current = 5e-7 * ((TEMPS + 273.15) / 300.15) ** 1.3
     i_ref, exponent = fit.fit_power("tap", TEMPS, current)

@@ -301,6 +301,7 @@ There is one parameter set for each corner, because every parameter is fitted fr
 simulations at that corner. The model is built from the same equations as the circuit:
 
     VREF(T) = (k/N) * V_BE(T) + dV_PTAT(T)
+    k/N = ladder + ladder_step * code
     V_BE(T) = V_G0 * (1 - T/T_r) + V_BE,r * T/T_r - XTI * V_T * ln(T/T_r)
     dV_PTAT(T) = a * V_T + b + c * V_T * ln(T/T_r)
 
@@ -321,6 +322,15 @@ timer rests at zero, so an operating point or a transient started with `uic` has
 is taken on a rising supply, the edge that starts the pulse. At slow it is only about 30 mV below
 VDD, so the model's trip is 1 mV wide, and the bench stops if VDD clears v_dip by less than 10 mV.
 
+The model reads the trim code from C<5:0> as two's complement, each line against half of VDDD.
+While VDDD is below 0.6 V every line reads low, as trimshift holds the code lines low without
+VDDD, so the code is 0. The code drives an internal node that follows it with a time constant of
+1 us, and k/N follows that node. The valid flag CV has a node of its own. While either node lags
+its pin reading by more than a tenth of a code, the timer is set to 2 V again, so every change of
+the code at the ladder restarts T_W as the change detectors do on transistors. For a step of one
+code this lasts about 1.5 us. Both nodes equal their readings in an operating point, so nothing
+restarts there.
+
 The model arms on VDD alone, while the transistors also wait for the bias loop to start. After a
 10 us ramp at typical, BYPW rises at 15.4 us on transistors and at 8.0 us in the model, and VREF
 settles 15.6 us after the end of the ramp on transistors against 9.0 us in the model (`powerup`
@@ -328,7 +338,8 @@ and `model` benches at typical, extracted core).
 
 | Parameters | Block simulation they come from |
 |---|---|
-| V_G0, V_BE,r, XTI, k/N, a, b, c, supply current | the core (bias, ctat, ptat) swept from -20 to 105 C |
+| V_G0, V_BE,r, XTI, k/N at code 0, a, b, c, supply current | the core (bias, ctat, ptat) swept from -20 to 105 C |
+| k/N step a code | bias and ctat at the corner's temperature, the code lines swept through all 64 codes in one DC sweep; a straight line through VDIV/V_BE, whose residual is printed |
 | I_off, V_T, its activation energy, C_F | the filter and the test-mode block forced from VCORE and VREF, swept in V at the corner's temperature and at two more 10 K apart within -20 to 105 C, and an AC sweep for C_F |
 | line gain, two zeros, two poles, coupling | the whole circuit, AC from the supply from 1 uHz to 10 MHz (VCORE and VREF) |
 | white and flicker density, noise pole | .noise of VCORE in the whole circuit, 0.1 Hz to 1 MHz |
@@ -346,11 +357,12 @@ runs. The bench prints:
 
 | Figure | Meaning |
 |---|---|
-| `vref_err_mv` | largest difference between the model's VREF and the transistors' over -20 to 105 C (row `model`, at most 2 mV) |
+| `vref_err_mv` | largest difference between the model's VREF and the transistors' over -20 to 105 C (row `model`, at most 2 mV), printed at code 0 and at codes -32 and +31 |
 | `wake_s` | normal-mode wake-up from VREF at zero to within 0.5 % of final, with VDD already up and no wake pulse (stretch row `wakeup`, reported) |
 | `powerup_wake_us` | power-up after a 10 us supply ramp from zero with VREF at zero and the pins low, from the end of the ramp until VREF stays within 0.5 % of final |
 | `psrr_db`, `vn_uvrms` | the model's worst PSRR from DC to 10 MHz and its noise from 0.1 Hz to 100 kHz |
 | `byp_settle_us`, `read_settle_us` | the model's settling in bypass from VREF at zero, and TEST's in mode 11 into 50 pF and 1 Gohm |
+| `retrim_us` | with VDD up and VREF settled at code 0, code +31 is loaded: time until VREF stays within 0.5 % of its new value, through the restarted wake pulse |
 | `vref_test_v`, `tap_test_ua` | the model's readings in the production test at 27 C and 1.8 V |
 
 Four things in the bench are there for the simulator rather than the circuit. The filter sweep
@@ -363,9 +375,10 @@ a run at 1e-18 S (doc/failures.md has the figures). With the 90 um filter device
 too, where the devices give about 1.05e-11 S, and the noise bench gives 3.75 uVrms at fast against
 2.87 with gmin at 1e-18 S. The model's temperature sweep runs in bypass, because in normal mode
 VREF's only conductance is the filter element and ngspice holds such a node only to about a
-millivolt. The model has no other DC path into VREF, so VREF equals VCORE in either mode. Its
-normal-mode AC and noise leave the LDO pair out, whose gate node makes that operating point
-singular at slow.
+millivolt. The model has no other DC path into VREF, so VREF equals VCORE in either mode. At
+codes -32 and +31 both sweeps take steps of 12.5 C instead of 5 C to save CI time, because VREF's
+bow is smooth in temperature. The model's normal-mode AC and noise leave the LDO pair out, whose
+gate node makes that operating point singular at slow.
 
 The slope voltage V_T of the filter law is fitted rather than taken as kT/q. At typical and fast
 the bypass NMOS adds subthreshold current once VREF is near VSS, and at slow the element is close
