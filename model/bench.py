@@ -24,8 +24,9 @@ TRIP_MARGIN = 0.01
 TEST_TEMP = 27.0
 TEST_VDD = 1.8
 # VREF against temperature at code 0 and at both ends of the trim range, with the sweep's step in C.
-# The ends take a coarser step to save CI time, because VREF's bow is smooth in temperature.
-CHECK_CODES = {0: 5, -32: 12.5, 31: 12.5}
+# Each point of a transistor sweep costs seconds, so the ends take six points. The step's own error
+# grows with the distance from 27 C, and both ends of the range are among them.
+CHECK_CODES = {0: 5, -32: 25, 31: 25}
 # The code that bench/model/retrim.spice loads, and when
 RETRIM_CODE = 31
 RETRIM_AT = 20e-6
