@@ -23,10 +23,8 @@ RAMP = 10e-6
 TRIP_MARGIN = 0.01
 TEST_TEMP = 27.0
 TEST_VDD = 1.8
-# VREF against temperature at code 0 and at both ends of the trim range, with the sweep's step in C.
-# Each point of a transistor sweep costs seconds, so the ends take six points. The step's own error
-# grows with the distance from 27 C, and both ends of the range are among them.
-CHECK_CODES = {0: 5, -32: 25, 31: 25}
+# VREF against temperature at code 0 and at both ends of the trim range
+CHECK_CODES = (0, -32, 31)
 # The code that bench/model/retrim.spice loads, and when
 RETRIM_CODE = 31
 RETRIM_AT = 20e-6
@@ -111,12 +109,23 @@ def code_name(code):
 
 
 def temperature_sweeps(prefix, high, stem):
-    """VREF against temperature at each checked code, one file a code."""
+    """VREF against temperature at each checked code, one file a code.
+
+    Transistor sweeps run down from 105 C, because on the extracted core the first operating point
+    of a sweep converges about five times faster hot than at -20 C. The model's follow suit.
+    """
     lines = []
-    for code, step in CHECK_CODES.items():
+    for code in CHECK_CODES:
         lines += code_lines(prefix, code, high)
-        lines += [f"dc temp -20 105 {step:g}", f"wrdata {stem}_{code_name(code)}.dat v(vref)"]
+        lines += ["dc temp 105 -20 -5", f"wrdata {stem}_{code_name(code)}.dat v(vref)"]
     return "\n".join(lines), [f"{stem}_{code_name(code)}.dat" for code in CHECK_CODES]
+
+
+def temperature_sweep(folder, name, column="vref"):
+    """Temperatures and values of one sweep, in rising temperature."""
+    sweep = read(folder, name, [column])
+    order = np.argsort(sweep["scale"])
+    return sweep["scale"][order], sweep[column][order]
 
 
 def filter_temperatures(corner):
@@ -203,8 +212,7 @@ def transistor_runs(folder, fills, corner_temp):
 
     # Test modes, with the tester forcing the pins
     simulate(folder, "tap.spice", fills, ["tap.dat"])
-    tap = read(folder, "tap.dat", ["current"])
-    i_tap, tap_exponent = fit.fit_power("tap current", tap["scale"], tap["current"])
+    i_tap, tap_exponent = fit.fit_power("tap current", *temperature_sweep(folder, "tap.dat", "current"))
     take({"i_tap": i_tap, "tap_exponent": tap_exponent}, "tap")
 
     simulate(folder, "bypass.spice", fills, ["bypass.dat"])
@@ -252,11 +260,10 @@ def model_runs(folder, fills, fitted):
     sweeps, outputs = temperature_sweeps("c", fills["VDDD"], "model_tc")
     simulate(folder, "check.spice", dict(fills, CHECKS=sweeps), outputs)
     for code in CHECK_CODES:
-        model = read(folder, f"model_tc_{code_name(code)}.dat", ["vref"])
-        transistors = read(folder, f"transistor_tc_{code_name(code)}.dat", ["vref"])
+        model = temperature_sweep(folder, f"model_tc_{code_name(code)}.dat")
+        transistors = temperature_sweep(folder, f"transistor_tc_{code_name(code)}.dat")
         print(f"VREF against temperature at code {code}")
-        show("vref_err_mv", fit.vref_error(model["scale"], model["vref"], transistors["scale"],
-                                           transistors["vref"]) * 1e3)
+        show("vref_err_mv", fit.vref_error(*model, *transistors) * 1e3)
 
     # Supply rejection and noise in normal mode
     simulate(folder, "small.spice", fills, ["model_psrr.dat", "model_noise.dat"])

@@ -15,8 +15,8 @@
 `define TIMER_G 1e-6
 // VDDD below which trimshift holds every code line low (0.5 to 0.7 V on transistors)
 `define VDDD_ON 0.6
-// Time constant of the code nodes. A change of the code clears the timer while the code node lags
-// it by more than CODE_EDGE, that is for about 1.5 us after a step of one code.
+// Time constant of the code nodes. A change of the code restarts the wake pulse while the code node
+// lags its reading by more than CODE_EDGE, that is for about 1.5 us after a step of one code.
 `define CODE_LAG 1e-6
 `define CODE_EDGE 0.1
 

@@ -39,7 +39,8 @@ rtest testd test 10
 
 .control
 save i(vtest)
-dc temp -20 105 5
+* Down from 105 C, where the first operating point converges fastest
+dc temp 105 -20 -5
 wrdata tap.dat i(vtest)
 .endc
 .end

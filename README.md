@@ -375,11 +375,10 @@ a run at 1e-18 S (doc/failures.md has the figures). With the 90 um filter device
 too, where the devices give about 1.05e-11 S, and the noise bench gives 3.75 uVrms at fast against
 2.87 with gmin at 1e-18 S. The model's temperature sweep runs in bypass, because in normal mode
 VREF's only conductance is the filter element and ngspice holds such a node only to about a
-millivolt. The model has no other DC path into VREF, so VREF equals VCORE in either mode. At
-codes -32 and +31 both sweeps take steps of 25 C instead of 5 C, because each point costs the
-transistors seconds. The error of the fitted step grows towards both ends of the range, and both
-ends are swept. The model's normal-mode AC and noise leave the LDO pair out, whose
-gate node makes that operating point singular at slow.
+millivolt. The model has no other DC path into VREF, so VREF equals VCORE in either mode. Both
+sweeps run down from 105 C, because the first operating point of a sweep on the extracted core
+converges about five times faster hot than at -20 C. The model's normal-mode AC and noise leave
+the LDO pair out, whose gate node makes that operating point singular at slow.
 
 The slope voltage V_T of the filter law is fitted rather than taken as kT/q. At typical and fast
 the bypass NMOS adds subthreshold current once VREF is near VSS, and at slow the element is close
