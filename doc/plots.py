@@ -34,7 +34,7 @@ class DataError(Exception):
 BENCHES = {
     "tc": ("tc", "tc.dat", ("v(vref)", "v(xdut.vcore)", "v(xdut.vdiv)", "v(xdut.vbe)"), False,
            "v(vref)", TEMPERATURES),
-    "model": ("model", "model_tc.dat", ("v(vref)",), False, "v(vref)", TEMPERATURES),
+    "model": ("model", "model_tc_0.dat", ("v(vref)",), False, "v(vref)", TEMPERATURES),
     "noise": ("noise", "noise.dat", ("onoise_spectrum",), False, "onoise_spectrum", None),
     "model_noise": ("model", "model_noise.dat", ("onoise_spectrum",), False, "onoise_spectrum",
                     None),

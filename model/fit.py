@@ -170,7 +170,8 @@ def fit_supply(freq, gain, tolerance_db=6.0):
 
     With the trim tree in ctat, VCORE's supply gain peaks near 200 kHz and dips near 1 MHz, which
     two real sections miss by 4 to 5.5 dB at the dip. VREF sees VCORE only through the filter, whose
-    corner is below 1 Hz, so the model's PSRR and noise at VREF do not depend on that band.
+    corner is below 1 Hz, and the model's worst PSRR at VREF is its DC line gain, so that band does
+    not reach any figure of the bench.
     """
     freq = real_array("frequency", freq)
     gain = np.asarray(gain, dtype=complex)
