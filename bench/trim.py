@@ -73,7 +73,7 @@ def search(folder, fills, vdd):
         # TC at the chosen code, in normal mode at the corner's supply
         "alter vbyp dc = 0", "alter vitap dc = 0",
         f"alter vdd dc = {vdd:g}", f"alter vldo dc = {vdd:g}",
-        "dc temp -20 105 5", "wrdata trim_tc.dat v(vref)"]
+        "dc temp 105 -20 -5", "wrdata trim_tc.dat v(vref)"]
     log = simulate(folder, "trim", control, fills)
     untrimmed, trimmed = post.printed(log, "read0_v"), post.printed(log, "read_v")
     run = post.data(folder, "trim_tc.dat", ["vref"])
@@ -90,9 +90,12 @@ def search(folder, fills, vdd):
 
 
 def steps(folder, fills):
-    """VREF in normal mode at each of the 64 codes, one sweep of n = code + 32."""
-    control = ["alter vbyp dc = 0", "alter vitap dc = 0", "alter vvalid dc = 1",
-               "dc vcode 0 63 1", "wrdata steps.dat v(vref)"]
+    """VREF at each of the 64 codes, one sweep of n = code + 32.
+
+    The sweep stays in mode 11, where VREF is VCORE through the bypass: at DC the filter passes
+    VCORE too, and the sweep converges in half the time.
+    """
+    control = ["alter vvalid dc = 1", "dc vcode 0 63 1", "wrdata steps.dat v(vref)"]
     simulate(folder, "steps", control, fills)
     run = post.data(folder, "steps.dat", ["vref"])
     if not np.array_equal(np.round(run["scale"]), np.arange(64)):
