@@ -3,6 +3,7 @@
 .include @NETLIST@
 .include @OPEN@
 .include @LDO@
+.option klu
 
 * Supplies
 vdd vdd 0 {vdd}

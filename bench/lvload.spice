@@ -4,6 +4,7 @@
 .include code0.spice
 
 .param vdd=1.8
+.option klu
 .param vddd=1.2
 
 * The thin-oxide gate draws far more than the filter can pass, so ngspice's default gmin (about

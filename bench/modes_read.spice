@@ -4,6 +4,7 @@
 .include code0.spice
 
 .param vdd=1.8
+.option klu
 
 * Supplies, steady from the operating point, so that the wake block's pulse is long over and every
 * mode change meets the filter alone

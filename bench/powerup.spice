@@ -4,6 +4,7 @@
 .include code0.spice
 
 .param vdd=1.8
+.option klu
 
 * Supplies, 10 us ramp
 vdd vdd 0 dc 0 pwl(0 0 10u {vdd})

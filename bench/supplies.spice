@@ -3,6 +3,7 @@
 .include ldo_pair.spice
 
 .param vdd=1.8
+.option klu
 .param vddd=1.2
 
 * Supplies: VDDD up first, VDD 50 us later, VDDD decays over 1 ms from 2.1 ms

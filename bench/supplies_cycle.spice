@@ -3,6 +3,7 @@
 .include ldo_pair.spice
 
 .param vdd=1.8
+.option klu
 .param vddd=1.2
 
 * Supplies: VDD from 0, VDDD up at 1.05 ms, off at 3.15 ms and on again at 4.2 ms, 10 us edges

@@ -4,6 +4,7 @@
 .include code0.spice
 
 .param vdd=1.8
+.option klu
 
 * Supplies
 vdd vdd 0 {vdd}

@@ -4,6 +4,7 @@
 .include code0.spice
 
 .param vdd=1.8
+.option klu
 
 * Supplies steady, so that the wake block has finished its pulse and VREF charges through the
 * filter alone; the transient starts from the operating point with VREF held at zero
