@@ -109,3 +109,41 @@ def test_lvload_fails_without_gate_current(tmp_path):
     (tmp_path / "run.log").write_text(LVLOAD_LOG.replace("lv_gate_pa = 0.0013", "lv_gate_pa = 0"))
     with pytest.raises(SystemExit):
         post.lvload(tmp_path)
+
+
+# supplies
+
+@pytest.mark.parametrize("code, valid, lines", [
+    (0, False, [0, 0, 0, 0, 0, 0, 0]),
+    (-21, True, [1, 0, 1, 0, 1, 1, 1]),
+    (21, True, [0, 1, 0, 1, 0, 1, 1]),
+    (-32, True, [1, 0, 0, 0, 0, 0, 1]),
+    (31, False, [0, 1, 1, 1, 1, 1, 0]),
+])
+def test_code_lines_are_twos_complement(code, valid, lines):
+    assert post.code_lines(code, valid) == lines
+
+
+def supplies_run(folder, lines_high_until):
+    """A supplies run: VDDD off from 1 ms, one line still high until the given time."""
+    time = np.linspace(0, 4.1e-3, 4101)
+    vddd = np.where(time < 1e-3, 1.2, 0.0)
+    line = np.where(time < lines_high_until, 1.8, 0.0)
+    columns = [np.full_like(time, 0.7), np.full_like(time, 0.7), np.zeros_like(time),
+               np.full_like(time, 1.8), vddd, line] + [np.zeros_like(time)] * 6
+    table = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(folder / "supplies.dat", table)
+
+
+def test_supplies_times_a_line_left_high_after_vddd(tmp_path, capsys):
+    supplies_run(tmp_path, 1.0105e-3)
+    post.supplied(tmp_path, "supplies", [("VDDD off", 2e-3, 0, False)])
+    out = capsys.readouterr().out
+    assert "code_errors = 0" in out
+    assert float(out.split("off_high_us = ")[1].split()[0]) == pytest.approx(10.5, abs=1.5)
+
+
+def test_supplies_counts_a_wrong_code(tmp_path, capsys):
+    supplies_run(tmp_path, 3e-3)
+    post.supplied(tmp_path, "supplies", [("VDDD off", 2e-3, 0, False)])
+    assert "code_errors = 1" in capsys.readouterr().out

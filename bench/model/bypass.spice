@@ -1,5 +1,6 @@
 * rebref model fit: VREF forced by the tester in mode 10 (bypass)
 .include @HEADER@
+.option klu
 .include @NETLIST@
 .include @TOP@
 .include @LDO@

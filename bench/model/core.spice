@@ -1,5 +1,6 @@
 * rebref model fit: the core (bias, ctat and ptat) against temperature
 .include @HEADER@
+.option klu
 .include @NETLIST@
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * rebref model fit: the wake block's bypass pulse after a fast and a slow supply ramp
 .include @HEADER@
+.option klu
 .include @NETLIST@
 
 * Fast ramp as at power-up, for the pulse width

@@ -1,5 +1,6 @@
 * rebref model fit: bias current at the TEST pad in mode 01, against temperature
 .include @HEADER@
+.option klu
 .include @NETLIST@
 .include @TOP@
 .include @LDO@

@@ -1,5 +1,6 @@
 * rebref model fit: the ladder's tap VDIV against V_BE at every trim code
 .include @HEADER@
+.option klu
 .include @NETLIST@
 
 vdd vdd 0 {vdd}

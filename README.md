@@ -9,8 +9,9 @@ stacked subthreshold differential cells add a PTAT term of about 82 mV each:
 
 A cut-off PMOS and 40 pF of cap_cmim low-pass the result. A wake block closes a bypass across that
 slow filter for a few hundred microseconds after every power-up and supply dip, so VREF follows
-VCORE without help from the system. A production test mode bypasses the filter on demand and
-copies the bias current onto a TEST pad. The technique is the sub-bandgap chapter
+VCORE without help from the system. A one-time trim of k/N, loaded at boot from a register in
+the SoC's 1.2 V logic domain, sets VREF to 0.7000 V within 0.1 %. A production test mode bypasses
+the filter on demand and copies the bias current onto a TEST pad. The technique is the sub-bandgap chapter
 (sections 4.1 and 4.2) of A. Pathy, "Low Supply Voltage, Low Quiescent Current, High PSRR
 Reference Current and Reference Voltage Generation Circuits for Low Power Applications", MS
 thesis, IIIT Hyderabad, 2024.
@@ -19,15 +20,17 @@ thesis, IIIT Hyderabad, 2024.
  VDD ─┬─────────────┬──────────────────┬──────────────────────────┬────────────┐
       │             │                  │                          │            │
    [bias]──PB────[ctat]──VDIV────►[ptat]──VCORE──┬──[filter]──────┴── VREF ──► LDO input pair
-   beta-mult.    npn13G2 and      3 stacked      │  cut-off PMOS   │
-   rppd, start-up rhigh ladder    diff. cells    │  and cap_cmim   │
-      │  NB                                      └──[testmode]─────┘
-      │   │                                         bypass (TM_BYP or BYPW), read switch (mode 11)
-      │   └──►[wake]──BYPW──────────────────────►   current tap (TM_ITAP) ──► TEST
-      │       supply monitor, dip memory, one-shot
+   beta-mult.    npn13G2, rhigh   3 stacked      │  cut-off PMOS   │
+   rppd, start-up ladder, 64 fine diff. cells    │  and cap_cmim   │
+      │  NB      taps and tree ▲                 └──[testmode]─────┘
+      │   │                    │ T<5:0>             bypass (TM_BYP or BYPW), read switch (mode 11)
+      │   └──►[wake]──BYPW─────┼─────────────►     current tap (TM_ITAP) ──► TEST
+      │       supply monitor,  │ T<5:0>, TV
+      │       dip memory, one-shot ◄──┤
+      │                   [trimshift] 7 level shifters, gated by VDDD presence
+ VDDD ──────────────────────── C<5:0>, CV from the trim register
  VSS ─┴────────────────────────────────────────────────────────────────────────┘
 ```
-
 ## Pins and modes
 
 | Pin | Direction | Function |
@@ -37,6 +40,12 @@ thesis, IIIT Hyderabad, 2024.
 | TM_BYP | input | test mode, weak pull-down |
 | TM_ITAP | input | test mode, weak pull-down |
 | TEST | output | bias current, or VCORE for the tester's meter, depending on the mode |
+| VDDD | supply | 1.08 to 1.32 V, the SoC's logic supply, for the trim register; may be off while VDD is on, and may come up before or after it |
+| C<5:0>, CV | inputs, VDDD levels | the trim register's outputs: the code in two's complement and its valid flag |
+
+Until the trim register is part of the IP, its outputs C<5:0> and CV are the pins, and every bench
+drives them at VDDD levels through 10 kohm, as the register would. Code 0 (all low) is the
+untrimmed ratio.
 
 | TM_BYP | TM_ITAP | Mode | TEST |
 |---|---|---|---|
@@ -70,7 +79,7 @@ comparisons and inverters, with no amplifier.
 | Supply monitor | A 1/16 copy of the bias current flows through one long PMOS diode and one NMOS diode once VDD exceeds V_DIP. Its mirror outweighs a 1/40 copy at SENSE and pulls it low. SENSE high arms the block, through an inverter without hysteresis, since a supply that hovers at V_DIP only restarts T_W. The long PMOS diode runs near strong inversion, where its overdrive rises with temperature and partly cancels the falling thresholds. A capacitor from VDD lifts SENSE at power-up. |
 | Dip memory | MEMORY is charged to VDD by a copy of the bias current. A dip deep enough to stop the bias loop also takes PB to VSS, so the copy conducts backwards and MEMORY follows VDD down. After the dip a PMOS with its gate on MEMORY arms the block for the microseconds that MEMORY takes to recharge. This covers dips in which the logic has too little supply to arm itself, and power-up. |
 | Timer | A 1/16 copy of the bias current charges 8 pF of cap_cmim, and ARM empties it. BYPW is high while the block is not armed and the timer is below an inverter's threshold. |
-| Restart | Each of T<5:0> and TV has a change detector that empties the timer for about 0.3 us after an edge, so a change of the trim code starts T_W again. The lines are tied to VSS until the trim is built. |
+| Restart | Each of T<5:0> and TV has a change detector that empties the timer for about 0.3 us after an edge, so a change of the code at the ladder starts T_W again, and T_W counts from the last change. |
 
 BYPW stays low while the block is armed. In a dip the bypass is therefore open, and C_F holds VREF
 instead of following VCORE down (design review S12). The bypass closes once the supply is back and
@@ -105,13 +114,56 @@ subcircuit of our own. The mismatch figures therefore come from one shared draw 
 kit scales that draw's sigma by 1/sqrt(m W L), so a group gets the spread of its whole area, which
 is what repeated instances give for the group as a whole.
 
+## Trim
+
+Untrimmed, VREF at 27 C lies anywhere from 0.688 to 0.718 V over the process corners and four
+sigma of mismatch, and the LDO of a PLL wants its reference within 0.1 %. A one-time trim of k/N
+takes it there. Around the tap, units 11 and 12
+of the ladder are replaced by a fine string of 64 rhigh segments, each 1/32 of a unit, and a
+binary tree of NMOS switches, one level for each bit of the code, picks the segment node that
+drives VDIV. The code is two's complement: code 0 is the tap k = 24 of the untrimmed design, so
+a part whose trim was never loaded, whose logic supply is off, or whose register was just reset
+sits at the nominal ratio. One code moves VREF by 0.084 % (0.59 mV), and codes -32 to +31 reach
+-2.69 to +2.60 %.
+
+The segments are 2.8 by 28.85 um, about the area of a long unit, so they match as well as the
+units do (doc/failures.md, "Trim step ran high under mismatch"). The tree carries no DC current,
+since it drives cell 1's gates, so its switches are minimum size. The same material on both sides
+of the tap keeps k/N free of temperature coefficient.
+
+The code comes from a small register in the SoC's 1.2 V logic domain (VDDD). Block trimshift
+(`netlist/trimshift.spice`) carries its seven lines C<5:0> and CV to VDD with cross-coupled level
+shifters. One presence detector on VDDD gates all seven together, so when VDDD is off or falls
+away, at any VDD and in either power-up order, every line at the ladder goes low at once (code 0,
+TV low), and each latch is cleared so that it comes back low (design review S11). Neither state
+draws static current: the detector's stack of two PMOS leaks 40 pA at typical and 4 nA at fast
+and 1.98 V. TV is CV at VDD. The wake block's change detectors see T<5:0> and TV, so every change
+of the code at the ladder (a load, a reset, VDDD going away) restarts the wake pulse, and VREF
+follows the new code through the bypass within microseconds.
+
+| Presence detector | Fast | Typical | Slow |
+|---|---|---|---|
+| VDDD rising, lines released | 0.53 to 0.57 V | 0.66 to 0.69 V | 0.75 to 0.78 V |
+| VDDD falling slowly, lines forced low | 0.39 to 0.47 V | 0.37 to 0.50 V | 0.14 to 0.45 V |
+| Lines low after VDDD falls below 0.1 V in 10 us | at once | 0.4 us | 11.6 us |
+
+The ranges are over VDD from 1.62 to 1.98 V, from DC sweeps of the block alone on the schematic;
+the last line is from the supplies_cycle bench of the CI run.
+
+In production the part is read in mode 11 at code 0, the code is picked from the nominal step,
+loaded, and the part read again (datasheet, "Trim"). The command bench `trim` (`bench/trim.py`)
+does exactly that on every part that `signoff` gives it, through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`: one ngspice run reads TEST at 27 C and 1.8 V, computes the code, loads it,
+reads again, and then sweeps VREF from 105 to -20 C in normal mode at the corner's supply for the
+TC at that code. `trim_steps` sweeps all 64 codes at typical.
+
 ## Layout
 
 The core, ctat and ptat, is drawn by `layout/core.py`, a KLayout Python script that places the
 kit's PCells (pmosHV, nmosHV, rhigh, cmim, ntap1, ptap1) and the kit's fixed npn13G2 cell and
 draws every wire as a plain rectangle. `make layout` writes `build/layout/ctat.gds` and
 `build/layout/ptat.gds`, and `make plots` renders them to the pictures below. The other blocks
-(bias, filter, testmode, wake) are not drawn yet and stay schematic.
+(bias, filter, testmode, wake, trimshift) are not drawn yet and stay schematic.
 
 Every MOS group is one row of equal units with a dummy at each end. The row's tie strip runs along
 its source side and is also the source bus, so each source reaches its tie in a few micrometres
@@ -126,15 +178,19 @@ tracks over the row. Dummies short gate, drain and source to the source net.
 | Mirror, cell 3 | 7 : 7 of 17u/3u | one row with an inner dummy in the middle, both centroids on it |
 | Tails | 1, 1 and 7 units of 8u/8u | one row a cell |
 | CTAT feed | 2 units of 8u/8u | one row |
-| Ladder | 35 units of rhigh 0.5u/143u | one row of straight units, the tap at a jumper |
+| Ladder | 33 units of rhigh 0.5u/143u | one row of straight units on Metal1 jumpers |
+| Fine string | 64 segments of rhigh 2.8u/28.85u | two snaking rows of 32 under the ladder, in order, a dummy at each end of each row |
+| Trim tree | 126 NMOS of 0.3u/0.45u, 6 inverters | one row a bit under the fine string, bit 0 nearest, code line and complement on Metal3 over each row |
 
 The three PTAT cells stand in one column, centred, each with its tail row at the bottom, the pair
 rows in an n-well of their own on TAIL above it, and the mirror row turned over on top, so that
 its tracks face the pair's. The cell outputs and VDIV climb a Metal3 column on the left, beside
 the two 30 um compensation caps and the VSS column. PB and VDD come in on the right, so the quiet
-nets never run next to the supply. In ctat the ladder snakes through its row on Metal1 jumpers,
-VDIV leaves straight up from the jumper between units 11 and 12, and the npn13G2 and the feed row
-sit beside the ladder's foot with VDD on the far side.
+nets never run next to the supply. In ctat the ladder snakes through its row on Metal1 jumpers and
+leaves the jumper between units 10 and 13 out, where the fine string joins on Metal3. The string's
+upper row sits half a pitch to the left, so that its taps drop on Metal2 between the lower row's
+and all 64 nodes reach one shared tree. The sign bit's selector joins the two halves and drives
+VDIV. The npn13G2 and the feed row sit beside the ladder's foot with VDD on the far side.
 
 The CTAT feed is meant to be matched to the bias unit. The bias block is not drawn yet, so the feed
 units have only their own dummies, and that centroid is left for when the bias block is drawn.
@@ -155,7 +211,8 @@ by Magic and netgen, and one row on the block alone with the block extracted:
 
 These figures come from one `signoff run` of each block configuration, on the extracted block.
 DRC found no violation and LVS matched in both. ptat covers 30,936 um2 (167 by 185 um) and ctat
-18,248 um2, as `signoff` gives the cells' areas.
+37,635 um2 (141 by 267 um), as `signoff` gives the cells' areas. The fine string and its tree
+doubled ctat.
 
 Magic's extraction gives wiring capacitance only, and the junction between each pair's n-well
 (on TAIL) and the substrate is in no device model. The kit has no device or extraction rule for
@@ -191,10 +248,10 @@ netlist alone for the figures without the junctions.
 | slow | 75.0, 84.3, 83.1, 114.9 deg | 74.9, 84.6, 89.5, 114.9 deg | 56.0, 56.0 dB | 74.2, 73.6 dB |
 | fast | 74.3, 83.1, 82.6, 110.9 deg | 74.4, 83.6, 89.2, 110.9 deg | 56.8, 56.8 dB | 73.1, 72.4 dB |
 
-The planted layout fault `tests/faults/ladder_tap_off.patch` draws the ladder tap on the next
-jumper along the top edge, between units 13 and 14. LVS still matches, because the ladder's units
-merge in series and resistor bodies are not compared, and the ladder-ratio row catches it at
-0.6286.
+The planted layout fault `tests/faults/ladder_tap_off.patch` joins the fine string into the ladder
+two units lower, so that code 0 taps 22 units above VSS. LVS would see it, since netgen adds up
+the lengths of resistors in series and the sums above and below the string change, but a fault
+simulates its row alone, and the ladder-ratio row catches it at 0.6286.
 
 The specification also asks for a script of our own that measures LU.b and the wide-metal spacing
 rules. The project writes no check that the sign-off command makes, and the kit deck that
@@ -287,11 +344,27 @@ VDD is still rising, and VREF misses the rest of VCORE's movement until the filt
 fast, where V_DIP is lowest (1.04 V) and VCORE is still about 1 % low there, a 1 ms ramp leaves
 VREF 0.15 % below VCORE and a 10 ms ramp 1.2 %. At slow both ramps stay within 0.05 %
 (`doc/ramps.md`). A system whose supply ramp takes 1 ms or longer should hold TM_BYP high until
-the ramp has ended. The change detectors on T<5:0> and TV are in the wake block but tied off, and no
-bench exercises them until the trim is built. No transient ends the wake pulse while a test mode
+the ramp has ended. No transient ends the wake pulse while a test mode
 is set: the readout bench enters mode 11 during the pulse, but the mode-exit benches start after
 it, so the production test's step 3 (mode 01 about 150 us after power-up, inside T_W) is not
 simulated with the pulse ending under it.
+
+A k/N trim also tilts VREF's temperature curve, because it scales the CTAT term: trimming VREF by
+1 % moves the box TC by about 24 ppm/C. At the slow corner's process VREF at 27 C is already about
+1 % high before mismatch, and the trim takes the high samples further. On 40 mismatch samples
+there, one part (sample 5, 2.44 % high, code -29) reaches TRIMTCSLOWMAX ppm/C after its trim, over the
+100 ppm/C of the specification, and the row `trim_tc_mismatch_slow` stands pending. A k/N trim
+alone can't correct an error that is partly PTAT; a second trim of the PTAT term would.
+
+The VDDD presence detector answers in 0.4 us at typical but in about 12 us at slow and 1.62 V,
+where its two stacked PMOS thresholds take most of the supply. Until then the old code stays at
+the ladder, and then every line falls at once and the wake pulse restarts. The supplies rows allow
+it 20 us (doc/failures.md).
+
+The trim tree's switches take their gates from VDD through the complement inverters, so VDD
+reaches the fine string through their gate capacitance. VCORE's supply gain rose by about 5 dB
+near 4 MHz with the tree. VREF sees VCORE only through the sub-hertz filter, and its worst PSRR is
+still at DC.
 
 ## Model
 

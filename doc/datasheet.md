@@ -10,7 +10,9 @@ few hundred microseconds, so VREF follows VCORE without help from the system. A 
 the filter on demand and copies the bias current to a TEST pad, so that a tester can check the part
 in microseconds.
 
-The supply is 1.62 to 1.98 V and the junction temperature -20 to 105 C. Nothing is trimmed.
+The supply is 1.62 to 1.98 V and the junction temperature -20 to 105 C. VREF is trimmed once, in
+production, through the k/N ratio of the ladder, to 0.7000 V within 0.1 %. The trim code comes from
+a register in the SoC's 1.2 V logic domain (VDDD).
 
 ## Pins
 
@@ -22,6 +24,9 @@ The supply is 1.62 to 1.98 V and the junction temperature -20 to 105 C. Nothing 
 | TM_BYP | input, weak pull-down | bypasses the filter when high |
 | TM_ITAP | input, weak pull-down | puts the bias current (mode 01) or VCORE (mode 11) on TEST when high |
 | TEST | output | test pad, off in normal mode |
+| VDDD | supply | 1.08 to 1.32 V, the SoC's logic supply, for the trim register only |
+| C<5:0> | inputs, VDDD levels | trim code from the trim register, two's complement |
+| CV | input, VDDD levels | the register's valid flag, high once a code is loaded |
 
 The test pins swing from VSS to VDD. Each has a pull-down sized to draw about 1 uA while the pin
 is held high, so a floating pin leaves the part in normal mode.
