@@ -160,18 +160,20 @@ def fit_power(name, temp_c, current, tolerance=0.02):
 
 # Supply rejection
 
-def lead_lag(freq, line, zero_1, pole_1, zero_2, pole_2):
+def lead_lag(freq, line, zero_1, pole_1, zero_2, pole_2, zero_3, pole_3):
     s = 1j * np.asarray(freq, dtype=float)
-    return line * (1 + s / zero_1) / (1 + s / pole_1) * (1 + s / zero_2) / (1 + s / pole_2)
+    return (line * (1 + s / zero_1) / (1 + s / pole_1) * (1 + s / zero_2) / (1 + s / pole_2)
+            * (1 + s / zero_3) / (1 + s / pole_3))
 
 
-def fit_supply(freq, gain, tolerance_db=4.0):
-    """VCORE / VDD as a DC gain with two lead-lag sections (frequencies in Hz).
+def fit_supply(freq, gain, tolerance_db=3.0):
+    """VCORE / VDD as a DC gain with three lead-lag sections (frequencies in Hz).
 
-    With the trim tree in ctat, VCORE's supply gain has more structure between 100 kHz and 10 MHz
-    than two real sections follow, and they miss it by up to 3.3 dB (slow corner). VREF sees VCORE
-    only through the filter, whose corner is below 1 Hz, and the model's worst PSRR at VREF is its
-    DC line gain, so that band does not reach any figure of the bench.
+    The first section carries the rise of the gain from 1 kHz to 100 kHz. The other two make the
+    peak near 4 MHz that the trim tree in ctat brings, with a zero near 2 MHz and two poles near
+    5 MHz. At all three corners the third section's zero lands far above the sweep, at the bound of
+    100 times the top frequency. The shape leaves about 2 dB at the smaller bump near 100 kHz and
+    the dip near 500 kHz.
     """
     freq = real_array("frequency", freq)
     gain = np.asarray(gain, dtype=complex)
@@ -190,19 +192,23 @@ def fit_supply(freq, gain, tolerance_db=4.0):
         ratio = np.log(model / gain)
         return np.concatenate([ratio.real, ratio.imag])
 
+    # Starts for the lower sections, and the third in the trim tree's band
     top = freq[-1]
+    bounds = (np.log(freq[1]), np.log(100 * top))
     best = None
-    for start in ([1e3, 1e5, 1e6, 1e7], [1e4, 1e5, top / 10, top], [1e2, 1e4, 1e5, 1e6]):
-        result = least_squares(residual, np.log(start), method="lm")
-        if best is None or result.cost < best.cost:
-            best = result
-    zero_1, pole_1, zero_2, pole_2 = np.exp(best.x)
-    model = lead_lag(freq, line, zero_1, pole_1, zero_2, pole_2)
+    for lower in ([1e3, 1e5, 1e6, 1e7], [1e4, 1e5, top / 10, top], [1e2, 1e4, 1e5, 1e6]):
+        for centre in (top / 100, top / 10, top / 2):
+            start = np.clip(np.log(lower + [centre, 2 * centre]), *bounds)
+            result = least_squares(residual, start, bounds=bounds)
+            if best is None or result.cost < best.cost:
+                best = result
+    zero_1, pole_1, zero_2, pole_2, zero_3, pole_3 = np.exp(best.x)
+    model = lead_lag(freq, line, zero_1, pole_1, zero_2, pole_2, zero_3, pole_3)
     error_db = np.max(np.abs(20 * np.log10(np.abs(model / gain))))
     if error_db > tolerance_db:
         raise ValueError(f"supply gain: the fit is off by {error_db:.2g} dB")
     return {"line": line, "zero_1": zero_1, "pole_1": pole_1, "zero_2": zero_2,
-            "pole_2": pole_2}, error_db
+            "pole_2": pole_2, "zero_3": zero_3, "pole_3": pole_3}, error_db
 
 
 def fit_coupling(freq, gain_vref, c_filter, band=(1e4, 1e6)):
@@ -221,36 +227,49 @@ def fit_coupling(freq, gain_vref, c_filter, band=(1e4, 1e6)):
 
 # Noise
 
-def noise_density(freq, white, flicker, slope, pole):
+def noise_density(freq, white, flicker, slope, pole, white_2, pole_2):
     freq = np.asarray(freq, dtype=float)
-    return (white + flicker / freq ** slope) / (1 + (freq / pole) ** 2)
+    return ((white + flicker / freq ** slope) / (1 + (freq / pole) ** 2)
+            + white_2 / (1 + (freq / pole_2) ** 2))
 
 
-def fit_noise(freq, density, tolerance=0.35):
-    """Spectral density (V^2/Hz) of VCORE: white and flicker parts under one pole.
+def fit_noise(freq, density, tolerance=0.3):
+    """Spectral density (V^2/Hz) of VCORE: white and flicker parts under one pole, plus a white
+    part under a second, higher pole.
 
-    The fine string of the trim tree adds a second roll-off above 100 kHz, which the one-pole law
-    misses by up to 31 % near 100 kHz and 1 MHz (slow corner). Those frequencies lie far above the
-    filter's corner, so VREF's noise does not see the difference.
+    With the trim tree in ctat, VCORE's density falls in two steps, near 50 kHz and near 400 kHz,
+    which one pole cannot follow.
     """
     freq, density = _sweep("noise density", freq, density)
     if np.any(density <= 0):
         raise ValueError("noise density must be positive")
     power = density ** 2
 
+    # pole_2 is searched as a multiple of pole, so that the two parts cannot swap
+    def law(x):
+        white, flicker, slope, pole, white_2, above = np.exp(x)
+        return white, flicker, slope, pole, white_2, pole * above
+
     def residual(x):
-        white, flicker, slope, pole = np.exp(x)
-        return np.log(noise_density(freq, white, flicker, slope, pole) / power)
+        return np.log(noise_density(freq, *law(x)) / power)
 
     white = float(np.min(power))
-    start = [white, power[0] * freq[0], 1.0, freq[-1] / 10]
-    result = least_squares(residual, np.log(start), method="lm")
-    white, flicker, slope, pole = np.exp(result.x)
-    error = np.max(np.abs(np.sqrt(noise_density(freq, white, flicker, slope, pole) / power) - 1))
-    if error > tolerance or not 0 < slope < 3:
+    flicker = power[0] * freq[0]
+    lower = np.log([white * 1e-3, flicker * 1e-3, 0.05, freq[0], white * 1e-3, 1.0])
+    upper = np.log([power.max(), flicker * 1e3, 2.95, 100 * freq[-1], power.max(), 1e4])
+    best = None
+    for pole, above in ((freq[-1] / 30, 10), (freq[-1] / 10, 3), (freq[-1] / 3, 1.5)):
+        start = np.log([white, flicker, 1.0, pole, white, above])
+        result = least_squares(residual, start, bounds=(lower, upper))
+        if best is None or result.cost < best.cost:
+            best = result
+    white, flicker, slope, pole, white_2, pole_2 = law(best.x)
+    error = np.max(np.abs(np.sqrt(noise_density(freq, white, flicker, slope, pole, white_2, pole_2)
+                                  / power) - 1))
+    if error > tolerance:
         raise ValueError(f"noise: the fit is off by {error * 100:.2g} % (slope {slope:.3g})")
     return {"noise_white": white, "noise_flicker": flicker, "noise_slope": slope,
-            "noise_pole": pole}, error
+            "noise_pole": pole, "noise_white_2": white_2, "noise_pole_2": pole_2}, error
 
 
 # Filter element

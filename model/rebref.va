@@ -23,7 +23,7 @@
 module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv);
     inout vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv;
     electrical vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv;
-    electrical core, supply_1, supply_2, hiss, wake_timer, code, valid;
+    electrical core, supply_1, supply_2, supply_3, hiss_1, hiss_2, wake_timer, code, valid;
 
     // Fit conditions
     parameter real vdd_fit = 1.8 from (0:inf);
@@ -47,6 +47,8 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
     parameter real pole_1 = 1e5 from (0:inf);
     parameter real zero_2 = 1e6 from (0:inf);
     parameter real pole_2 = 1e7 from (0:inf);
+    parameter real zero_3 = 1e9 from (0:inf);
+    parameter real pole_3 = 5e6 from (0:inf);
     parameter real c_couple = 1e-15 from [0:inf);
 
     // Noise of VCORE
@@ -54,6 +56,8 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
     parameter real noise_flicker = 1e-10 from [0:inf);
     parameter real noise_slope = 1 from (0:3);
     parameter real noise_pole = 1e5 from (0:inf);
+    parameter real noise_white_2 = 2e-14 from [0:inf);
+    parameter real noise_pole_2 = 1e6 from (0:inf);
 
     // Filter: cut-off PMOS and C_F
     parameter real i_off = 1e-14 from (0:inf);
@@ -102,20 +106,25 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
         vcore = (ladder + ladder_step * V(code, vss)) * vbe
             + ptat_gain * vt + ptat_offset + ptat_curve * vt * ln(ratio);
 
-        // Supply ripple through two lead-lag sections
+        // Supply ripple through three lead-lag sections
         ripple = V(vdd, vss) - vdd_fit;
         I(supply_1, vss) <+ V(supply_1, vss) - ripple;
         I(supply_1, vss) <+ ddt(V(supply_1, vss) / (`M_TWO_PI * pole_1) - ripple / (`M_TWO_PI * zero_1));
         I(supply_2, vss) <+ V(supply_2, vss) - V(supply_1, vss);
         I(supply_2, vss) <+ ddt(V(supply_2, vss) / (`M_TWO_PI * pole_2) - V(supply_1, vss) / (`M_TWO_PI * zero_2));
+        I(supply_3, vss) <+ V(supply_3, vss) - V(supply_2, vss);
+        I(supply_3, vss) <+ ddt(V(supply_3, vss) / (`M_TWO_PI * pole_3) - V(supply_2, vss) / (`M_TWO_PI * zero_3));
 
-        // Core noise, white and flicker, rolled off by one pole
-        I(hiss, vss) <+ V(hiss, vss);
-        I(hiss, vss) <+ ddt(V(hiss, vss)) / (`M_TWO_PI * noise_pole);
-        I(hiss, vss) <+ white_noise(noise_white, "core_white");
-        I(hiss, vss) <+ flicker_noise(noise_flicker, noise_slope, "core_flicker");
+        // Core noise: white and flicker under one pole, and a second white part under a higher pole
+        I(hiss_1, vss) <+ V(hiss_1, vss);
+        I(hiss_1, vss) <+ ddt(V(hiss_1, vss)) / (`M_TWO_PI * noise_pole);
+        I(hiss_1, vss) <+ white_noise(noise_white, "core_white");
+        I(hiss_1, vss) <+ flicker_noise(noise_flicker, noise_slope, "core_flicker");
+        I(hiss_2, vss) <+ V(hiss_2, vss);
+        I(hiss_2, vss) <+ ddt(V(hiss_2, vss)) / (`M_TWO_PI * noise_pole_2);
+        I(hiss_2, vss) <+ white_noise(noise_white_2, "core_white_2");
 
-        V(core, vss) <+ vcore + line * V(supply_2, vss) + V(hiss, vss);
+        V(core, vss) <+ vcore + line * V(supply_3, vss) + V(hiss_1, vss) + V(hiss_2, vss);
 
         // Filter element: forward off current against its reverse copy
         // The noise is the pair's shot noise scaled by V_T/v_off, so 4kTg at V = 0 for any slope.

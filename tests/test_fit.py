@@ -170,20 +170,40 @@ def test_negative_current_fails():
 
 # Supply gain and noise
 
+SUPPLY_FREQ = np.logspace(-6, 7, 131)
+# A bump near 100 kHz, a dip near 500 kHz and a peak near 3 MHz, as the trim tree makes
+SUPPLY_LAW = {"line": 1.5e-3, "zero_1": 1e3, "pole_1": 3e4, "zero_2": 6e5, "pole_2": 1.5e5,
+              "zero_3": 2e6, "pole_3": 5e6}
+
+
+def resonance(freq, centre, quality):
+    s = 1j * np.asarray(freq) / centre
+    return 1 / (1 + s / quality + s ** 2)
+
+
 def test_supply_poles_recovered():
-    freq = np.logspace(-6, 7, 131)
-    gain = fit.lead_lag(freq, 1.5e-3, 7e3, 2e5, 1.5e6, 4e6)
-    law, error_db = fit.fit_supply(freq, gain)
+    gain = fit.lead_lag(SUPPLY_FREQ, **SUPPLY_LAW)
+    law, error_db = fit.fit_supply(SUPPLY_FREQ, gain)
     assert law["line"] == pytest.approx(1.5e-3, rel=1e-9)
-    assert sorted([law["zero_1"], law["zero_2"]]) == pytest.approx([7e3, 1.5e6], rel=1e-3)
-    assert sorted([law["pole_1"], law["pole_2"]]) == pytest.approx([2e5, 4e6], rel=1e-3)
+    zeros = sorted(law[name] for name in ("zero_1", "zero_2", "zero_3"))
+    poles = sorted(law[name] for name in ("pole_1", "pole_2", "pole_3"))
+    assert zeros == pytest.approx([1e3, 6e5, 2e6], rel=1e-3)
+    assert poles == pytest.approx([3e4, 1.5e5, 5e6], rel=1e-3)
     assert error_db < 0.01
+
+
+def test_supply_with_a_resonance_fails():
+    # A pole pair with Q of 2 peaks by 6 dB, which no real section follows
+    gain = fit.lead_lag(SUPPLY_FREQ, 1.5e-3, 1e3, 3e4, 1e9, 1e9, 1e9, 1e9) \
+        * resonance(SUPPLY_FREQ, 1e6, 2)
+    with pytest.raises(ValueError, match="off by"):
+        fit.fit_supply(SUPPLY_FREQ, gain)
 
 
 def test_supply_sweep_must_start_at_one_microhertz():
     freq = np.logspace(-3, 7, 101)
     with pytest.raises(ValueError, match="1 uHz"):
-        fit.fit_supply(freq, fit.lead_lag(freq, 1.5e-3, 7e3, 2e5, 1.5e6, 4e6))
+        fit.fit_supply(freq, fit.lead_lag(freq, **SUPPLY_LAW))
 
 
 def test_coupling_from_the_flat_top():
@@ -193,21 +213,39 @@ def test_coupling_from_the_flat_top():
     assert fit.fit_coupling(freq, np.full(51, ratio + 0j), 40e-12) == pytest.approx(10e-15, rel=1e-9)
 
 
+NOISE_FREQ = np.logspace(-1, 6, 71)
+NOISE_LAW = {"white": 6e-14, "flicker": 4e-11, "slope": 1.07, "pole": 5e4, "white_2": 2e-14,
+             "pole_2": 4e5}
+
+
 def test_noise_density_recovered():
-    freq = np.logspace(-1, 6, 71)
-    density = np.sqrt(fit.noise_density(freq, 8e-14, 4e-11, 1.07, 2e5))
-    law, error = fit.fit_noise(freq, density)
-    assert law == pytest.approx({"noise_white": 8e-14, "noise_flicker": 4e-11, "noise_slope": 1.07,
-                                 "noise_pole": 2e5}, rel=1e-4)
+    density = np.sqrt(fit.noise_density(NOISE_FREQ, **NOISE_LAW))
+    law, error = fit.fit_noise(NOISE_FREQ, density)
+    assert law == pytest.approx({"noise_" + name: value for name, value in NOISE_LAW.items()},
+                                rel=1e-4)
     assert error < 1e-6
 
 
+def test_noise_under_one_pole_recovered():
+    # Without the second part the fit must still come back
+    density = np.sqrt(fit.noise_density(NOISE_FREQ, 8e-14, 4e-11, 1.07, 2e5, 0, 1e6))
+    law, error = fit.fit_noise(NOISE_FREQ, density)
+    assert law["noise_pole"] == pytest.approx(2e5, rel=1e-2)
+    assert error < 0.01
+
+
+def test_noise_with_a_resonance_fails():
+    density = np.sqrt(fit.noise_density(NOISE_FREQ, **NOISE_LAW)) \
+        * np.abs(resonance(NOISE_FREQ, 2e5, 2))
+    with pytest.raises(ValueError, match="off by"):
+        fit.fit_noise(NOISE_FREQ, density)
+
+
 def test_noise_with_a_hole_fails():
-    freq = np.logspace(-1, 6, 71)
-    density = np.sqrt(fit.noise_density(freq, 8e-14, 4e-11, 1.07, 2e5))
+    density = np.sqrt(fit.noise_density(NOISE_FREQ, **NOISE_LAW))
     density[30] = 0
     with pytest.raises(ValueError, match="positive"):
-        fit.fit_noise(freq, density)
+        fit.fit_noise(NOISE_FREQ, density)
 
 
 # Filter element

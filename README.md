@@ -305,14 +305,15 @@ simulations at that corner. The model is built from the same equations as the ci
     V_BE(T) = V_G0 * (1 - T/T_r) + V_BE,r * T/T_r - XTI * V_T * ln(T/T_r)
     dV_PTAT(T) = a * V_T + b + c * V_T * ln(T/T_r)
 
-with T_r = 300.15 K. The supply reaches VCORE through a DC line gain and two lead-lag sections
+with T_r = 300.15 K. The supply reaches VCORE through a DC line gain and three lead-lag sections
 (the PSRR poles and zeros), and reaches VREF directly through a small coupling capacitance. VCORE
-carries white and 1/f noise under one pole. The filter element between VCORE and VREF is
-I = I_off * (1 - exp(-V/V_T)), with the shot noise of its forward and reverse currents, and C_F
-from VREF to VSS. This element, not a resistor, sets the wake-up from zero (design review R6). In
-bypass a switch with the core's slew limit, i_slew * tanh(V / (i_slew * r_bypass)), joins VCORE to
-VREF. In mode 11 TEST follows VCORE through r_read, and in mode 01 TEST sources the bias current
-I_tap * (T/T_r)^x. The supply current follows the same kind of power law.
+carries white and 1/f noise under one pole, and a second white part under a higher pole. The
+filter element between VCORE and VREF is I = I_off * (1 - exp(-V/V_T)), with the shot noise of its
+forward and reverse currents, and C_F from VREF to VSS. This element, not a resistor, sets the
+wake-up from zero (design review R6). In bypass a switch with the core's slew limit,
+i_slew * tanh(V / (i_slew * r_bypass)), joins VCORE to VREF. In mode 11 TEST follows VCORE through
+r_read, and in mode 01 TEST sources the bias current I_tap * (T/T_r)^x. The supply current follows
+the same kind of power law.
 
 The wake block is a one-shot on an internal timer node. While VDD is below v_dip the model is
 armed and the timer is held at 2 V. Once VDD is above v_dip the timer decays with a time constant
@@ -341,8 +342,8 @@ and `model` benches at typical, extracted core).
 | V_G0, V_BE,r, XTI, k/N at code 0, a, b, c, supply current | the core (bias, ctat, ptat) swept from -20 to 105 C |
 | k/N step a code | bias and ctat at the corner's temperature, the code lines swept through all 64 codes in one DC sweep; a straight line through VDIV/V_BE, whose residual is printed |
 | I_off, V_T, its activation energy, C_F | the filter and the test-mode block forced from VCORE and VREF, swept in V at the corner's temperature and at two more 10 K apart within -20 to 105 C, and an AC sweep for C_F |
-| line gain, two zeros, two poles, coupling | the whole circuit, AC from the supply from 1 uHz to 10 MHz (VCORE and VREF) |
-| white and flicker density, noise pole | .noise of VCORE in the whole circuit, 0.1 Hz to 1 MHz |
+| line gain, three zeros, three poles, coupling | the whole circuit, AC from the supply from 1 uHz to 10 MHz (VCORE and VREF) |
+| white and flicker density, noise pole, second white part and its pole | .noise of VCORE in the whole circuit, 0.1 Hz to 1 MHz |
 | I_tap and its exponent | the whole circuit in mode 01 with the pad held at 0.65 V, swept in temperature |
 | i_slew, r_bypass | the whole circuit in mode 10 with VREF forced from 0 to 0.8 V |
 | r_read | the whole circuit in mode 11 with TEST forced within 20 mV of VCORE |
