@@ -27,7 +27,8 @@ $(VENV)/.setup: requirements.txt
 
 # The drawn core: ctat and ptat from the kit's PCells, with KLayout's Python. Both are simulated
 # from our own extraction: Magic's netlist with the pair wells' junctions added to ptat, and with
-# the npn13G2's self-heating off in ctat, as in the schematic.
+# the npn13G2's self-heating off in ctat, as in the schematic, and its rhigh bodies held to ground
+# through 1 Gohm.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 draw:
@@ -38,7 +39,8 @@ layout: draw
 	signoff extract signoff/ptat.toml ptat
 	$(KLAYOUT_PYTHON) layout/wells.py build/layout/ptat.gds build/extracted/ptat.spice build/layout
 	signoff extract signoff/ctat.toml ctat
-	$(HOST_PYTHON) layout/selfheat.py build/extracted/ctat.spice build/layout/ctat_pex.spice
+	$(HOST_PYTHON) layout/selfheat.py build/extracted/ctat.spice build/layout/ctat_selfheat.spice
+	$(HOST_PYTHON) layout/bodies.py build/layout/ctat_selfheat.spice build/layout/ctat_pex.spice
 
 # Pictures of the drawn cells for the documentation (committed)
 plots: draw

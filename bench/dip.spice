@@ -24,6 +24,10 @@ ctest test 0 50p
 xd06 dipped level=0.6
 xd00 dipped level=0
 
+* KLU finds VREF, which only the cut-off filter holds, singular in the first Newton steps at slow;
+* a starting guess on it lets the operating point converge
+.nodeset v(xd06.vref)=0.7 v(xd00.vref)=0.7
+
 .control
 op
 let vref_before_v = v(xd06.vref)

@@ -4,7 +4,6 @@
 .include code0.spice
 
 .param vdd=1.8
-.option klu
 
 * One reference and its LDO load through a 20 us dip of both supplies to a given level
 .subckt dipped level=0

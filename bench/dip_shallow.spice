@@ -25,6 +25,10 @@ xd14 dipped level=1.4
 xd12 dipped level=1.2
 xd10 dipped level=1.0
 
+* KLU finds VREF, which only the cut-off filter holds, singular in the first Newton steps at slow;
+* a starting guess on it lets the operating point converge
+.nodeset v(xd14.vref)=0.7 v(xd12.vref)=0.7 v(xd10.vref)=0.7
+
 .control
 op
 let vref_before_v = v(xd14.vref)

@@ -4,7 +4,6 @@
 .include code0.spice
 
 .param vdd=1.8
-.option klu
 
 * Supplies, steady from the start
 vdd vdd 0 {vdd}

@@ -62,13 +62,15 @@ def simulate(folder, name, control, fills):
 
 def search(folder, fills, vdd):
     """Read at code 0 in mode 11, pick the code from the nominal step, load it and read again."""
+    # Each read sweeps down from 105 C and keeps its last point, 27 C: on the extracted core an
+    # operating point converges about five times faster hot
     control = [
-        "dc temp 27 27 1", "let read0_v = v(test)", "print read0_v",
+        "dc temp 105 27 -39", "let read0_v = v(test)[2]", "print read0_v",
         f"let n = floor(({TARGET_V} - read0_v) / {STEP_V} + 0.5) + 32",
         "if n < 0", "let n = 0", "end", "if n > 63", "let n = 63", "end",
         "let code = n - 32", "print code",
         "alter vcode dc = $&n", "alter vvalid dc = 1",
-        "dc temp 27 27 1", "let read_v = v(test)", "print read_v",
+        "dc temp 105 27 -39", "let read_v = v(test)[2]", "print read_v",
 
         # TC at the chosen code, in normal mode at the corner's supply
         "alter vbyp dc = 0", "alter vitap dc = 0",

@@ -3,7 +3,6 @@
 .include @NETLIST@
 .include @TOP@
 .include @LDO@
-.option klu
 
 * Supplies, the tester's 1.8 V
 vdd vdd 0 1.8

@@ -1,6 +1,5 @@
 * rebref model fit: the filter element between VCORE and VREF, forced from both ends
 .include @HEADER@
-.option klu
 .include @NETLIST@
 
 * ngspice's default gmin of 1e-12 S across each diode of the isolbox under the bypass switch would

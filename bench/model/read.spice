@@ -1,6 +1,5 @@
 * rebref model fit: TEST forced by the tester in mode 11 (read)
 .include @HEADER@
-.option klu
 .include @NETLIST@
 .include @TOP@
 .include @LDO@

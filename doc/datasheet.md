@@ -152,6 +152,71 @@ The meter on TEST in mode 11 must force zero current. TEST reaches VCORE through
 (the model's r_read at fast and slow: cell 3's output resistance, the read switch and the 50 kohm
 that limits the pad's inrush), so a 10 Mohm voltmeter would read about 1 % low.
 
+## Trim
+
+VREF is trimmed once, through the k/N ratio of the CTAT ladder. Six bits in two's complement pick
+one of 64 taps on a fine string around the nominal tap. Code 0 is the untrimmed ratio, so a part
+whose register is reset or never loaded, or whose VDDD is off, sits at its untrimmed VREF. Each
+change of the code at the ladder starts the wake pulse again, so VREF follows a new code through
+the bypass within microseconds and then returns to the filter.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Code step | each of the 63 steps, 27 C, 1.8 V | STEPMIN | | STEPMAX | % of 0.7 V | CI, trim_steps |
+| Nominal step, for the trim search | | | 0.590 | | mV | design value |
+| VREF at code -32, against code 0 | 27 C, 1.8 V | | RANGELOW | | % | CI, trim_steps |
+| VREF at code +31, against code 0 | 27 C, 1.8 V | | RANGEHIGH | | % | CI, trim_steps |
+| Untrimmed VREF, against 0.7000 V | 27 C, 1.8 V, 40 samples at typical and slow | UNTRIMMIN | | UNTRIMMAX | % | CI, trim |
+| VREF after the trim, against 0.7000 V | 27 C, 1.8 V, each process corner | | | TRIMERR | % | CI, trim |
+| The same, mismatch | 40 samples | | | TRIMERRMM | % | CI, trim |
+| Box TC after the trim | -20 to 105 C, each process corner | | | TRIMTC | ppm/C | CI, trim |
+| The same, mismatch at typical | 40 samples | | | TRIMTCMM | ppm/C | CI, trim |
+| The same, mismatch at the slow corner's process | 40 samples | | | TRIMTCSLOW | ppm/C | CI, trim |
+| VREF 1 ms after a code is loaded, against its new value | normal mode, codes -21 and +21 | | | CHANGEERR | % | CI, supplies and supplies_cycle |
+
+The TC after the trim exceeds 100 ppm/C on one of 40 samples at the slow corner's process (sample
+5, untrimmed 2.44 % high, code -29). A k/N trim tilts VREF's temperature curve by about
+24 ppm/C for each percent it moves VREF, because it scales the CTAT term.
+
+### Trim procedure
+
+The trim follows step 2 of the production test, at 1.8 V and 27 C, with the register in the SoC
+loaded over its own interface.
+
+| Step | Mode | Action | Wait | Pass |
+|---|---|---|---|---|
+| 1 | 11, code 0 | read VREF on TEST as in step 2 of the production test | 100 us | 0.688 to 0.718 V |
+| 2 | | code = round((0.7000 V - reading) / 0.590 mV), limited to -32 to +31 | | |
+| 3 | 11 | load the code and set CV | 100 us | |
+| 4 | 11 | read VREF on TEST again | 100 us | 0.6993 to 0.7007 V |
+| 5 | | write the code into the SoC's fuses, which load it at every boot | | |
+
+A code load changes the code at the ladder in well under a microsecond, and in mode 11 the bypass
+is closed already, so TEST settles as after a mode change (29.4 us at worst into 50 pF). Step 4's
+window is 0.1 % of 0.7000 V. A part that fails it has a step far from nominal and should be
+rejected.
+
+## Logic supply
+
+VDDD only feeds the trim register. A presence detector in rebref gates all seven code lines
+together, so with VDDD off or falling, at any VDD, the code at the ladder is 0 and CV is low, and
+nothing draws static current in either state.
+
+| | Fast | Typical | Slow | Source |
+|---|---|---|---|---|
+| VDDD at which the code lines are released, rising | 0.53 to 0.57 V | 0.66 to 0.69 V | 0.75 to 0.78 V | block DC sweeps, VDD 1.62 to 1.98 V |
+| VDDD at which the lines fall together, slowly falling | 0.39 to 0.47 V | 0.37 to 0.50 V | 0.14 to 0.45 V | the same |
+| Lines low after VDDD falls below 0.1 V in 10 us | OFFFAST | OFFTYP | OFFSLOW | CI, supplies_cycle |
+| VREF 1 ms after each VDDD event, against VCORE | SUPFAST | SUPTYP | SUPSLOW | CI, supplies and supplies_cycle |
+
+The rules for the system are few:
+- VDDD may come up before or after VDD, and may go off while VDD stays up.
+- When VDDD returns, the register comes up reset (code 0), and the code must be loaded again from
+  the fuses. Each load restarts the wake pulse, so VREF is at its trimmed value about T_W later.
+- A slow VDDD decay needs nothing from the system: the lines hold the loaded code until VDDD is
+  below the falling threshold, then fall together, and the wake pulse takes VREF back to its
+  untrimmed value.
+
 ## Power-up and supply dips
 
 Nothing is required of the system after a power-up or a supply dip. The wake block closes the

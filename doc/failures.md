@@ -431,3 +431,17 @@ fast fall, did nothing at 10 us edges (4 nA of displacement current) and was tak
 stack would speed it up but leaks in the present state (31 nA at fast and 1.98 V with 2u/0.5u
 devices against 4 nA now). The lines still fall together, and the wake block restarts on that
 change, so VREF follows. The supplies rows allow the detector 20 us.
+
+## Simulation time with the trim
+
+The fine string, its tree and trimshift added about 240 transistors to every deck, and the
+extracted ctat brought about a hundred rhigh body nets that Magic ties to ground through 1e15 ohm.
+A full run took 167 CPU minutes and stalled in places: the dc operating point alone spent 11.5 s
+of 31.5 s in Sparse 1.3's factorisation, against 0.7 s before, and the pins bench at slow took
+over 6 minutes. Most decks now use ngspice's KLU solver (4 s for the same operating point). KLU
+found VREF singular in the first Newton steps of the dip and shallow-dip decks at slow, where
+only the cut-off filter holds it, so those decks set a starting guess on VREF with .nodeset. The
+restart deck at slow and the trim search failed with KLU and stay on Sparse 1.3, as do the noise bench (KLU breaks
+.noise) and the model's filter and read sweeps. Our own extraction of ctat also ties the body nets
+to ground through 1 Gohm instead of 1e15 ohm (`layout/bodies.py`), which brought Sparse 1.3's
+factorisation of the dc operating point from 6.7 s back to 1.0 s.
