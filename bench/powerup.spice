@@ -26,7 +26,7 @@ ctest test 0 50p
 .control
 * Tighter tolerances, as in the supplies decks: with the defaults some mismatch samples stopped on
 * 'timestep too small' at the npn13G2 as the wake pulse began
-option abstol=1e-14 vntol=1e-7 trtol=1 chgtol=1e-16
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd)
 tran 1u 1m uic
 wrdata powerup.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd)

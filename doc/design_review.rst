@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, and again later from a second reading of the plan and
 the specification. Each finding below names the case that fails, how serious it is, what we
 changed, and the testbench or run that now covers it. Rows R1 to R10 come from the first review,
-rows S1 to S8 from the second, and rows S9 to S15 from a third, of the signed-off design and the
+rows S1 to S8 from the second, and rows S9 to S16 from a third, of the signed-off design and the
 plan beyond the specification (wake block, trim, logic supply).
 
 .. list-table::
@@ -188,7 +188,11 @@ plan beyond the specification (wake block, trim, logic supply).
      - The wake block restarts T_W on a change of any of T<5:0> and TV, one change detector a
        line, so the pulse counts from the last change. The VDDD-presence gate that drops all seven
        lines together comes with the level shifters.
-     - The supplies bench with the trim (not built yet; ``trim`` is on the pending list).
+     - The supplies and supplies_cycle benches at every corner: VDDD before and after VDD, a code
+       loaded, VDDD off and on again, and a 1 ms VDDD decay with code -21 loaded. In the CI run of
+       CIREF the lines at the ladder matched the code in force after every event, every line fell
+       together, VREF was within 0.0016 % of VCORE 1 ms after each event, and a line stayed high
+       for at most 11.6 us (slow, 1.62 V) after VDDD fell below 0.1 V.
    * - S12
      - A BYPW that rises when VDD falls below V_DIP closes the bypass during the dip, so VREF
        follows the collapsing VCORE down. A row on VREF 300 us after the dip would miss it.
@@ -228,3 +232,13 @@ plan beyond the specification (wake block, trim, logic supply).
        split in two. CI prints its wall and CPU time.
      - CI on a clean clone of ad0b669: 9.4 minutes of wall time on 8 cores and 56.6 CPU minutes,
        printed by .ci/run.
+   * - S16
+     - TC is judged without mismatch, and a k/N trim of up to 2.5 % moves it by up to 60 ppm/C.
+     - medium
+     - The trim bench runs the production trim on every part and sweeps VREF from 105 to -20 C at
+       the chosen code, on 40 mismatch samples at typical and 40 at the slow corner's process, with
+       a row at 100 ppm/C on each.
+     - CI run of CIREF: at most TCMM ppm/C at typical and TCSLOW ppm/C at the slow corner's
+       process. On the schematic of ctat, whose mismatch draws differ from the extracted
+       netlist's, one slow sample of 40 (untrimmed 2.44 % high, code -29) reached 109 ppm/C, so
+       the margin is thin (doc/failures.md).

@@ -445,3 +445,12 @@ restart deck at slow and the trim search failed with KLU and stay on Sparse 1.3,
 .noise) and the model's filter and read sweeps. Our own extraction of ctat also ties the body nets
 to ground through 1 Gohm instead of 1e15 ohm (`layout/bodies.py`), which brought Sparse 1.3's
 factorisation of the dc operating point from 6.7 s back to 1.0 s.
+
+## TC after the trim at the slow corner's process
+
+On the schematic of ctat, 40 mismatch samples at the slow corner's process gave up to 109 ppm/C
+after the trim: sample 5 read 2.44 % high and took code -29, and the k/N trim of that size tilted
+the CTAT term by about 60 ppm/C. The extracted ctat draws its mismatch over other devices, and on
+it the same 40 seeds stay within 87.3 ppm/C (CI). The row is met, but by draws that happen to sit
+lower; a part 2.4 % high at slow is near the edge. A trim of the PTAT term, or a smaller untrimmed
+spread at slow, would give margin.
