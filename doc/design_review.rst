@@ -190,7 +190,7 @@ plan beyond the specification (wake block, trim, logic supply).
        lines together comes with the level shifters.
      - The supplies and supplies_cycle benches at every corner: VDDD before and after VDD, a code
        loaded, VDDD off and on again, and a 1 ms VDDD decay with code -21 loaded. In the CI run of
-       CIREF the lines at the ladder matched the code in force after every event, every line fell
+       4f0bbd0 the lines at the ladder matched the code in force after every event, every line fell
        together, VREF was within 0.0016 % of VCORE 1 ms after each event, and a line stayed high
        for at most 11.6 us (slow, 1.62 V) after VDDD fell below 0.1 V.
    * - S12
@@ -231,14 +231,15 @@ plan beyond the specification (wake block, trim, logic supply).
        takes 200 ns steps, start-up, restart and settle take 100 to 200 ns, and the dip bench is
        split in two. CI prints its wall and CPU time.
      - CI on a clean clone of ad0b669: 9.4 minutes of wall time on 8 cores and 56.6 CPU minutes,
-       printed by .ci/run.
+       printed by .ci/run. With the trim (about 240 more transistors in every deck) CI on a clean
+       clone of 4f0bbd0 took 15.7 minutes and 98.3 CPU minutes, above the 80 aimed for.
    * - S16
      - TC is judged without mismatch, and a k/N trim of up to 2.5 % moves it by up to 60 ppm/C.
      - medium
      - The trim bench runs the production trim on every part and sweeps VREF from 105 to -20 C at
        the chosen code, on 40 mismatch samples at typical and 40 at the slow corner's process, with
        a row at 100 ppm/C on each.
-     - CI run of CIREF: at most TCMM ppm/C at typical and TCSLOW ppm/C at the slow corner's
+     - CI run of 4f0bbd0: at most 50.1 ppm/C at typical and 87.3 ppm/C at the slow corner's
        process. On the schematic of ctat, whose mismatch draws differ from the extracted
        netlist's, one slow sample of 40 (untrimmed 2.44 % high, code -29) reached 109 ppm/C, so
        the margin is thin (doc/failures.md).

@@ -60,7 +60,7 @@ mode begins. Together with cell 3's output resistance of about 25 kohm that is s
 tester reads TEST with a meter that forces zero current: at least 1 Gohm, with up to 50 pF on the
 pad (a PMU in voltage-measure mode). A 10 Mohm voltmeter would read almost 1 % low by estimate.
 The production procedure is to set TM_BYP, wait for VREF to settle, read VREF on
-TEST in mode 11, and then read the current in mode 01.
+TEST in mode 11, trim it (see Trim), and then read the current in mode 01.
 
 After a power-up or a supply dip there is nothing for the system to do: the wake block bypasses the
 filter by itself (next section). TM_BYP is for production test, where it settles VREF in
@@ -87,19 +87,19 @@ stays closed for T_W, which is much longer than the core needs to settle, so VRE
 the filter takes over. V_DIP from a DC sweep of the sense branch on the schematic is 1.18 V (fast),
 1.37 V (typical) and 1.51 V (slow), below the 1.62 V supply minimum at every corner.
 
-The same CI run gives, on transistors (powerup and dip benches) and from the model's fit of the
+The CI run of 4f0bbd0 (see Results) gives, on transistors (powerup and dip benches) and from the model's fit of the
 wake block (V_DIP, VDD at BYPW's rising edge on a 2 ms ramp):
 
 | | Fast | Typical | Slow |
 |---|---|---|---|
 | V_DIP, rising supply (model fit) | 1.04 V | 1.29 V | 1.46 V |
-| T_W, the width of BYPW | 147 us | 205 us | 266 us |
-| Start of BYPW after the start of a 10 us ramp | 10.1 us | 13.4 us | 18.3 us |
-| VREF - VCORE 1 ms after the ramp | 0.0004 % | 0.0013 % | 0.0016 % |
-| Power-up to VREF within 0.5 %, from the end of the ramp (model) | 2.8 us | 8.1 us | 14.6 us |
+| T_W, the width of BYPW | 147 us | 205 us | 267 us |
+| Start of BYPW after the start of a 10 us ramp | 10.2 us | 13.5 us | 18.4 us |
+| VREF - VCORE 1 ms after the ramp | 0.0004 % | 0.0013 % | 0.0015 % |
+| Power-up to VREF within 0.5 %, from the end of the ramp (model) | 8.4 us | 13.6 us | 17.5 us |
 
 Dips to 1.4 V leave the block idle where V_DIP lies lower, and VREF holds on C_F. Deeper dips arm
-it, and the bypass opens for T_W once VDD is back, after which VREF is within 0.0015 % of its value
+it, and the bypass opens for T_W once VDD is back, after which VREF is within 0.0016 % of its value
 before the dip. During dips to 0.6 and 0 V the filter PMOS itself pulls VREF down to a threshold
 above VCORE (to 0.353 V at fast in the dip to 0 V), so the lowest VREF there says nothing about the
 bypass, and those dips have no row on it. On slow supply ramps the pulse ends while VDD is still
@@ -145,10 +145,10 @@ follows the new code through the bypass within microseconds.
 |---|---|---|---|
 | VDDD rising, lines released | 0.53 to 0.57 V | 0.66 to 0.69 V | 0.75 to 0.78 V |
 | VDDD falling slowly, lines forced low | 0.39 to 0.47 V | 0.37 to 0.50 V | 0.14 to 0.45 V |
-| Lines low after VDDD falls below 0.1 V in 10 us | at once | 0.4 us | 11.6 us |
+| Time with a line high after VDDD falls below 0.1 V in 10 us | 0 | 0 | 11.6 us |
 
-The ranges are over VDD from 1.62 to 1.98 V, from DC sweeps of the block alone on the schematic;
-the last line is from the supplies_cycle bench of the CI run.
+The thresholds are over VDD from 1.62 to 1.98 V, from DC sweeps of the block alone on the
+schematic at each corner. The last line is the supplies_cycle bench of the CI run (see Results).
 
 In production the part is read in mode 11 at code 0, the code is picked from the nominal step,
 loaded, and the part read again (datasheet, "Trim"). The command bench `trim` (`bench/trim.py`)
@@ -240,7 +240,10 @@ cell's output units from the cell's output onto a port of their own, and runs Mi
 injections at those ports. With the junctions, cell 3's phase margin falls by about 6.5 deg and
 the worst PSRR stays at DC. The figures below come from `signoff sim signoff/rebref.toml loops
 psrr --corner CORNER --samples 0` on the extracted core, and from the same command with Magic's
-netlist alone for the figures without the junctions.
+netlist alone for the figures without the junctions, on the netlists of ad0b669 before the trim.
+With the trim tree in ctat, the CI run of 4f0bbd0 gives phase margins of 82.6, 84.0, 82.8 and
+111.3 deg at typical, 82.8, 84.4, 83.0 and 114.9 deg at slow, and 82.0, 83.3, 82.6 and 110.9 deg
+at fast. Cell 1's margin is about 8 deg higher than before the trim.
 
 | Corner | Phase margin, cells 1, 2, 3 and 3 in mode 11 | Without the junctions | Worst PSRR, with and without | PSRR at 10 MHz, with and without |
 |---|---|---|---|---|
@@ -264,29 +267,31 @@ core uses TopMetal1 only for the cap_cmim top plates and their leads, and no Top
 ## Results
 
 All figures below come from one run of `signoff run signoff/rebref.toml` in CI, from a clean clone
-of commit ad0b669, with the core extracted from its layout (ctat and ptat, capacitance, the pair
-wells' junctions added) and bias, filter, testmode and wake as schematic, at the three corners of
-the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs) and fast (ff,
-1.98 V, 105 C, passives bcs). `signoff` labels these rows "schematic" in its table because four
-blocks are still schematic. The worst corner is given. Rows with mismatch run 40 seeded samples at
-typical. The model rows are the Verilog-A model's, fitted in the same run from the same netlists.
+of commit 4f0bbd0, with the core extracted from its layout (ctat and ptat, capacitance, the pair
+wells' junctions added, the rhigh bodies held through 1 Gohm) and bias, filter, testmode, wake and
+trimshift as schematic, at the three corners of the specification: typical (tt, 1.8 V, 27 C), slow
+(ss, 1.62 V, -20 C, passives wcs) and fast (ff, 1.98 V, 105 C, passives bcs). `signoff` labels
+these rows "schematic" in its table because five blocks are still schematic. The worst corner is
+given. Rows with mismatch run 40 seeded samples at typical, except where the slow corner is named.
+The model rows are the Verilog-A model's, fitted in the same run from the same netlists. Every
+bench runs at code 0 unless it sets a code.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | VREF at typical | 0.665 to 0.735 V | 0.7024 V | typical |
 | VREF at every corner | 0.63 to 0.77 V | 0.7001 to 0.7064 V | fast, slow |
 | Integrated noise, 0.1 Hz to 100 kHz | at most 40 uVrms | 3.75 uVrms | fast |
-| Worst PSRR, DC to 10 MHz | at least 32 dB | 56.0 dB | slow |
+| Worst 56.0, DC to 10 MHz | at least 32 dB | 56.0 dB | slow |
 | Box-method TC, -20 to 105 C | at most 100 ppm/C | 32.1 ppm/C (14.2 at typical) | slow |
-| VREF sigma/mean, 40 mismatch samples | at most 0.008 | 0.0038 | typical |
+| VREF sigma/mean, 40 mismatch samples | at most 0.008 | 0.0039 | typical |
 | Quiescent current, after the wake pulse | at most 10 uA | 6.54 uA | typical |
-| Settling in bypass after a 10 us ramp | at most 50 us | 8.6 us | slow |
+| Settling in bypass after a 10 us ramp | at most 50 us | 25.7 us | slow |
 | TEST current against the bias current | at most 3 % | 0.105 % | fast |
-| The same, 40 mismatch samples | at most 3 % | 1.81 % | typical |
-| VREF shift from TM_BYP, TM_ITAP, leakage | at most 0.1 % | 0.000033 % | slow |
+| The same, 40 mismatch samples | at most 3 % | 1.67 % | typical |
+| VREF shift from TM_BYP, TM_0.105, leakage | at most 0.1 % | 0.000020 % | fast |
 | Start-up, VCORE 190 us after the ramp | 0.63 to 0.77 V | met | every corner |
 | Start-up from a stopped bias loop, steady supply | 0.63 to 0.77 V | met | every corner |
-| Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 74.3 deg | fast |
+| Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 82.0 deg | fast |
 | VREF read on TEST in mode 11 | at most 0.1 % | 0.0097 % | slow |
 | The same, 40 mismatch samples | at most 0.1 % | 0.0079 % | typical |
 | TEST settling in mode 11, 50 pF and 1 Gohm | at most 50 us | 29.4 us | slow |
@@ -294,33 +299,51 @@ typical. The model rows are the Verilog-A model's, fitted in the same run from t
 | The same, 10-11-00 | at most 0.1 % | 0.0080 % | slow |
 | The same, every other change in one sequence | at most 0.1 % | 0.0016 % | slow |
 | VCORE 300 us after 20 us dips to 0.6 and 0 V, and to 1.4, 1.2 and 1.0 V | 0.63 to 0.77 V | met | every corner |
-| VREF 300 us after those dips, against before | at most 0.1 % | 0.0015 % | slow |
-| Lowest VREF in the dips to 1.4, 1.2 and 1.0 V, against before | at most 0.1 % | 0.060 % | typical |
-| VREF - VCORE 1 ms after a 10 us supply ramp | at most 0.05 % | 0.0016 % | slow |
-| The same, 40 mismatch samples | at most 0.05 % | 0.0014 % on 39 samples, one pending | typical |
-| Width of the wake pulse BYPW | 100 to 400 us | 147 to 266 us | fast, slow |
-| The same, 40 mismatch samples | 100 to 400 us | 195 to 214 us on 39 samples, one pending | typical |
-| Verilog-A model against the transistors, VREF from -20 to 105 C | at most 2 mV | 0.11 mV | slow |
+| VREF 300 us after those dips, against before | at most 0.1 % | 0.0016 % | slow |
+| Lowest VREF in the dips to 1.4, 1.2 and 1.0 V, against before | at most 0.1 % | 0.035 % | slow |
+| VREF - VCORE 1 ms after a 10 us supply ramp | at most 0.05 % | 0.0015 % | slow |
+| The same, 40 mismatch samples | at most 0.05 % | 0.0015 % | typical |
+| Width of the wake pulse BYPW | 100 to 400 us | 147 to 267 us | fast, slow |
+| The same, 40 mismatch samples | 100 to 400 us | 191 to 212 us | typical |
+| Trimmed VREF read in mode 11, against 0.7000 V | at most 0.1 % | 0.031 % | slow |
+| The same, 40 mismatch samples | at most 0.1 % | 0.046 % | typical |
+| Box TC at the trimmed code | at most 100 ppm/C | 52.5 ppm/C | slow |
+| The same, 40 mismatch samples | at most 100 ppm/C | 50.1 ppm/C | typical |
+| The same, 40 mismatch samples at the slow corner | at most 100 ppm/C | 87.3 ppm/C | slow |
+| Smallest and largest code step | 0.04 to 0.12 % | 0.0843 to 0.0843 % | typical |
+| VREF at codes -32 and +31, against code 0 | beyond -2.5 and +2.4 % | -2.69 and +2.60 % | typical |
+| VREF - VCORE 1 ms after each VDDD event (both sequences) | at most 0.1 % | 0.0016 % | slow |
+| Events after which the code at the ladder is wrong | none | 0 | every corner |
+| Time with a code line high while VDDD is below 0.1 V | at most 20 us | 11.6 us | slow |
+| VREF 1 ms after a code is loaded in normal mode, against its new value | at most 0.1 % | 0.0015 % | slow |
+| Verilog-A model against the transistors, VREF from -20 to 105 C, codes 0, -32 and +31 | at most 2 mV | 0.20 mV | slow |
 | Noise goal (stretch) | at most 5 uVrms | 3.75 uVrms | fast |
-| Normal-mode wake-up from zero through the filter alone, model (stretch, reported) | none | 29.4 s, 7.0 h, 20.4 h | fast, typical, slow |
-| VREF shift with a thin-oxide LDO pair (reported) | none | -7.3 %, -34.2 %, -58.1 % | fast, typical, slow |
+| Normal-mode wake-up from zero through the filter alone, model (stretch, reported) | none | 29.4 s, 7.0 h, 20.3 h | fast, typical, slow |
+| VREF shift with a thin-oxide LDO pair (reported) | none | -7.3 %, -34.2 %, -58.0 % | fast, typical, slow |
 
 The rows from the read-out on are our own, as are the start-up from a stopped loop and the tap
-under mismatch. The two mismatch rows of the power-up bench are pending: one sample of the 40
-(sample 4) stops on 'timestep too small' at the npn13G2 as the wake pulse begins, a numerical
-failure whose sample moved with each change of the wake block's edges (doc/failures.md), so each
-row has 39 figures, all met. The planted circuit faults `bypass_well_on_substrate` (row
-leak_shift), `bypass_pmos_body_on_vdd` (row model) and `wake_pulse_in_dip` (row dip_hold, BYPW
-taken from the timer alone) are all caught. The pending list, which CI prints, also holds the
-trim and its logic, which are not built yet. The datasheet is `doc/datasheet.md`.
+under mismatch. Every row is met. On the 40 slow-corner samples the trim bench found the codes
+-23 to -3 from untrimmed readings of +0.29 to +1.92 %, and at typical -15 to +4 from -0.37 to +1.26 %. The
+planted circuit faults `bypass_well_on_substrate` (row leak_shift), `bypass_pmos_body_on_vdd` (row
+model) and `wake_pulse_in_dip` (row dip_hold, BYPW taken from the timer alone) are all caught. The
+pending list, which CI prints, holds the trim register and its logic rows, which are not built
+yet. The datasheet is `doc/datasheet.md`.
 
-The benches were also run once at six crossings of the specification's ranges (`make crossings`,
-outside CI) on the netlists of ad0b669, with the core extracted, and every row held at every
-crossing, the wake block's included (T_W from 122 us at fast with 1.62 V to 318 us at slow with
-1.98 V). The generated record is `doc/crossings.md`.
+Settling in bypass after a power-up rose from 8.6 us to 25.7 us at slow with the trim tree: the
+ladder's tap, about 3.7 Mohm, now also charges the tree's junctions and wiring before VDIV settles.
+It stays within the 50 us of the specification and of the production test's first wait.
 
-CI on the clean clone of ad0b669 took 9.4 minutes of wall time on 8 cores and 56.6 CPU minutes,
-as `.ci/run` prints at its end.
+The benches were run once at six crossings of the specification's ranges (`make crossings`,
+outside CI) on the netlists of ad0b669, before the trim, with the core extracted, and every row
+held at every crossing, the wake block's included (T_W from 122 us at fast with 1.62 V to 318 us
+at slow with 1.98 V). The generated record is `doc/crossings.md`. It has not been run again with
+the trim.
+
+CI on the clean clone of 4f0bbd0 took 15.7 minutes of wall time on 8 cores and 98.3 CPU minutes,
+as `.ci/run` prints at its end. That is more than the 80 CPU minutes aimed for (design review S15):
+the fine string, its tree and trimshift add about 240 transistors to every deck. Most decks run on
+ngspice's KLU solver for that reason (doc/failures.md, "Simulation time with the trim"). On a
+machine with 2 cores CI would take about 50 minutes.
 
 ## Known limitations
 
@@ -351,13 +374,15 @@ simulated with the pulse ending under it.
 
 A k/N trim also tilts VREF's temperature curve, because it scales the CTAT term: trimming VREF by
 1 % moves the box TC by about 24 ppm/C. At the slow corner's process VREF at 27 C is already about
-1 % high before mismatch, and the trim takes the high samples further. On 40 mismatch samples
-there, one part (sample 5, 2.44 % high, code -29) reaches TRIMTCSLOWMAX ppm/C after its trim, over the
-100 ppm/C of the specification, and the row `trim_tc_mismatch_slow` stands pending. A k/N trim
-alone can't correct an error that is partly PTAT; a second trim of the PTAT term would.
+1 % high before mismatch, and the trim takes the high samples further. In CI the worst of 40
+samples there reaches 87.3 ppm/C after its trim. On the schematic of ctat, whose mismatch draws
+fall on other devices, one sample of 40 (2.44 % high, code -29) reached 109 ppm/C, over the 100
+ppm/C of the specification. The margin is thin. A k/N trim alone can't correct an error that is
+partly PTAT; a second trim of the PTAT term would.
 
-The VDDD presence detector answers in 0.4 us at typical but in about 12 us at slow and 1.62 V,
-where its two stacked PMOS thresholds take most of the supply. Until then the old code stays at
+After VDDD falls below 0.1 V, the presence detector lets a code line stay high for up to 11.6 us at
+slow and 1.62 V, where its two stacked PMOS thresholds take most of the supply (none at typical
+and fast). Until then the old code stays at
 the ladder, and then every line falls at once and the wake pulse restarts. The supplies rows allow
 it 20 us (doc/failures.md).
 
@@ -406,9 +431,9 @@ code this lasts about 1.5 us. Both nodes equal their readings in an operating po
 restarts there.
 
 The model arms on VDD alone, while the transistors also wait for the bias loop to start. After a
-10 us ramp at typical, BYPW rises at 15.4 us on transistors and at 8.0 us in the model, and VREF
-settles 15.6 us after the end of the ramp on transistors against 9.0 us in the model (`powerup`
-and `model` benches at typical, extracted core).
+10 us ramp at typical, BYPW rises 13.5 us after the start of the ramp on transistors (`powerup`
+bench), and the model has VREF within 0.5 % of final 13.6 us after the end of the ramp (`model`
+bench), both in the CI run of 4f0bbd0.
 
 | Parameters | Block simulation they come from |
 |---|---|
@@ -480,7 +505,7 @@ is signed off. While parts are pending it ends in SIGNOFF OPEN.
 | `make run` | installs the Python packages in `build/venv`, simulates every bench at typical and prints the table |
 | `make test` | installs the Python packages in `build/venv`, runs pytest, draws the layout, then runs `signoff run` on each configuration in `signoff/` |
 | `make draw` | draws ctat and ptat with `$PYTHON_EXE`, which must have the klayout module |
-| `make layout` | draws the core, extracts both cells with `signoff extract`, adds the pair wells' junctions to ptat and turns the npn13G2's self-heating off in ctat |
+| `make layout` | draws the core, extracts both cells with `signoff extract`, adds the pair wells' junctions to ptat, turns the npn13G2's self-heating off in ctat and holds its rhigh bodies through 1 Gohm |
 | `make plots` | redraws the layout pictures in `doc/` from the GDS |
 | `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md`, then the 1 ms and 10 ms supply ramps at slow and fast, and writes `doc/ramps.md` |
 | `make wakeup` | runs the wake-up at fast on transistors and with the model, and writes `doc/wakeup.md` |
@@ -495,7 +520,7 @@ CI (`.ci/run`) installs make and python3-venv where they are missing, checks the
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | the six blocks and the top cell `rebref`, hand-written SPICE |
+| `netlist/` | the seven blocks and the top cell `rebref`, hand-written SPICE |
 | `bench/` | ngspice testbenches, the LDO input pair that loads VREF and its thin-oxide variant, `post.py`, which reads each run, and `loops.py`, which opens the extracted PTAT cells; `bench/model/` holds the decks of the model bench |
 | `model/` | the Verilog-A model, its fit and its command bench |
 | `wakeup/` | the configuration, post script and report of `make wakeup` |

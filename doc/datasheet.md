@@ -46,9 +46,10 @@ specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs)
 1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical.
 
 The sources are:
-- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit ad0b669. The core (ctat and
-  ptat) is extracted from its layout with capacitance only, the pair wells' junctions added, and
-  bias, filter, testmode and wake are schematic.
+- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit 4f0bbd0, at code 0 unless
+  a code is named. The core (ctat and ptat) is extracted from its layout with capacitance only, the
+  pair wells' junctions added and the rhigh bodies held through 1 Gohm, and bias, filter, testmode,
+  wake and trimshift are schematic.
 - **Plots**: the runs of `make datasheet-plots` on the netlists of the same commit, which run the
   tc, noise, psrr, settle and model benches at each corner.
 - **Model**: the `model` bench of the CI run, the Verilog-A model fitted at each corner.
@@ -57,33 +58,33 @@ The sources are:
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | VREF | at the corner's temperature | 0.7001 | 0.7024 | 0.7064 | V | CI, dc |
-| VREF over temperature | -20 to 105 C, each process corner | 0.6995 | | 0.7093 | V | Plots, tc |
-| VREF spread, sigma/mean | 27 C, mismatch | | 0.38 | | % | CI, dc |
+| VREF over temperature | -20 to 105 C, each process corner | 0.6995 | | 0.7093 | V | CI, tc |
+| VREF spread, sigma/mean | 27 C, mismatch | | 0.39 | | % | CI, dc |
 | Temperature coefficient, box method | -20 to 105 C | | 14.2 | 32.1 | ppm/C | CI, tc |
-| Line regulation | DC | | 1.48 | 1.58 | mV/V | Plots, psrr |
+| Line regulation | DC | | 1.48 | 1.58 | mV/V | CI, psrr |
 | PSRR, worst from DC to 10 MHz | | 56.0 | 56.6 | | dB | CI, psrr |
 | Integrated noise | 0.1 Hz to 100 kHz | | 1.09 | 3.75 | uVrms | CI, noise |
 | Integrated noise, model | 0.1 Hz to 100 kHz | | 0.17 | 5.8 | uVrms | Model |
 | Quiescent current | 1.8 V, 27 C, normal mode, after the wake pulse | | 6.54 | | uA | CI, startup |
-| Settling in bypass | to 0.5 %, after a 10 us supply ramp | | 3.8 | 8.6 | us | CI, settle |
-| Settling in bypass, model | to 0.5 %, VREF from zero with the core up | | 11.0 | 15.6 | us | Model |
-| Wake pulse width T_W | after a 10 us supply ramp | 147 | 205 | 266 | us | CI, powerup |
-| The same, mismatch | 27 C, 39 of 40 samples | 195 | | 214 | us | CI, powerup |
+| Settling in bypass | to 0.5 %, after a 10 us supply ramp | | 15.8 | 25.7 | us | CI, settle |
+| Settling in bypass, model | to 0.5 %, VREF from zero with the core up | | 18.0 | 23.3 | us | Model |
+| Wake pulse width T_W | after a 10 us supply ramp | 147 | 205 | 267 | us | CI, powerup |
+| The same, mismatch | 27 C, 40 samples | 191 | | 212 | us | CI, powerup |
 | Wake trip point V_DIP | rising supply | 1.04 | 1.29 | 1.46 | V | Model fit of the wake block |
-| VREF - VCORE after power-up | 1 ms after a 10 us ramp, pins low | | 0.0013 | 0.0016 | % | CI, powerup |
-| Power-up to VREF within 0.5 % | from the end of a 10 us ramp | 2.8 | 8.1 | 14.6 | us | Model |
-| VREF after a 20 us dip | 300 us after the dip, to 1.4, 1.2, 1.0, 0.6 or 0 V | | | 0.0015 | % | CI, dip and dip_shallow |
-| Lowest VREF in a 20 us dip | dips to 1.4, 1.2 and 1.0 V | | | 0.060 | % | CI, dip_shallow |
-| Normal-mode wake-up through the filter alone, model | to 0.5 %, VREF from zero, no wake pulse | 29.4 s | 7.0 h | 20.4 h | | Model |
+| VREF - VCORE after power-up | 1 ms after a 10 us ramp, pins low | | 0.0013 | 0.0015 | % | CI, powerup |
+| Power-up to VREF within 0.5 % | from the end of a 10 us ramp | 8.4 | 13.6 | 17.5 | us | Model |
+| VREF after a 20 us dip | 300 us after the dip, to 1.4, 1.2, 1.0, 0.6 or 0 V | | | 0.0016 | % | CI, dip and dip_shallow |
+| Lowest VREF in a 20 us dip | dips to 1.4, 1.2 and 1.0 V | | | 0.035 | % | CI, dip_shallow |
+| Normal-mode wake-up through the filter alone, model | to 0.5 %, VREF from zero, no wake pulse | 29.4 s | 7.0 h | 20.3 h | | Model |
 | Bias current, copied to TEST | mode 01, pad 0.3 to 1.0 V | 0.375 | 0.499 | 0.708 | uA | CI, itap |
 | TEST current against the bias current | mode 01, pad 0.3 to 1.0 V | | | 0.105 | % | CI, itap |
-| The same, mismatch | 27 C | | | 1.81 | % | CI, itap |
+| The same, mismatch | 27 C | | | 1.67 | % | CI, itap |
 | VREF read on TEST against normal-mode VREF | mode 11, meter 1 Gohm, 50 pF | | | 0.0097 | % | CI, readout |
 | The same, mismatch | 27 C | | | 0.0079 | % | CI, readout |
 | TEST settling in mode 11 | to 0.5 %, meter 1 Gohm, 50 pF | | | 29.4 | us | CI, readout |
-| VREF shift from TM_BYP, TM_ITAP or leakage | DC | | | 0.000033 | % | CI, pins |
+| VREF shift from TM_BYP, TM_ITAP or leakage | DC | | | 0.000020 | % | CI, pins |
 | VREF after leaving the test modes | 50 us after the last change | | | 0.0083 | % | CI, modes, modes_read, modes_sequence |
-| Model against transistors, VREF | -20 to 105 C | | | 0.11 | mV | Model |
+| Model against transistors, VREF | -20 to 105 C, codes 0, -32 and +31 | | | 0.20 | mV | Model |
 
 The noise and PSRR benches run with ngspice's default gmin, which places about 6e-12 S across the
 filter at the isolbox under the bypass switch. At typical and slow that conductance, not the
@@ -95,7 +96,7 @@ the noise bench, whose junction models are silent at zero bias, gives 3.75 uVrms
 at DC in both, where the filter plays no part. The model's wake-up times use the same physical
 filter element. A 50 s transistor transient at fast gives 28.38 s against the model's 29.37 s.
 
-The curves below come from the Plots runs, on the netlists of commit ad0b669:
+The curves below come from the Plots runs, on the netlists of commit 4f0bbd0:
 
 ![VREF against temperature](vref_temperature.png)
 
@@ -124,10 +125,10 @@ VREF through the bypass, reads it on TEST, and then reads the bias current.
 | 3. Read the bias current | 0 | 1 | PMU forces 0.65 V on TEST and measures current | 50 us | 0.41 to 0.61 uA |
 | 4. Leave test | 0 | 0 | release TEST | 50 us | |
 
-The wait times cover the slowest corner with margin. In bypass VREF settles within 8.6 us of the
-end of a 10 us supply ramp on transistors, and within 15.6 us from zero in the model, so step 1
-allows 50 us. TEST settles into 50 pF within 29.4 us in mode 11 on transistors and within 24.9 us
-in the model, so step 2 allows 100 us. No bench times the tap current after the change from mode
+The wait times cover the slowest corner. In bypass VREF settles within 25.7 us of the end of a
+10 us supply ramp on transistors, and within 23.3 us from zero in the model, so step 1 allows
+50 us. TEST settles into 50 pF within 29.4 us in mode 11 on transistors and within 18.6 us in the
+model, so step 2 allows 100 us. No bench times the tap current after the change from mode
 11 to mode 01, and the model switches the tap without delay, so step 3 allows 50 us plus the PMU's
 own settling. VREF is within 0.0083 % of its normal-mode value 50 us after the last mode change.
 The wake pulse that follows the power-up closes the same bypass switch as TM_BYP and touches
@@ -140,12 +141,12 @@ TEST.
 
 | Reading | Model, fast | Model, typical | Model, slow | Mismatch sigma | Limits |
 |---|---|---|---|---|---|
-| VREF on TEST, mode 11 | 0.69943 V | 0.70227 V | 0.70688 V | 2.67 mV (0.38 %) | 0.688 to 0.718 V |
+| VREF on TEST, mode 11, code 0 | 0.69942 V | 0.70227 V | 0.70689 V | 2.72 mV (0.39 %) | 0.688 to 0.718 V |
 | TEST current, mode 01 at 0.65 V | 0.5651 uA | 0.4991 uA | 0.4457 uA | 2.0 % | 0.41 to 0.61 uA |
 
 The VREF window lies inside the specification's 0.63 to 0.77 V for every corner. A part outside it
 is far from its population and should be rejected even if its VREF would still pass. The read path
-costs at most 0.0096 % (0.07 mV), and the tester's temperature matters little: 32 ppm/C at worst
+costs at most 0.0097 % (0.07 mV), and the tester's temperature matters little: 32 ppm/C at worst
 gives 0.07 mV for 3 C.
 
 The meter on TEST in mode 11 must force zero current. TEST reaches VCORE through 70 to 97 kohm
@@ -162,21 +163,24 @@ the bypass within microseconds and then returns to the filter.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Code step | each of the 63 steps, 27 C, 1.8 V | STEPMIN | | STEPMAX | % of 0.7 V | CI, trim_steps |
+| Code step | each of the 63 steps, 27 C, 1.8 V | 0.0843 | | 0.0843 | % of 0.7 V | CI, trim_steps |
 | Nominal step, for the trim search | | | 0.590 | | mV | design value |
-| VREF at code -32, against code 0 | 27 C, 1.8 V | | RANGELOW | | % | CI, trim_steps |
-| VREF at code +31, against code 0 | 27 C, 1.8 V | | RANGEHIGH | | % | CI, trim_steps |
-| Untrimmed VREF, against 0.7000 V | 27 C, 1.8 V, 40 samples at typical and slow | UNTRIMMIN | | UNTRIMMAX | % | CI, trim |
-| VREF after the trim, against 0.7000 V | 27 C, 1.8 V, each process corner | | | TRIMERR | % | CI, trim |
-| The same, mismatch | 40 samples | | | TRIMERRMM | % | CI, trim |
-| Box TC after the trim | -20 to 105 C, each process corner | | | TRIMTC | ppm/C | CI, trim |
-| The same, mismatch at typical | 40 samples | | | TRIMTCMM | ppm/C | CI, trim |
-| The same, mismatch at the slow corner's process | 40 samples | | | TRIMTCSLOW | ppm/C | CI, trim |
-| VREF 1 ms after a code is loaded, against its new value | normal mode, codes -21 and +21 | | | CHANGEERR | % | CI, supplies and supplies_cycle |
+| VREF at code -32, against code 0 | 27 C, 1.8 V | | -2.69 | | % | CI, trim_steps |
+| VREF at code +31, against code 0 | 27 C, 1.8 V | | +2.60 | | % | CI, trim_steps |
+| Untrimmed VREF, against 0.7000 V | 27 C, 1.8 V, 40 samples at typical and slow | -0.37 | | +1.92 | % | CI, trim |
+| VREF after the trim, against 0.7000 V | 27 C, 1.8 V, each process corner | | | 0.031 | % | CI, trim |
+| The same, mismatch | 40 samples at typical | | | 0.046 | % | CI, trim |
+| The same, mismatch at the slow corner's process | 40 samples | | | 0.058 | % | CI, trim |
+| Box TC after the trim | -20 to 105 C, each process corner | | | 52.5 | ppm/C | CI, trim |
+| The same, mismatch at typical | 40 samples | | | 50.1 | ppm/C | CI, trim |
+| The same, mismatch at the slow corner's process | 40 samples | | | 87.3 | ppm/C | CI, trim |
+| VREF 1 ms after a code is loaded, against its new value | normal mode, codes -21 and +21 | | | 0.0015 | % | CI, supplies and supplies_cycle |
 
-The TC after the trim exceeds 100 ppm/C on one of 40 samples at the slow corner's process (sample
-5, untrimmed 2.44 % high, code -29). A k/N trim tilts VREF's temperature curve by about
-24 ppm/C for each percent it moves VREF, because it scales the CTAT term.
+The trim tilts VREF's temperature curve by about 24 ppm/C for each percent that it moves VREF,
+because it scales the CTAT term. Parts that read high at the slow corner's process therefore end
+with the highest TC: 87.3 ppm/C on the worst of the 40 samples there, whose codes ran from -23 to
+-3. On the schematic of the CTAT branch, with other mismatch draws, one sample of 40 read 2.44 %
+high, took code -29 and reached 109 ppm/C, so the margin to 100 ppm/C is thin for such parts.
 
 ### Trim procedure
 
@@ -191,8 +195,9 @@ loaded over its own interface.
 | 4 | 11 | read VREF on TEST again | 100 us | 0.6993 to 0.7007 V |
 | 5 | | write the code into the SoC's fuses, which load it at every boot | | |
 
-A code load changes the code at the ladder in well under a microsecond, and in mode 11 the bypass
-is closed already, so TEST settles as after a mode change (29.4 us at worst into 50 pF). Step 4's
+In mode 11 the bypass is closed already, so after a load TEST should settle as after a mode change
+(29.4 us at worst into 50 pF). No transient loads a code in mode 11, though: the trim bench takes
+its readings as operating points, and the supplies benches load codes in normal mode. Step 4's
 window is 0.1 % of 0.7000 V. A part that fails it has a step far from nominal and should be
 rejected.
 
@@ -206,13 +211,14 @@ nothing draws static current in either state.
 |---|---|---|---|---|
 | VDDD at which the code lines are released, rising | 0.53 to 0.57 V | 0.66 to 0.69 V | 0.75 to 0.78 V | block DC sweeps, VDD 1.62 to 1.98 V |
 | VDDD at which the lines fall together, slowly falling | 0.39 to 0.47 V | 0.37 to 0.50 V | 0.14 to 0.45 V | the same |
-| Lines low after VDDD falls below 0.1 V in 10 us | OFFFAST | OFFTYP | OFFSLOW | CI, supplies_cycle |
-| VREF 1 ms after each VDDD event, against VCORE | SUPFAST | SUPTYP | SUPSLOW | CI, supplies and supplies_cycle |
+| Time with a line high after VDDD falls below 0.1 V in 10 us | 0 | 0 | 11.6 us | CI, supplies_cycle |
+| VREF 1 ms after each VDDD event, against VCORE | 0.0005 % | 0.0014 % | 0.0015 % | CI, supplies and supplies_cycle |
 
 The rules for the system are few:
 - VDDD may come up before or after VDD, and may go off while VDD stays up.
 - When VDDD returns, the register comes up reset (code 0), and the code must be loaded again from
-  the fuses. Each load restarts the wake pulse, so VREF is at its trimmed value about T_W later.
+  the fuses. Each load restarts the wake pulse, so VREF follows the code through the bypass within
+  microseconds.
 - A slow VDDD decay needs nothing from the system: the lines hold the loaded code until VDDD is
   below the falling threshold, then fall together, and the wake pulse takes VREF back to its
   untrimmed value.
@@ -228,10 +234,10 @@ filter PMOS, and the pulse that follows restores it.
 | | Fast | Typical | Slow | Source |
 |---|---|---|---|---|
 | V_DIP, rising supply | 1.04 V | 1.29 V | 1.46 V | model fit of the wake block |
-| Start of the pulse after the start of a 10 us ramp | 10.1 us | 13.4 us | 18.3 us | CI, powerup |
-| T_W | 147 us | 205 us | 266 us | CI, powerup |
-| VREF - VCORE 1 ms after the ramp | 0.0004 % | 0.0013 % | 0.0016 % | CI, powerup |
-| VREF 300 us after a 20 us dip to 0 V, against before | 0.0004 % | 0.0012 % | 0.0014 % | CI, dip |
+| Start of the pulse after the start of a 10 us ramp | 10.2 us | 13.5 us | 18.4 us | CI, powerup |
+| T_W | 147 us | 205 us | 267 us | CI, powerup |
+| VREF - VCORE 1 ms after the ramp | 0.0004 % | 0.0013 % | 0.0015 % | CI, powerup |
+| VREF 300 us after a 20 us dip to 0 V, against before | 0.0004 % | 0.0013 % | 0.0015 % | CI, dip |
 
 TM_BYP is for production test. It closes the same switch, so it can also be held high by a system
 that wants VREF to follow VCORE at once, for instance during a long supply ramp. On a slow ramp the
@@ -241,7 +247,7 @@ corners). At fast a 1 ms ramp leaves VREF 0.15 % below VCORE and a 10 ms ramp 1.
 that ramps VDD over 1 ms or longer should hold TM_BYP high until the ramp has ended.
 
 Without the wake block, the model's normal-mode wake-up from zero through the filter alone would
-take 29.4 s at fast, 7.0 h at typical and 20.4 h at slow.
+take 29.4 s at fast, 7.0 h at typical and 20.3 h at slow.
 
 ## Load on VREF
 

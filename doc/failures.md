@@ -444,7 +444,10 @@ only the cut-off filter holds it, so those decks set a starting guess on VREF wi
 restart deck at slow and the trim search failed with KLU and stay on Sparse 1.3, as do the noise bench (KLU breaks
 .noise) and the model's filter and read sweeps. Our own extraction of ctat also ties the body nets
 to ground through 1 Gohm instead of 1e15 ohm (`layout/bodies.py`), which brought Sparse 1.3's
-factorisation of the dc operating point from 6.7 s back to 1.0 s.
+factorisation of the dc operating point from 6.7 s back to 1.0 s. The power-up deck, whose
+samples stopped at the npn13G2 as the pulse began, takes the supplies decks' tighter tolerances
+without trtol, and every one of its 40 samples now runs. CI on a clean clone then took 15.7
+minutes of wall time and 98.3 CPU minutes, still above the 80 aimed for.
 
 ## TC after the trim at the slow corner's process
 
