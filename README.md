@@ -116,15 +116,14 @@ is what repeated instances give for the group as a whole.
 
 ## Trim
 
-Untrimmed, VREF at 27 C lies anywhere from 0.688 to 0.718 V over the process corners and four
-sigma of mismatch, and the LDO of a PLL wants its reference within 0.1 %. A one-time trim of k/N
-takes it there. Around the tap, units 11 and 12
-of the ladder are replaced by a fine string of 64 rhigh segments, each 1/32 of a unit, and a
-binary tree of NMOS switches, one level for each bit of the code, picks the segment node that
-drives VDIV. The code is two's complement: code 0 is the tap k = 24 of the untrimmed design, so
-a part whose trim was never loaded, whose logic supply is off, or whose register was just reset
-sits at the nominal ratio. One code moves VREF by 0.084 % (0.59 mV), and codes -32 to +31 reach
--2.69 to +2.60 %.
+Untrimmed, VREF at 27 C lies anywhere from 0.688 to 0.718 V over the process corners and four sigma
+of mismatch, and the LDO of a PLL wants its reference within 0.1 %. A one-time trim of k/N takes it
+there. Around the tap, units 11 and 12 of the ladder are replaced by a fine string of 64 rhigh
+segments, each 1/32 of a unit, and a binary tree of NMOS switches, one level for each bit of the
+code, picks the segment node that drives VDIV. The code is two's complement: code 0 is the tap k =
+24 of the untrimmed design, so a part whose trim was never loaded, whose logic supply is off, or
+whose register was just reset sits at the nominal ratio. One code moves VREF by 0.084 % (0.59 mV),
+and codes -32 to +31 reach -2.69 to +2.60 %.
 
 The segments are 2.8 by 28.85 um, about the area of a long unit, so they match as well as the
 units do (doc/failures.md, "Trim step ran high under mismatch"). The tree carries no DC current,
@@ -147,14 +146,15 @@ follows the new code through the bypass within microseconds.
 | VDDD falling slowly, lines forced low | 0.39 to 0.47 V | 0.37 to 0.50 V | 0.14 to 0.45 V |
 | Time with a line high after VDDD falls below 0.1 V in 10 us | 0 | 0 | 11.6 us |
 
-The thresholds are over VDD from 1.62 to 1.98 V, from DC sweeps of the block alone on the
-schematic at each corner. The last line is the supplies_cycle bench of the CI run (see Results).
+The thresholds are over VDD from 1.62 to 1.98 V, from 1 ms ramps of VDDD on the block alone, on the
+schematic at each corner, in a deck that is not one of the project's benches. The last line is the
+supplies_cycle bench of the CI run (see Results).
 
 In production the part is read in mode 11 at code 0, the code is picked from the nominal step,
 loaded, and the part read again (datasheet, "Trim"). The command bench `trim` (`bench/trim.py`)
-does exactly that on every part that `signoff` gives it, through `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST`: one ngspice run reads TEST at 27 C and 1.8 V, computes the code, loads it,
-reads again, and then sweeps VREF from 105 to -20 C in normal mode at the corner's supply for the
+does that on every part that `signoff` gives it, through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`: one ngspice run reads TEST at 27 C and 1.8 V as an operating point, computes
+the code, loads it, reads again, and then sweeps VREF from 105 to -20 C in normal mode at the corner's supply for the
 TC at that code. `trim_steps` sweeps all 64 codes at typical.
 
 ## Layout
@@ -322,11 +322,11 @@ bench runs at code 0 unless it sets a code.
 | VREF shift with a thin-oxide LDO pair (reported) | none | -7.3 %, -34.2 %, -58.0 % | fast, typical, slow |
 
 The rows from the read-out on are our own, as are the start-up from a stopped loop and the tap
-under mismatch. Every row is met. On the 40 slow-corner samples the trim bench found the codes
--23 to -3 from untrimmed readings of +0.29 to +1.92 %, and at typical -15 to +4 from -0.37 to +1.26 %. The
-planted circuit faults `bypass_well_on_substrate` (row leak_shift), `bypass_pmos_body_on_vdd` (row
-model) and `wake_pulse_in_dip` (row dip_hold, BYPW taken from the timer alone) are all caught. The
-pending list, which CI prints, holds the trim register and its logic rows, which are not built
+under mismatch. Every row is met. On the 40 slow-corner samples the trim bench found the codes -23
+to -3 from untrimmed readings of +0.29 to +1.92 %, and at typical -15 to +4 from -0.37 to +1.26 %.
+The planted circuit faults `bypass_well_on_substrate` (row leak_shift), `bypass_pmos_body_on_vdd`
+(row model) and `wake_pulse_in_dip` (row dip_hold, BYPW taken from the timer alone) are all caught.
+The pending list, which CI prints, holds the trim register and its logic rows, which are not built
 yet. The datasheet is `doc/datasheet.md`.
 
 Settling in bypass after a power-up rose from 8.6 us to 25.7 us at slow with the trim tree: the

@@ -209,7 +209,7 @@ nothing draws static current in either state.
 
 | | Fast | Typical | Slow | Source |
 |---|---|---|---|---|
-| VDDD at which the code lines are released, rising | 0.53 to 0.57 V | 0.66 to 0.69 V | 0.75 to 0.78 V | block DC sweeps, VDD 1.62 to 1.98 V |
+| VDDD at which the code lines are released, rising | 0.53 to 0.57 V | 0.66 to 0.69 V | 0.75 to 0.78 V | 1 ms VDDD ramps of the block alone, VDD 1.62 to 1.98 V (schematic, not a project bench) |
 | VDDD at which the lines fall together, slowly falling | 0.39 to 0.47 V | 0.37 to 0.50 V | 0.14 to 0.45 V | the same |
 | Time with a line high after VDDD falls below 0.1 V in 10 us | 0 | 0 | 11.6 us | CI, supplies_cycle |
 | VREF 1 ms after each VDDD event, against VCORE | 0.0005 % | 0.0014 % | 0.0015 % | CI, supplies and supplies_cycle |
