@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -76,20 +75,7 @@ def simulate(folder, fills):
     text = DECK.read_text()
     for key, value in fills.items():
         text = text.replace(f"@{key}@", str(value))
-    if re.search(r"@[A-Z]+@", text):
-        fail("the deck has unfilled fields")
-    (folder / "loops.sp").write_text(text)
-    log = folder / "loops.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        fail(f"ngspice exited with {status}, see {log}")
-    problem = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted).*$", text)
-    if problem:
-        fail(f"{problem.group(0).strip()}, see {log}")
-    return text
+    return post.run_deck(folder, "loops", text)
 
 
 def main():

@@ -2,6 +2,7 @@
 """Figures of the rebref testbenches, computed from what each deck wrote in its run folder."""
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -40,6 +41,29 @@ def printed(log, name):
         fail(f"{name} is {value}")
     return value
 
+
+def run_deck(folder, name, text):
+    """Writes a filled deck to NAME.sp in the run folder, runs ngspice on it and returns its log.
+
+    Any error, a stopped transient or an operating point that needed the transient fallback
+    stops the bench.
+    """
+    if re.search(r"@[A-Z]+@", text):
+        fail(f"{name}: the deck has unfilled fields")
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        fail(f"ngspice exited with {status}, see {log}")
+    problem = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted).*$", text)
+    if problem:
+        fail(f"{problem.group(0).strip()}, see {log}")
+    if re.search(r"(?i)transient op started|transient op finished", text):
+        fail(f"an operating point converged only through the transient fallback, see {log}")
+    return text
 
 def real_op(log):
     # A failed .op silently becomes the end of a short transient, where VREF and VDIV have not moved.

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -42,22 +41,7 @@ def simulate(folder, name, control, fills):
     text = DECK.read_text().replace("@CONTROL@", "\n".join(control))
     for key, value in fills.items():
         text = text.replace(f"@{key}@", str(value))
-    if re.search(r"@[A-Z]+@", text):
-        fail("the deck has unfilled fields")
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        fail(f"ngspice exited with {status}, see {log}")
-    problem = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted).*$", text)
-    if problem:
-        fail(f"{problem.group(0).strip()}, see {log}")
-    if re.search(r"(?i)transient op started|transient op finished", text):
-        fail(f"an operating point converged only through the transient fallback, see {log}")
-    return text
+    return post.run_deck(folder, name, text)
 
 
 def search(folder, fills, vdd):
