@@ -10,7 +10,7 @@ xb OUT SB B VSS sg13_hv_nmos w=0.3u l=0.45u
 .ends ctat_mux2
 
 * Four segments of the fine string, from LO up to HI, and the two tree levels under them
-* A segment is 1/32 of a ladder unit, 14.47 kohm with its heads, and 32 of them make 463.1 kohm
+* A segment is 1/32 of a ladder unit, 14.48 kohm with its heads, and 32 of them make 463.4 kohm
 * against the unit's 463.4 kohm (typical), so code 0 sits on today's tap. Segments of about the
 * unit's area match as well as the units do: at 0.5u by 4.37u each one drew its own 3.5 % of rhigh
 * mismatch, and the realised step ran 3 % above nominal on average, which a one-shot trim at code

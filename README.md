@@ -380,6 +380,12 @@ fall on other devices, one sample of 40 (2.44 % high, code -29) reached 109 ppm/
 ppm/C of the specification. The margin is thin. A k/N trim alone can't correct an error that is
 partly PTAT; a second trim of the PTAT term would.
 
+The supplies benches run at the three corners only, not on mismatch samples, so the presence
+detector's thresholds and the shifters' latches are not judged under mismatch; 40 samples of their
+4 ms transients would cost about as much CPU time as the rest of CI. No transient loads a code in
+mode 11 either: the trim bench reads as operating points, and the supplies benches load codes in
+normal mode.
+
 After VDDD falls below 0.1 V, the presence detector lets a code line stay high for up to 11.6 us at
 slow and 1.62 V, where its two stacked PMOS thresholds take most of the supply (none at typical
 and fast). Until then the old code stays at
