@@ -457,3 +457,12 @@ the CTAT term by about 60 ppm/C. The extracted ctat draws its mismatch over othe
 it the same 40 seeds stay within 87.3 ppm/C (CI). The row is met, but by draws that happen to sit
 lower; a part 2.4 % high at slow is near the edge. A trim of the PTAT term, or a smaller untrimmed
 spread at slow, would give margin.
+
+## Model fits of VCORE after the trim tree
+
+With the tree in ctat, VCORE's supply gain gained a bump near 100 kHz and a dip near 500 kHz, and
+its noise a second roll-off above 100 kHz. Two lead-lag sections missed the supply gain by up to
+3.3 dB at slow and the one-pole noise law missed by up to 31 %, against the fits' 3 dB and 30 %,
+so the model bench stopped. Widening the tolerances was taken back. The model now has a third
+lead-lag section and a second white-noise part under its own pole, and the fits hold to 2.2 dB
+and 11 % at worst (model bench at the three corners).
