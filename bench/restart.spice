@@ -29,6 +29,7 @@ rtest test 0 1g
 ctest test 0 50p
 
 .control
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 tran 20n 200u 0 200n
 meas tran vcore_v find v(xdut.vcore) at=200u
 wrdata restart.dat v(xdut.vcore) v(xdut.pb) v(xdut.nb)

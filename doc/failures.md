@@ -502,3 +502,13 @@ so the SDC gives two. ABC first synthesised for a period of 0, because the platf
 period only from a variable named `clk_period` or a literal `-period`. The platform's DRC deck gave
 15 markers, all of them the chip's density rules, which no fill of a block this small can meet
 alone; the deck now runs with `densityRules=false`.
+
+## Restart stalled at typical with bcs passives
+
+`make crossings` had failed since the trim, because the crossings gave no vddd. With vddd at each
+crossing, the restart deck at typical with bcs passives stopped on 'timestep too small' at ctat's
+npn13G2 4.4 us into the run, while the bias loop was still coming up from its zero state and the
+diode carried almost no current. The deck ran with ngspice's default tolerances, where the other
+transients from a dead core already used tighter ones. With abstol 1e-14, vntol 1e-7 and chgtol
+1e-16 the run completes at that crossing (VCORE 0.7026 V, restart 10.4 us) and at the three
+corners of the specification, in about 30 s each.
