@@ -1,4 +1,4 @@
-* Logic supply up and the trim register cleared (code 0): outputs low through 10 kohm
+* Logic supply up, the trim register cleared (code 0) and PD low, each line through 10 kohm
 vvddd vddd 0 {vddd}
 rc5 c5 0 10k
 rc4 c4 0 10k
@@ -7,3 +7,4 @@ rc2 c2 0 10k
 rc1 c1 0 10k
 rc0 c0 0 10k
 rcv cv 0 10k
+rpd pd 0 10k

@@ -6,7 +6,7 @@
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb 0 bias
 * Code lines low: code 0, today's tap
 xdut vdd 0 pb vbe vdiv 0 0 0 0 0 0 ctat
 

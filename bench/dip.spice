@@ -10,7 +10,7 @@
 .subckt dipped level=0
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 11u {level} 31u {level} 32u {vdd})
 vldo vddl 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 11u {level} 31u {level} 32u {vdd})
-xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 xldo vddl 0 vref ldo_pair
 vbyp bypd 0 0
 rbyp bypd byp 10k

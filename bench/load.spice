@@ -11,7 +11,7 @@ vdd vdd 0 dc 0 pwl(0 0 10u {vdd})
 vldo vddl 0 dc 0 pwl(0 0 10u {vdd})
 vvddd vddd 0 dc 0 pwl(0 0 10u {vddd})
 
-xdut vdd 0 vref byp itap test vddd rst_n trim_ld trim5 trim4 trim3 trim2 trim1 trim0 rebref
+xdut vdd 0 vref byp itap test vddd rst_n trim_ld trim5 trim4 trim3 trim2 trim1 trim0 pd rebref
 xldo vddl 0 vref ldo_pair
 
 * Fuse controller, 10 kohm and 2 ns edges at VDDD levels
@@ -31,6 +31,10 @@ rt2 twod trim2 10k
 rt1 oned trim1 10k
 rt0 ld0 trim0 10k
 vt0 ld0 0 dc 0 pwl(0 0 450u 0 450.002u {vddd})
+
+* PD low through 10 kohm, the part running
+vpd pdd 0 0
+rpd pdd pd 10k
 
 * Test pins low through 10 kohm
 vbyp bypd 0 0

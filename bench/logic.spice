@@ -11,7 +11,7 @@ vdd vdd 0 pwl(0 0 @RAMP@ {vdd})
 vldo vddl 0 pwl(0 0 @RAMP@ {vdd})
 vvddd vddd 0 {vddd}
 
-ndut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_default
+ndut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_default
 xldo vddl 0 vref ldo_pair
 
 * Test pins low through 10 kohm
@@ -20,6 +20,9 @@ rbyp bypd byp 10k
 vitap itapd 0 0
 ritap itapd itap 10k
 rtest test 0 1g
+
+* PD low through 10 kohm, the part running
+rpd pd 0 10k
 
 * Fuse controller at VDDD levels through 10 kohm
 vrst rst_nd 0 @RST_N@

@@ -10,21 +10,21 @@ vdd vdd 0 {vdd}
 vldo vddl 0 {vdd}
 
 * The top cell's blocks, with the PTAT stack opened at each feedback gate
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb 0 bias
 xctat vdd 0 pb vbe vdiv 0 0 0 0 0 0 ctat
 xptat vdd 0 pb vdiv vcore n1 n2 fb1 fb2 fb3 ptat_open
 xfilter vcore vref 0 filter
 xtestmode vdd 0 byp itap bypw pb vcore vref test testmode
-xwake vdd 0 pb nb 0 0 0 0 0 0 0 bypw wake
+xwake vdd 0 pb nb 0 0 0 0 0 0 0 0 bypw wake
 xldo vddl 0 vref ldo_pair
 
 * A second copy in mode 11, where cell 3 also drives C_F through the bypass and the meter on TEST
-xbiasr vdd 0 pbr nbr bias
+xbiasr vdd 0 pbr nbr 0 bias
 xctatr vdd 0 pbr vber vdivr 0 0 0 0 0 0 ctat
 xptatr vdd 0 pbr vdivr vcorer n1r n2r n1r n2r fb4 ptat_open
 xfilterr vcorer vrefr 0 filter
 xtestmoder vdd 0 hold hold bypwr pbr vcorer vrefr testr testmode
-xwaker vdd 0 pbr nbr 0 0 0 0 0 0 0 bypwr wake
+xwaker vdd 0 pbr nbr 0 0 0 0 0 0 0 0 bypwr wake
 xldor vddl 0 vrefr ldo_pair
 rtestr testr 0 1g
 ctestr testr 0 50p

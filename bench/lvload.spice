@@ -18,7 +18,7 @@ vdd vdd 0 {vdd}
 vldo vddl 0 {vddd}
 
 * Gate current read by a 0 V source
-xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 vgate vref inp 0
 xldo vddl 0 inp ldo_pair_lv
 
@@ -39,7 +39,7 @@ ctest test 0 50p
 * Filter and test-mode blocks forced 0.1 % apart at 0.70 V, for the largest DC load on VREF
 vfcore fcore 0 0.7
 vfref fref 0 0.6993
-xfbias vdd 0 fpb fnb bias
+xfbias vdd 0 fpb fnb 0 bias
 xffilter fcore fref 0 filter
 xftestmode vdd 0 fbyp fitap 0 fpb fcore fref ftest testmode
 vfbyp fbypd 0 0

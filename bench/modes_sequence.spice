@@ -11,7 +11,7 @@
 vdd vdd 0 {vdd}
 vldo vddl 0 {vdd}
 
-xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 xldo vddl 0 vref ldo_pair
 
 * 10-00-10-01-10-00-01-11-10-00-11-10-01-00, one change every 40 us from 50 us

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vldo vddl 0 {vdd}
 
 * Normal mode
-xnormal vdd 0 vref_n byp_n itap_n test_n vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xnormal vdd 0 vref_n byp_n itap_n test_n vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 xldo_n vddl 0 vref_n ldo_pair
 vbyp_n bypd_n 0 0
 rbyp_n bypd_n byp_n 10k
@@ -21,7 +21,7 @@ rtest_n test_n 0 1g
 ctest_n test_n 0 50p
 
 * TM_BYP set
-xbypass vdd 0 vref_b byp_b itap_b test_b vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xbypass vdd 0 vref_b byp_b itap_b test_b vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 xldo_b vddl 0 vref_b ldo_pair
 vbyp_b bypd_b 0 {vdd}
 rbyp_b bypd_b byp_b 10k
@@ -31,7 +31,7 @@ rtest_b test_b 0 1g
 ctest_b test_b 0 50p
 
 * TM_ITAP set, tester holding TEST
-xtap vdd 0 vref_i byp_i itap_i test_i vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xtap vdd 0 vref_i byp_i itap_i test_i vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 xldo_i vddl 0 vref_i ldo_pair
 vbyp_i bypd_i 0 0
 rbyp_i bypd_i byp_i 10k

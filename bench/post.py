@@ -446,7 +446,7 @@ def code_lines(code, valid):
 
 
 def supplied(folder, name, checks):
-    run = data(folder, f"{name}.dat", ["vref", "vcore", "bypw", "vdd", "vddd"] + LINES)
+    run = data(folder, f"{name}.dat", ["vref", "vcore", "bypw", "vdd", "vddd"] + LINES + ["pdh"])
     time = run["scale"]
     if time[-1] < checks[-1][1] - 1e-6:
         fail(f"the run ends at {time[-1] * 1e3:g} ms, before the last check")
@@ -466,9 +466,10 @@ def supplied(folder, name, checks):
             show("change_error_pct", error, 4)
     show("code_errors", wrong)
 
-    # Time with a line high while VDDD is off, against VDD at that moment
+    # Time with a line or PDH high while VDDD is off, against VDD at that moment
     off = run["vddd"] < VDDD_OFF
-    high = np.any(lines > 0.5 * np.maximum(run["vdd"], 0.2), axis=0) & off
+    shifted = np.vstack([lines, run["pdh"]])
+    high = np.any(shifted > 0.5 * np.maximum(run["vdd"], 0.2), axis=0) & off
     show("off_high_us", trapezoid(high.astype(float), time) * 1e6, 4)
     show("bypw_pulses", len(high_intervals(time, run["bypw"], 0.5 * run["vdd"][-1])))
 
@@ -530,6 +531,68 @@ def load(folder):
     show("reset_bypw_us", (pulses[1][1] - pulses[1][0]) * 1e6)
 
 
+# Power-down: PD high from PD_ON to PD_OFF on a settled part, the supply currents averaged over the
+# last PD_WINDOW of it, VREF shortly after PD falls and 1 ms after
+PD_ON = 400e-6
+PD_OFF = 1.4e-3
+PD_WINDOW = 200e-6
+PD_RESUME = 1.5e-3
+PD_CHECK = 2.4e-3
+
+
+def mean_over(time, values, start, stop):
+    """Time average of a waveform from start to stop, with its values at both ends interpolated."""
+    if not stop > start:
+        fail(f"an empty window from {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.concatenate([[sample(time, values, start)], values[inside], [sample(time, values, stop)]])
+    return float(trapezoid(levels, points) / (stop - start))
+
+
+def pd(folder):
+    run = data(folder, "pd.dat", ["vref", "vcore", "bypw", "pdh", "vdd", "ivdd", "ivddd", "ipd"])
+    time = run["scale"]
+    if time[-1] < PD_CHECK - 1e-6:
+        fail(f"the run ends at {time[-1] * 1e3:g} ms, before the check at {PD_CHECK * 1e3:g} ms")
+    vdd = run["vdd"][-1]
+    if sample(time, run["bypw"], PD_ON) > vdd / 2:
+        fail("the power-up's wake pulse is still running when PD rises")
+    if sample(time, run["pdh"], PD_OFF - PD_WINDOW) < vdd / 2 or sample(time, run["pdh"], PD_OFF) < vdd / 2:
+        fail("PDH is not high over the window in power-down")
+    if sample(time, run["pdh"], PD_CHECK) > vdd / 2:
+        fail("PDH is still high after PD has fallen")
+
+    # Sources deliver negative current. VDDD's share counts the PD pin, which the SoC drives from it.
+    start = PD_OFF - PD_WINDOW
+    supply = -mean_over(time, run["ivdd"], start, PD_OFF)
+    logic = -mean_over(time, run["ivddd"], start, PD_OFF)
+    pin = -mean_over(time, run["ipd"], start, PD_OFF)
+    show("pd_vdd_na", supply * 1e9, 4)
+    show("pd_vddd_na", (logic + pin) * 1e9, 4)
+    show("pd_pin_na", pin * 1e9, 4)
+    show("pd_total_na", (supply + logic + pin) * 1e9, 4)
+    show("pd_vref_down_v", sample(time, run["vref"], PD_OFF))
+    show("pd_vcore_down_v", sample(time, run["vcore"], PD_OFF))
+
+    # Relative to VCORE before power-down, which stays finite when the core does not come back.
+    # Soon after PD falls VREF must match both VCORE and its old value: at slow the filter holds
+    # VREF through power-down, and hot it lets VREF follow the collapsed core.
+    before = sample(time, run["vcore"], PD_ON)
+    vref, vcore = sample(time, run["vref"], PD_RESUME), sample(time, run["vcore"], PD_RESUME)
+    show("pd_resume_pct", max(abs(vref - vcore), abs(vref - before)) / before * 100, 4)
+    vref, vcore = sample(time, run["vref"], PD_CHECK), sample(time, run["vcore"], PD_CHECK)
+    show("pd_error_pct", abs(vref - vcore) / before * 100, 4)
+    show("pd_vref_v", vref)
+
+    pulses = [pulse for pulse in high_intervals(time, run["bypw"], vdd / 2) if pulse[0] > PD_OFF]
+    if pulses:
+        show("pd_bypw_start_us", (pulses[0][0] - PD_OFF) * 1e6)
+    if pulses and np.isfinite(pulses[0][1]):
+        show("pd_bypw_us", (pulses[0][1] - pulses[0][0]) * 1e6)
+    show("pd_bypw_pulses", len(pulses))
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         fail(f"usage: post.py {{{','.join(BENCHES)}}}")
@@ -540,7 +603,7 @@ def main():
 BENCHES = {name: function for name, function in globals().items()
            if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
                        "modes", "modes_read", "modes_sequence", "dip", "dip_shallow", "wakeup", "powerup", "lvload",
-                       "supplies", "supplies_cycle", "load")}
+                       "supplies", "supplies_cycle", "load", "pd")}
 
 if __name__ == "__main__":
     main()

@@ -10,7 +10,7 @@
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vldo vddl 0 dc {vdd} pwl(0 0 10u {vdd})
 
-xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 xldo vddl 0 vref ldo_pair
 
 * TM_BYP held high by the tester, rising with the supply

@@ -11,7 +11,7 @@ vdd vdd 0 dc 0 pwl(0 0 50u 0 60u {vdd})
 vldo vddl 0 dc 0 pwl(0 0 50u 0 60u {vdd})
 vvddd vddd 0 dc 0 pwl(0 0 10u {vddd} 2.1m {vddd} 3.1m 0)
 
-xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 xldo vddl 0 vref ldo_pair
 
 * Trim register: code 0 from reset, code -21 (101011) and CV loaded at 1.1 ms with 100 ns edges
@@ -24,6 +24,9 @@ rc2 0 c2 10k
 rc1 high c1 10k
 rc0 high c0 10k
 rcv high cv 10k
+
+* PD low through 10 kohm, the part running
+rpd pd 0 10k
 
 * Test pins low through 10 kohm
 vbyp bypd 0 0
@@ -39,8 +42,8 @@ ctest test 0 50p
 * Tighter tolerances: the wake and trimshift nodes move on nanoamperes, and with the defaults a
 * long step landed on a fast edge and the run stopped with 'timestep too small' at the npn13G2
 option abstol=1e-14 vntol=1e-7 trtol=1 chgtol=1e-16
-save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv)
+save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv) v(xdut.pdh)
 tran 1u 4.1m uic
-wrdata supplies.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv)
+wrdata supplies.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv) v(xdut.pdh)
 .endc
 .end

@@ -1,4 +1,4 @@
-* rebref logic-supply testbench: VDD up first, VDDD after it, a code loaded, VDDD off and on again
+* rebref logic-supply testbench: VDD up first, VDDD after it, a code loaded, VDDD off in power-down and on again
 .include ../netlist/rebref.spice
 .include ldo_pair.spice
 
@@ -11,7 +11,7 @@ vdd vdd 0 dc 0 pwl(0 0 10u {vdd})
 vldo vddl 0 dc 0 pwl(0 0 10u {vdd})
 vvddd vddd 0 dc 0 pwl(0 0 1.05m 0 1.06m {vddd} 3.15m {vddd} 3.16m 0 4.2m 0 4.21m {vddd})
 
-xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 xldo vddl 0 vref ldo_pair
 
 * Trim register: code 0 from reset, code +21 (010101) and CV loaded at 2.1 ms with 100 ns edges,
@@ -25,6 +25,12 @@ rc1 0 c1 10k
 rc0 high c0 10k
 rcv high cv 10k
 
+* PD asserted at 3.11 ms with a 100 ns edge, after the check of the loaded code. Its driver is on
+* VDDD, so it follows VDDD down. The shifter's latch holds PDH high until the presence detector
+* clears it, and the part must then come up without VDDD.
+vpd pdd 0 dc 0 pwl(0 0 3.11m 0 3.1101m {vddd} 3.15m {vddd} 3.16m 0)
+rpd pdd pd 10k
+
 * Test pins low through 10 kohm
 vbyp bypd 0 0
 rbyp bypd byp 10k
@@ -37,10 +43,12 @@ ctest test 0 50p
 
 .control
 * Tighter tolerances: the wake and trimshift nodes move on nanoamperes, and with the defaults a
-* long step landed on a fast edge and the run stopped with 'timestep too small' at the npn13G2
-option abstol=1e-14 vntol=1e-7 trtol=1 chgtol=1e-16
-save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv)
+* long step landed on a fast edge and the run stopped with 'timestep too small' at the npn13G2.
+* trtol stays at its default: with trtol=1 the step collapsed at the bias block's degeneration
+* node tens of microseconds into power-down, where every current is picoamperes.
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
+save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv) v(xdut.pdh)
 tran 1u 5.21m uic
-wrdata supplies_cycle.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv)
+wrdata supplies_cycle.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd) v(vddd) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.tv) v(xdut.pdh)
 .endc
 .end

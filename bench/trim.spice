@@ -9,7 +9,7 @@ vdd vdd 0 1.8
 vldo vddl 0 1.8
 vvddd vddd 0 {vddd}
 
-xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_analog
+xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
 xldo vddl 0 vref ldo_pair
 
 * Trim register outputs through 10 kohm, from n = code + 32 on vcode and CV on vvalid
@@ -30,6 +30,9 @@ rc2 c2d c2 10k
 rc1 c1d c1 10k
 rc0 c0d c0 10k
 rcv cvd cv 10k
+
+* PD low through 10 kohm, the part running
+rpd pd 0 10k
 
 * Read mode, TM_BYP and TM_ITAP high through 10 kohm
 vbyp bypd 0 1.8

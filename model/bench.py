@@ -28,6 +28,12 @@ CHECK_CODES = (0, -32, 31)
 # The code that bench/model/retrim.spice loads, and when
 RETRIM_CODE = 31
 RETRIM_AT = 20e-6
+# Power-down: the transistors' supply current over the end of a run held down from power-up, and
+# the model through 1 ms of power-down from a settled part
+DOWN_STOP = 300e-6
+DOWN_WINDOW = 100e-6
+PD_ON = 20e-6
+PD_OFF = 1.02e-3
 
 
 class BenchError(Exception):
@@ -235,6 +241,13 @@ def transistor_runs(folder, fills, corner_temp):
     if wake["v_dip"] > float(fills["VDD"]) - TRIP_MARGIN:
         raise BenchError(f"V_DIP {wake['v_dip']:.4g} V is within {TRIP_MARGIN * 1e3:g} mV of VDD, so "
                          "the model would stay armed")
+
+    # Supply current in power-down
+    simulate(folder, "powerdown.spice", dict(fills, STOP=f"{DOWN_STOP:g}"), ["powerdown.dat"])
+    down = read(folder, "powerdown.dat", ["current"])
+    take({"i_down": fit.fit_powerdown(down["scale"], -down["current"], DOWN_STOP - DOWN_WINDOW)},
+         "powerdown")
+    print(f"fit powerdown: {fitted['i_down'][0] * 1e9:.4g} nA from VDD")
     return fitted
 
 
@@ -304,6 +317,23 @@ def model_runs(folder, fills, fitted):
              ["model_retrim.dat"])
     retrim = read(folder, "model_retrim.dat", ["vref"])
     show("retrim_us", settle(retrim["scale"], retrim["vref"], final, RETRIM_AT) * 1e6)
+
+    # Power-down from a settled part and back: VREF is not held, and the wake pulse charges it again
+    stop = PD_OFF + 2 * fitted["t_wake"][0]
+    simulate(folder, "resume.spice", dict(fills, ON=f"{PD_ON:g}", OFF=f"{PD_OFF:g}", STOP=f"{stop:.6g}"),
+             ["model_resume.dat"])
+    resume = read(folder, "model_resume.dat", ["vref", "timer", "current"])
+    time = resume["scale"]
+    window = (time >= PD_OFF - DOWN_WINDOW) & (time <= PD_OFF)
+    show("pd_na", -trapezoid(resume["current"][window], time[window]) / (time[window][-1] - time[window][0])
+         * 1e9)
+    show("pd_vref_v", float(np.interp(PD_OFF, time, resume["vref"])))
+    show("pd_resume_us", settle(time, resume["vref"], vcore, PD_OFF) * 1e6)
+    pulse = [end for start, end in fit.pulses(time, resume["timer"], 1.0)
+             if start < PD_OFF and end is not None and end > PD_OFF]
+    if len(pulse) != 1:
+        raise BenchError("the model's wake timer gives no single pulse that ends after PD falls")
+    show("pd_wake_us", (pulse[0] - PD_OFF) * 1e6)
 
     # Values at the production test's 27 C and 1.8 V
     log = simulate(folder, "test.spice", fills, [])

@@ -158,6 +158,20 @@ def fit_power(name, temp_c, current, tolerance=0.02):
     return float(np.exp(log_ref)), float(exponent)
 
 
+def fit_powerdown(time, current, start, minimum=5):
+    """Mean supply current in power-down, over the run from `start` to its end."""
+    time, current = _sweep("power-down current", time, current)
+    start = finite_scalar("start", start)
+    window = time >= start
+    if not time[0] < start or np.count_nonzero(window) < minimum:
+        raise ValueError(f"power-down current: need at least {minimum} points from {start:g} s, "
+                         "after the run's start")
+    mean = trapezoid(current[window], time[window]) / (time[-1] - time[window][0])
+    if not mean > 0:
+        raise ValueError("power-down current: the supply must deliver current")
+    return float(mean)
+
+
 # Supply rejection
 
 def lead_lag(freq, line, zero_1, pole_1, zero_2, pole_2, zero_3, pole_3):

@@ -20,9 +20,9 @@
 `define CODE_LAG 1e-6
 `define CODE_EDGE 0.1
 
-module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv);
-    inout vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv;
-    electrical vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv;
+module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv, pd);
+    inout vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv, pd;
+    electrical vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c0, cv, pd;
     electrical core, supply_1, supply_2, supply_3, hiss_1, hiss_2, wake_timer, code, valid;
 
     // Fit conditions
@@ -76,13 +76,16 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
     parameter real i_supply = 6e-6 from (0:inf);
     parameter real supply_exponent = 1 from (-inf:inf);
 
+    // Supply current in power-down, at the fit temperature
+    parameter real i_down = 1e-11 from (0:inf);
+
     // Wake block: supply trip point and bypass pulse width
     parameter real v_dip = 1.37 from (0:inf);
     parameter real t_wake = 210e-6 from (0:inf);
 
     real temp, vt, ratio, vbe, vcore, ripple, off, slope, v_filter, bypass, current_tap, read_mode;
     real armed, wake_pulse, switch_on;
-    real vddd_on, code_read, valid_read, change, restart;
+    real vddd_on, code_read, valid_read, change, restart, down;
 
     analog begin
         temp = $temperature;
@@ -94,6 +97,9 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
         code_read = vddd_on * (-32 * `BIT(c5) + 16 * `BIT(c4) + 8 * `BIT(c3) + 4 * `BIT(c2)
             + 2 * `BIT(c1) + `BIT(c0));
         valid_read = vddd_on * `BIT(cv);
+
+        // Power-down, read at half of VDDD and low while VDDD is off, as for the code lines
+        down = vddd_on * `BIT(pd);
 
         // Code at the ladder, and the valid flag, each on a node that lags its reading
         I(code, vss) <+ `TIMER_G * (V(code, vss) - code_read);
@@ -124,7 +130,8 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
         I(hiss_2, vss) <+ ddt(V(hiss_2, vss)) / (`M_TWO_PI * noise_pole_2);
         I(hiss_2, vss) <+ white_noise(noise_white_2, "core_white_2");
 
-        V(core, vss) <+ vcore + line * V(supply_3, vss) + V(hiss_1, vss) + V(hiss_2, vss);
+        // The core collapses in power-down. VREF is not held: the filter element lets it follow.
+        V(core, vss) <+ (1 - down) * (vcore + line * V(supply_3, vss) + V(hiss_1, vss) + V(hiss_2, vss));
 
         // Filter element: forward off current against its reverse copy
         // The noise is the pair's shot noise scaled by V_T/v_off, so 4kTg at V = 0 for any slope.
@@ -144,7 +151,8 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
         // A change of the code or the valid flag sets the timer to 2 V again, as the change
         // detectors clear C_T, so T_W counts from the last change. The change is the gap between a
         // reading and its lagging node, which is zero in an operating point.
-        armed = 0.5 * (1 - tanh((V(vdd, vss) - v_dip) / `TRIP_EDGE));
+        // Power-down arms it as a low supply does, so T_W runs from the end of PD.
+        armed = 1 - 0.5 * (1 + tanh((V(vdd, vss) - v_dip) / `TRIP_EDGE)) * (1 - down);
         change = pow(code_read - V(code, vss), 2) + pow(valid_read - V(valid, vss), 2);
         restart = tanh(change / (`CODE_EDGE * `CODE_EDGE));
         I(wake_timer, vss) <+ `TIMER_G * t_wake / `M_LN2 * ddt(V(wake_timer, vss));
@@ -163,10 +171,11 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
         I(core, vref) <+ switch_on * i_slew * tanh(v_filter / (i_slew * r_bypass));
         I(core, vref) <+ white_noise(4 * `P_K * temp * switch_on / r_bypass, "bypass");
         I(core, test) <+ read_mode * V(core, test) / r_read;
-        I(vdd, test) <+ (1 - bypass) * current_tap * i_tap * pow(ratio, tap_exponent)
+        I(vdd, test) <+ (1 - down) * (1 - bypass) * current_tap * i_tap * pow(ratio, tap_exponent)
             * (1 - limexp(-V(vdd, test) / vt));
 
-        // Quiescent current
-        I(vdd, vss) <+ i_supply * pow(ratio, supply_exponent) * (1 - limexp(-V(vdd, vss) / vt));
+        // Quiescent current, and the leakage that remains in power-down
+        I(vdd, vss) <+ ((1 - down) * i_supply * pow(ratio, supply_exponent) + down * i_down)
+            * (1 - limexp(-V(vdd, vss) / vt));
     end
 endmodule

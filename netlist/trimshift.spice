@@ -1,4 +1,4 @@
-* rebref trimshift: code lines from the VDDD domain to VDD, gated by VDDD presence
+* rebref trimshift: code lines and PD from the VDDD domain to VDD, gated by VDDD presence
 
 * One line: VDDD-domain inverter, cross-coupled shifter, and NOR with ABSENT
 * The input NMOS see only VDDD (1.08 V at slow), so they are wide against long, weak PMOS loads.
@@ -27,7 +27,7 @@ xwhigh HIGH VSS cparasitic c=2f
 xwhighb HIGHB VSS cparasitic c=2f
 .ends trimshift_line
 
-.subckt trimshift VDD VSS VDDD C5 C4 C3 C2 C1 C0 CV T5 T4 T3 T2 T1 T0 TV
+.subckt trimshift VDD VSS VDDD C5 C4 C3 C2 C1 C0 CV PD T5 T4 T3 T2 T1 T0 TV PDH
 
 * VDDD presence
 * xsense pulls ABSENT low while VDDD is up. As VDDD falls, the PMOS stack pulls ABSENT to VDD
@@ -58,7 +58,11 @@ xline1 VDD VSS VDDD ABSENT C1 T1 trimshift_line
 xline0 VDD VSS VDDD ABSENT C0 T0 trimshift_line
 xlinev VDD VSS VDDD ABSENT CV TV trimshift_line
 
-* Wire loads, the seven lines run to ctat and wake
+* Power-down, straight from the pin
+* PD has no pull-down or keeper: the SoC drives it, and with VDDD off ABSENT holds PDH low.
+xlinepd VDD VSS VDDD ABSENT PD PDH trimshift_line
+
+* Wire loads, the code lines run to ctat and wake, PDH to bias and wake
 xwabsent ABSENT VSS cparasitic c=20f
 xwt5 T5 VSS cparasitic c=20f
 xwt4 T4 VSS cparasitic c=20f
@@ -67,4 +71,5 @@ xwt2 T2 VSS cparasitic c=20f
 xwt1 T1 VSS cparasitic c=20f
 xwt0 T0 VSS cparasitic c=20f
 xwtv TV VSS cparasitic c=20f
+xwpdh PDH VSS cparasitic c=20f
 .ends trimshift

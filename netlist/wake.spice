@@ -22,7 +22,7 @@ xfall1 TIMER LATE FALL VSS sg13_hv_nmos w=2u l=0.45u
 xfall2 FALL INB VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends wake_edge
 
-.subckt wake VDD VSS PB NB T5 T4 T3 T2 T1 T0 TV BYPW
+.subckt wake VDD VSS PB NB PDH T5 T4 T3 T2 T1 T0 TV BYPW
 
 * Supply monitor
 * The sense stack conducts once VDD exceeds a limiter drop, one PMOS and one NMOS diode. The long
@@ -52,6 +52,12 @@ xrecall MEMORY PB VDD VDD sg13_hv_pmos w=1u l=16u
 xmemory MEMORY VSS cap_cmim w=8u l=8u
 * Weak: it only has to outweigh the nanoamperes on SENSE
 xdetect SENSE MEMORY VDD VDD sg13_hv_pmos w=0.5u l=2u
+
+* Power-down
+* PDH empties MEMORY, so the block is armed as after a deep dip (C_T cleared, BYPW low). When PDH
+* falls, the restarted loop recharges MEMORY and T_W runs from there. xrecall is off while PB is at
+* VDD, so nothing conducts in power-down.
+xpowerdown MEMORY PDH VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * If the loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
 xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u

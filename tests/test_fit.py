@@ -321,6 +321,37 @@ def test_read_resistance_and_its_sign():
         fit.fit_read(volts, (volts - 0.7) / 8e4)
 
 
+# Power-down current
+
+def test_powerdown_current_after_the_entry():
+    time = np.linspace(0, 300e-6, 3001)
+    current = 5e-9 + 2e-6 * np.exp(-time / 5e-6)
+    assert fit.fit_powerdown(time, current, 200e-6) == pytest.approx(5e-9, rel=1e-3)
+    assert fit.fit_powerdown(time, current + np.where(time > 250e-6, 4e-9, 0), 200e-6) == \
+        pytest.approx(7e-9, rel=1e-2)
+
+
+def test_powerdown_current_drawn_backwards_fails():
+    time = np.linspace(0, 300e-6, 301)
+    with pytest.raises(ValueError, match="deliver"):
+        fit.fit_powerdown(time, np.full_like(time, -5e-9), 200e-6)
+
+
+@pytest.mark.parametrize("start", [299.5e-6, 0.0, 400e-6])
+def test_powerdown_window_outside_the_run_fails(start):
+    time = np.linspace(0, 300e-6, 301)
+    with pytest.raises(ValueError, match="points"):
+        fit.fit_powerdown(time, np.full_like(time, 5e-9), start)
+
+
+def test_powerdown_garbled_fails():
+    time = np.linspace(0, 300e-6, 301)
+    current = np.full_like(time, 5e-9)
+    current[250] = np.nan
+    with pytest.raises(ValueError):
+        fit.fit_powerdown(time, current, 200e-6)
+
+
 # Wake pulse
 
 def ramp(stop, ramp_time, high, low=np.inf, vdd=1.8, step=1e-7):

@@ -124,13 +124,14 @@ def test_code_lines_are_twos_complement(code, valid, lines):
     assert post.code_lines(code, valid) == lines
 
 
-def supplies_run(folder, lines_high_until):
-    """A supplies run: VDDD off from 1 ms, one line still high until the given time."""
+def supplies_run(folder, lines_high_until, pdh_high_until=0.0):
+    """A supplies run: VDDD off from 1 ms, one line and PDH still high until the given times."""
     time = np.linspace(0, 4.1e-3, 4101)
     vddd = np.where(time < 1e-3, 1.2, 0.0)
     line = np.where(time < lines_high_until, 1.8, 0.0)
+    pdh = np.where(time < pdh_high_until, 1.8, 0.0)
     columns = [np.full_like(time, 0.7), np.full_like(time, 0.7), np.zeros_like(time),
-               np.full_like(time, 1.8), vddd, line] + [np.zeros_like(time)] * 6
+               np.full_like(time, 1.8), vddd, line] + [np.zeros_like(time)] * 6 + [pdh]
     table = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(folder / "supplies.dat", table)
 
@@ -141,6 +142,14 @@ def test_supplies_times_a_line_left_high_after_vddd(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "code_errors = 0" in out
     assert float(out.split("off_high_us = ")[1].split()[0]) == pytest.approx(10.5, abs=1.5)
+
+
+def test_supplies_times_pdh_left_high_after_vddd(tmp_path, capsys):
+    supplies_run(tmp_path, 0.5e-3, pdh_high_until=1.0205e-3)
+    post.supplied(tmp_path, "supplies", [("VDDD off", 2e-3, 0, False)])
+    out = capsys.readouterr().out
+    assert "code_errors = 0" in out
+    assert float(out.split("off_high_us = ")[1].split()[0]) == pytest.approx(20.5, abs=1.5)
 
 
 def test_supplies_counts_a_wrong_code(tmp_path, capsys):

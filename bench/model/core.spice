@@ -5,7 +5,7 @@
 
 vdd vdd 0 {vdd}
 
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb 0 bias
 xctat vdd 0 pb vbe vdiv 0 0 0 0 0 0 ctat
 xptat vdd 0 pb vdiv vcore ptat
 

@@ -13,7 +13,7 @@ vref vref 0 0.7
 * The filter and, in parallel, the test-mode switches that are off in normal mode, with the wake
 * block's BYPW low as after its pulse
 vdd vdd 0 {vdd}
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb 0 bias
 xfilter vcore vref 0 filter
 xtestmode vdd 0 byp itap 0 pb vcore vref test testmode
 

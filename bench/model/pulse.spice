@@ -5,13 +5,13 @@
 
 * Fast ramp as at power-up, for the pulse width
 vfast fast 0 dc 0 pwl(0 0 @RAMP@ {vdd})
-xbiasf fast 0 pbf nbf bias
-xwakef fast 0 pbf nbf 0 0 0 0 0 0 0 bypwf wake
+xbiasf fast 0 pbf nbf 0 bias
+xwakef fast 0 pbf nbf 0 0 0 0 0 0 0 0 bypwf wake
 
 * Slow ramp over 2 ms, for VDD at the rising edge
 vslow slow 0 dc 0 pwl(0 0 2m {vdd})
-xbiass slow 0 pbs nbs bias
-xwakes slow 0 pbs nbs 0 0 0 0 0 0 0 bypws wake
+xbiass slow 0 pbs nbs 0 bias
+xwakes slow 0 pbs nbs 0 0 0 0 0 0 0 0 bypws wake
 
 .control
 save v(fast) v(bypwf) v(slow) v(bypws)

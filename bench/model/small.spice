@@ -7,7 +7,7 @@
 * benches are held by ngspice's gmin. Its 0.2 pF of gate is under 1 % of C_F.
 vdd vdd 0 {vdd}
 
-ndut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_fit
+ndut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_fit
 
 * Test pins low through 10 kohm
 vbyp bypd 0 0
@@ -31,6 +31,10 @@ vc0 c0d 0 0
 rc0 c0d c0 10k
 vcv cvd 0 0
 rcv cvd cv 10k
+
+* PD low through 10 kohm, the part running
+vpd pdd 0 0
+rpd pdd pd 10k
 
 * Tester on TEST
 rtest test 0 1g

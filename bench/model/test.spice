@@ -7,7 +7,7 @@ vdd vdd 0 1.8
 vldo vddl 0 1.8
 
 * Mode 11: VREF read on TEST by the meter
-nread vdd 0 vref_read byp_read itap_read test_read vddd c5 c4 c3 c2 c1 c0 cv rebref_fit
+nread vdd 0 vref_read byp_read itap_read test_read vddd c5 c4 c3 c2 c1 c0 cv pd rebref_fit
 xldo_read vddl 0 vref_read ldo_pair
 vbyp_read bypd_read 0 1.8
 rbyp_read bypd_read byp_read 10k
@@ -17,7 +17,7 @@ rmeter test_read 0 1g
 cmeter test_read 0 50p
 
 * Mode 01: the pad held at 0.65 V by the tester
-ntap vdd 0 vref_tap byp_tap itap_tap test_tap vddd c5 c4 c3 c2 c1 c0 cv rebref_fit
+ntap vdd 0 vref_tap byp_tap itap_tap test_tap vddd c5 c4 c3 c2 c1 c0 cv pd rebref_fit
 xldo_tap vddl 0 vref_tap ldo_pair
 vbyp_tap bypd_tap 0 0
 rbyp_tap bypd_tap byp_tap 10k
@@ -43,6 +43,10 @@ vc0 c0d 0 0
 rc0 c0d c0 10k
 vcv cvd 0 0
 rcv cvd cv 10k
+
+* PD low through 10 kohm, the part running
+vpd pdd 0 0
+rpd pdd pd 10k
 
 .nodeset v(vref_read)=@TESTVREF@ v(vref_tap)=@TESTVREF@
 

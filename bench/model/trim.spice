@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 
 * PTAT cell 1 is left off VDIV: its gates draw nothing at DC, and without the stack the sweep takes
 * a fifth of the time
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb 0 bias
 xctat vdd 0 pb vbe vdiv t5 t4 t3 t2 t1 t0 ctat
 
 * Code lines at VDD levels through 10 kohm, as trimshift drives them, decoded from one swept source

@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vldo vddl 0 {vdd}
 
-ndut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv rebref_fit
+ndut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_fit
 xldo vddl 0 vref ldo_pair
 
 * Test pins low through 10 kohm
@@ -31,6 +31,10 @@ vc0 c0d 0 0
 rc0 c0d c0 10k
 vcv cvd 0 0
 rcv cvd cv 10k
+
+* PD low through 10 kohm, the part running
+vpd pdd 0 0
+rpd pdd pd 10k
 
 * Tester on TEST
 rtest test 0 1g
