@@ -437,6 +437,8 @@ SUPPLIES_CYCLE = [("VDD up, VDDD off", 1.01e-3, 0, False),
                   ("VDDD off", 4.16e-3, 0, False),
                   ("VDDD on again", 5.21e-3, 0, False)]
 VDDD_OFF = 0.1
+# supplies_cycle holds PD high from 3.11 ms, and VDDD falls from 3.15 ms
+SUPPLIES_CYCLE_DOWN = 3.14e-3
 
 
 def code_lines(code, valid):
@@ -472,6 +474,13 @@ def supplied(folder, name, checks):
     high = np.any(shifted > 0.5 * np.maximum(run["vdd"], 0.2), axis=0) & off
     show("off_high_us", trapezoid(high.astype(float), time) * 1e6, 4)
     show("bypw_pulses", len(high_intervals(time, run["bypw"], 0.5 * run["vdd"][-1])))
+    return run
+
+
+def powered_down(run, when):
+    time = run["scale"]
+    if not sample(time, run["pdh"], when) > sample(time, run["vdd"], when) / 2:
+        fail(f"PDH is low at {when * 1e3:g} ms, while PD is high")
 
 
 def supplies(folder):
@@ -479,7 +488,8 @@ def supplies(folder):
 
 
 def supplies_cycle(folder):
-    supplied(folder, "supplies_cycle", SUPPLIES_CYCLE)
+    run = supplied(folder, "supplies_cycle", SUPPLIES_CYCLE)
+    powered_down(run, SUPPLIES_CYCLE_DOWN)
 
 
 # Trim load through the register: code 0 just before the strobe, the code 1 ms after it, and code 0

@@ -158,6 +158,14 @@ def test_supplies_counts_a_wrong_code(tmp_path, capsys):
     assert "code_errors = 1" in capsys.readouterr().out
 
 
+def test_supplies_sees_the_part_powered_down(tmp_path):
+    supplies_run(tmp_path, 0.5e-3, pdh_high_until=1.01e-3)
+    run = post.supplied(tmp_path, "supplies", [("VDDD off", 2e-3, 0, False)])
+    post.powered_down(run, 0.9e-3)
+    with pytest.raises(SystemExit):
+        post.powered_down(run, 1.5e-3)
+
+
 # load
 
 def load_run(folder, vref_after, code_after=-21, vcore_after=None,

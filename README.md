@@ -11,7 +11,8 @@ A cut-off PMOS and 40 pF of cap_cmim low-pass the result. A wake block closes a 
 slow filter for a few hundred microseconds after every power-up and supply dip, so VREF follows
 VCORE without help from the system. A one-time trim of k/N, loaded at boot from a register in
 the SoC's 1.2 V logic domain, sets VREF to 0.7000 V within 0.1 %. A production test mode bypasses
-the filter on demand and copies the bias current onto a TEST pad. The technique is the sub-bandgap chapter
+the filter on demand and copies the bias current onto a TEST pad, and a PD pin from the SoC
+powers the reference down to picoamperes. The technique is the sub-bandgap chapter
 (sections 4.1 and 4.2) of A. Pathy, "Low Supply Voltage, Low Quiescent Current, High PSRR
 Reference Current and Reference Voltage Generation Circuits for Low Power Applications", MS
 thesis, IIIT Hyderabad, 2024.
@@ -25,10 +26,10 @@ thesis, IIIT Hyderabad, 2024.
       │  NB      taps and tree ▲                 └──[testmode]─────┘
       │   │                    │ T<5:0>             bypass (TM_BYP or BYPW), read switch (mode 11)
       │   └──►[wake]──BYPW─────┼─────────────►     current tap (TM_ITAP) ──► TEST
-      │       supply monitor,  │ T<5:0>, TV
+      │       supply monitor,  │ T<5:0>, TV, PDH (PDH also to bias)
       │       dip memory, one-shot ◄──┤
-      │                   [trimshift] 7 level shifters, gated by VDDD presence
-      │                                ▲ C<5:0>, CV
+      │                   [trimshift] 8 level shifters, gated by VDDD presence
+      │                                ▲ C<5:0>, CV, PD ◄── PD
  VDDD ─────────────────────── [trim register] 6-bit code and CV ◄── RST_N, TRIM_LD, TRIM<5:0>
       │                        standard cells
  VSS ─┴────────────────────────────────────────────────────────────────────────┘
@@ -46,8 +47,9 @@ thesis, IIIT Hyderabad, 2024.
 | RST_N | input, VDDD levels | clears the trim register to code 0 while low; must be low while VDDD comes up |
 | TRIM_LD | input, VDDD levels | the first rising edge after RST_N loads TRIM<5:0> and locks the register |
 | TRIM<5:0> | inputs, VDDD levels | trim code from the SoC's fuses, two's complement |
+| PD | input, VDDD levels | power-down while high; driven by the SoC, no pull-down; reads low while VDDD is off |
 
-The trim register and its pins are in the VDDD domain, and none of them may be driven above VDDD.
+The trim register's pins and PD are in the VDDD domain, and none of them may be driven above VDDD.
 Code 0 (all low) is the untrimmed ratio.
 
 | TM_BYP | TM_ITAP | Mode | TEST |
@@ -116,6 +118,42 @@ equal rhigh units of the ladder. The unit counts are written as m on the kit's d
 subcircuit of our own. The mismatch figures therefore come from one shared draw for each group. The
 kit scales that draw's sigma by 1/sqrt(m W L), so a group gets the spread of its whole area, which
 is what repeated instances give for the group as a whole.
+
+## Power-down
+
+PD high powers the reference down: the bias loop and all that it feeds stop (core, wake timer,
+current tap), and VREF is no longer held. PD is in the VDDD domain and reaches the analog part
+through an eighth level shifter in trimshift, as PDH at VDD levels. The presence detector gates
+it like the code lines, so with VDDD off PDH is low and the reference runs, whatever the pin does.
+The pin has no pull-down, because one would conduct in the very state where the current matters
+(design review S23). The SoC drives it like RST_N.
+
+While PDH is high, bias pulls PB to VDD and NB to VSS, so every mirror in the part is off. It also
+sets the start-up latch to its armed state (X high, Y low) and blocks only the latch's pull on PB.
+When PDH falls, that pull drags PB down at once and the loop starts as at power-up. Holding PB and
+NB alone would leave the latch in its run state and the loop waiting on leakage (S20). PDH also
+empties the wake block's dip memory, so the block is armed through power-down (C_T clear, BYPW
+low) and gives a full bypass pulse once the loop runs again (S21). No action by the system is
+needed after PD falls.
+
+The `pd` bench powers up a part with the pins low, raises PD at 400 us, after the power-up's own
+wake pulse, holds it for 1 ms and releases it. The supply currents are averaged over the last
+200 us of power-down. The runs below are the pd bench on the netlists of fa4a50a at each corner,
+with the core extracted and the other blocks schematic. The trim register is not in this bench, so
+the VDDD figure is the level shifters and the PD pin alone.
+
+| | Fast | Typical | Slow |
+|---|---|---|---|
+| VDD current in power-down | 4.9 nA | 12 pA | 4.3 pA |
+| VDDD current in power-down, PD pin included | 0.21 nA | 0.24 pA | 0.01 pA |
+| VREF at the end of 1 ms in power-down | 0.555 V | 0.698 V | 0.706 V |
+| Start of BYPW after PD falls | 3.6 us | 5.4 us | 10.2 us |
+| Width of BYPW | 147 us | 205 us | 267 us |
+| VREF - VCORE 1 ms after PD falls | 0.0004 % | 0.0013 % | 0.0015 % |
+
+At fast the presence detector's PMOS stack alone leaks about 4 nA (see Trim), in power-down or
+not. VREF drifts down through the filter PMOS during power-down, fastest at
+fast, and the bypass pulse after PD falls restores it.
 
 ## Trim
 

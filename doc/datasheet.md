@@ -28,8 +28,9 @@ in a small register in the SoC's 1.2 V logic domain (VDDD), which the SoC loads 
 | RST_N | input, VDDD levels | clears the trim register to code 0 while low |
 | TRIM_LD | input, VDDD levels | the first rising edge after RST_N loads TRIM<5:0> and locks the register |
 | TRIM<5:0> | inputs, VDDD levels | trim code, two's complement |
+| PD | input, VDDD levels | powers the reference down while high; no pull-down, reads low while VDDD is off |
 
-The trim pins swing from VSS to VDDD and must never be driven above VDDD. The test pins swing from
+The trim pins and PD swing from VSS to VDDD and must never be driven above VDDD. The test pins swing from
 VSS to VDD, and each has a pull-down sized to draw about 1 uA while the pin is held high, so a
 floating test pin leaves the part in normal mode.
 
@@ -227,9 +228,10 @@ TRIM_LD. Each load and each reset changes the code at the ladder and so restarts
 
 ## Logic supply
 
-VDDD only feeds the trim register and its pins. A presence detector in rebref gates all seven code lines
-together, so with VDDD off or falling, at any VDD, the code at the ladder is 0 and CV is low, and
-nothing draws static current in either state.
+VDDD only feeds the trim register and the pins of its domain. A presence detector in rebref gates
+the seven code lines and PD together, so with VDDD off or falling, at any VDD, the code at the
+ladder is 0, CV is low and the part is not powered down, and nothing draws static current in
+either state.
 
 | | Fast | Typical | Slow | Source |
 |---|---|---|---|---|
@@ -273,6 +275,27 @@ that ramps VDD over 1 ms or longer should hold TM_BYP high until the ramp has en
 
 Without the wake block, the model's normal-mode wake-up from zero through the filter alone would
 take 29.4 s at fast, 7.0 h at typical and 20.3 h at slow.
+
+## Power-down
+
+PD high stops the bias loop and everything that it feeds, and VREF is no longer held. The SoC
+drives PD like RST_N. It has no pull-down, and while VDDD is off it reads low, so the part runs.
+Leaving power-down needs nothing from the system: the bias loop restarts at once when PD falls,
+and the wake block, armed through power-down, bypasses the filter for T_W as after a power-up.
+
+| | Fast | Typical | Slow | Source |
+|---|---|---|---|---|
+| VDD current in power-down | 4.9 nA | 12 pA | 4.3 pA | pd |
+| VDDD current in power-down, PD pin included, trim register excluded | 0.21 nA | 0.24 pA | 0.01 pA | pd |
+| VREF at the end of 1 ms in power-down | 0.555 V | 0.698 V | 0.706 V | pd |
+| Start of the wake pulse after PD falls | 3.6 us | 5.4 us | 10.2 us | pd |
+| T_W after PD falls | 147 us | 205 us | 267 us | pd |
+| VREF - VCORE 1 ms after PD falls | 0.0004 % | 0.0013 % | 0.0015 % | pd |
+
+The figures are the pd bench at each corner on the netlists of commit fa4a50a, with the core
+extracted and the other blocks schematic: a part powered up with the pins low, PD high for 1 ms
+from 400 us, the currents averaged over the last 200 us of it. The power-down budget is 20 nA at
+typical and the row allows 0.5 uA on each supply at every corner.
 
 ## Load on VREF
 
