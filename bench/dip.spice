@@ -7,7 +7,7 @@
 .option klu
 
 * One reference and its LDO load through a 20 us dip of both supplies to a given level
-.subckt dipped level=0
+.subckt dipped vddd c5 c4 c3 c2 c1 c0 cv pd level=0
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 11u {level} 31u {level} 32u {vdd})
 vldo vddl 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 11u {level} 31u {level} 32u {vdd})
 xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
@@ -21,8 +21,8 @@ ctest test 0 50p
 .ends dipped
 
 * Dips to 0.6 and 0 V, deep enough to stop the bias loop
-xd06 dipped level=0.6
-xd00 dipped level=0
+xd06 vddd c5 c4 c3 c2 c1 c0 cv pd dipped level=0.6
+xd00 vddd c5 c4 c3 c2 c1 c0 cv pd dipped level=0
 
 * KLU finds VREF, which only the cut-off filter holds, singular in the first Newton steps at slow;
 * a starting guess on it lets the operating point converge

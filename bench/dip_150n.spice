@@ -6,7 +6,7 @@
 .param vdd=1.8
 
 * One reference and its LDO load through a 20 us dip of both supplies to a given level
-.subckt dipped level=0
+.subckt dipped vddd c5 c4 c3 c2 c1 c0 cv pd level=0
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 11u {level} 31u {level} 32u {vdd})
 vldo vddl 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 11u {level} 31u {level} 32u {vdd})
 xdut vdd 0 vref byp itap test vddd c5 c4 c3 c2 c1 c0 cv pd rebref_analog
@@ -20,11 +20,11 @@ ctest test 0 50p
 .ends dipped
 
 * Dips to 1.4, 1.2, 1.0, 0.6 and 0 V
-xd14 dipped level=1.4
-xd12 dipped level=1.2
-xd10 dipped level=1.0
-xd06 dipped level=0.6
-xd00 dipped level=0
+xd14 vddd c5 c4 c3 c2 c1 c0 cv pd dipped level=1.4
+xd12 vddd c5 c4 c3 c2 c1 c0 cv pd dipped level=1.2
+xd10 vddd c5 c4 c3 c2 c1 c0 cv pd dipped level=1.0
+xd06 vddd c5 c4 c3 c2 c1 c0 cv pd dipped level=0.6
+xd00 vddd c5 c4 c3 c2 c1 c0 cv pd dipped level=0
 
 .control
 op

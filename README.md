@@ -155,6 +155,12 @@ At fast the presence detector's PMOS stack alone leaks about 4 nA (see Trim), in
 not. VREF drifts down through the filter PMOS during power-down, fastest at
 fast, and the bypass pulse after PD falls restores it.
 
+The planted fault `pd_latch_not_armed` leaves the start-up latch out of power-down, so only PB
+and NB are held. On the pd bench VCORE is still collapsed 100 us after PD falls, and pd_resume
+reads 55.1 %, 53.6 % and 50.6 % (typical, slow, fast), so the row fails at every corner. At fast
+the loop came back on leakage and the wake pulse began 0.84 ms after PD fell; at typical and slow
+the loop was still off at the end of the run, 1 ms after it.
+
 ## Trim
 
 Untrimmed, VREF at 27 C lies anywhere from 0.688 to 0.718 V over the process corners and four sigma
@@ -582,6 +588,10 @@ the code at the ladder restarts T_W as the change detectors do on transistors. F
 code this lasts about 1.5 us. Both nodes equal their readings in an operating point, so nothing
 restarts there.
 
+PD is read the same way, against half of VDDD and low while VDDD is below 0.6 V. While it is high
+VCORE is zero, the tap is off, the supply current is i_down, and the one-shot is armed as by a low
+supply, so T_W counts from PD's fall. VREF is not held and decays through the filter element.
+
 The model arms on VDD alone, while the transistors also wait for the bias loop to start. After a
 10 us ramp at typical, BYPW rises 13.5 us after the start of the ramp on transistors (`powerup`
 bench), and the model has VREF within 0.5 % of final 13.6 us after the end of the ramp (`model`
@@ -598,6 +608,7 @@ bench), both in the CI run of 4f0bbd0.
 | i_slew, r_bypass | the whole circuit in mode 10 with VREF forced from 0 to 0.8 V |
 | r_read | the whole circuit in mode 11 with TEST forced within 20 mV of VCORE |
 | v_dip, t_wake | the bias and wake blocks after a 10 us supply ramp from zero (the width of BYPW) and after a 2 ms ramp (VDD at BYPW's rising edge) |
+| i_down | the whole circuit with PD high from power-up, the VDD current averaged over 200 to 300 us |
 
 The command bench `model` (`model/bench.py`, decks in `bench/model/`) does all of this at the
 corner that `signoff` gives it. It runs the block simulations through `$SIGNOFF_HEADER` and
@@ -615,6 +626,7 @@ runs. The bench prints:
 | `byp_settle_us`, `read_settle_us` | the model's settling in bypass from VREF at zero, and TEST's in mode 11 into 50 pF and 1 Gohm |
 | `retrim_us` | with VDD up and VREF settled at code 0, code +31 is loaded: time until VREF stays within 0.5 % of its new value, through the restarted wake pulse |
 | `vref_test_v`, `tap_test_ua` | the model's readings in the production test at 27 C and 1.8 V |
+| `pd_na`, `pd_vref_v`, `pd_resume_us`, `pd_wake_us` | a settled part held in power-down for 1 ms: the supply current, VREF at its end, the time from PD's fall until VREF stays within 0.5 % of VCORE, and the end of the wake pulse after PD's fall |
 
 Four things in the bench are there for the simulator rather than the circuit. The filter sweep
 runs with gmin at 1e-18 S, because ngspice's default of 1e-12 S across each diode of the isolbox

@@ -502,3 +502,26 @@ so the SDC gives two. ABC first synthesised for a period of 0, because the platf
 period only from a variable named `clk_period` or a literal `-period`. The platform's DRC deck gave
 15 markers, all of them the chip's density rules, which no fill of a block this small can meet
 alone; the deck now runs with `densityRules=false`.
+
+## Power-down decks stopped with trtol 1
+
+The pd and supplies_cycle decks first ran with the supplies decks' tolerances, trtol 1 included,
+and stopped on 'timestep too small' tens of microseconds into power-down. There the bias block's
+degeneration node moves on picoamperes, and the step shrank until the run gave up. Both decks keep
+abstol, vntol and chgtol tight and leave trtol at its default, and run at every corner.
+
+## Power-down currents taken for a missing prefix
+
+The pd rows pd_vdd and pd_vddd were refused at typical although met: the VDD current is 0.012 nA
+(12 pA) against 500 nA, and `signoff` judged a figure that far below its limit to be printed
+without its unit's prefix. The figures are right in nA, so the pd bench lists both under
+`as_printed`.
+
+## Dip decks lost their logic lines
+
+With PD added, the operating points of the dip and shallow-dip decks failed at typical ('timestep
+too small' in the transient fallback, a singular matrix in ctat). Each copy of the part sits in a
+subcircuit of the deck, and VDDD, C<5:0>, CV and PD were local nodes there, floating, while the
+10 kohm of the code-0 include tied only the deck's own nodes of the same names. One more floating
+gate was one too many. The lines are now ports of that subcircuit, so every copy sees VDDD and
+its lines held low, as a board has them during a dip of VDD.
