@@ -179,9 +179,9 @@ of the tap keeps k/N free of temperature coefficient.
 
 The code comes from the trim register in the SoC's 1.2 V logic domain (VDDD, next section). Block
 trimshift (`netlist/trimshift.spice`) carries its seven lines C<5:0> and CV to VDD with
-cross-coupled level shifters. One presence detector on VDDD gates all seven together, so when VDDD
-is off or falls away, at any VDD and in either power-up order, every line at the ladder goes low at
-once (code 0, TV low), and each latch is cleared so that it comes back low (design review S11).
+cross-coupled level shifters, and an eighth carries PD (see Power-down). One presence detector on
+VDDD gates all eight together, so when VDDD is off or falls away, at any VDD and in either power-up
+order, every line goes low at once (code 0, TV low, PDH low), and each latch is cleared so that it comes back low (design review S11).
 Neither state draws static current: the detector's stack of two PMOS leaks 40 pA at typical and 4 nA
 at fast and 1.98 V. TV is CV at VDD. The wake block's change detectors see T<5:0> and TV, so every
 change of the code at the ladder (a load, a reset, VDDD going away) restarts the wake pulse, and
@@ -590,7 +590,11 @@ restarts there.
 
 PD is read the same way, against half of VDDD and low while VDDD is below 0.6 V. While it is high
 VCORE is zero, the tap is off, the supply current is i_down, and the one-shot is armed as by a low
-supply, so T_W counts from PD's fall. VREF is not held and decays through the filter element.
+supply, so T_W counts from PD's fall. VREF is not held and decays through the filter element. That
+element is fitted near V = 0 and not for VREF 0.7 V above VCORE, where the transistors' filter
+PMOS turns on. So in 1 ms of power-down at fast the model's VREF falls to 0.699 V and the
+transistors' to 0.555 V (model bench and pd bench, fast). The wake pulse restores both within
+microseconds of PD's fall, so the model still gives the wake on leaving power-down.
 
 The model arms on VDD alone, while the transistors also wait for the bias loop to start. After a
 10 us ramp at typical, BYPW rises 13.5 us after the start of the ramp on transistors (`powerup`

@@ -30,9 +30,9 @@ in a small register in the SoC's 1.2 V logic domain (VDDD), which the SoC loads 
 | TRIM<5:0> | inputs, VDDD levels | trim code, two's complement |
 | PD | input, VDDD levels | powers the reference down while high; no pull-down, reads low while VDDD is off |
 
-The trim pins and PD swing from VSS to VDDD and must never be driven above VDDD. The test pins swing from
-VSS to VDD, and each has a pull-down sized to draw about 1 uA while the pin is held high, so a
-floating test pin leaves the part in normal mode.
+The trim pins and PD swing from VSS to VDDD and must never be driven above VDDD. The test pins
+swing from VSS to VDD, and each has a pull-down sized to draw about 1 uA while the pin is held
+high, so a floating test pin leaves the part in normal mode.
 
 | TM_BYP | TM_ITAP | Mode | VREF | TEST |
 |---|---|---|---|---|
@@ -280,8 +280,9 @@ take 29.4 s at fast, 7.0 h at typical and 20.3 h at slow.
 
 PD high stops the bias loop and everything that it feeds, and VREF is no longer held. The SoC
 drives PD like RST_N. It has no pull-down, and while VDDD is off it reads low, so the part runs.
-Leaving power-down needs nothing from the system: the bias loop restarts at once when PD falls,
-and the wake block, armed through power-down, bypasses the filter for T_W as after a power-up.
+Leaving power-down needs nothing from the system. The bias loop restarts as soon as PD falls,
+and the wake block, which stays armed through power-down, then bypasses the filter for T_W as
+after a power-up.
 
 | | Fast | Typical | Slow | Source |
 |---|---|---|---|---|
@@ -292,10 +293,11 @@ and the wake block, armed through power-down, bypasses the filter for T_W as aft
 | T_W after PD falls | 147 us | 205 us | 267 us | pd |
 | VREF - VCORE 1 ms after PD falls | 0.0004 % | 0.0013 % | 0.0015 % | pd |
 
-The figures are the pd bench at each corner on the netlists of commit fa4a50a, with the core
-extracted and the other blocks schematic: a part powered up with the pins low, PD high for 1 ms
-from 400 us, the currents averaged over the last 200 us of it. The power-down budget is 20 nA at
-typical and the row allows 0.5 uA on each supply at every corner.
+The figures come from the pd bench at each corner on the netlists of commit fa4a50a, with the
+core extracted and the other blocks schematic. The bench powers the part up with the pins low and
+holds PD high for 1 ms from 400 us, and the currents are averaged over the last 200 us of that.
+The power-down budget is 20 nA at typical, and the rows allow 0.5 uA on each supply at every
+corner.
 
 ## Load on VREF
 
