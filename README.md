@@ -11,7 +11,8 @@ A cut-off PMOS and 40 pF of cap_cmim low-pass the result. A wake block closes a 
 slow filter for a few hundred microseconds after every power-up and supply dip, so VREF follows
 VCORE without help from the system. A one-time trim of k/N, loaded at boot from a register in
 the SoC's 1.2 V logic domain, sets VREF to 0.7000 V within 0.1 %. A production test mode bypasses
-the filter on demand and copies the bias current onto a TEST pad. The technique is the sub-bandgap chapter
+the filter on demand and copies the bias current onto a TEST pad, and a PD pin from the SoC
+powers the reference down to picoamperes. The technique is the sub-bandgap chapter
 (sections 4.1 and 4.2) of A. Pathy, "Low Supply Voltage, Low Quiescent Current, High PSRR
 Reference Current and Reference Voltage Generation Circuits for Low Power Applications", MS
 thesis, IIIT Hyderabad, 2024.
@@ -25,10 +26,10 @@ thesis, IIIT Hyderabad, 2024.
       │  NB      taps and tree ▲                 └──[testmode]─────┘
       │   │                    │ T<5:0>             bypass (TM_BYP or BYPW), read switch (mode 11)
       │   └──►[wake]──BYPW─────┼─────────────►     current tap (TM_ITAP) ──► TEST
-      │       supply monitor,  │ T<5:0>, TV
+      │       supply monitor,  │ T<5:0>, TV, PDH (PDH also to bias)
       │       dip memory, one-shot ◄──┤
-      │                   [trimshift] 7 level shifters, gated by VDDD presence
-      │                                ▲ C<5:0>, CV
+      │                   [trimshift] 8 level shifters, gated by VDDD presence
+      │                                ▲ C<5:0>, CV, PD ◄── PD
  VDDD ─────────────────────── [trim register] 6-bit code and CV ◄── RST_N, TRIM_LD, TRIM<5:0>
       │                        standard cells
  VSS ─┴────────────────────────────────────────────────────────────────────────┘
@@ -46,8 +47,9 @@ thesis, IIIT Hyderabad, 2024.
 | RST_N | input, VDDD levels | clears the trim register to code 0 while low; must be low while VDDD comes up |
 | TRIM_LD | input, VDDD levels | the first rising edge after RST_N loads TRIM<5:0> and locks the register |
 | TRIM<5:0> | inputs, VDDD levels | trim code from the SoC's fuses, two's complement |
+| PD | input, VDDD levels | power-down while high; driven by the SoC, no pull-down; reads low while VDDD is off |
 
-The trim register and its pins are in the VDDD domain, and none of them may be driven above VDDD.
+The trim register's pins and PD are in the VDDD domain, and none of them may be driven above VDDD.
 Code 0 (all low) is the untrimmed ratio.
 
 | TM_BYP | TM_ITAP | Mode | TEST |
@@ -117,6 +119,48 @@ subcircuit of our own. The mismatch figures therefore come from one shared draw 
 kit scales that draw's sigma by 1/sqrt(m W L), so a group gets the spread of its whole area, which
 is what repeated instances give for the group as a whole.
 
+## Power-down
+
+PD high powers the reference down: the bias loop and all that it feeds stop (core, wake timer,
+current tap), and VREF is no longer held. PD is in the VDDD domain and reaches the analog part
+through an eighth level shifter in trimshift, as PDH at VDD levels. The presence detector gates
+it like the code lines, so with VDDD off PDH is low and the reference runs, whatever the pin does.
+The pin has no pull-down, because one would conduct in the very state where the current matters
+(design review S23). The SoC drives it like RST_N.
+
+While PDH is high, bias pulls PB to VDD and NB to VSS, so every mirror in the part is off. It also
+sets the start-up latch to its armed state (X high, Y low) and blocks only the latch's pull on PB.
+When PDH falls, that pull drags PB down at once and the loop starts as at power-up. Holding PB and
+NB alone would leave the latch in its run state and the loop waiting on leakage (S20). PDH also
+empties the wake block's dip memory, so the block is armed through power-down (C_T clear, BYPW
+low) and gives a full bypass pulse once the loop runs again (S21). No action by the system is
+needed after PD falls.
+
+The `pd` bench powers up a part with the pins low, raises PD at 400 us, after the power-up's own
+wake pulse, holds it for 1 ms and releases it. The supply currents are averaged over the last
+200 us of power-down. The runs below are the pd bench on the netlists of fa4a50a at each corner,
+with the core extracted and the other blocks schematic. The trim register is not in this bench, so
+the VDDD figure is the level shifters and the PD pin alone.
+
+| | Fast | Typical | Slow |
+|---|---|---|---|
+| VDD current in power-down | 4.9 nA | 12 pA | 4.3 pA |
+| VDDD current in power-down, PD pin included | 0.21 nA | 0.24 pA | 0.01 pA |
+| VREF at the end of 1 ms in power-down | 0.555 V | 0.698 V | 0.706 V |
+| Start of BYPW after PD falls | 3.6 us | 5.4 us | 10.2 us |
+| Width of BYPW | 147 us | 205 us | 267 us |
+| VREF - VCORE 1 ms after PD falls | 0.0004 % | 0.0013 % | 0.0015 % |
+
+At fast the presence detector's PMOS stack alone leaks about 4 nA (see Trim), in power-down or
+not. VREF drifts down through the filter PMOS during power-down, fastest at
+fast, and the bypass pulse after PD falls restores it.
+
+The planted fault `pd_latch_not_armed` leaves the start-up latch out of power-down, so only PB
+and NB are held. On the pd bench VCORE is still collapsed 100 us after PD falls, and pd_resume
+reads 55.1 %, 53.6 % and 50.6 % (typical, slow, fast), so the row fails at every corner. At fast
+the loop came back on leakage and the wake pulse began 0.84 ms after PD fell; at typical and slow
+the loop was still off at the end of the run, 1 ms after it.
+
 ## Trim
 
 Untrimmed, VREF at 27 C lies anywhere from 0.688 to 0.718 V over the process corners and four sigma
@@ -135,9 +179,9 @@ of the tap keeps k/N free of temperature coefficient.
 
 The code comes from the trim register in the SoC's 1.2 V logic domain (VDDD, next section). Block
 trimshift (`netlist/trimshift.spice`) carries its seven lines C<5:0> and CV to VDD with
-cross-coupled level shifters. One presence detector on VDDD gates all seven together, so when VDDD
-is off or falls away, at any VDD and in either power-up order, every line at the ladder goes low at
-once (code 0, TV low), and each latch is cleared so that it comes back low (design review S11).
+cross-coupled level shifters, and an eighth carries PD (see Power-down). One presence detector on
+VDDD gates all eight together, so when VDDD is off or falls away, at any VDD and in either power-up
+order, every line goes low at once (code 0, TV low, PDH low), and each latch is cleared so that it comes back low (design review S11).
 Neither state draws static current: the detector's stack of two PMOS leaks 40 pA at typical and 4 nA
 at fast and 1.98 V. TV is CV at VDD. The wake block's change detectors see T<5:0> and TV, so every
 change of the code at the ladder (a load, a reset, VDDD going away) restarts the wake pulse, and
@@ -544,6 +588,14 @@ the code at the ladder restarts T_W as the change detectors do on transistors. F
 code this lasts about 1.5 us. Both nodes equal their readings in an operating point, so nothing
 restarts there.
 
+PD is read the same way, against half of VDDD and low while VDDD is below 0.6 V. While it is high
+VCORE is zero, the tap is off, the supply current is i_down, and the one-shot is armed as by a low
+supply, so T_W counts from PD's fall. VREF is not held and decays through the filter element. That
+element is fitted near V = 0 and not for VREF 0.7 V above VCORE, where the transistors' filter
+PMOS turns on. So in 1 ms of power-down at fast the model's VREF falls to 0.699 V and the
+transistors' to 0.555 V (model bench and pd bench, fast). The wake pulse restores both within
+microseconds of PD's fall, so the model still gives the wake on leaving power-down.
+
 The model arms on VDD alone, while the transistors also wait for the bias loop to start. After a
 10 us ramp at typical, BYPW rises 13.5 us after the start of the ramp on transistors (`powerup`
 bench), and the model has VREF within 0.5 % of final 13.6 us after the end of the ramp (`model`
@@ -560,6 +612,7 @@ bench), both in the CI run of 4f0bbd0.
 | i_slew, r_bypass | the whole circuit in mode 10 with VREF forced from 0 to 0.8 V |
 | r_read | the whole circuit in mode 11 with TEST forced within 20 mV of VCORE |
 | v_dip, t_wake | the bias and wake blocks after a 10 us supply ramp from zero (the width of BYPW) and after a 2 ms ramp (VDD at BYPW's rising edge) |
+| i_down | the whole circuit with PD high from power-up, the VDD current averaged over 200 to 300 us |
 
 The command bench `model` (`model/bench.py`, decks in `bench/model/`) does all of this at the
 corner that `signoff` gives it. It runs the block simulations through `$SIGNOFF_HEADER` and
@@ -577,6 +630,7 @@ runs. The bench prints:
 | `byp_settle_us`, `read_settle_us` | the model's settling in bypass from VREF at zero, and TEST's in mode 11 into 50 pF and 1 Gohm |
 | `retrim_us` | with VDD up and VREF settled at code 0, code +31 is loaded: time until VREF stays within 0.5 % of its new value, through the restarted wake pulse |
 | `vref_test_v`, `tap_test_ua` | the model's readings in the production test at 27 C and 1.8 V |
+| `pd_na`, `pd_vref_v`, `pd_resume_us`, `pd_wake_us` | a settled part held in power-down for 1 ms: the supply current, VREF at its end, the time from PD's fall until VREF stays within 0.5 % of VCORE, and the end of the wake pulse after PD's fall |
 
 Four things in the bench are there for the simulator rather than the circuit. The filter sweep
 runs with gmin at 1e-18 S, because ngspice's default of 1e-12 S across each diode of the isolbox
