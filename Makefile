@@ -103,7 +103,7 @@ clean:
 # Benches run at the crossings of the specification's ranges (outside CI), and the crossings
 # themselves, which are the corners of crossings/rebref.toml
 CROSSINGS_BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes modes_read \
-  modes_sequence dip dip_shallow powerup
+  modes_sequence dip dip_shallow powerup pd
 # Slow supply ramps for the wake block, at the specification's slow and fast corners
 RAMP_CORNERS := slow fast
 RAMPS := 1m,10m
