@@ -159,12 +159,25 @@ R_PITCH = 1.6        # rhigh bodies 1.1 um apart
 # slots FINE_AT and FINE_AT + 1, so FINE_AT must be even.
 FINE_AT = 10
 
+# VDIV divider between the tree's output and F32, in the ladder's row after its right dummy:
+# 8 units from TAP, then 12 to F32, and a dummy of its own
+DIVIDER_TAP, DIVIDER_F32 = 8, 12
+
 SEGMENTS = 64        # fine string, 1/32 of a unit each
 SEG_W, SEG_L = 2.8, 28.85
 SEG_PITCH = 3.7      # bodies 0.9 um apart, for SalBlock's 0.42 um space (Sal.b)
 LEVELS = 6           # trim tree, one level a code bit, T0 nearest the string
 SW_W, SW_L = 0.3, 0.45
 INV_P_W, INV_P_L = 0.6, 0.4
+
+# DAC of the feed: switch size, the 1.75u/8u unit, the units' order in their row (F fixed, E bit 5,
+# C bit 4, B bit 3), the longer units of bits 0 to 2 with their rows' x, and the gate lines' x
+DAC_SW_W, DAC_SW_L = 0.6, 0.4
+DAC_W, DAC_L = 1.75, 8.0
+DAC_UNITS = "FEFCEFBECFEF"
+DAC_X0 = -30.0
+DAC_LONG = [(64.0, -30.0), (32.0, -20.0), (16.0, -18.0)]
+DAC_GATE_X0, DAC_PITCH = -4.0, 4.0
 
 # Trim tree rows, heights from the bottom of a switch's Activ
 TERMINAL_VIA = 1.75  # top terminal to the Metal2 drop
@@ -205,16 +218,21 @@ def build_ctat(ly):
     # long units, dummies in the end slots
     # Slot k joins slot k + 1 at the top for odd k and at the bottom for even k, so the ladder
     # snakes through the row on short jumpers. The fine string takes the place of one bottom jumper.
-    slots = LONG_UNITS + 2
+    # The divider's slots follow the ladder's right dummy and snake by the same rule, so TAP
+    # enters at the bottom of its first slot, VDIV is the bottom join after DIVIDER_TAP units and
+    # F32 enters at the bottom of its last slot.
+    divider = LONG_UNITS + 2
+    slots = divider + DIVIDER_TAP + DIVIDER_F32 + 1
     ybot, ytop = -0.28, R_L + 0.28       # centres of the rhigh contact pads
     for k in range(slots):
         blk.pcell("rhigh", {"w": f"{R_W}u", "l": f"{R_L}u", "b": "0"}, None, k * R_PITCH, 0)
     xc = [k * R_PITCH + R_W / 2 for k in range(slots)]
-    for k in range(1, LONG_UNITS):
-        if k == FINE_AT:
-            continue
+    joins = [k for k in range(1, LONG_UNITS) if k != FINE_AT]
+    joins += range(divider, slots - 2)
+    for k in joins:
         y = ytop if k % 2 else ybot
         blk.rect("Metal1", xc[k] - 0.23, y - 0.13, xc[k + 1] + 0.23, y + 0.13)
+    assert divider % 2 == 1 and DIVIDER_TAP % 2 == 0 and DIVIDER_F32 % 2 == 0
 
     # substrate ties under and over the ladder
     strip_w = slots * R_PITCH + 40.0
@@ -222,7 +240,7 @@ def build_ctat(ly):
     blk.pcell("ptap1", {"w": f"{strip_w:.2f}u", "l": "1u"}, None, -1.0, yb0)
     blk.pcell("ptap1", {"w": f"{slots * R_PITCH + 2.4:.2f}u", "l": "1u"}, None, -1.0, yt0)
     # dummies to VSS
-    for k in (0, slots - 1):
+    for k in (0, divider - 1, slots - 1):
         blk.rect("Metal1", xc[k] - 0.23, yb0 + 0.5, xc[k] + 0.23, ybot + 0.13)
         blk.rect("Metal1", xc[k] - 0.23, ytop - 0.13, xc[k] + 0.23, yt0 + 0.5)
     # ladder foot, the last long unit ends at the top
@@ -378,13 +396,26 @@ def build_ctat(ly):
         blk.pcell("ptap1", {"w": strip_len, "l": "1u"}, None, x_strip0, y0 + STRIP_Y)
         blk.rect("ThickGateOx", node(0)[0] - 1.0, y0 - 0.65, x_inv_p + 1.3, y0 + 1.75)
 
-    # VDIV from the sign bit's selector
+    # TAP from the sign bit's selector to the divider's first slot, on Metal4
     y_last = y_rows[-1]
-    x_vdiv = node(0)[0]
-    blk.via(x_vdiv, y_last + JOIN_LOWER, "Metal1", "Metal2")
-    blk.rect("Metal2", x_vdiv - 0.15, y_last - 3.6, x_vdiv + 0.15, y_last + JOIN_LOWER)
-    blk.via(x_vdiv, y_last - 3.6, "Metal2", "Metal3")
-    blk.label("Metal3", "VDIV", x_vdiv, y_last - 3.6)
+    x_tap, y_tap = node(0)[0], y_last - 3.6
+    blk.via(x_tap, y_last + JOIN_LOWER, "Metal1", "Metal2")
+    blk.rect("Metal2", x_tap - 0.15, y_tap, x_tap + 0.15, y_last + JOIN_LOWER)
+    blk.via(x_tap, y_tap, "Metal2", "Metal4")
+    blk.rect("Metal4", x_tap - 0.2, y_tap, x_tap + 0.2, ybot + 0.2)
+    blk.rect("Metal4", x_tap - 0.2, ybot - 0.2, xc[divider] + 0.2, ybot + 0.2)
+    blk.via(xc[divider], ybot, "Metal1", "Metal4")
+
+    # F32 from its drop to the tree, over the lower row, to the divider's last slot
+    x32, y32 = node(half)[0], y_lower + SEG_L / 2
+    blk.via(x32, y32, "Metal2", "Metal4")
+    blk.rect("Metal4", x32 - 0.2, y32, x32 + 0.2, ybot + 0.2)
+    blk.rect("Metal4", xc[slots - 2] - 0.2, ybot - 0.2, x32 + 0.2, ybot + 0.2)
+    blk.via(xc[slots - 2], ybot, "Metal1", "Metal4")
+
+    # VDIV at the divider's middle join
+    k_vdiv = divider + DIVIDER_TAP - 1
+    blk.label("Metal1", "VDIV", (xc[k_vdiv] + xc[k_vdiv + 1]) / 2, ybot)
 
     # inverters' well and its tie, VDD
     y_well0, y_well1 = y_rows[-1] - 1.5, y_rows[0] + 2.0
@@ -413,32 +444,94 @@ def build_ctat(ly):
     blk.rect("Metal2", xq - 3.6, yq - 0.3, xq - 0.9, yq + 0.3)
     blk.via(xq - 3.6, yq, "Metal1", "Metal2")
     blk.rect("Metal1", xq - 3.8, yb0 + 0.5, xq - 3.4, yq + 0.2)
-
-    # feed, two bias units
-    feed, g = mos_row(blk, "ctat_feed", "pmos", 8.0, 8.0, "DAAD", {"A": ("PB", "VBE")},
-                      ["VBE", "PB"])
-    xfeed, yfeed = xq + 8.0, yb0 + 14.0
-    blk.cell.insert(db.DCellInstArray(feed.cell_index(), db.DTrans(xfeed, yfeed)))
-    # feed to the diode
-    yv = yfeed + g["tracks"]["VBE"]
-    blk.via(xfeed - 0.3, yv, "Metal2", "Metal3")
-    blk.rect("Metal3", xq - 0.2, yq, xfeed - 0.1, yq + 0.4)
-    blk.rect("Metal3", xfeed - 0.5, yq, xfeed - 0.1, yv)
-    # ports
-    yp = yfeed + g["tracks"]["PB"]
-    blk.label("Metal2", "PB", xfeed + g["width"] + 0.2, yp)
-    ty0, ty1 = g["tie"]
-    x_vdd, y_vdd = xfeed + g["width"] + 1.5, yfeed + (ty0 + ty1) / 2
-    blk.rect("Metal1", xfeed + g["width"] - 0.5, yfeed + ty0 + 0.1, x_vdd + 0.5, yfeed + ty1 - 0.1)
-    blk.label("Metal1", "VDD", x_vdd, y_vdd)
     blk.label("Metal1", "VSS", 0.0, yb0 + 0.5)
 
-    # inverters' tie up to the feed's
+    # DAC switches in a row under the tree, one a bit
+    # Each level's own line (the complement, or T5 itself for bit 5) runs left along its track
+    # and down to its switch on Metal4.
+    x_gate = [DAC_GATE_X0 - DAC_PITCH * bit for bit in range(LEVELS)]
+    y_sw = y_last - 10.0
+    y_bus, y_drop, y_vdd = y_sw + 1.75, y_sw - 0.8, y_sw + 2.8
+    for bit, y0 in enumerate(y_rows):
+        y_line = y0 + (TRACK_T if bit == LEVELS - 1 else TRACK_TB)
+        blk.rect("Metal3", x_gate[bit] - 0.2, y_line - 0.15, x_left, y_line + 0.15)
+        blk.via(x_gate[bit], y_line, "Metal3", "Metal4")
+        x_sw = x_gate[bit] - 0.8
+        xg, yg = upright_mos(blk, "pmos", DAC_SW_W, DAC_SW_L, x_sw, y_sw, y_bus + 0.2, y_drop - 0.2)
+        blk.via(xg, yg, "Metal1", "Metal4")
+        blk.rect("Metal4", xg - 0.2, yg, xg + 0.2, y_line)
+        blk.via(x_sw, y_bus, "Metal1", "Metal2")
+        blk.via(x_sw, y_drop, "Metal1", "Metal3")
+    # The well's tie sits between bits 3 and 2, within 20 um of every switch (LU.a).
+    x_first = x_gate[-1] - 0.8
+    x_sw_tap = (x_gate[3] + x_gate[2]) / 2 - 0.4
+    blk.rect("NWell", x_first - 1.2, y_sw - 2.6, x_gate[0] + 0.6, y_sw + 2.2)
+    blk.rect("ThickGateOx", x_first - 1.0, y_sw - 0.65, x_gate[0] + 0.5, y_sw + 1.75)
+    blk.pcell("ntap1", {"w": "1u", "l": "1u"}, None, x_sw_tap - 0.5, y_sw - 2.2)
+    blk.via(x_sw_tap, y_sw - 1.7, "Metal1", "Metal3")
+    blk.rect("Metal3", x_sw_tap - 0.2, y_sw - 1.7, x_sw_tap + 0.2, y_vdd)
+
+    # VBE: the switches' bus up to the ladder's VBE on Metal4
+    x_riser = 1.0
+    blk.rect("Metal2", x_first - 0.3, y_bus - 0.15, x_riser + 0.2, y_bus + 0.15)
+    blk.via(x_riser, y_bus, "Metal2", "Metal4")
+    blk.rect("Metal4", x_riser - 0.2, y_bus, x_riser + 0.2, yvbe + 0.2)
+    blk.rect("Metal4", x_riser - 0.2, yvbe - 0.2, xc[1] + 0.2, yvbe + 0.2)
+    blk.via(xc[1], yvbe, "Metal2", "Metal4")
+
+    # DAC sources under the switches: the 1.75u/8u units for the fixed part and bits 5 to 3,
+    # then one longer unit a row for bits 2 to 0
+    unit_roles = {"F": ("PB", "VBE"), "E": ("PB", "D5"), "C": ("PB", "D4"), "B": ("PB", "D3")}
+    rows = [(mos_row(blk, "ctat_dac", "pmos", DAC_W, DAC_L, "D" + DAC_UNITS + "D", unit_roles,
+                     ["VBE", "D5", "D4", "D3", "PB"]), DAC_X0)]
+    for bit, (length, x0) in enumerate(DAC_LONG):
+        rows.append((mos_row(blk, f"ctat_dac_bit{bit}", "pmos", DAC_W, length, "A",
+                             {"A": ("PB", f"D{bit}")}, [f"D{bit}", "PB"]), x0))
+    rows[1:] = rows[:0:-1]                 # bit 2 nearest the units, bit 0 last
+    y_top = y_sw - 2.5
+    placed = []
+    for (cell, g), x0 in rows:
+        y0 = y_top - g["top"]
+        blk.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
+        placed.append((g, x0, y0))
+        y_top = y0 + g["bottom"] - 2.5
+
+    # drains of each bit down to its track, VBE up to the bus, PB and VDD to columns on the left
+    for bit in range(LEVELS):
+        net = f"D{bit}"
+        g, x0, y0 = next(row for row in placed if net in row[0]["tracks"])
+        x_sw = x_gate[bit] - 0.8
+        assert x0 < x_sw < x0 + g["width"]
+        y_track = y0 + g["tracks"][net]
+        blk.rect("Metal3", x_sw - 0.2, y_track, x_sw + 0.2, y_drop)
+        blk.via(x_sw, y_track, "Metal2", "Metal3")
+    g, x0, y0 = placed[0]
+    x_vbe = 0.0
+    blk.via(x_vbe, y0 + g["tracks"]["VBE"], "Metal2", "Metal3")
+    blk.rect("Metal3", x_vbe - 0.2, y0 + g["tracks"]["VBE"], x_vbe + 0.2, y_bus)
+    blk.via(x_vbe, y_bus, "Metal2", "Metal3")
+    blk.label("Metal2", "PB", x0 - 0.3, y0 + g["tracks"]["PB"])
+    x_pb, x_vl = DAC_X0 - 4.0, DAC_X0 - 6.0
+    for g, x0, y0 in placed:
+        y_pb = y0 + g["tracks"]["PB"]
+        blk.rect("Metal2", x_pb - 0.2, y_pb - TRACK_W / 2, x0, y_pb + TRACK_W / 2)
+        blk.via(x_pb, y_pb, "Metal2", "Metal3")
+        ty0, ty1 = g["tie"]
+        y_tie = y0 + (ty0 + ty1) / 2
+        blk.rect("Metal1", x_vl - 0.2, y0 + ty0 + 0.1, x0 + 0.5, y0 + ty1 - 0.1)
+        blk.via(x_vl, y_tie, "Metal1", "Metal3")
+    g, x0, y0 = placed[0]
+    blk.rect("Metal3", x_pb - 0.2, placed[-1][2] + placed[-1][0]["tracks"]["PB"], x_pb + 0.2,
+             y0 + g["tracks"]["PB"])
+    blk.rect("Metal3", x_vl - 0.2, placed[-1][2] + sum(placed[-1][0]["tie"]) / 2, x_vl + 0.2,
+             y_vdd + 0.2)
+
+    # VDD: the DAC's column, the switches' tie and the inverters' tie on one Metal3 line
     x_up = x_ntap + 0.5
+    blk.rect("Metal3", x_vl - 0.2, y_vdd - 0.2, x_up + 0.2, y_vdd + 0.2)
     blk.via(x_up, y_rows[0] + 1.0, "Metal1", "Metal3")
-    blk.rect("Metal3", x_up - 0.2, y_rows[0] + 1.0, x_up + 0.2, y_vdd + 0.2)
-    blk.rect("Metal3", x_vdd - 0.2, y_vdd - 0.2, x_up + 0.2, y_vdd + 0.2)
-    blk.via(x_vdd, y_vdd, "Metal1", "Metal3")
+    blk.rect("Metal3", x_up - 0.2, y_vdd - 0.2, x_up + 0.2, y_rows[0] + 1.0)
+    blk.label("Metal3", "VDD", x_up, y_rows[0] + 0.5)
     return blk
 
 # ---------------------------------------------------------------------------------------------

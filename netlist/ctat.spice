@@ -27,8 +27,39 @@ xm2 M0 M1 T1B T1 OUT VSS ctat_mux2
 
 .subckt ctat VDD VSS PB VBE VDIV T5 T4 T3 T2 T1 T0
 
-* Feed, two bias units for 1 uA into the diode plus the ladder's 50 nA
-xpf VBE PB VDD VDD sg13_hv_pmos w=8u l=8u m=2
+* Feed, a fixed part and a binary current DAC on the code
+* The DAC moves V_BE by V_T ln(I/I0), a PTAT step, so a code trims the PTAT term along with the
+* CTAT one. The errors that the trim removes at the slow corner are mostly PTAT (V_BE and the
+* PTAT cells' current ratios), and a k/N step alone turned them into TC. The branches are built
+* from one 1.75u/8u unit, 0.109 uA or 8 LSB of 13.7 nA, so that their ratios hold at every corner:
+* n = code + 32 sets (40 + n) LSB, 0.55 to 1.41 uA, and code 0 sets 0.98 uA.
+xpf1 VBE PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xpf2 VBE PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xpf3 VBE PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xpf4 VBE PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xpf5 VBE PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+
+* DAC branches, bit 5 (n's own, the sign bit inverted) from four units down to bit 3 from one
+* Bits 2 to 0 keep the unit's width and double its length each: narrower devices (0.875 um) ran
+* 4 to 7 % over their weight and left half-size steps at the carries.
+xd5a D5 PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xd5b D5 PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xd5c D5 PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xd5d D5 PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xd4a D4 PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xd4b D4 PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xd3 D3 PB VDD VDD sg13_hv_pmos w=1.75u l=8u
+xd2 D2 PB VDD VDD sg13_hv_pmos w=1.75u l=16u
+xd1 D1 PB VDD VDD sg13_hv_pmos w=1.75u l=32u
+xd0 D0 PB VDD VDD sg13_hv_pmos w=1.75u l=64u
+
+* DAC switches, on while the gate is low; minimum size, since a branch drops only millivolts
+xs5 VBE T5 D5 VDD sg13_hv_pmos w=0.6u l=0.4u
+xs4 VBE T4B D4 VDD sg13_hv_pmos w=0.6u l=0.4u
+xs3 VBE T3B D3 VDD sg13_hv_pmos w=0.6u l=0.4u
+xs2 VBE T2B D2 VDD sg13_hv_pmos w=0.6u l=0.4u
+xs1 VBE T1B D1 VDD sg13_hv_pmos w=0.6u l=0.4u
+xs0 VBE T0B D0 VDD sg13_hv_pmos w=0.6u l=0.4u
 
 * CTAT diode, collector and base together
 * Self-heating is a few mK at under 1 uW. It is switched off because its thermal node stalls at zero current.
@@ -36,10 +67,11 @@ xq VBE VBE VSS VSS npn13G2 selft=0
 
 * k/N ladder, N = 35 equal rhigh units of 286 squares (about 460 kohm each with their heads)
 * Units 11 and 12 from VBE are the fine string: 64 segments from L12 (k = 23) up to L10 (k = 25).
-* Code 0 picks the node F32, k = 24 above VSS, so k/N = 0.686 and the tap resistance is 3.5 Mohm
-* (3.7 Mohm with the tree).
-* One code step is 1/32 of a unit, about 0.58 mV or 0.083 % of VREF; codes -32 to +31 reach
-* k = 23 to 24.97, about -2.7 to +2.6 % of VREF.
+* Code 0 picks the node F32, k = 24 above VSS, so k/N = 0.686; the ladder's own resistance at
+* F32 is 3.5 Mohm, and VDIV adds the divider's 2.3 Mohm.
+* A segment is 1/32 of a unit (0.59 mV), of which the divider passes 0.6, so the k/N share of a
+* code step is about 0.39 mV and the DAC's share 0.60 mV at code -32 down to 0.16 mV at +31.
+* Together a step is 0.077 to 0.113 % of VREF, and codes -32 to +31 reach -3.1 to +2.5 %.
 
 xr1 VBE L1 VSS rhigh w=0.5u l=143u
 xr2 L1 L2 VSS rhigh w=0.5u l=143u
@@ -111,7 +143,33 @@ xt3_3 R6 R7 T3B T3 U3 VSS ctat_mux2
 xt4_0 U0 U1 T4B T4 W0 VSS ctat_mux2
 xt4_1 U2 U3 T4B T4 W1 VSS ctat_mux2
 * Bit 5 carries the sign: n < 32 while T5 is high
-xt5 W0 W1 T5 T5B VDIV VSS ctat_mux2
+xt5 W0 W1 T5 T5B TAP VSS ctat_mux2
+
+* VDIV between the tree's output and the code-0 node F32, 8 units to TAP and 12 to F32
+* The divider takes the ladder's share of a code step to about 0.6 of a segment, which leaves room
+* for the DAC's PTAT share within the largest step. At code 0 no current flows in it. Away from
+* code 0 it draws at most 1 nA across the string, so the ladder's share shrinks by a few percent
+* towards the ends of the range, the same at every corner.
+xa1 TAP A1 VSS rhigh w=0.5u l=143u
+xa2 A1 A2 VSS rhigh w=0.5u l=143u
+xa3 A2 A3 VSS rhigh w=0.5u l=143u
+xa4 A3 A4 VSS rhigh w=0.5u l=143u
+xa5 A4 A5 VSS rhigh w=0.5u l=143u
+xa6 A5 A6 VSS rhigh w=0.5u l=143u
+xa7 A6 A7 VSS rhigh w=0.5u l=143u
+xa8 A7 VDIV VSS rhigh w=0.5u l=143u
+xb1 F32 B1 VSS rhigh w=0.5u l=143u
+xb2 B1 B2 VSS rhigh w=0.5u l=143u
+xb3 B2 B3 VSS rhigh w=0.5u l=143u
+xb4 B3 B4 VSS rhigh w=0.5u l=143u
+xb5 B4 B5 VSS rhigh w=0.5u l=143u
+xb6 B5 B6 VSS rhigh w=0.5u l=143u
+xb7 B6 B7 VSS rhigh w=0.5u l=143u
+xb8 B7 B8 VSS rhigh w=0.5u l=143u
+xb9 B8 B9 VSS rhigh w=0.5u l=143u
+xb10 B9 B10 VSS rhigh w=0.5u l=143u
+xb11 B10 B11 VSS rhigh w=0.5u l=143u
+xb12 B11 VDIV VSS rhigh w=0.5u l=143u
 
 * Complements of the code lines for the tree, minimum-size inverters on VDD (no static current)
 xin0 T0B T0 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
