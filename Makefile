@@ -144,3 +144,35 @@ wakeup: setup layout
 	  2>&1 | tee build/wakeup/model.log
 	$(PYTHON) wakeup/report.py --transistor build/wakeup/transistor --model build/wakeup/model \
 	  --out doc/wakeup.md
+
+# The trim search with mismatch on one device group at a time, at the slow corner (outside CI).
+# bench/trim.py sets mm_ok=0 on every kit device outside the group, and group none leaves the
+# process corner alone. doc/trim_split.py fails when a run is missing or failed.
+SPLIT_CORNER := slow
+SPLIT_GROUPS := all pairs mirrors tails feed ladder npn bias other
+
+.PHONY: split trim-draw
+
+split: setup layout
+	rm -rf build/split
+	mkdir -p build/split
+	signoff sim split/rebref.toml trim_split --corner $(SPLIT_CORNER) --samples 2 -D group=none -j 2 \
+	  --out build/split/none 2>&1 | tee build/split/none.log
+	for group in $(SPLIT_GROUPS); do \
+	  signoff sim split/rebref.toml trim_split --corner $(SPLIT_CORNER) --samples 40 -D group=$$group \
+	    -j 2 --out build/split/$$group 2>&1 | tee build/split/$$group.log; \
+	done
+	$(PYTHON) doc/trim_split.py --runs build/split --corner $(SPLIT_CORNER) --groups "none $(SPLIT_GROUPS)" \
+	  --out doc/trim_split.md
+
+# The production trim on a second draw of 40 mismatch samples at each corner (outside CI), for
+# TC after trim and the trimmed error on parts that CI's seeds never make
+TRIM_SEED := 2
+
+trim-draw: setup layout
+	rm -rf build/trim_draw
+	mkdir -p build/trim_draw
+	for corner in typical slow fast; do \
+	  signoff sim signoff/rebref.toml trim --corner $$corner --samples 40 --seed $(TRIM_SEED) -j 2 \
+	    --out build/trim_draw/$$corner 2>&1 | tee build/trim_draw/$$corner.log || exit 1; \
+	done
