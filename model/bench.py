@@ -163,11 +163,16 @@ def transistor_runs(folder, fills, corner_temp):
     sweep = read(folder, "trim.dat", ["vbe", "vdiv"])
     if not np.array_equal(np.round(sweep["scale"]), list(fit.CODES)):
         raise BenchError("trim.spice: the sweep does not visit every code once")
-    trim, trim_residual = fit.fit_trim(np.round(sweep["scale"]), sweep["vbe"], sweep["vdiv"])
-    take({"ladder_step": trim["ladder_step"]}, "trim")
-    print(f"fit trim: k/N {trim['ladder']:.6f} + {trim['ladder_step']:.5g} a code at "
-          f"{corner_temp:g} C, within {trim_residual:.2g} of a step; {fitted['ladder'][0]:.6f} at "
-          "code 0 over temperature")
+    codes = np.round(sweep["scale"])
+    trim, trim_residual = fit.fit_trim(codes, sweep["vbe"], sweep["vdiv"])
+    take({"ladder_step": trim["ladder_step"], "ladder_bow": trim["ladder_bow"]}, "trim")
+    dac, dac_residual = fit.fit_dac(codes, sweep["vbe"], corner_temp)
+    take(dac, "trim")
+    print(f"fit trim: k/N {trim['ladder']:.6f} + {trim['ladder_step']:.5g} a code "
+          f"{trim['ladder_bow']:+.3g} a code squared at {corner_temp:g} C, within "
+          f"{trim_residual:.2g} of a step; {fitted['ladder'][0]:.6f} at code 0 over temperature; "
+          f"V_BE {dac['dac_gain']:.4f} V_T ln(1 + code / {dac['dac_codes']:.2f}) within "
+          f"{dac_residual * 1e6:.0f} uV")
 
     # Filter element at three temperatures, one of them the corner's own
     temps = filter_temperatures(corner_temp)

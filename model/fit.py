@@ -62,7 +62,9 @@ def core_voltage(fitted, temp_c, vdd, code=0):
     value = {name: entry[0] for name, entry in fitted.items()}
     vbe = vbe_law([temp_c], value["vg0"], value["vbe_ref"], value["xti"])[0]
     ptat = ptat_law([temp_c], value["ptat_gain"], value["ptat_offset"], value["ptat_curve"])[0]
-    ladder = value["ladder"] + code * value["ladder_step"]
+    vt = thermal_voltage(temp_c)
+    vbe += value["dac_gain"] * vt * np.log(1 + code / value["dac_codes"])
+    ladder = value["ladder"] + code * value["ladder_step"] + value["ladder_bow"] * code * abs(code)
     return float(ladder * vbe + ptat + value["line"] * (vdd - value["vdd_fit"]))
 
 
@@ -117,31 +119,60 @@ def code_bits(code):
     return [(word >> bit) & 1 for bit in range(5, -1, -1)]
 
 
-def fit_trim(codes, vbe, vdiv, tolerance=0.1):
-    """k/N = ladder + code * step over the trim codes, at one temperature.
+def _codes(codes):
+    if len(codes) < 3 or len(set(codes)) != len(codes):
+        raise ValueError("trim: at least 3 different codes are needed")
+    if 0 not in codes or np.ptp(codes) < 32:
+        raise ValueError("trim: the codes must include 0 and span at least 32 steps")
 
-    Returns k/N at code 0 and the step from a straight line through every code, and the largest
-    residual in steps.
+
+def fit_trim(codes, vbe, vdiv, tolerance=0.1):
+    """k/N = ladder + code * step + bow * code * |code| over the trim codes, at one temperature.
+
+    The bow is the VDIV divider's load on the fine string, which shortens the steps towards both
+    ends of the range. Returns the three terms and the largest residual in steps.
     """
     codes = real_array("trim code", codes)
     vbe = real_array("V_BE", vbe)
     vdiv = real_array("VDIV", vdiv)
     same_length(("trim code", "V_BE", "VDIV"), codes, vbe, vdiv)
-    if len(codes) < 3 or len(set(codes)) != len(codes):
-        raise ValueError("trim: at least 3 different codes are needed")
-    if 0 not in codes or np.ptp(codes) < 32:
-        raise ValueError("trim: the codes must include 0 and span at least 32 steps")
+    _codes(codes)
     if np.any(vbe <= 0):
         raise ValueError("V_BE must be positive")
     ratio = vdiv / vbe
-    step, ladder = np.polyfit(codes, ratio, 1)
+    terms = np.column_stack([np.ones_like(codes), codes, codes * np.abs(codes)])
+    (ladder, step, bow), *_ = np.linalg.lstsq(terms, ratio, rcond=None)
     if not step > 0 or not 0 < ladder < 1:
         raise ValueError(f"trim: k/N of {ladder:.5g} and a step of {step:.3g} do not make a ladder "
                          "that rises with the code")
-    residual = float(np.max(np.abs(ladder + step * codes - ratio)) / step)
+    residual = float(np.max(np.abs(terms @ [ladder, step, bow] - ratio)) / step)
     if residual > tolerance:
-        raise ValueError(f"trim: k/N leaves the straight line by {residual:.3g} of a step")
-    return {"ladder": float(ladder), "ladder_step": float(step)}, residual
+        raise ValueError(f"trim: k/N leaves its line by {residual:.3g} of a step")
+    return {"ladder": float(ladder), "ladder_step": float(step), "ladder_bow": float(bow)}, residual
+
+
+def fit_dac(codes, vbe, temp_c, tolerance=5e-5):
+    """V_BE = V_BE(0) + gain * V_T * ln(1 + code / dac_codes) over the trim codes.
+
+    Returns the gain and dac_codes, and the largest residual in volts.
+    """
+    codes = real_array("trim code", codes)
+    vbe = real_array("V_BE", vbe)
+    same_length(("trim code", "V_BE"), codes, vbe)
+    _codes(codes)
+    vt = float(thermal_voltage(finite_scalar("temperature", temp_c)))
+    base = vbe[codes == 0][0]
+
+    def misfit(params):
+        gain, dac_codes = params
+        return base + gain * vt * np.log(1 + codes / dac_codes) - vbe
+
+    fitted = least_squares(misfit, [1.0, 70.0], bounds=([0.1, 33.0], [10.0, 1e4]))
+    gain, dac_codes = fitted.x
+    residual = float(np.max(np.abs(misfit(fitted.x))))
+    if residual > tolerance:
+        raise ValueError(f"feed DAC: V_BE leaves its law by {residual * 1e6:.3g} uV")
+    return {"dac_gain": float(gain), "dac_codes": float(dac_codes)}, residual
 
 
 def fit_power(name, temp_c, current, tolerance=0.02):

@@ -103,7 +103,7 @@ def test_trim_from_a_few_codes_in_any_order():
 
 def test_trim_with_a_stuck_bit_fails():
     tap = ladder_tap(CODES, bits=[0, 1, 3, 4, 5])
-    with pytest.raises(ValueError, match="straight line"):
+    with pytest.raises(ValueError, match="leaves its line"):
         fit.fit_trim(CODES, VBE, tap)
 
 
@@ -135,12 +135,15 @@ def test_trim_garbled_fails():
 def test_core_voltage_follows_the_code():
     fitted = {name: (value, "core") for name, value in {
         "vg0": 1.17, "vbe_ref": 0.66, "xti": 3.2, "ladder": 24 / 35, "ladder_step": 1 / 1120,
-        "ptat_gain": 7.0, "ptat_offset": 0.02, "ptat_curve": 0.0, "line": 1e-3,
-        "vdd_fit": 1.8}.items()}
+        "ladder_bow": -1e-7, "dac_gain": 1.0, "dac_codes": 70.0, "ptat_gain": 7.0,
+        "ptat_offset": 0.02, "ptat_curve": 0.0, "line": 1e-3, "vdd_fit": 1.8}.items()}
     vbe = fit.vbe_law([27.0], 1.17, 0.66, 3.2)[0]
+    vt = fit.thermal_voltage(27.0)
     zero = fit.core_voltage(fitted, 27.0, 1.8)
-    assert fit.core_voltage(fitted, 27.0, 1.8, 31) - zero == pytest.approx(31 / 1120 * vbe, rel=1e-9)
-    assert fit.core_voltage(fitted, 27.0, 1.8, -32) - zero == pytest.approx(-32 / 1120 * vbe, rel=1e-9)
+    for code in (31, -32):
+        ratio = 24 / 35 + code / 1120 - 1e-7 * code * abs(code)
+        trimmed = ratio * (vbe + vt * np.log(1 + code / 70)) - 24 / 35 * vbe
+        assert fit.core_voltage(fitted, 27.0, 1.8, code) - zero == pytest.approx(trimmed, rel=1e-9)
 
 
 def test_power_law_recovered():
@@ -408,3 +411,30 @@ def test_parameter_not_in_the_model_fails():
     fitted["r_filter"] = (1e11, "filter")
     with pytest.raises(ValueError, match="not in the model"):
         fit.model_card("rebref_fit", fitted, SOURCE)
+
+
+def test_trim_bow_recovered():
+    ratio = 24 / 35 + CODES / 1120 - 2e-7 * CODES * np.abs(CODES)
+    law, residual = fit.fit_trim(CODES, VBE, ratio * VBE)
+    assert law["ladder_step"] == pytest.approx(1 / 1120, rel=1e-9)
+    assert law["ladder_bow"] == pytest.approx(-2e-7, rel=1e-6)
+    assert residual < 1e-6
+
+
+def feed_vbe(codes, gain=1.02, dac_codes=68.0, temp_c=27.0):
+    return 0.66 + gain * fit.thermal_voltage(temp_c) * np.log(1 + np.asarray(codes) / dac_codes)
+
+
+def test_dac_law_recovered():
+    law, residual = fit.fit_dac(CODES, feed_vbe(CODES), 27.0)
+    assert law["dac_gain"] == pytest.approx(1.02, rel=1e-4)
+    assert law["dac_codes"] == pytest.approx(68.0, rel=1e-4)
+    assert residual < 1e-7
+
+
+def test_dac_with_a_stuck_bit_fails():
+    # Bit 3's branch never switched: its 8 LSB missing above every set bit 3
+    words = (CODES + 32) % 64
+    stuck = CODES - 8 * ((words >> 3) & 1)
+    with pytest.raises(ValueError, match="feed DAC"):
+        fit.fit_dac(CODES, feed_vbe(stuck), 27.0)
