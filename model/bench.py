@@ -165,11 +165,11 @@ def transistor_runs(folder, fills, corner_temp):
         raise BenchError("trim.spice: the sweep does not visit every code once")
     codes = np.round(sweep["scale"])
     trim, trim_residual = fit.fit_trim(codes, sweep["vbe"], sweep["vdiv"])
-    take({"ladder_step": trim["ladder_step"], "ladder_bow": trim["ladder_bow"]}, "trim")
+    take({name: trim[name] for name in ("ladder_step", "ladder_square", "ladder_bow")}, "trim")
     dac, dac_residual = fit.fit_dac(codes, sweep["vbe"], corner_temp)
     take(dac, "trim")
     print(f"fit trim: k/N {trim['ladder']:.6f} + {trim['ladder_step']:.5g} a code "
-          f"{trim['ladder_bow']:+.3g} a code squared at {corner_temp:g} C, within "
+          f"{trim['ladder_square']:+.3g} code^2 {trim['ladder_bow']:+.3g} code |code| at {corner_temp:g} C, within "
           f"{trim_residual:.2g} of a step; {fitted['ladder'][0]:.6f} at code 0 over temperature; "
           f"V_BE {dac['dac_gain']:.4f} V_T ln(1 + code / {dac['dac_codes']:.2f}) within "
           f"{dac_residual * 1e6:.0f} uV")

@@ -64,7 +64,8 @@ def core_voltage(fitted, temp_c, vdd, code=0):
     ptat = ptat_law([temp_c], value["ptat_gain"], value["ptat_offset"], value["ptat_curve"])[0]
     vt = thermal_voltage(temp_c)
     vbe += value["dac_gain"] * vt * np.log(1 + code / value["dac_codes"])
-    ladder = value["ladder"] + code * value["ladder_step"] + value["ladder_bow"] * code * abs(code)
+    ladder = (value["ladder"] + code * value["ladder_step"] + value["ladder_square"] * code ** 2
+              + value["ladder_bow"] * code * abs(code))
     return float(ladder * vbe + ptat + value["line"] * (vdd - value["vdd_fit"]))
 
 
@@ -127,10 +128,12 @@ def _codes(codes):
 
 
 def fit_trim(codes, vbe, vdiv, tolerance=0.1):
-    """k/N = ladder + code * step + bow * code * |code| over the trim codes, at one temperature.
+    """k/N = ladder + code * step + square * code^2 + bow * code * |code| over the trim codes.
 
-    The bow is the VDIV divider's load on the fine string, which shortens the steps towards both
-    ends of the range. Returns the three terms and the largest residual in steps.
+    The last two terms are the VDIV divider's load on the ladder: its current between the tap
+    and F32 shortens the steps towards both ends and shifts F32 itself, by unequal amounts above
+    and below code 0 since the ladder is longer under the tap. Returns the four terms, at one
+    temperature, and the largest residual in steps.
     """
     codes = real_array("trim code", codes)
     vbe = real_array("V_BE", vbe)
@@ -140,15 +143,17 @@ def fit_trim(codes, vbe, vdiv, tolerance=0.1):
     if np.any(vbe <= 0):
         raise ValueError("V_BE must be positive")
     ratio = vdiv / vbe
-    terms = np.column_stack([np.ones_like(codes), codes, codes * np.abs(codes)])
-    (ladder, step, bow), *_ = np.linalg.lstsq(terms, ratio, rcond=None)
+    terms = np.column_stack([np.ones_like(codes), codes, codes ** 2, codes * np.abs(codes)])
+    solution, *_ = np.linalg.lstsq(terms, ratio, rcond=None)
+    ladder, step, square, bow = solution
     if not step > 0 or not 0 < ladder < 1:
         raise ValueError(f"trim: k/N of {ladder:.5g} and a step of {step:.3g} do not make a ladder "
                          "that rises with the code")
-    residual = float(np.max(np.abs(terms @ [ladder, step, bow] - ratio)) / step)
+    residual = float(np.max(np.abs(terms @ solution - ratio)) / step)
     if residual > tolerance:
         raise ValueError(f"trim: k/N leaves its line by {residual:.3g} of a step")
-    return {"ladder": float(ladder), "ladder_step": float(step), "ladder_bow": float(bow)}, residual
+    return {"ladder": float(ladder), "ladder_step": float(step), "ladder_square": float(square),
+            "ladder_bow": float(bow)}, residual
 
 
 def fit_dac(codes, vbe, temp_c, tolerance=5e-5):

@@ -35,6 +35,7 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
     parameter real xti = 3 from (-inf:inf);
     parameter real ladder = 0.6857 from (0:1);
     parameter real ladder_step = 2.8e-4 from (0:inf);
+    parameter real ladder_square = 0 from (-inf:inf);
     parameter real ladder_bow = 0 from (-inf:inf);
 
     // Feed DAC: V_BE moves by dac_gain * V_T * ln(1 + code / dac_codes); none by default
@@ -109,8 +110,9 @@ module rebref(vdd, vss, vref, tm_byp, tm_itap, test, vddd, c5, c4, c3, c2, c1, c
         // VREF against temperature
         vbe = vg0 - (vg0 - vbe_ref) * ratio - xti * vt * ln(ratio)
             + dac_gain * vt * ln(1 + V(code, vss) / dac_codes);
-        vcore = (ladder + ladder_step * V(code, vss) + ladder_bow * V(code, vss) * abs(V(code, vss)))
-            * vbe + ptat_gain * vt + ptat_offset + ptat_curve * vt * ln(ratio);
+        vcore = (ladder + ladder_step * V(code, vss) + ladder_square * V(code, vss) * V(code, vss)
+            + ladder_bow * V(code, vss) * abs(V(code, vss))) * vbe
+            + ptat_gain * vt + ptat_offset + ptat_curve * vt * ln(ratio);
 
         // Supply ripple through three lead-lag sections
         ripple = V(vdd, vss) - vdd_fit;

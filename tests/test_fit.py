@@ -135,13 +135,13 @@ def test_trim_garbled_fails():
 def test_core_voltage_follows_the_code():
     fitted = {name: (value, "core") for name, value in {
         "vg0": 1.17, "vbe_ref": 0.66, "xti": 3.2, "ladder": 24 / 35, "ladder_step": 1 / 1120,
-        "ladder_bow": -1e-7, "dac_gain": 1.0, "dac_codes": 70.0, "ptat_gain": 7.0,
+        "ladder_square": 2e-7, "ladder_bow": -1e-7, "dac_gain": 1.0, "dac_codes": 70.0, "ptat_gain": 7.0,
         "ptat_offset": 0.02, "ptat_curve": 0.0, "line": 1e-3, "vdd_fit": 1.8}.items()}
     vbe = fit.vbe_law([27.0], 1.17, 0.66, 3.2)[0]
     vt = fit.thermal_voltage(27.0)
     zero = fit.core_voltage(fitted, 27.0, 1.8)
     for code in (31, -32):
-        ratio = 24 / 35 + code / 1120 - 1e-7 * code * abs(code)
+        ratio = 24 / 35 + code / 1120 + 2e-7 * code ** 2 - 1e-7 * code * abs(code)
         trimmed = ratio * (vbe + vt * np.log(1 + code / 70)) - 24 / 35 * vbe
         assert fit.core_voltage(fitted, 27.0, 1.8, code) - zero == pytest.approx(trimmed, rel=1e-9)
 
@@ -414,10 +414,11 @@ def test_parameter_not_in_the_model_fails():
 
 
 def test_trim_bow_recovered():
-    ratio = 24 / 35 + CODES / 1120 - 2e-7 * CODES * np.abs(CODES)
+    ratio = 24 / 35 + CODES / 1120 + 2.4e-7 * CODES ** 2 - 1e-7 * CODES * np.abs(CODES)
     law, residual = fit.fit_trim(CODES, VBE, ratio * VBE)
     assert law["ladder_step"] == pytest.approx(1 / 1120, rel=1e-9)
-    assert law["ladder_bow"] == pytest.approx(-2e-7, rel=1e-6)
+    assert law["ladder_square"] == pytest.approx(2.4e-7, rel=1e-6)
+    assert law["ladder_bow"] == pytest.approx(-1e-7, rel=1e-6)
     assert residual < 1e-6
 
 
