@@ -247,3 +247,17 @@ plan beyond the specification (wake block, trim, logic supply).
        process. On the schematic of ctat, whose mismatch draws differ from the extracted
        netlist's, one slow sample of 40 (untrimmed 2.44 % high, code -29) reached 109 ppm/C, so
        the margin is thin (doc/failures.md).
+   * - S18
+     - TC after trim at the slow corner's process has a tail: on a draw that CI never uses, 40
+       samples at slow ran from 23.2 to 93.3 ppm/C after the trim, and 87.3 on CI's own draw. A
+       k/N step scales the CTAT term, so it turns errors that are not CTAT into TC.
+     - medium
+     - The trim split (``make split``, doc/trim_split.md) and a paper trim of the same samples
+       showed the errors to be mostly PTAT. The npn13G2's feed is a binary current DAC on the trim
+       code, so each code moves V_BE by a PTAT amount along with k/N, and a divider takes the k/N
+       share of a step to 0.6 of a segment. Rows on 40 samples at every corner hold TC after trim
+       to 60 ppm/C.
+     - ``trim`` on 40 samples at typical, slow and fast (rows ``trim_tc_mismatch``,
+       ``trim_tc_mismatch_slow``, ``trim_tc_mismatch_fast``, ``trim_error_mismatch*``);
+       ``make trim-draw`` on seed 2. ``signoff sim`` runs on the extracted core: at most 42.6
+       ppm/C on CI's seeds and 50.3 ppm/C on seed 2, both at slow.

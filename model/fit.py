@@ -156,10 +156,12 @@ def fit_trim(codes, vbe, vdiv, tolerance=0.1):
             "ladder_bow": float(bow)}, residual
 
 
-def fit_dac(codes, vbe, temp_c, tolerance=5e-5):
+def fit_dac(codes, vbe, temp_c, tolerance=2e-4):
     """V_BE = V_BE(0) + gain * V_T * ln(1 + code / dac_codes) over the trim codes.
 
-    Returns the gain and dac_codes, and the largest residual in volts.
+    The DAC's binary weights miss their ratios by a few percent, which leaves about 75 uV of V_BE
+    off the law at the carries of bit 3, so the tolerance is 0.2 mV. Returns the gain and
+    dac_codes, and the largest residual in volts.
     """
     codes = real_array("trim code", codes)
     vbe = real_array("V_BE", vbe)

@@ -120,18 +120,35 @@ is what repeated instances give for the group as a whole.
 ## Trim
 
 Untrimmed, VREF at 27 C lies anywhere from 0.688 to 0.718 V over the process corners and four sigma
-of mismatch, and the LDO of a PLL wants its reference within 0.1 %. A one-time trim of k/N takes it
-there. Around the tap, units 11 and 12 of the ladder are replaced by a fine string of 64 rhigh
-segments, each 1/32 of a unit, and a binary tree of NMOS switches, one level for each bit of the
-code, picks the segment node that drives VDIV. The code is two's complement: code 0 is the tap k =
-24 of the untrimmed design, so a part whose trim was never loaded, whose logic supply is off, or
-whose register was just reset sits at the nominal ratio. One code moves VREF by 0.084 % (0.59 mV),
-and codes -32 to +31 reach -2.69 to +2.60 %.
+of mismatch, and the LDO of a PLL wants its reference within 0.1 %. A one-time trim takes it
+there. One code moves two things together: the k/N tap and the current into the npn13G2.
+
+Around the tap, units 11 and 12 of the ladder are replaced by a fine string of 64 rhigh segments,
+each 1/32 of a unit, and a binary tree of NMOS switches, one level for each bit of the code, picks
+the segment node TAP. VDIV is the middle of a divider of 8 units from TAP and 12 units from F32,
+the string's middle node, so it passes 0.6 of a segment's step. The npn13G2's feed is five
+1.75u/8u units and a binary current DAC of the same unit (bits 5 to 3 as four, two and one units,
+bits 2 to 0 as one unit of twice, four and eight times the length), switched by PMOS on the code
+lines. n = code + 32 sets (40 + n) steps of 13.7 nA, so code 0 feeds 0.98 uA.
+
+The code is two's complement: code 0 is the tap k = 24 and the feed of the untrimmed design, so a
+part whose trim was never loaded, whose logic supply is off, or whose register was just reset sits
+at the nominal point. The k/N share of a step is about 0.39 mV. The DAC's share, V_T ln(I/I0)
+scaled by k/N, is 0.60 mV at code -32 and falls to 0.16 mV at +31, because the DAC's steps are
+equal in current. A step is 0.077 to 0.113 % of VREF, and codes -32 to +31 reach -3.12 to +2.53 %
+(trim_steps at typical, extracted core).
+
+Why two kinds: a k/N step scales the CTAT term, so it tilts TC by about 24 ppm/C for each percent,
+and it suits only an error that is itself CTAT. The errors that the trim removes are mostly PTAT in
+nature (V_BE, and the current ratios of the PTAT cells), and with k/N alone the high parts at the
+slow corner's process ended at up to 87.3 ppm/C (doc/failures.md, "TC after the trim: a k/N step
+turned PTAT errors into TC"). The DAC's step is PTAT. `make split` runs the trim with mismatch on
+one group of devices at a time, and `doc/trim_split.md` gives the result.
 
 The segments are 2.8 by 28.85 um, about the area of a long unit, so they match as well as the
-units do (doc/failures.md, "Trim step ran high under mismatch"). The tree carries no DC current,
-since it drives cell 1's gates, so its switches are minimum size. The same material on both sides
-of the tap keeps k/N free of temperature coefficient.
+units do (doc/failures.md, "Trim step ran high under mismatch"). The tree carries no DC current at
+code 0 and at most 1 nA elsewhere, so its switches are minimum size. The same material everywhere
+in the ladder and the divider keeps k/N free of temperature coefficient.
 
 The code comes from the trim register in the SoC's 1.2 V logic domain (VDDD, next section). Block
 trimshift (`netlist/trimshift.spice`) carries its seven lines C<5:0> and CV to VDD with
@@ -153,12 +170,26 @@ The thresholds are over VDD from 1.62 to 1.98 V, from 1 ms ramps of VDDD on the 
 schematic at each corner, in a deck that is not one of the project's benches. The last line is the
 supplies_cycle bench of the CI run (see Results).
 
-In production the part is read in mode 11 at code 0, the code is picked from the nominal step,
+In production the part is read in mode 11 at code 0, the code is picked from the nominal law,
 loaded, and the part read again (datasheet, "Trim"). The command bench `trim` (`bench/trim.py`)
 does that on every part that `signoff` gives it, through `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST`: one ngspice run reads TEST at 27 C and 1.8 V as an operating point, computes
 the code, loads it, reads again, and then sweeps VREF from 105 to -20 C in normal mode at the corner's supply for the
 TC at that code. `trim_steps` sweeps all 64 codes at typical.
+
+With the feed DAC, the trim bench gave the figures below on 40 mismatch samples at each corner,
+on CI's seeds and on a second draw (`make trim-draw`, seed 2), each a `signoff sim` of bench trim
+on the extracted core. The wall time is that of one corner's 40 samples with `-j 2` on CI's seeds.
+
+| Corner | TC after trim, CI's seeds | Worst error | TC after trim, seed 2 | Worst error | Wall time |
+|---|---|---|---|---|---|
+| typical | 10.3 to 25.1 ppm/C | 0.051 % | 10.5 to 30.4 ppm/C | 0.058 % | 305 s |
+| slow | 10.7 to 42.6 ppm/C | 0.057 % | 14.3 to 50.3 ppm/C | 0.068 % | 287 s |
+| fast | 10.8 to 38.2 ppm/C | 0.043 % | 10.7 to 31.0 ppm/C | 0.048 % | 265 s |
+
+Without mismatch the trim leaves 11.4, 24.3 and 18.3 ppm/C at typical, slow and fast, where k/N
+alone left 52.5 ppm/C at slow. The rows on 40 samples now hold TC after trim to 60 ppm/C at every
+corner. The third corner adds about 9 CPU minutes to CI.
 
 ## Trim register
 
@@ -264,8 +295,10 @@ tracks over the row. Dummies short gate, drain and source to the source net.
 | Mirror, cells 1 and 2 | 2 : 1 of 20u/6u (two 10 um fingers) | `ABA` |
 | Mirror, cell 3 | 7 : 7 of 17u/3u | one row with an inner dummy in the middle, both centroids on it |
 | Tails | 1, 1 and 7 units of 8u/8u | one row a cell |
-| CTAT feed | 2 units of 8u/8u | one row |
+| CTAT feed and DAC | 12 units of 1.75u/8u, one each of 1.75u/16u, 32u and 64u | `FEFCEFBECFEF` (F fixed, E bit 5, C bit 4, B bit 3), then one row a longer unit, under the tree |
+| DAC switches | 6 PMOS of 0.6u/0.4u | one row over the DAC, each gate on its level's line by Metal4 |
 | Ladder | 33 units of rhigh 0.5u/143u | one row of straight units on Metal1 jumpers |
+| VDIV divider | 8 and 12 units of rhigh 0.5u/143u | in the ladder's row after its right dummy, with a dummy of its own |
 | Fine string | 64 segments of rhigh 2.8u/28.85u | two snaking rows of 32 under the ladder, in order, a dummy at each end of each row |
 | Trim tree | 126 NMOS of 0.3u/0.45u, 6 inverters | one row a bit under the fine string, bit 0 nearest, code line and complement on Metal3 over each row |
 
@@ -277,10 +310,14 @@ nets never run next to the supply. In ctat the ladder snakes through its row on 
 leaves the jumper between units 10 and 13 out, where the fine string joins on Metal3. The string's
 upper row sits half a pitch to the left, so that its taps drop on Metal2 between the lower row's
 and all 64 nodes reach one shared tree. The sign bit's selector joins the two halves and drives
-VDIV. The npn13G2 and the feed row sit beside the ladder's foot with VDD on the far side.
+TAP, which climbs on Metal4 to the divider; F32 reaches the divider's other end the same way. The
+npn13G2 sits beside the ladder's foot. The DAC's switches and sources lie under the tree, where
+each level's code line or complement runs left along its track and down to its switch, and VBE
+climbs to the ladder's top on Metal4.
 
-The CTAT feed is meant to be matched to the bias unit. The bias block is not drawn yet, so the feed
-units have only their own dummies, and that centroid is left for when the bias block is drawn.
+The CTAT feed is a copy of the bias current. The bias block is not drawn yet, so the feed and DAC
+units have only their own dummies, and a centroid with the bias unit is left for when the bias
+block is drawn.
 
 ![ptat](doc/ptat_layout.png)
 
@@ -362,7 +399,8 @@ fast (ff, 1.98 V, 105 C, passives bcs). `signoff` labels
 these rows "schematic" in its table because five blocks are still schematic. The worst corner is
 given. Rows with mismatch run 40 seeded samples at typical, except where the slow corner is named.
 The model rows are the Verilog-A model's, fitted in the same run from the same netlists. Every
-bench runs at code 0 unless it sets a code.
+bench runs at code 0 unless it sets a code. The trim rows changed with the feed DAC after that
+run, and their figures are in Trim.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -427,7 +465,9 @@ The pending list, which CI prints, is empty. The datasheet is `doc/datasheet.md`
 
 Settling in bypass after a power-up rose from 8.6 us to 25.7 us at slow with the trim tree: the
 ladder's tap, about 3.7 Mohm, now also charges the tree's junctions and wiring before VDIV settles.
-It stays within the 50 us of the specification and of the production test's first wait.
+With the VDIV divider in front of cell 1 (about 5.8 Mohm in all) it is 33.3 us at slow (settle
+bench, `signoff sim` at slow on the extracted core of the feed DAC). It stays within the 50 us of
+the specification and of the production test's first wait.
 
 The benches were run once at six crossings of the specification's ranges (`make crossings`,
 outside CI) on the netlists of ad0b669, before the trim, with the core extracted, and every row
@@ -512,8 +552,9 @@ There is one parameter set for each corner, because every parameter is fitted fr
 simulations at that corner. The model is built from the same equations as the circuit:
 
     VREF(T) = (k/N) * V_BE(T) + dV_PTAT(T)
-    k/N = ladder + ladder_step * code
+    k/N = ladder + ladder_step * code + ladder_square * code^2 + ladder_bow * code * |code|
     V_BE(T) = V_G0 * (1 - T/T_r) + V_BE,r * T/T_r - XTI * V_T * ln(T/T_r)
+              + dac_gain * V_T * ln(1 + code / dac_codes)
     dV_PTAT(T) = a * V_T + b + c * V_T * ln(T/T_r)
 
 with T_r = 300.15 K. The supply reaches VCORE through a DC line gain and three lead-lag sections
@@ -552,7 +593,7 @@ bench), both in the CI run of 4f0bbd0.
 | Parameters | Block simulation they come from |
 |---|---|
 | V_G0, V_BE,r, XTI, k/N at code 0, a, b, c, supply current | the core (bias, ctat, ptat) swept from -20 to 105 C |
-| k/N step a code | bias and ctat at the corner's temperature, the code lines swept through all 64 codes in one DC sweep; a straight line through VDIV/V_BE, whose residual is printed |
+| k/N step a code, feed DAC | bias and ctat at the corner's temperature, the code lines swept through all 64 codes in one DC sweep; VDIV/V_BE as a line with the divider's two square terms, and V_BE against the DAC's law, each with its residual printed |
 | I_off, V_T, its activation energy, C_F | the filter and the test-mode block forced from VCORE and VREF, swept in V at the corner's temperature and at two more 10 K apart within -20 to 105 C, and an AC sweep for C_F |
 | line gain, three zeros, three poles, coupling | the whole circuit, AC from the supply from 1 uHz to 10 MHz (VCORE and VREF) |
 | white and flicker density, noise pole, second white part and its pole | .noise of VCORE in the whole circuit, 0.1 Hz to 1 MHz |

@@ -158,32 +158,33 @@ that limits the pad's inrush), so a 10 Mohm voltmeter would read about 1 % low.
 
 ## Trim
 
-VREF is trimmed once, through the k/N ratio of the CTAT ladder. Six bits in two's complement pick
-one of 64 taps on a fine string around the nominal tap. Code 0 is the untrimmed ratio, so a part
-whose register is reset or never loaded, or whose VDDD is off, sits at its untrimmed VREF. Each
+VREF is trimmed once. Six bits in two's complement pick one of 64 taps on a fine string around the
+nominal k/N tap and, with the same code, the current into the CTAT diode, so that each step moves
+the CTAT and the PTAT term together. Code 0 is the untrimmed point, so a part whose register is
+reset or never loaded, or whose VDDD is off, sits at its untrimmed VREF. Each
 change of the code at the ladder starts the wake pulse again, so VREF follows a new code through
 the bypass within microseconds and then returns to the filter.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Code step | each of the 63 steps, 27 C, 1.8 V | 0.0843 | | 0.0843 | % of 0.7 V | CI, trim_steps |
-| Nominal step, for the trim search | | | 0.590 | | mV | design value |
-| VREF at code -32, against code 0 | 27 C, 1.8 V | | -2.69 | | % | CI, trim_steps |
-| VREF at code +31, against code 0 | 27 C, 1.8 V | | +2.60 | | % | CI, trim_steps |
-| Untrimmed VREF, against 0.7000 V | 27 C, 1.8 V, 40 samples at typical and slow | -0.37 | | +1.92 | % | CI, trim |
-| VREF after the trim, against 0.7000 V | 27 C, 1.8 V, each process corner | | | 0.031 | % | CI, trim |
-| The same, mismatch | 40 samples at typical | | | 0.046 | % | CI, trim |
-| The same, mismatch at the slow corner's process | 40 samples | | | 0.058 | % | CI, trim |
-| Box TC after the trim | -20 to 105 C, each process corner | | | 52.5 | ppm/C | CI, trim |
-| The same, mismatch at typical | 40 samples | | | 50.1 | ppm/C | CI, trim |
-| The same, mismatch at the slow corner's process | 40 samples | | | 87.3 | ppm/C | CI, trim |
+| Code step | each of the 63 steps, 27 C, 1.8 V | 0.077 | | 0.113 | % of 0.7 V | trim_steps, typical |
+| Nominal law, for the trim search | shift of VREF at a code | | 0.388 mV x code + 15.89 mV x ln(1 + code / 70.95) | | | fitted to trim_steps |
+| VREF at code -32, against code 0 | 27 C, 1.8 V | | -3.12 | | % | trim_steps, typical |
+| VREF at code +31, against code 0 | 27 C, 1.8 V | | +2.53 | | % | trim_steps, typical |
+| Untrimmed VREF, against 0.7000 V | 27 C, 1.8 V, 40 samples at each corner | -1.28 | | +2.09 | % | trim, CI's seeds |
+| VREF after the trim, against 0.7000 V | 27 C, 1.8 V, each process corner | | | 0.045 | % | trim |
+| The same, mismatch | 40 samples at each corner, two draws | | | 0.068 | % | trim, CI's seeds and seed 2 |
+| Box TC after the trim | -20 to 105 C, each process corner | | 11.4 | 24.3 | ppm/C | trim |
+| The same, mismatch at typical | 40 samples, two draws | | | 30.4 | ppm/C | trim, CI's seeds and seed 2 |
+| The same, mismatch at the slow corner's process | 40 samples, two draws | | | 50.3 | ppm/C | trim, CI's seeds and seed 2 |
+| The same, mismatch at the fast corner's process | 40 samples, two draws | | | 38.2 | ppm/C | trim, CI's seeds and seed 2 |
 | VREF 1 ms after a code is loaded, against its new value | normal mode, codes -21 and +21 | | | 0.0015 | % | CI, supplies and supplies_cycle |
 
-The trim tilts VREF's temperature curve by about 24 ppm/C for each percent that it moves VREF,
-because it scales the CTAT term. Parts that read high at the slow corner's process therefore end
-with the highest TC: 87.3 ppm/C on the worst of the 40 samples there, whose codes ran from -23 to
--3. On the schematic of the CTAT branch, with other mismatch draws, one sample of 40 read 2.44 %
-high, took code -29 and reached 109 ppm/C, so the margin to 100 ppm/C is thin for such parts.
+The trim figures are from `signoff sim` runs of the trim bench on the extracted core. A step of the
+k/N ratio alone would tilt VREF's temperature curve by about 24 ppm/C for each percent that it
+moves VREF, because it scales the CTAT term. The current step moves V_BE by a PTAT amount as well,
+which matches the errors that the trim removes, so the parts that read high at the slow corner's
+process no longer end with the highest TC.
 
 ### Trim procedure
 
@@ -193,7 +194,7 @@ loaded over its own interface.
 | Step | Mode | Action | Wait | Pass |
 |---|---|---|---|---|
 | 1 | 11, code 0 | read VREF on TEST as in step 2 of the production test | 100 us | 0.688 to 0.718 V |
-| 2 | | code = round((0.7000 V - reading) / 0.590 mV), limited to -32 to +31 | | |
+| 2 | | code = the code from -32 to +31 whose nominal shift brings the reading nearest 0.7000 V | | |
 | 3 | 11 | assert and release RST_N, set TRIM<5:0> to the code, one rising edge on TRIM_LD | 100 us | |
 | 4 | 11 | read VREF on TEST again | 100 us | 0.6993 to 0.7007 V |
 | 5 | | write the code into the SoC's fuses, which load it at every boot | | |

@@ -502,3 +502,27 @@ so the SDC gives two. ABC first synthesised for a period of 0, because the platf
 period only from a variable named `clk_period` or a literal `-period`. The platform's DRC deck gave
 15 markers, all of them the chip's density rules, which no fill of a block this small can meet
 alone; the deck now runs with `densityRules=false`.
+
+## TC after the trim: a k/N step turned PTAT errors into TC
+
+The first trim moved k/N alone. A k/N step scales the CTAT term, so it suits only an error that is
+itself CTAT. At the slow corner's process VREF read about 1 % high before mismatch, and trimming it
+down left 52.5 ppm/C on the nominal part. On 40 mismatch samples there (trim_split bench, group
+all, extracted core, CI's seeds) TC after the trim ran from 29.3 to 87.3 ppm/C, against 21.0 to
+58.5 ppm/C untrimmed, and a draw that CI never uses reached 93.3 (design review, S18). With
+mismatch on the PTAT cells' pairs alone the spread was small (48.7 to 57.7 ppm/C). Trimmed on paper with a correction of
+another shape, the same 40 samples gave 21.1 to 59.4 ppm/C for a correction constant over
+temperature and 10.3 to 23.3 ppm/C for a PTAT one, so the errors that the trim removes are mostly
+PTAT in nature: V_BE and the current ratios of the PTAT cells.
+
+The feed of the npn13G2 is now a fixed part and a binary current DAC on the same code, built from
+one 1.75u/8u unit. A code moves V_BE by V_T ln(I/I0), which is PTAT, and the tree's output reaches
+VDIV through a divider that passes 0.6 of a segment, so about half of a step is of each kind.
+Bits 0 to 2 first used narrower units (0.875 um), which ran 4 to 7 % over their weight and left
+steps of half the size at the carries; they now keep the unit's width and grow in length. The
+trim search picks the code from the nominal law of the two shares instead of a fixed step.
+The divider's current also moves F32 itself, by more below code 0 than above, and the model's
+first trim fit, a line with a c|c| term, missed by 0.31 of a step until it took a c^2 term too.
+
+On 40 samples at each corner (trim bench, extracted core) TC after trim now stays within 42.6
+ppm/C on CI's seeds and 50.3 ppm/C on seed 2, both at slow, with the trimmed error within 0.068 %.
