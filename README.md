@@ -511,13 +511,12 @@ is set: the readout bench enters mode 11 during the pulse, but the mode-exit ben
 it, so the production test's step 3 (mode 01 about 150 us after power-up, inside T_W) is not
 simulated with the pulse ending under it.
 
-A k/N trim also tilts VREF's temperature curve, because it scales the CTAT term: trimming VREF by
-1 % moves the box TC by about 24 ppm/C. At the slow corner's process VREF at 27 C is already about
-1 % high before mismatch, and the trim takes the high samples further. In CI the worst of 40
-samples there reaches 87.3 ppm/C after its trim. On the schematic of ctat, whose mismatch draws
-fall on other devices, one sample of 40 (2.44 % high, code -29) reached 109 ppm/C, over the 100
-ppm/C of the specification. The margin is thin. A k/N trim alone can't correct an error that is
-partly PTAT; a second trim of the PTAT term would.
+The trim's PTAT share comes from a current DAC whose steps are equal in current, so a step is
+larger at negative codes (0.113 % at code -32) than at positive ones (0.077 % at +31), and the
+tester needs the nominal law rather than one step size. Its binary weights miss their ratios by a
+few percent, which leaves steps about 0.05 mV long at the carries of bit 3; the steps stay
+monotonic because the k/N share alone is 0.39 mV. TC after trim at the slow corner's process,
+the worst case, reached 50.3 ppm/C on a second draw of 40 samples, against the 60 ppm/C row.
 
 The supplies benches run at the three corners only, not on mismatch samples, so the presence
 detector's thresholds and the shifters' latches are not judged under mismatch; 40 samples of their
@@ -667,6 +666,8 @@ is signed off. While parts are pending it ends in SIGNOFF OPEN.
 | `make flow-plot` | runs the stock flow on the trim register and redraws `doc/trim_layout.png` |
 | `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md`, then the 1 ms and 10 ms supply ramps at slow and fast, and writes `doc/ramps.md` |
 | `make wakeup` | runs the wake-up at fast on transistors and with the model, and writes `doc/wakeup.md` |
+| `make split` | runs the trim at slow on 40 samples with mismatch on one device group at a time (`split/rebref.toml`) and writes `doc/trim_split.md` |
+| `make trim-draw` | runs the trim on a second draw of 40 samples (seed 2) at the three corners |
 | `make datasheet-plots` | runs tc, noise, psrr, settle and model at the three corners and redraws the datasheet curves in `doc/` (needs matplotlib, which it installs in a virtual environment of its own) |
 
 The Python packages go into a virtual environment, `build/venv`, because the system's Python may
@@ -687,6 +688,7 @@ CI (`.ci/run`) installs make and python3-venv where they are missing, checks the
 | `measure/` | box-method TC, noise integration, settling time and phase margin |
 | `layout/` | `core.py`, which draws the core, its centroid patterns, `wells.py` and its output for the pair wells' junctions, `ctat_pex.py`, which turns the npn13G2's self-heating off in ctat and holds its rhigh bodies through 1 Gohm, and `plot.py` for the pictures |
 | `signoff/` | the sign-off configurations (the whole reference and the two drawn blocks), the locked limits and the pending list |
+| `split/` | the configuration of the trim split, which includes the sign-off one and adds the split's bench |
 | `crossings/` | the configuration of the crossings, which includes the sign-off one and adds the ramp bench, and the generators of their records |
 | `tests/` | pytest for the measurement, post, fit, plot, report, logic and flow code; `faults/` holds the planted circuit, layout and logic faults |
 | `doc/` | the datasheet and its curves (drawn by `doc/plots.py`), the design review, the failure notes, the crossings, ramp and wake-up records and the layout pictures |
