@@ -154,6 +154,8 @@ in SIGNOFF OPEN.
 | `make flow-plot` | runs the stock flow on the trim register and redraws `doc/trim_layout.png` |
 | `make crossings` | runs the benches at the six crossings of `crossings/rebref.toml` and writes `doc/crossings.md`, then the 1 ms and 10 ms supply ramps at slow and fast, and writes `doc/ramps.md` |
 | `make wakeup` | runs the wake-up at fast on transistors and with the model, and writes `doc/wakeup.md` |
+| `make split` | runs the trim at slow on 40 samples with mismatch on one device group at a time (`split/rebref.toml`) and writes `doc/trim_split.md` |
+| `make trim-draw` | runs the trim on a second draw of 40 samples (seed 2) at the three corners |
 | `make datasheet-plots` | runs tc, noise, psrr, settle and model at the three corners and redraws the datasheet curves in `doc/` (needs matplotlib, which it installs in a virtual environment of its own) |
 
 The Python packages go into a virtual environment, `build/venv`, because the system's Python may
@@ -174,6 +176,7 @@ CI (`.ci/run`) installs make and python3-venv where they are missing, checks the
 | `measure/` | box-method TC, noise integration, settling time and phase margin |
 | `layout/` | `core.py`, which draws the core, its centroid patterns, `wells.py` and its output for the pair wells' junctions, `ctat_pex.py`, which turns the npn13G2's self-heating off in ctat and holds its rhigh bodies through 1 Gohm, and `plot.py` for the pictures |
 | `signoff/` | the sign-off configurations (the whole reference and the two drawn blocks), the locked limits and the pending list |
+| `split/` | the configuration of the trim split, which includes the sign-off one and adds the split's bench |
 | `crossings/` | the configuration of the crossings, which includes the sign-off one and adds the ramp bench, and the generators of their records |
 | `tests/` | pytest for the measurement, post, fit, plot, report, logic and flow code; `faults/` holds the planted circuit, layout and logic faults |
 | `doc/` | the design (`design.md`), the datasheet and its curves (drawn by `doc/plots.py`), the design review, the failure notes, the crossings, ramp and wake-up records and the layout pictures |

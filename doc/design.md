@@ -135,18 +135,35 @@ the loop was still off at the end of the run, 1 ms after it.
 ## Trim
 
 Untrimmed, VREF at 27 C lies anywhere from 0.688 to 0.718 V over the process corners and four sigma
-of mismatch, and the LDO of a PLL wants its reference within 0.1 %. A one-time trim of k/N takes it
-there. Around the tap, units 11 and 12 of the ladder are replaced by a fine string of 64 rhigh
-segments, each 1/32 of a unit, and a binary tree of NMOS switches, one level for each bit of the
-code, picks the segment node that drives VDIV. The code is two's complement: code 0 is the tap k =
-24 of the untrimmed design, so a part whose trim was never loaded, whose logic supply is off, or
-whose register was just reset sits at the nominal ratio. One code moves VREF by 0.084 % (0.59 mV),
-and codes -32 to +31 reach -2.69 to +2.60 %.
+of mismatch, and the LDO of a PLL wants its reference within 0.1 %. A one-time trim takes it
+there. One code moves two things together: the k/N tap and the current into the npn13G2.
+
+Around the tap, units 11 and 12 of the ladder are replaced by a fine string of 64 rhigh segments,
+each 1/32 of a unit, and a binary tree of NMOS switches, one level for each bit of the code, picks
+the segment node TAP. VDIV is the middle of a divider of 8 units from TAP and 12 units from F32,
+the string's middle node, so it passes 0.6 of a segment's step. The npn13G2's feed is five
+1.75u/8u units and a binary current DAC of the same unit (bits 5 to 3 as four, two and one units,
+bits 2 to 0 as one unit of twice, four and eight times the length), switched by PMOS on the code
+lines. n = code + 32 sets (40 + n) steps of 13.7 nA, so code 0 feeds 0.98 uA.
+
+The code is two's complement: code 0 is the tap k = 24 and the feed of the untrimmed design, so a
+part whose trim was never loaded, whose logic supply is off, or whose register was just reset sits
+at the nominal point. The k/N share of a step is about 0.39 mV. The DAC's share, V_T ln(I/I0)
+scaled by k/N, is 0.60 mV at code -32 and falls to 0.16 mV at +31, because the DAC's steps are
+equal in current. A step is 0.077 to 0.113 % of VREF, and codes -32 to +31 reach -3.12 to +2.53 %
+(trim_steps at typical, extracted core).
+
+Why two kinds: a k/N step scales the CTAT term, so it tilts TC by about 24 ppm/C for each percent,
+and it suits only an error that is itself CTAT. The errors that the trim removes are mostly PTAT in
+nature (V_BE, and the current ratios of the PTAT cells), and with k/N alone the high parts at the
+slow corner's process ended at up to 87.3 ppm/C (doc/failures.md, "TC after the trim: a k/N step
+turned PTAT errors into TC"). The DAC's step is PTAT. `make split` runs the trim with mismatch on
+one group of devices at a time, and `doc/trim_split.md` gives the result.
 
 The segments are 2.8 by 28.85 um, about the area of a long unit, so they match as well as the
-units do (doc/failures.md, "Trim step ran high under mismatch"). The tree carries no DC current,
-since it drives cell 1's gates, so its switches are minimum size. The same material on both sides
-of the tap keeps k/N free of temperature coefficient.
+units do (doc/failures.md, "Trim step ran high under mismatch"). The tree carries no DC current at
+code 0 and at most 1 nA elsewhere, so its switches are minimum size. The same material everywhere
+in the ladder and the divider keeps k/N free of temperature coefficient.
 
 The code comes from the trim register in the SoC's 1.2 V logic domain (VDDD, next section). Block
 trimshift (`netlist/trimshift.spice`) carries its seven lines C<5:0> and CV to VDD with
@@ -168,12 +185,26 @@ The thresholds are over VDD from 1.62 to 1.98 V, from 1 ms ramps of VDDD on the 
 schematic at each corner, in a deck that is not one of the project's benches. The last line is the
 supplies_cycle bench of the CI run (README, "Results").
 
-In production the part is read in mode 11 at code 0, the code is picked from the nominal step,
+In production the part is read in mode 11 at code 0, the code is picked from the nominal law,
 loaded, and the part read again (datasheet, "Trim"). The command bench `trim` (`bench/trim.py`)
 does that on every part that `signoff` gives it, through `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST`: one ngspice run reads TEST at 27 C and 1.8 V as an operating point, computes
 the code, loads it, reads again, and then sweeps VREF from 105 to -20 C in normal mode at the corner's supply for the
 TC at that code. `trim_steps` sweeps all 64 codes at typical.
+
+With the feed DAC, the trim bench gave the figures below on 40 mismatch samples at each corner,
+on CI's seeds and on a second draw (`make trim-draw`, seed 2), each a `signoff sim` of bench trim
+on the extracted core. The wall time is that of one corner's 40 samples with `-j 2` on CI's seeds.
+
+| Corner | TC after trim, CI's seeds | Worst error | TC after trim, seed 2 | Worst error | Wall time |
+|---|---|---|---|---|---|
+| typical | 10.3 to 25.1 ppm/C | 0.051 % | 10.5 to 30.4 ppm/C | 0.058 % | 305 s |
+| slow | 10.7 to 42.6 ppm/C | 0.057 % | 14.3 to 50.3 ppm/C | 0.068 % | 287 s |
+| fast | 10.8 to 38.2 ppm/C | 0.043 % | 10.7 to 31.0 ppm/C | 0.048 % | 265 s |
+
+Without mismatch the trim leaves 11.4, 24.3 and 18.3 ppm/C at typical, slow and fast, where k/N
+alone left 52.5 ppm/C at slow. The rows on 40 samples now hold TC after trim to 60 ppm/C at every
+corner. The third corner adds about 9 CPU minutes to CI.
 
 ## Trim register
 
@@ -279,8 +310,10 @@ tracks over the row. Dummies short gate, drain and source to the source net.
 | Mirror, cells 1 and 2 | 2 : 1 of 20u/6u (two 10 um fingers) | `ABA` |
 | Mirror, cell 3 | 7 : 7 of 17u/3u | one row with an inner dummy in the middle, both centroids on it |
 | Tails | 1, 1 and 7 units of 8u/8u | one row a cell |
-| CTAT feed | 2 units of 8u/8u | one row |
+| CTAT feed and DAC | 12 units of 1.75u/8u, one each of 1.75u/16u, 32u and 64u | `FEFCEFBECFEF` (F fixed, E bit 5, C bit 4, B bit 3), then one row a longer unit, under the tree |
+| DAC switches | 6 PMOS of 0.6u/0.4u | one row over the DAC, each gate on its level's line by Metal4 |
 | Ladder | 33 units of rhigh 0.5u/143u | one row of straight units on Metal1 jumpers |
+| VDIV divider | 8 and 12 units of rhigh 0.5u/143u | in the ladder's row after its right dummy, with a dummy of its own |
 | Fine string | 64 segments of rhigh 2.8u/28.85u | two snaking rows of 32 under the ladder, in order, a dummy at each end of each row |
 | Trim tree | 126 NMOS of 0.3u/0.45u, 6 inverters | one row a bit under the fine string, bit 0 nearest, code line and complement on Metal3 over each row |
 
@@ -292,10 +325,14 @@ nets never run next to the supply. In ctat the ladder snakes through its row on 
 leaves the jumper between units 10 and 13 out, where the fine string joins on Metal3. The string's
 upper row sits half a pitch to the left, so that its taps drop on Metal2 between the lower row's
 and all 64 nodes reach one shared tree. The sign bit's selector joins the two halves and drives
-VDIV. The npn13G2 and the feed row sit beside the ladder's foot with VDD on the far side.
+TAP, which climbs on Metal4 to the divider; F32 reaches the divider's other end the same way. The
+npn13G2 sits beside the ladder's foot. The DAC's switches and sources lie under the tree, where
+each level's code line or complement runs left along its track and down to its switch, and VBE
+climbs to the ladder's top on Metal4.
 
-The CTAT feed is meant to be matched to the bias unit. The bias block is not drawn yet, so the feed
-units have only their own dummies, and that centroid is left for when the bias block is drawn.
+The CTAT feed is a copy of the bias current. The bias block is not drawn yet, so the feed and DAC
+units have only their own dummies, and a centroid with the bias unit is left for when the bias
+block is drawn.
 
 ![ptat](ptat_layout.png)
 
@@ -393,13 +430,12 @@ is set: the readout bench enters mode 11 during the pulse, but the mode-exit ben
 it, so the production test's step 3 (mode 01 about 150 us after power-up, inside T_W) is not
 simulated with the pulse ending under it.
 
-A k/N trim also tilts VREF's temperature curve, because it scales the CTAT term: trimming VREF by
-1 % moves the box TC by about 24 ppm/C. At the slow corner's process VREF at 27 C is already about
-1 % high before mismatch, and the trim takes the high samples further. In CI the worst of 40
-samples there reaches 87.3 ppm/C after its trim. On the schematic of ctat, whose mismatch draws
-fall on other devices, one sample of 40 (2.44 % high, code -29) reached 109 ppm/C, over the 100
-ppm/C of the specification. The margin is thin. A k/N trim alone can't correct an error that is
-partly PTAT; a second trim of the PTAT term would.
+The trim's PTAT share comes from a current DAC whose steps are equal in current, so a step is
+larger at negative codes (0.113 % at code -32) than at positive ones (0.077 % at +31), and the
+tester needs the nominal law rather than one step size. Its binary weights miss their ratios by a
+few percent, which leaves steps about 0.05 mV long at the carries of bit 3; the steps stay
+monotonic because the k/N share alone is 0.39 mV. TC after trim at the slow corner's process,
+the worst case, reached 50.3 ppm/C on a second draw of 40 samples, against the 60 ppm/C row.
 
 The supplies benches run at the three corners only, not on mismatch samples, so the presence
 detector's thresholds and the shifters' latches are not judged under mismatch; 40 samples of their
@@ -434,8 +470,9 @@ There is one parameter set for each corner, because every parameter is fitted fr
 simulations at that corner. The model is built from the same equations as the circuit:
 
     VREF(T) = (k/N) * V_BE(T) + dV_PTAT(T)
-    k/N = ladder + ladder_step * code
+    k/N = ladder + ladder_step * code + ladder_square * code^2 + ladder_bow * code * |code|
     V_BE(T) = V_G0 * (1 - T/T_r) + V_BE,r * T/T_r - XTI * V_T * ln(T/T_r)
+              + dac_gain * V_T * ln(1 + code / dac_codes)
     dV_PTAT(T) = a * V_T + b + c * V_T * ln(T/T_r)
 
 with T_r = 300.15 K. The supply reaches VCORE through a DC line gain and three lead-lag sections
@@ -482,7 +519,7 @@ bench), both in the CI run of 4f0bbd0.
 | Parameters | Block simulation they come from |
 |---|---|
 | V_G0, V_BE,r, XTI, k/N at code 0, a, b, c, supply current | the core (bias, ctat, ptat) swept from -20 to 105 C |
-| k/N step a code | bias and ctat at the corner's temperature, the code lines swept through all 64 codes in one DC sweep; a straight line through VDIV/V_BE, whose residual is printed |
+| k/N step a code, feed DAC | bias and ctat at the corner's temperature, the code lines swept through all 64 codes in one DC sweep; VDIV/V_BE as a line with the divider's two square terms, and V_BE against the DAC's law, each with its residual printed |
 | I_off, V_T, its activation energy, C_F | the filter and the test-mode block forced from VCORE and VREF, swept in V at the corner's temperature and at two more 10 K apart within -20 to 105 C, and an AC sweep for C_F |
 | line gain, three zeros, three poles, coupling | the whole circuit, AC from the supply from 1 uHz to 10 MHz (VCORE and VREF) |
 | white and flicker density, noise pole, second white part and its pole | .noise of VCORE in the whole circuit, 0.1 Hz to 1 MHz |
@@ -538,4 +575,3 @@ The planted fault `tests/faults/bypass_pmos_body_on_vdd.patch` ties the bypass P
 as for an ordinary PMOS, instead of to the filter's VCORE well. Its drain junction on VREF then
 leaks from a well 1.1 V above it and lifts VREF by tens of millivolts when hot. The model's filter
 law carries no current at V = 0, so it has no place for a leak into VREF, and the model row fails.
-
