@@ -336,11 +336,38 @@ def powerup(folder):
         fail("BYPW is still high at the end of the run")
     show("bypw_us", (end - start) * 1e6)
     show("bypw_start_us", start * 1e6)
+    show("bypw_end_us", end * 1e6)
     show("bypw_start_vdd_v", sample(time, run["vdd"], start))
     show("bypw_end_vdd_v", sample(time, run["vdd"], end))
+
+    # T_W counts from the end of the supply's rise
+    risen = time[np.argmax(run["vdd"] >= 0.999 * run["vdd"][-1])]
+    show("bypw_after_supply_us", (end - risen) * 1e6)
     show("bypw_pulses", len(pulses))
     show("end_error_pct", abs(run["vref"][-1] - run["vcore"][-1]) / run["vcore"][-1] * 100, 4)
     show("end_vref_v", run["vref"][-1])
+
+
+# Ripple on a settled supply: the supplies are up at 10 us, and the wake pulse of the power-up must
+# end within T_W's 400 us and the rise sense's release of about 250 us after that
+RIPPLE_LATE = 660e-6
+
+
+def ripple(folder):
+    run = data(folder, "ripple.dat", ["vref", "vcore", "bypw", "vdd"])
+    time = run["scale"]
+    if time[-1] < RIPPLE_LATE + 100e-6:
+        fail(f"the run ends at {time[-1] * 1e6:g} us, too soon after {RIPPLE_LATE * 1e6:g} us")
+    pulses = high_intervals(time, run["bypw"], 0.5 * run["vdd"].mean())
+    if not pulses:
+        fail("BYPW never went high")
+    late = 0.0
+    for start, end in pulses:
+        late += max(0.0, min(end, time[-1]) - max(start, RIPPLE_LATE))
+    show("bypw_pulses", len(pulses))
+    show("bypw_end_us", min(pulses[-1][1], time[-1]) * 1e6)
+    show("bypw_late_us", late * 1e6)
+    show("end_error_pct", abs(run["vref"][-1] - run["vcore"][-1]) / run["vcore"][-1] * 100, 4)
 
 
 # Supply dip of the dip deck: each copy is back at vdd from DIP_END
@@ -370,6 +397,8 @@ def dipped(folder, name, levels):
         # filter PMOS itself pulls VREF down to a threshold above VCORE, or to VCORE when hot.
         if level in SHALLOW:
             show("dip_hold_pct", (before - low) / before * 100, 4)
+            window = (time >= DIP_END) & (time <= DIP_END + RECOVERY + 1e-12)
+            show("dip_excursion_pct", np.abs(vref[window] - before).max() / before * 100, 4)
         else:
             show("dip_gap_v", sample(time, vref - vcore, DIP_FLOOR_END))
 
@@ -603,7 +632,7 @@ def main():
 BENCHES = {name: function for name, function in globals().items()
            if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
                        "modes", "modes_read", "modes_sequence", "dip", "dip_shallow", "wakeup", "powerup", "lvload",
-                       "supplies", "supplies_cycle", "load", "pd")}
+                       "supplies", "supplies_cycle", "load", "pd", "ripple")}
 
 if __name__ == "__main__":
     main()

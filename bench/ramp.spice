@@ -27,6 +27,8 @@ ctest test 0 50p
 .tran 1u {ramp + 1m} uic
 
 .control
+* Tolerances of the power-up deck
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 save v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd)
 run
 wrdata powerup.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(vdd)

@@ -29,19 +29,19 @@ xfall2 FALL INB VSS VSS sg13_hv_nmos w=2u l=0.45u
 * PMOS diode runs near strong inversion, where its overdrive rises with temperature and partly
 * offsets the falling thresholds: V_DIP is about 1.05 V (fast) to 1.45 V (slow). Its devices are
 * large for matching, because V_DIP must stay below 1.62 V on every sample at slow.
-* Limiter, 1/16 of the 8u/8u bias unit
-xlim LIMIT PB VDD VDD sg13_hv_pmos w=1u l=16u
+* Limiter, 1/32 of the 8u/8u bias unit
+xlim LIMIT PB VDD VDD sg13_hv_pmos w=1u l=32u
 xsensep STACK STACK LIMIT LIMIT sg13_hv_pmos w=0.6u l=12u
 xsensen STACK STACK VSS VSS sg13_hv_nmos w=8u l=2u
 xmirror SENSE STACK LOOP VSS sg13_hv_nmos w=8u l=2u
-* NB's copy passes the stack's 30 nA with a few millivolts and stops it when the loop is down
+* NB's copy passes the stack's 16 nA with a few millivolts and stops it when the loop is down
 xloop LOOP NB VSS VSS sg13_hv_nmos w=4u l=1u
 
-* Reference, 1/40 of the bias unit, against the mirrored stack current
+* Reference, 1/80 of the bias unit, against the mirrored stack current
 * SENSE high means armed: VDD below V_DIP, or no bias current at all. The capacitor lifts SENSE with
 * VDD at power-up, so that the block is armed before its logic has the supply to arm itself, and
 * keeps the edge of ARM, fed back through the gate capacitance, from jerking SENSE.
-xref SENSE PB VDD VDD sg13_hv_pmos w=1u l=40u
+xref SENSE PB VDD VDD sg13_hv_pmos w=1u l=80u
 xsense VDD SENSE cap_cmim w=6u l=6u
 
 * Arms while MEMORY is a PMOS threshold or more below VDD: at power-up, and after a dip deep
@@ -62,6 +62,44 @@ xpowerdown MEMORY PDH VSS VSS sg13_hv_nmos w=1u l=0.45u
 * If the loop stops with VDD up, xloop opens the pull-down and the off current of xleak arms the block.
 xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
 
+* Rise sense
+* HOLD sits a PMOS diode drop below VDD on C_S and carries I_S, three sink units. While VDD rises,
+* C_S draws C_S * dV/dt through the diode as well, and the copy on CMP outweighs four units once
+* that exceeds a third of I_S: about 100 V/s at typical and 150 V/s at fast, below the 162 V/s of
+* a 10 ms ramp to 1.62 V. A step has to lift VDD by n * V_T * ln(4/3), about 10 mV, before the
+* diode carries that much, so 10 mV of ripple peak to peak (5 mV either way) never trips it. After
+* the supply stops rising the sense releases in about 1.4 * C_S * n * V_T / I_S.
+* Diode and copy deep in weak inversion, for the steepest current against voltage
+xsdiode HOLD HOLD VDD VDD sg13_hv_pmos w=4u l=2u
+xscopy CMP HOLD VDD VDD sg13_hv_pmos w=4u l=2u
+* 4.5 pF
+xscap HOLD VSS cap_cmim w=55u l=55u
+* Sink units of about 0.45 nA, a PB copy through a local mirror. An NB copy of a few nanoamperes
+* spread 2.6 times from the slow to the fast corner, and this one about 1.6 times.
+* Feed, two long devices in series
+xsfeed1 SINK PB FEED VDD sg13_hv_pmos w=0.5u l=80u
+xsfeed2 FEED PB VDD VDD sg13_hv_pmos w=0.5u l=80u
+xsink1 SINK SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsink2 SINK SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsink3 SINK SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsink4 SINK SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsbleed1 HOLD SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsbleed2 HOLD SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsbleed3 HOLD SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsref1 CMP SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsref2 CMP SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsref3 CMP SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsref4 CMP SINK VSS VSS sg13_hv_nmos w=1u l=20u
+* In power-down the sinks are off and CMP would float between the rails, so PDH holds it low.
+xscmpoff CMP PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* RISE
+* Small gates on CMP: the margin current near the threshold is a fraction of a nanoampere, and the
+* 16 fF of a long inverter held RISE for 100 us after the supply stopped.
+xriseb RISEB CMP VSS VSS sg13_hv_nmos w=0.3u l=1u
+xrisebp RISEB CMP VDD VDD sg13_hv_pmos w=0.6u l=1u
+xrisen RISE RISEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xrisep RISE RISEB VDD VDD sg13_hv_pmos w=1u l=0.4u
+
 * ARM, without hysteresis
 * A Schmitt trigger here, or a bias copy switched onto SENSE while armed, stalled operating points
 * or transients on nodes driven by nanoamperes (design failures). A supply that hovers at V_DIP
@@ -72,16 +110,19 @@ xarmn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
 
 * Timer, 1/16 of the bias unit into C_T
-* T_W = C_T * V_INV / I_T: 8 pF, about 0.9 V and 33 nA give about 210 us at typical.
+* The pulse ends when TIMER comes within a PMOS threshold of VDD. That threshold and VDD are
+* lowest at the slow corner, where I_T is lowest too, so T_W = C_T * (VDD - V_TP) / I_T spreads
+* less over the corners than with a midpoint threshold: 3.6 pF, 1.1 V and 33 nA give about 125 us.
 xtimer TIMER PB VDD VDD sg13_hv_pmos w=1u l=16u
-xct TIMER VSS cap_cmim w=73u l=73u
-* Empties C_T in about 0.1 us
+xct TIMER VSS cap_cmim w=49u l=49u
+* Empty C_T in about 0.1 us
 xclear TIMER ARM VSS VSS sg13_hv_nmos w=2u l=0.45u
+xclearr TIMER RISE VSS VSS sg13_hv_nmos w=2u l=0.45u
 
-* Long devices, so the inverter draws little through the tens of microseconds that the timer
-* spends near its threshold
-xdonen DONEB TIMER VSS VSS sg13_hv_nmos w=0.3u l=8u
-xdonep DONEB TIMER VDD VDD sg13_hv_pmos w=0.6u l=8u
+* Strong PMOS against a weak NMOS puts the threshold near VDD - V_TP. The pair conducts only
+* while TIMER passes it, at the end of the pulse.
+xdonen DONEB TIMER VSS VSS sg13_hv_nmos w=0.3u l=40u
+xdonep DONEB TIMER VDD VDD sg13_hv_pmos w=2u l=1u
 
 * Restart on any change of the code at the ladder
 xedge5 VDD VSS T5 TIMER wake_edge
@@ -92,11 +133,24 @@ xedge1 VDD VSS T1 TIMER wake_edge
 xedge0 VDD VSS T0 TIMER wake_edge
 xedgev VDD VSS TV TIMER wake_edge
 
-* BYPW = ARMB and DONEB, so the bypass stays open while armed; minimum-size logic
+* Settling delay
+* Cleared by ARM alone, so the bypass waits out VCORE's recovery after a dip, power-up or
+* power-down, while a rising supply or a code change restarts only the timer.
+* 1/16 of the bias unit into 0.86 pF, about 25 us to the inverter's threshold at typical
+xdelay DELAY PB VDD VDD sg13_hv_pmos w=1u l=16u
+xcd DELAY VSS cap_cmim w=24u l=24u
+xdclear DELAY ARM VSS VSS sg13_hv_nmos w=1u l=0.45u
+xdelaybn DELAYB DELAY VSS VSS sg13_hv_nmos w=0.3u l=8u
+xdelaybp DELAYB DELAY VDD VDD sg13_hv_pmos w=0.6u l=8u
+xreadyn READY DELAYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xreadyp READY DELAYB VDD VDD sg13_hv_pmos w=1u l=0.4u
+
+* BYPW = READY and DONEB, so the bypass stays open while armed and through the delay after that;
+* minimum-size logic
 * DONEB, low once the pulse is over, gates the upper NMOS, which keeps GATE at VSS at rest
 xnandn1 BYPWB DONEB GATE VSS sg13_hv_nmos w=1u l=0.45u
-xnandn2 GATE ARMB VSS VSS sg13_hv_nmos w=1u l=0.45u
-xnandp1 BYPWB ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
+xnandn2 GATE READY VSS VSS sg13_hv_nmos w=1u l=0.45u
+xnandp1 BYPWB READY VDD VDD sg13_hv_pmos w=1u l=0.4u
 xnandp2 BYPWB DONEB VDD VDD sg13_hv_pmos w=1u l=0.4u
 xoutn BYPW BYPWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xoutp BYPW BYPWB VDD VDD sg13_hv_pmos w=1u l=0.4u
@@ -108,5 +162,7 @@ xwbypw BYPW VSS cparasitic c=20f
 xwarmb ARMB VSS cparasitic c=5f
 xwarm ARM VSS cparasitic c=5f
 xwdoneb DONEB VSS cparasitic c=5f
+xwready READY VSS cparasitic c=5f
+xwrise RISE VSS cparasitic c=5f
 xwbypwb BYPWB VSS cparasitic c=5f
 .ends wake

@@ -502,3 +502,23 @@ so the SDC gives two. ABC first synthesised for a period of 0, because the platf
 period only from a variable named `clk_period` or a literal `-period`. The platform's DRC deck gave
 15 markers, all of them the chip's density rules, which no fill of a block this small can meet
 alone; the deck now runs with `densityRules=false`.
+
+## Rise sense of the wake block
+
+The first rise sense bled its hold node with NB copies of about 0.8 nA into a 5 pF capacitor, and
+fed a long inverter (0.3u/8u and 0.6u/8u) from the comparison node. After a 10 us ramp at typical
+it released 250 us after the supply stopped, and the NB copy spread 2.6 times from the slow to the
+fast corner. The inverter's 16 fF on a node that only a fraction of a nanoampere drives near the
+threshold held RISE for about 100 us on its own, and a long NMOS copy of NB follows the process
+far more than the bias current. The comparison node now drives a small inverter, and the sink
+units are a PB copy through a local NMOS mirror, which spreads 1.6 times.
+
+The second sense compared the diode current with one and a half times its standing current,
+with 3 pF. At fast the threshold was about 220 V/s, above the 198 V/s of a 10 ms ramp to 1.98 V,
+so the ramp went unseen and the pulse ended at VDD 0.92 V (bias and wake alone). The threshold is
+now a third of the standing current with 4.5 pF, about 150 V/s at fast, and a step must still
+lift VDD by about 10 mV before it counts.
+
+With the sense added, the wake block drew 54 nA at typical against its 50 nA. The supply
+monitor's limiter and reference were halved (1/32 and 1/80 of the bias unit), which lowers V_DIP
+by a few tens of millivolts, and the block now draws 28 nA.
