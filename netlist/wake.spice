@@ -76,20 +76,22 @@ xscopy CMP HOLD VDD VDD sg13_hv_pmos w=4u l=2u
 xscap HOLD VSS cap_cmim w=55u l=55u
 * Sink units of about 0.45 nA, a PB copy through a local mirror. An NB copy of a few nanoamperes
 * spread 2.6 times from the slow to the fast corner, and this one about 1.6 times.
+* Units of 1u/8u. The feed charges their eleven gates on SINK after the loop starts, and with
+* 1u/20u units that held the sense for another 100 us on a 1 ms ramp at slow.
 * Feed, two long devices in series
 xsfeed1 SINK PB FEED VDD sg13_hv_pmos w=0.5u l=80u
 xsfeed2 FEED PB VDD VDD sg13_hv_pmos w=0.5u l=80u
-xsink1 SINK SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsink2 SINK SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsink3 SINK SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsink4 SINK SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsbleed1 HOLD SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsbleed2 HOLD SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsbleed3 HOLD SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsref1 CMP SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsref2 CMP SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsref3 CMP SINK VSS VSS sg13_hv_nmos w=1u l=20u
-xsref4 CMP SINK VSS VSS sg13_hv_nmos w=1u l=20u
+xsink1 SINK SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsink2 SINK SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsink3 SINK SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsink4 SINK SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsbleed1 HOLD SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsbleed2 HOLD SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsbleed3 HOLD SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsref1 CMP SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsref2 CMP SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsref3 CMP SINK VSS VSS sg13_hv_nmos w=1u l=8u
+xsref4 CMP SINK VSS VSS sg13_hv_nmos w=1u l=8u
 * In power-down the sinks are off and CMP would float between the rails, so PDH holds it low.
 xscmpoff CMP PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 * RISE
