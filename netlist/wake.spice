@@ -112,19 +112,18 @@ xarmn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
 
 * Timer, 1/16 of the bias unit into C_T
-* The pulse ends when TIMER comes within a PMOS threshold of VDD. That threshold and VDD are
-* lowest at the slow corner, where I_T is lowest too, so T_W = C_T * (VDD - V_TP) / I_T spreads
-* less over the corners than with a midpoint threshold: 3.6 pF, 1.1 V and 33 nA give about 125 us.
+* T_W = C_T * V_INV / I_T: 6.7 pF, about 0.9 V and 33 nA give about 175 us at typical.
 xtimer TIMER PB VDD VDD sg13_hv_pmos w=1u l=16u
-xct TIMER VSS cap_cmim w=49u l=49u
+xct TIMER VSS cap_cmim w=67u l=67u
 * Empty C_T in about 0.1 us
 xclear TIMER ARM VSS VSS sg13_hv_nmos w=2u l=0.45u
 xclearr TIMER RISE VSS VSS sg13_hv_nmos w=2u l=0.45u
 
-* Strong PMOS against a weak NMOS puts the threshold near VDD - V_TP. The pair conducts only
-* while TIMER passes it, at the end of the pulse.
-xdonen DONEB TIMER VSS VSS sg13_hv_nmos w=0.3u l=40u
-xdonep DONEB TIMER VDD VDD sg13_hv_pmos w=2u l=1u
+* Long devices, so the inverter draws little through the tens of microseconds that the timer
+* spends near its threshold. A threshold a PMOS drop below VDD spread T_W less over the corners,
+* but a fast recovery from a dip left TIMER that far below VDD and fired BYPW.
+xdonen DONEB TIMER VSS VSS sg13_hv_nmos w=0.3u l=8u
+xdonep DONEB TIMER VDD VDD sg13_hv_pmos w=0.6u l=8u
 
 * Restart on any change of the code at the ladder
 xedge5 VDD VSS T5 TIMER wake_edge
@@ -136,19 +135,20 @@ xedge0 VDD VSS T0 TIMER wake_edge
 xedgev VDD VSS TV TIMER wake_edge
 
 * Settling delay
-* Cleared by ARM alone, so the bypass waits out VCORE's recovery after a dip, power-up or
-* power-down, while a rising supply or a code change restarts only the timer.
+* Cleared with the timer by ARM and RISE but not by a code change, so the bypass waits out VCORE's
+* recovery after a dip, a ramp or power-down and still follows a new code at once.
 * 1/16 of the bias unit into 0.86 pF, about 25 us to the inverter's threshold at typical
 xdelay DELAY PB VDD VDD sg13_hv_pmos w=1u l=16u
 xcd DELAY VSS cap_cmim w=24u l=24u
 xdclear DELAY ARM VSS VSS sg13_hv_nmos w=1u l=0.45u
+xdclearr DELAY RISE VSS VSS sg13_hv_nmos w=1u l=0.45u
 xdelaybn DELAYB DELAY VSS VSS sg13_hv_nmos w=0.3u l=8u
 xdelaybp DELAYB DELAY VDD VDD sg13_hv_pmos w=0.6u l=8u
 xreadyn READY DELAYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xreadyp READY DELAYB VDD VDD sg13_hv_pmos w=1u l=0.4u
 
-* BYPW = READY and DONEB, so the bypass stays open while armed and through the delay after that;
-* minimum-size logic
+* BYPW = READY and DONEB, so the bypass stays open while armed or while the supply rises and
+* through the delay after that; minimum-size logic
 * DONEB, low once the pulse is over, gates the upper NMOS, which keeps GATE at VSS at rest
 xnandn1 BYPWB DONEB GATE VSS sg13_hv_nmos w=1u l=0.45u
 xnandn2 GATE READY VSS VSS sg13_hv_nmos w=1u l=0.45u

@@ -522,3 +522,15 @@ lift VDD by about 10 mV before it counts.
 With the sense added, the wake block drew 54 nA at typical against its 50 nA. The supply
 monitor's limiter and reference were halved (1/32 and 1/80 of the bias unit), which lowers V_DIP
 by a few tens of millivolts, and the block now draws 28 nA.
+
+The settling delay was first cleared by ARM alone, on the view that a rising supply only needs the
+timer held. At fast the recovery of a 20 us dip to 1.4 V, which does not arm the block, is a rise
+of 0.58 V in 1 us: RISE cleared the timer, the delay was still done, and the bypass closed at once
+while VCORE overshot by up to 4.9 %, which VREF kept (dip_shallow at fast). RISE now clears the
+delay as well.
+
+The pulse first ended where TIMER came within a PMOS threshold of VDD, which spread T_W less over
+the corners than a midpoint inverter. A dip's recovery of 0.58 V in 1 us at fast left TIMER, on
+its 3.6 pF, that far below VDD for tens of microseconds, so the threshold device turned on, BYPW
+rose before RISE had cleared the delay, and VREF took VCORE's overshoot. The timer's inverter is
+the long midpoint one again, with C_T of 6.7 pF.
