@@ -250,26 +250,26 @@ The rules for the system are few:
 
 ## Power-up and supply dips
 
-Nothing is required of the system after a power-up or a supply dip. The wake block closes the
-filter bypass by itself once the bias loop runs and VDD is above V_DIP, holds it for T_W, and
-then leaves VREF to the filter. During a dip the bypass stays open, so C_F holds VREF while VCORE
-is down. A dip deep enough to stop the bias loop (below about 1 V) pulls VREF down through the
-filter PMOS, and the pulse that follows restores it.
+Nothing is required of the system after a power-up, a supply ramp or a dip. The wake block closes
+the filter bypass by itself once the bias loop runs, VDD is above V_DIP, the supply has stopped
+rising and a short settling delay has passed, and opens it again at the end of T_W. A rise sense
+on VDD holds the timer and the delay clear while the supply still climbs faster than about
+100 V/s (150 V/s at fast), so ramps of 10 us to 10 ms end before the pulse begins. A rise has to
+exceed about 10 mV before it counts, so 10 mV of ripple peak to peak never holds the bypass closed.
+During a dip the bypass stays open and C_F holds VREF, and after the dip the delay lets VCORE
+recover from its overshoot before the bypass closes. A dip deep enough to stop the bias loop
+(below about 1 V) pulls VREF down through the filter PMOS, and the pulse that follows restores it.
 
-| | Fast | Typical | Slow | Source |
-|---|---|---|---|---|
-| V_DIP, rising supply | 1.04 V | 1.29 V | 1.46 V | model fit of the wake block |
-| Start of the pulse after the start of a 10 us ramp | 10.2 us | 13.5 us | 18.4 us | CI, powerup |
-| T_W | 147 us | 205 us | 267 us | CI, powerup |
-| VREF - VCORE 1 ms after the ramp | 0.0004 % | 0.0013 % | 0.0015 % | CI, powerup |
-| VREF 300 us after a 20 us dip to 0 V, against before | 0.0004 % | 0.0013 % | 0.0015 % | CI, dip |
+The figures below are from `signoff sim` on the schematic wake block, without mismatch.
+
+| | Fast | Typical | Source |
+|---|---|---|---|
+| BYPW after a 10 us ramp, start to end | 243 to 350 us | 276 to 426 us | powerup |
+| VREF - VCORE 1 ms after the 10 us ramp | 0.0005 % | 0.0013 % | powerup |
+| Largest excursion of VREF after a 20 us dip to 1.4, 1.2 or 1.0 V | 0.022 % | | dip_shallow |
 
 TM_BYP is for production test. It closes the same switch, so it can also be held high by a system
-that wants VREF to follow VCORE at once, for instance during a long supply ramp. On a slow ramp the
-pulse ends while VDD is still rising, and VCORE then moves with its line regulation while VREF
-follows only through the filter (doc/ramps.md has 1 ms and 10 ms ramps at the slow and fast
-corners). At fast a 1 ms ramp leaves VREF 0.15 % below VCORE and a 10 ms ramp 1.2 %, so a system
-that ramps VDD over 1 ms or longer should hold TM_BYP high until the ramp has ended.
+that wants VREF to follow VCORE at once.
 
 Without the wake block, the model's normal-mode wake-up from zero through the filter alone would
 take 29.4 s at fast, 7.0 h at typical and 20.3 h at slow.
