@@ -559,3 +559,35 @@ first trim fit, a line with a c|c| term, missed by 0.31 of a step until it took 
 
 On 40 samples at each corner (trim bench, extracted core) TC after trim now stays within 42.6
 ppm/C on CI's seeds and 50.3 ppm/C on seed 2, both at slow, with the trimmed error within 0.068 %.
+
+## Rise sense of the wake block
+
+The first rise sense bled its hold node with NB copies of about 0.8 nA into a 5 pF capacitor, and
+fed a long inverter (0.3u/8u and 0.6u/8u) from the comparison node. After a 10 us ramp at typical
+it released 250 us after the supply stopped, and the NB copy spread 2.6 times from the slow to the
+fast corner. The inverter's 16 fF on a node that only a fraction of a nanoampere drives near the
+threshold held RISE for about 100 us on its own, and a long NMOS copy of NB follows the process
+far more than the bias current. The comparison node now drives a small inverter, and the sink
+units are a PB copy through a local NMOS mirror, which spreads 1.6 times.
+
+The second sense compared the diode current with one and a half times its standing current,
+with 3 pF. At fast the threshold was about 220 V/s, above the 198 V/s of a 10 ms ramp to 1.98 V,
+so the ramp went unseen and the pulse ended at VDD 0.92 V (bias and wake alone). The threshold is
+now a third of the standing current with 4.5 pF, about 150 V/s at fast, and a step must still
+lift VDD by about 10 mV before it counts.
+
+With the sense added, the wake block drew 54 nA at typical against its 50 nA. The supply
+monitor's limiter and reference were halved (1/32 and 1/80 of the bias unit), which lowers V_DIP
+by a few tens of millivolts, and the block now draws 28 nA.
+
+The settling delay was first cleared by ARM alone, on the view that a rising supply only needs the
+timer held. At fast the recovery of a 20 us dip to 1.4 V, which does not arm the block, is a rise
+of 0.58 V in 1 us: RISE cleared the timer, the delay was still done, and the bypass closed at once
+while VCORE overshot by up to 4.9 %, which VREF kept (dip_shallow at fast). RISE now clears the
+delay as well.
+
+The pulse first ended where TIMER came within a PMOS threshold of VDD, which spread T_W less over
+the corners than a midpoint inverter. A dip's recovery of 0.58 V in 1 us at fast left TIMER, on
+its 3.6 pF, that far below VDD for tens of microseconds, so the threshold device turned on, BYPW
+rose before RISE had cleared the delay, and VREF took VCORE's overshoot. The timer's inverter is
+the long midpoint one again, with C_T of 6.7 pF.
