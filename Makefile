@@ -103,17 +103,20 @@ clean:
 # Benches run at the crossings of the specification's ranges (outside CI), and the crossings
 # themselves, which are the corners of crossings/rebref.toml
 CROSSINGS_BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes modes_read \
-  modes_sequence dip dip_shallow powerup pd
-# Slow supply ramps for the wake block, at the specification's slow and fast corners
+  modes_sequence dip dip_shallow powerup pd ripple_10k ripple_1m
+# Supply ramps for the wake block at the specification's slow and fast corners, and the 10 ms ramp
+# on mismatch samples there
 RAMP_CORNERS := slow fast
-RAMPS := 1m,10m
+RAMPS := 1m,10m,100m
+RAMP_SAMPLED := 10m
+RAMP_SAMPLES := 12
 CROSSINGS := slow_vdd_high fast_vdd_low typical_wcs typical_bcs slow_bcs fast_wcs
 
 .PHONY: crossings
 
 # One run a crossing, so that signoff judges every row there on its own. signoff exits 1 on a
-# missed row, so its status is dropped to let every crossing run, and crossings/report.py fails
-# instead when a log, a table or a run is missing or failed.
+# missed row, so its status is dropped to let every crossing run, and crossings/report.py and
+# crossings/ramps.py fail instead when a log, a table or a run is missing or failed.
 crossings: setup layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
@@ -126,9 +129,12 @@ crossings: setup layout
 	for corner in $(RAMP_CORNERS); do \
 	  signoff sim crossings/rebref.toml ramp --corner $$corner --samples 0 --at ramp=$(RAMPS) \
 	    --out build/crossings/ramp_$$corner 2>&1 | tee build/crossings/ramp_$$corner.log; \
+	  signoff sim crossings/rebref.toml ramp --corner $$corner --samples $(RAMP_SAMPLES) \
+	    --at ramp=$(RAMP_SAMPLED) --out build/crossings/ramp_$${corner}_mismatch \
+	    2>&1 | tee build/crossings/ramp_$${corner}_mismatch.log; \
 	done
 	$(PYTHON) crossings/ramps.py --runs build/crossings --corners "$(RAMP_CORNERS)" --ramps $(RAMPS) \
-	  --out doc/ramps.md
+	  --sampled $(RAMP_SAMPLED) --samples $(RAMP_SAMPLES) --out doc/ramps.md
 
 # Normal-mode wake-up at fast, transistors against the Verilog-A model (outside CI). As with the
 # crossings, signoff's status is dropped so that a missed row of the model bench still leaves a
