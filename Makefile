@@ -111,6 +111,8 @@ RAMPS := 1m,10m,100m
 RAMP_SAMPLED := 10m
 RAMP_SAMPLES := 12
 CROSSINGS := slow_vdd_high fast_vdd_low typical_wcs typical_bcs slow_bcs fast_wcs
+# The records name the commit that ran, marked when the work tree differed from it
+RUN_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
 .PHONY: crossings
 
@@ -125,7 +127,7 @@ crossings: setup layout
 	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
 	done
 	$(PYTHON) crossings/report.py --runs build/crossings --benches "$(CROSSINGS_BENCHES)" \
-	  --corners "$(CROSSINGS)" --out doc/crossings.md
+	  --corners "$(CROSSINGS)" --commit $(RUN_COMMIT) --out doc/crossings.md
 	for corner in $(RAMP_CORNERS); do \
 	  signoff sim crossings/rebref.toml ramp --corner $$corner --samples 0 --at ramp=$(RAMPS) \
 	    --out build/crossings/ramp_$$corner 2>&1 | tee build/crossings/ramp_$$corner.log; \
@@ -134,7 +136,8 @@ crossings: setup layout
 	    2>&1 | tee build/crossings/ramp_$${corner}_mismatch.log; \
 	done
 	$(PYTHON) crossings/ramps.py --runs build/crossings --corners "$(RAMP_CORNERS)" --ramps $(RAMPS) \
-	  --sampled $(RAMP_SAMPLED) --samples $(RAMP_SAMPLES) --out doc/ramps.md
+	  --sampled $(RAMP_SAMPLED) --samples $(RAMP_SAMPLES) --commit $(RUN_COMMIT) \
+	  --out doc/ramps.md
 
 # Normal-mode wake-up at fast, transistors against the Verilog-A model (outside CI). As with the
 # crossings, signoff's status is dropped so that a missed row of the model bench still leaves a

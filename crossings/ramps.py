@@ -64,10 +64,10 @@ def row(corner, ramp, figures):
             f"{span(figures['end_error_pct'], 3, '%')} | {met} |")
 
 
-def write(path, nominal, samples, count):
+def write(path, nominal, samples, count, commit):
     head = ("| Corner | Ramp | VDD at BYPW rise | BYPW end after the ramp | BYPW width | VREF - VCORE 1 ms "
             f"after the ramp | Against {LIMIT_PCT} % |")
-    lines = [HEADER, "", "# Supply ramps", ""]
+    lines = [f"{HEADER} The runs are of commit {commit}.", "", "# Supply ramps", ""]
     lines += [
         "The wake block holds its timer clear while VDD still rises, so the bypass pulse ends a fixed "
         "time after the supply stops rising, however slow the ramp. The tables give VDD when BYPW "
@@ -96,6 +96,7 @@ def main():
     parser.add_argument("--sampled", required=True, help="the ramp run on mismatch samples")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--commit", required=True, help="the commit whose netlists ran")
     args = parser.parse_args()
 
     nominal, samples = [], []
@@ -107,7 +108,7 @@ def main():
                 fail(f"no log of the ramps at {corner} ({log})")
             found = results(log.read_text(errors="replace"), corner, ramps, mismatch)
             table += [(corner, ramp, found[ramp]) for ramp in ramps]
-    write(args.out, nominal, samples, args.samples)
+    write(args.out, nominal, samples, args.samples, args.commit)
 
 
 if __name__ == "__main__":

@@ -164,7 +164,7 @@ def shown(value):
     return f"{least} to {greatest}" if dots else value
 
 
-def write(path, corners, benches, expected, left_out, crossings):
+def write(path, corners, benches, expected, left_out, crossings, commit):
     names = [corner["name"] for corner in corners]
     misses, failures, unmeasured = [], [], []
     for name in names:
@@ -181,7 +181,7 @@ def write(path, corners, benches, expected, left_out, crossings):
                 unit = f" {cell['unit']}" if cell["unit"] else ""
                 misses.append(f"{kind}`{row['name']}` at {name}: {cell['worst']}{unit}, limit {cell['limit']}{unit}")
 
-    lines = [HEADER, "", "# rebref at the crossings", ""]
+    lines = [f"{HEADER} The runs are of commit {commit}.", "", "# rebref at the crossings", ""]
     lines += [
         "The corners of the specification move process, supply, temperature and passives together. "
         "At the crossings below they are moved apart, as far as the specification's ranges allow: "
@@ -267,6 +267,7 @@ def main():
     parser.add_argument("--benches", required=True)
     parser.add_argument("--corners", required=True)
     parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--commit", required=True, help="the commit whose netlists ran")
     arguments = parser.parse_args()
     benches, names = arguments.benches.split(), arguments.corners.split()
     if not benches or not names:
@@ -290,7 +291,7 @@ def main():
 
     crossings = {name: read_crossing(arguments.runs, name, benches, expected) for name in names}
     left_out = [row for row in config["spec"] if row not in expected]
-    failures = write(arguments.out, corners, benches, expected, left_out, crossings)
+    failures = write(arguments.out, corners, benches, expected, left_out, crossings, arguments.commit)
     if failures:
         fail(f"{len(failures)} runs or rows gave no figure; see {arguments.out}")
     print(f"crossings: wrote {arguments.out}")

@@ -19,7 +19,7 @@ def record(tmp_path, lines, sampled=None, ramps="1m"):
         (tmp_path / "ramp_fast_mismatch.log").write_text(sampled + "\n")
     out = tmp_path / "ramps.md"
     done = subprocess.run([sys.executable, str(ROOT / "crossings" / "ramps.py"), "--runs", str(tmp_path),
-                           "--corners", "fast", "--ramps", ramps, "--sampled", "10m", "--samples", "12",
+                           "--corners", "fast", "--ramps", ramps, "--sampled", "10m", "--samples", "12", "--commit", "abc1234",
                            "--out", str(out)], capture_output=True, text=True)
     return done, out
 
@@ -63,6 +63,6 @@ def test_missing_sampled_log_fails(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "crossings" / "ramps.py"), "--runs", str(tmp_path),
-                           "--corners", "slow", "--ramps", "1m", "--sampled", "10m", "--samples", "12",
+                           "--corners", "slow", "--ramps", "1m", "--sampled", "10m", "--samples", "12", "--commit", "abc1234",
                            "--out", str(tmp_path / "x.md")], capture_output=True, text=True)
     assert done.returncode != 0
