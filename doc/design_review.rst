@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work, and again later from a second reading of the plan and
 the specification. Each finding below names the case that fails, how serious it is, what we
 changed, and the testbench or run that now covers it. Rows R1 to R10 come from the first review,
-rows S1 to S8 from the second, and rows S9 to S16 from a third, of the signed-off design and the
-plan beyond the specification (wake block, trim, logic supply).
+rows S1 to S8 from the second, rows S9 to S16 from a third, of the signed-off design and the
+plan beyond the specification (wake block, trim, logic supply), and rows S17 to S25 from a fourth,
+of the wake block on slow ramps and after dips, TC after trim, the crossings and power-down.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +248,17 @@ plan beyond the specification (wake block, trim, logic supply).
        process. On the schematic of ctat, whose mismatch draws differ from the extracted
        netlist's, one slow sample of 40 (untrimmed 2.44 % high, code -29) reached 109 ppm/C, so
        the margin is thin (doc/failures.md).
+   * - S17
+     - Slow supply ramps at fast. The one-shot tripped at a fixed V_DIP of 1.04 V (fast) to 1.46 V
+       (slow) and ran for T_W, so on a 1 ms ramp at fast it ended at VDD 1.25 V and on a 10 ms ramp
+       at 1.04 V, while VCORE was still 0.15 % and 1.2 % low. VREF then stayed that far off for
+       hours, and the datasheet asked the system to hold TM_BYP through a slow ramp.
+     - high
+     - A rise sense on VDD (a PMOS diode on C_S against a bias copy) clears the timer while the
+       supply still rises faster than about 100 V/s, so T_W counts from the end of the ramp.
+     - ``ramp_1m`` and ``ramp_10m`` at every corner in CI (rows ``ramp_1m``, ``ramp_10m``: VREF
+       against VCORE 1 ms after the ramp); 100 ms ramps and 12 mismatch samples of the 10 ms ramp
+       at slow and fast in ``make crossings`` (doc/ramps.md).
    * - S18
      - TC after trim at the slow corner's process has a tail: on a draw that CI never uses, 40
        samples at slow ran from 23.2 to 93.3 ppm/C after the trim, and 87.3 on CI's own draw. A
@@ -261,3 +273,62 @@ plan beyond the specification (wake block, trim, logic supply).
        ``trim_tc_mismatch_slow``, ``trim_tc_mismatch_fast``, ``trim_error_mismatch*``);
        ``make trim-draw`` on seed 2. ``signoff sim`` runs on the extracted core: at most 42.6
        ppm/C on CI's seeds and 50.3 ppm/C on seed 2, both at slow.
+   * - S19
+     - ``make crossings`` had failed since the trim: the crossings gave their corners no vddd, so
+       every bench stopped on "Undefined parameter [vddd]". With vddd the restart deck at typical
+       with bcs passives stopped on "timestep too small" at ctat's npn13G2 4.4 us into the run.
+     - medium
+     - Every crossing sets vddd at the nearer end of its range (1.08 V with ss, 1.32 V with ff,
+       1.2 V at tt). The restart deck takes the tighter tolerances of the other transients from a
+       dead core (abstol 1e-14, vntol 1e-7, chgtol 1e-16).
+     - ``make crossings``, recorded in doc/crossings.md and doc/ramps.md.
+   * - S20
+     - Leaving PD would not restart the bias loop if PDH only pulled PB to VDD and NB to VSS: the
+       start-up latch keeps its run state (Y high, X low), xs3 never pulls PB down, and the loop
+       waits on leakage.
+     - high
+     - PDH also arms the latch (X high, so Y low) and opens a switch in series with xs3 only, so
+       that xs3 drags PB down the moment PDH falls.
+     - ``pd`` at every corner from a settled part (rows ``pd_resume``, ``pd_wake``); the planted
+       fault ``pd_latch_not_armed`` fails ``pd_resume``.
+   * - S21
+     - The wake block did not see PD. With the tails off VCORE collapses and VREF follows it down
+       through the filter PMOS, while C_T keeps its charge and BYPW stays low, so VREF would recover
+       through R_F alone, in hours.
+     - high
+     - PDH is a port of the wake block and empties its dip memory, so the block is armed through
+       power-down (C_T and the settling delay cleared, BYPW low) and gives a full pulse once the
+       loop runs again.
+     - ``pd`` at every corner (row ``pd_wake``: VREF against VCORE 1 ms after PD falls).
+   * - S22
+     - A sense of dV/dt that catches a 10 ms ramp (162 V/s to 1.62 V) would also fire on ripple:
+       10 mV at 2.6 kHz has that slope. BYPW would never fall, and VREF would carry VCORE's
+       unfiltered noise.
+     - medium
+     - The rise sense trips only once VDD has risen by about n * V_T * ln(4/3), some 10 mV, faster
+       than its threshold, so 10 mV of ripple peak to peak (5 mV either way) never trips it.
+     - ``ripple_10k`` and ``ripple_1m`` at every corner: a settled part with 10 mV peak to peak of
+       ripple, BYPW low from 650 us on (rows ``ripple_10k``, ``ripple_1m``).
+   * - S23
+     - A pull-down on PD, copied from the test pins, would conduct in power-down itself: about
+       0.25 uA with its gate on VDDD, against a budget of 20 nA.
+     - medium
+     - PD has no pull-down or keeper. The SoC drives it like RST_N, and with VDDD off the presence
+       detector holds PDH low.
+     - ``pd`` at every corner (rows ``pd_vdd``, ``pd_vddd``, and ``pd_budget`` at typical).
+   * - S24
+     - C_F's four 82u by 82u cap_cmim plates (6724 um2 each) exceed the kit's largest MIM device,
+       5625 um2 (MIM.g), so the filter could not be drawn clean from today's netlist.
+     - low
+     - Six plates of 67u by 67u, changed in the netlist when the filter is drawn. That belongs to
+       the drawing of the remaining blocks, which follows this revision, so it is still open.
+     - DRC of the drawn filter, once it is drawn; nothing covers it yet.
+   * - S25
+     - After a dip that armed the wake block, BYPW rose as soon as the loop ran, so VREF followed
+       VCORE's recovery overshoot: +1.53 % at typical after a 20 us dip to 1.2 V and +4.05 % at fast
+       after one to 1.0 V. No row looked at VREF between the dip's end and 300 us after it.
+     - medium
+     - A settling delay of about 25 us, cleared with the timer by ARM and by the rise sense but not
+       by a code change, holds BYPW low while the core recovers.
+     - ``dip_shallow`` at every corner (row ``dip_excursion``: the largest excursion of VREF from
+       its value before each dip, from the dip's end to the check 300 us later).
