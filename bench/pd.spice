@@ -24,8 +24,8 @@ rc0 c0 0 10k
 rcv cv 0 10k
 
 * PD from the SoC at VDDD levels through 10 kohm, 100 ns edges
-* High from 400 us, after the wake pulse of the power-up has ended at every corner, until 1.4 ms
-vpd pdd 0 dc 0 pwl(0 0 400u 0 400.1u {vddd} 1.4m {vddd} 1.4001m 0)
+* High from 700 us, after the wake pulse of the power-up has ended at every corner, until 1.7 ms
+vpd pdd 0 dc 0 pwl(0 0 700u 0 700.1u {vddd} 1.7m {vddd} 1.7001m 0)
 rpd pdd pd 10k
 
 * Test pins low through 10 kohm
@@ -44,7 +44,7 @@ ctest test 0 50p
 * is picoamperes.
 option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 save v(vref) v(xdut.vcore) v(xdut.bypw) v(xdut.pdh) v(vdd) i(vdd) i(vvddd) i(vpd)
-tran 1u 2.4m uic
+tran 1u 2.7m uic
 wrdata pd.dat v(vref) v(xdut.vcore) v(xdut.bypw) v(xdut.pdh) v(vdd) i(vdd) i(vvddd) i(vpd)
 .endc
 .end

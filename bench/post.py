@@ -572,11 +572,11 @@ def load(folder):
 
 # Power-down: PD high from PD_ON to PD_OFF on a settled part, the supply currents averaged over the
 # last PD_WINDOW of it, VREF shortly after PD falls and 1 ms after
-PD_ON = 400e-6
-PD_OFF = 1.4e-3
+PD_ON = 700e-6
+PD_OFF = 1.7e-3
 PD_WINDOW = 200e-6
-PD_RESUME = 1.5e-3
-PD_CHECK = 2.4e-3
+PD_RESUME = 1.8e-3
+PD_CHECK = 2.7e-3
 
 
 def mean_over(time, values, start, stop):

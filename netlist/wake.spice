@@ -70,8 +70,14 @@ xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
 * diode carries that much, so 10 mV of ripple peak to peak (5 mV either way) never trips it. After
 * the supply stops rising the sense releases in about 1.4 * C_S * n * V_T / I_S.
 * Diode and copy deep in weak inversion, for the steepest current against voltage
-xsdiode HOLD HOLD VDD VDD sg13_hv_pmos w=4u l=2u
-xscopy CMP HOLD VDD VDD sg13_hv_pmos w=4u l=2u
+xsdiode HOLD HOLD VDD WELL sg13_hv_pmos w=4u l=2u
+xscopy CMP HOLD VDD WELL sg13_hv_pmos w=4u l=2u
+* Their own n-well, held at the higher of VDD and HOLD
+* With the well on VDD a deep dip pulled HOLD down through the diode's drain junction, and after
+* the dip the sense took its full release, about 240 us at slow, before the timer could start.
+* Small, since they only charge the well's junction
+xswellv WELL HOLD VDD WELL sg13_hv_pmos w=1u l=1u
+xswellh WELL VDD HOLD WELL sg13_hv_pmos w=1u l=1u
 * 4.5 pF
 xscap HOLD VSS cap_cmim w=55u l=55u
 * Sink units of about 0.45 nA, a PB copy through a local mirror. An NB copy of a few nanoamperes
@@ -112,9 +118,10 @@ xarmn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xarmp ARM ARMB VDD VDD sg13_hv_pmos w=1u l=0.4u
 
 * Timer, 1/16 of the bias unit into C_T
-* T_W = C_T * V_INV / I_T: 6.7 pF, about 0.9 V and 33 nA give about 175 us at typical.
+* T_W = C_T * V_INV / I_T: 7.5 pF, about 0.9 V and 33 nA give about 195 us at typical. At fast
+* the pulse is T_W less the settling delay, about 125 us, so C_T leaves that margin on 100 us.
 xtimer TIMER PB VDD VDD sg13_hv_pmos w=1u l=16u
-xct TIMER VSS cap_cmim w=67u l=67u
+xct TIMER VSS cap_cmim w=71u l=71u
 * Empty C_T in about 0.1 us
 xclear TIMER ARM VSS VSS sg13_hv_nmos w=2u l=0.45u
 xclearr TIMER RISE VSS VSS sg13_hv_nmos w=2u l=0.45u

@@ -591,3 +591,25 @@ the corners than a midpoint inverter. A dip's recovery of 0.58 V in 1 us at fast
 its 3.6 pF, that far below VDD for tens of microseconds, so the threshold device turned on, BYPW
 rose before RISE had cleared the delay, and VREF took VCORE's overshoot. The timer's inverter is
 the long midpoint one again, with C_T of 6.7 pF.
+
+## Wake pulse late after a deep dip
+
+At slow the dip bench's VREF was 6.9 % off 300 us after the 20 us dip to 0 V. In that dip HOLD
+followed VDD down to about 0.7 V through the sense diode's drain junction, so the recovery looked
+like a rise of 0.3 V, and the sense held the timer and the settling delay for its full release of
+about 290 us. The bypass opened only a few microseconds before the check.
+
+We first held HOLD at VDD while ARM was high, with one PMOS. The deep dip then passed and the
+power-up pulse ended 324 us after the supply stopped at slow, but after each release the sinks
+need about 3 ms to bring HOLD down to its resting level, and the sense is blind until then. A
+10 ms ramp at slow passes V_DIP (1.45 V) 1 ms before its end, so the pulse would have ended while
+the supply still rose, and the ripple benches would no longer have exercised the sense.
+
+The second try switched a diode 16 times wider onto HOLD while ARM was high, to charge C_S to just
+above its resting level. At power-up ARM is high for only 12 us after the ramp at fast (15 us at
+slow), too short to bring the diode's current below the trip point, so at fast the sense still
+released about 180 us after the supply stopped.
+
+The sense diode and its copy now sit in their own n-well, which two small PMOS hold at the higher
+of VDD and HOLD. In a dip HOLD keeps its level, the sense sees no rise after it, and the bypass
+opens about 45 us after the end of a dip to 0 V at slow. Power-up and ramps are unchanged.
