@@ -35,8 +35,9 @@ let vref_before_v = v(xd14.vref)
 print vref_before_v
 
 save v(xd14.vref) v(xd14.xdut.vcore) v(xd12.vref) v(xd12.xdut.vcore) v(xd10.vref) v(xd10.xdut.vcore)
-* Steps of up to 200 ns, as in the deep-dip deck, where shorter steps stopped at the isolbox
-tran 200n 332u
+* Steps of up to 50 ns. With 200 ns, as in the deep-dip deck, a bypass that closes inside the dip
+* to 1.0 V stopped the run on 'timestep too small' at 23.6 us, so that fault gave no figure.
+tran 50n 332u
 wrdata dip_shallow.dat v(xd14.vref) v(xd14.xdut.vcore) v(xd12.vref) v(xd12.xdut.vcore) v(xd10.vref) v(xd10.xdut.vcore)
 .endc
 .end

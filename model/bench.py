@@ -238,9 +238,9 @@ def transistor_runs(folder, fills, corner_temp):
 
     # Wake block: pulse width after a power-up ramp, trip point on a slow ramp
     simulate(folder, "pulse.spice", fills, ["pulse.dat"])
-    pulse = read(folder, "pulse.dat", ["fast", "fast_bypw", "slow", "slow_bypw"])
+    pulse = read(folder, "pulse.dat", ["fast", "fast_bypw", "slow", "slow_arm"])
     wake = fit.fit_wake(pulse["scale"], pulse["fast_bypw"], pulse["fast"],
-                        pulse["scale"], pulse["slow_bypw"], pulse["slow"])
+                        pulse["scale"], pulse["slow_arm"], pulse["slow"])
     take(wake, "pulse")
     print(f"fit pulse: BYPW high for {wake['t_wake'] * 1e6:.4g} us, V_DIP {wake['v_dip']:.4g} V")
     if wake["v_dip"] > float(fills["VDD"]) - TRIP_MARGIN:

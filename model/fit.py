@@ -457,16 +457,24 @@ def one_pulse(name, time, bypw, vdd):
     return start, end
 
 
-def fit_wake(fast_time, fast_bypw, fast_vdd, slow_time, slow_bypw, slow_vdd):
-    """t_wake from the pulse after a fast supply ramp, v_dip from VDD at the edge on a slow one."""
+def fit_wake(fast_time, fast_bypw, fast_vdd, slow_time, slow_arm, slow_vdd):
+    """t_wake from the pulse after a fast supply ramp, v_dip from VDD where ARM falls on a slow one.
+
+    The pulse itself waits for the supply to stop rising, so the trip point is read on ARM.
+    """
     start, end = one_pulse("BYPW on the fast ramp", fast_time, fast_bypw, fast_vdd)
-    edge, _ = one_pulse("BYPW on the slow ramp", slow_time, slow_bypw, slow_vdd)
-    slow_time = np.asarray(slow_time, dtype=float)
-    slow_vdd = np.asarray(slow_vdd, dtype=float)
+    slow_time, slow_arm = _sweep("ARM on the slow ramp", slow_time, slow_arm)
+    slow_vdd = real_array("ARM on the slow ramp supply", slow_vdd)
+    same_length(("ARM on the slow ramp", "ARM on the slow ramp supply"), slow_arm, slow_vdd)
+    found = pulses(slow_time, slow_arm - 0.5 * slow_vdd, 0.0)
+    if not found:
+        raise ValueError("ARM on the slow ramp: never armed")
+    edge = found[-1][1]
+    if edge is None:
+        raise ValueError("ARM on the slow ramp: still armed at the end")
     ramp_end = slow_time[np.argmax(slow_vdd >= 0.999 * slow_vdd[-1])]
     if edge >= ramp_end:
-        raise ValueError("BYPW on the slow ramp: the pulse begins after the ramp, so VDD gives no "
-                         "trip point")
+        raise ValueError("ARM on the slow ramp: released after the ramp, so VDD gives no trip point")
     return {"t_wake": end - start, "v_dip": float(np.interp(edge, slow_time, slow_vdd))}
 
 

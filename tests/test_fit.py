@@ -367,21 +367,21 @@ def ramp(stop, ramp_time, high, low=np.inf, vdd=1.8, step=1e-7):
 
 def test_wake_pulse_recovered():
     fast = ramp(400e-6, 10e-6, 15.3e-6, 225.3e-6)
-    slow = ramp(2.5e-3, 2e-3, 1.6e-3, 1.8e-3)
+    slow = ramp(2.5e-3, 2e-3, 0.2e-3, 1.6e-3)
     law = fit.fit_wake(*fast, *slow)
     assert law["t_wake"] == pytest.approx(210e-6, abs=2e-7)
     assert law["v_dip"] == pytest.approx(1.8 * 0.8, abs=1e-3)
 
 
-def test_wake_pulse_missing_fails():
+def test_wake_never_armed_fails():
     fast = ramp(400e-6, 10e-6, 15.3e-6, 225.3e-6)
-    time, _, supply = ramp(2.5e-3, 2e-3, 1.6e-3, 1.8e-3)
-    with pytest.raises(ValueError, match="slow ramp: no pulse"):
+    time, _, supply = ramp(2.5e-3, 2e-3, 0.2e-3, 1.6e-3)
+    with pytest.raises(ValueError, match="never armed"):
         fit.fit_wake(*fast, time, np.zeros_like(time), supply)
 
 
 def test_wake_pulse_still_high_fails():
-    slow = ramp(2.5e-3, 2e-3, 1.6e-3, 1.8e-3)
+    slow = ramp(2.5e-3, 2e-3, 0.2e-3, 1.6e-3)
     with pytest.raises(ValueError, match="still high at the end"):
         fit.fit_wake(*ramp(400e-6, 10e-6, 15.3e-6), *slow)
 
@@ -390,13 +390,19 @@ def test_wake_pulse_twice_fails():
     time, bypw, supply = ramp(400e-6, 10e-6, 15.3e-6, 225.3e-6)
     bypw[(time > 100e-6) & (time < 101e-6)] = 0
     with pytest.raises(ValueError, match="2 pulses"):
-        fit.fit_wake(time, bypw, supply, *ramp(2.5e-3, 2e-3, 1.6e-3, 1.8e-3))
+        fit.fit_wake(time, bypw, supply, *ramp(2.5e-3, 2e-3, 0.2e-3, 1.6e-3))
 
 
-def test_wake_pulse_after_the_slow_ramp_fails():
+def test_wake_still_armed_fails():
+    fast = ramp(400e-6, 10e-6, 15.3e-6, 225.3e-6)
+    with pytest.raises(ValueError, match="still armed"):
+        fit.fit_wake(*fast, *ramp(2.5e-3, 2e-3, 0.2e-3))
+
+
+def test_wake_released_after_the_slow_ramp_fails():
     fast = ramp(400e-6, 10e-6, 15.3e-6, 225.3e-6)
     with pytest.raises(ValueError, match="after the ramp"):
-        fit.fit_wake(*fast, *ramp(2.5e-3, 2e-3, 2.1e-3, 2.3e-3))
+        fit.fit_wake(*fast, *ramp(2.5e-3, 2e-3, 0.2e-3, 2.1e-3))
 
 
 # Comparison and model card

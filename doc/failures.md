@@ -613,3 +613,16 @@ released about 180 us after the supply stopped.
 The sense diode and its copy now sit in their own n-well, which two small PMOS hold at the higher
 of VDD and HOLD. In a dip HOLD keeps its level, the sense sees no rise after it, and the bypass
 opens about 45 us after the end of a dip to 0 V at slow. Power-up and ramps are unchanged.
+
+## Planted wake fault stopped the shallow-dip deck
+
+With BYPW taken from the timer alone (the planted fault for dip_hold), the bypass closes inside
+the dips, and at typical the shallow-dip deck stopped on 'timestep too small' at 23.6 us, in the
+dip to 1.0 V, with its steps of up to 200 ns. A stopped run gives no figure, so the fault went
+uncaught. With steps of up to 50 ns the run completes and gives dip_hold of 1.64 %.
+
+## Model fit of the trip point
+
+The model bench read V_DIP from VDD at the rising edge of BYPW on a 2 ms ramp. Since the pulse
+waits for the supply to stop rising, that edge comes after the ramp and the fit stopped. V_DIP is
+now read where ARM falls on the same ramp, and t_wake is still the width of the power-up pulse.
