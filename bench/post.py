@@ -563,10 +563,13 @@ def load(folder):
     vcore = sample(time, run["vcore"], LOAD_END)
     show("reset_error_pct", max(abs(end - vcore) / vcore, abs(end - before) / before) * 100, 4)
 
-    pulses = [pulse for pulse in high_intervals(time, run["bypw"], 0.5 * run["vdd"][-1]) if pulse[0] > LOAD_STROBE]
-    if len(pulses) != 2 or not all(np.isfinite(end) for _, end in pulses) or pulses[1][0] < LOAD_RESET:
+    # Where the power-up's pulse still runs at the strobe (slow), the load restarts its timer and
+    # the two make one pulse, so the load's pulse is timed from the strobe
+    pulses = [pulse for pulse in high_intervals(time, run["bypw"], 0.5 * run["vdd"][-1]) if pulse[1] > LOAD_STROBE]
+    if (len(pulses) != 2 or not all(np.isfinite(end) for _, end in pulses) or pulses[0][0] > LOAD_RESET
+            or pulses[1][0] < LOAD_RESET):
         fail(f"expected one finished wake pulse after the strobe and one after RST_N, found {pulses}")
-    show("load_bypw_us", (pulses[0][1] - pulses[0][0]) * 1e6)
+    show("load_bypw_us", (pulses[0][1] - max(pulses[0][0], LOAD_STROBE)) * 1e6)
     show("reset_bypw_us", (pulses[1][1] - pulses[1][0]) * 1e6)
 
 

@@ -218,3 +218,9 @@ def test_load_reads_the_return_to_code_zero(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "code_errors = 0" in out
     assert float(out.split("reset_error_pct = ")[1].split()[0]) == pytest.approx(0, abs=1e-6)
+
+
+def test_load_times_a_pulse_that_the_strobe_restarted(tmp_path, capsys):
+    load_run(tmp_path, 0.7 * (1 - 21 * 0.0843e-2), pulses=((10e-6, 700e-6), (1.502e-3, 1.71e-3)))
+    post.load(tmp_path)
+    assert float(capsys.readouterr().out.split("load_bypw_us = ")[1].split()[0]) == pytest.approx(200, abs=2)
