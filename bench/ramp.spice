@@ -1,4 +1,4 @@
-* rebref slow supply ramp testbench
+* rebref supply ramp testbench
 .include ../netlist/rebref.spice
 .include ldo_pair.spice
 .include code0.spice
