@@ -42,45 +42,40 @@ After a power-up or a supply dip there is nothing for the system to do: the wake
 filter by itself (next section). TM_BYP is for production test, where it settles VREF in
 microseconds and, with TM_ITAP, puts VCORE on TEST.
 
-## Wake-up after power-up and dips
+## Wake-up after power-up, ramps and dips
 
 The filter's cut-off PMOS passes femtoamperes, so on its own VREF would take hours to reach VCORE
 after a power-up, and a dip that collapses VCORE would leave VREF low for as long (design review
 S5 and S10). The wake block (`netlist/wake.spice`) closes the bypass switch itself, through BYPW,
-for T_W after the bias loop runs and VDD is above V_DIP. It is built from sg13_hv devices, current
-comparisons and inverters, with no amplifier.
+once the bias loop runs, the supply has stopped rising and the core has had time to settle, and
+opens it again T_W later. It is built from sg13_hv devices, current comparisons and inverters,
+with no amplifier.
 
 | Part | How it works |
 |---|---|
-| Supply monitor | A 1/16 copy of the bias current flows through one long PMOS diode and one NMOS diode once VDD exceeds V_DIP. Its mirror outweighs a 1/40 copy at SENSE and pulls it low. SENSE high arms the block, through an inverter without hysteresis, since a supply that hovers at V_DIP only restarts T_W. The long PMOS diode runs near strong inversion, where its overdrive rises with temperature and partly cancels the falling thresholds. A capacitor from VDD lifts SENSE at power-up. |
-| Dip memory | MEMORY is charged to VDD by a copy of the bias current. A dip deep enough to stop the bias loop also takes PB to VSS, so the copy conducts backwards and MEMORY follows VDD down. After the dip a PMOS with its gate on MEMORY arms the block for the microseconds that MEMORY takes to recharge. This covers dips in which the logic has too little supply to arm itself, and power-up. |
-| Timer | A 1/16 copy of the bias current charges 8 pF of cap_cmim, and ARM empties it. BYPW is high while the block is not armed and the timer is below an inverter's threshold. |
-| Restart | Each of T<5:0> and TV has a change detector that empties the timer for about 0.3 us after an edge, so a change of the code at the ladder starts T_W again, and T_W counts from the last change. |
+| Supply monitor | A copy of the bias current flows through one long PMOS diode and one NMOS diode once VDD exceeds V_DIP, and its mirror outweighs a smaller copy at SENSE. SENSE high arms the block (ARM), through an inverter without hysteresis. A capacitor from VDD lifts SENSE at power-up. |
+| Dip memory | MEMORY is charged to VDD by a copy of the bias current. A dip deep enough to stop the bias loop takes PB to VSS, so the copy conducts backwards and MEMORY follows VDD down; after the dip a PMOS with its gate on MEMORY arms the block until MEMORY has recharged. PDH empties MEMORY, so power-down arms the block too. |
+| Rise sense | HOLD sits a PMOS diode drop below VDD on C_S (4.5 pF) and carries three sink units of about 0.45 nA. While VDD rises, C_S draws C_S dV/dt through the diode as well, and a copy of the diode's current outweighs four units once the supply climbs faster than about 100 V/s (150 V/s at fast). RISE then clears the timer and the settling delay. The diode pair sits in an n-well held at the higher of VDD and HOLD, so a deep dip can't drag HOLD down. |
+| Settling delay | A copy of the bias current charges 0.86 pF, about 25 us at typical. ARM and RISE clear it, a code change does not. BYPW stays low until it has run, so VCORE recovers from a dip or a ramp behind the open bypass. |
+| Timer | A 1/16 copy of the bias current charges C_T (7.5 pF). ARM and RISE empty it, and so does each change detector on T<5:0> and TV. BYPW is high once the delay has run and until the timer passes an inverter's threshold. |
 
-BYPW stays low while the block is armed. In a dip the bypass is therefore open, and C_F holds VREF
-instead of following VCORE down (design review S12). The bypass closes once the supply is back and
-stays closed for T_W, which is much longer than the core needs to settle, so VREF is at VCORE when
-the filter takes over. V_DIP from a DC sweep of the sense branch on the schematic is 1.18 V (fast),
-1.37 V (typical) and 1.51 V (slow), below the 1.62 V supply minimum at every corner.
+A step of VDD has to rise by n V_T ln(4/3), about 10 mV, before the sense's diode carries the
+extra third, so 10 mV of ripple peak to peak (5 mV either way) never trips it, at 10 kHz or at
+1 MHz (design review S22). After the supply stops rising the sense releases in about 1.4 C_S n V_T
+/ I_S, which is 210 us at fast and 275 us at slow, and then the delay and T_W run. So on a ramp of
+any length from 10 us to 10 ms the pulse begins after the ramp has ended (S17), and after a dip it
+begins once VCORE has settled from its recovery (S25). During a dip the bypass stays open, and C_F
+holds VREF instead of following VCORE down (S12). During dips to 0.6 and 0 V the filter PMOS
+itself pulls VREF down to a threshold above VCORE, and the pulse after the dip restores it.
 
-The CI run of 4f0bbd0 (README, "Results") gives, on transistors (powerup and dip benches) and from the model's fit of the
-wake block (V_DIP, VDD at BYPW's rising edge on a 2 ms ramp):
+@WAKE_TABLE@
 
-| | Fast | Typical | Slow |
-|---|---|---|---|
-| V_DIP, rising supply (model fit) | 1.04 V | 1.29 V | 1.46 V |
-| T_W, the width of BYPW | 147 us | 205 us | 267 us |
-| Start of BYPW after the start of a 10 us ramp | 10.2 us | 13.5 us | 18.4 us |
-| VREF - VCORE 1 ms after the ramp | 0.0004 % | 0.0013 % | 0.0015 % |
-| Power-up to VREF within 0.5 %, from the end of the ramp (model) | 8.4 us | 13.6 us | 17.5 us |
-
-Dips to 1.4 V leave the block idle where V_DIP lies lower, and VREF holds on C_F. Deeper dips arm
-it, and the bypass opens for T_W once VDD is back, after which VREF is within 0.0016 % of its value
-before the dip. During dips to 0.6 and 0 V the filter PMOS itself pulls VREF down to a threshold
-above VCORE (to 0.353 V at fast in the dip to 0 V), so the lowest VREF there says nothing about the
-bypass, and those dips have no row on it. On slow supply ramps the pulse ends while VDD is still
-rising. `make crossings` runs ramps of 1 ms and 10 ms at slow and fast and records the result in
-`doc/ramps.md`: at fast both leave VREF low (see "Known limitations").
+The pulse ends later after the supply than the 400 us that the plan gave it: the sense's release
+and T_W add up to @WAKE_END@. A shorter T_W would cut the pulse at fast below the 100 us of the
+wake_pulse row, and a faster release would need a sense threshold above the 162 V/s of a 10 ms
+ramp to 1.62 V at some corner (doc/failures.md). Benches that act after power-up wait for the pulse
+to end: the pd bench raises PD at 700 us. The load bench strobes the register at 500 us, inside
+the pulse at slow, and the load restarts the timer, so the two pulses merge there.
 
 The matched groups of the core are whole numbers of one unit device, so that the layout can place
 them in common centroid: each cell's pair (4:13 units of 7.5u/3u in cells 1 and 2, 7:50 units of
@@ -420,12 +415,11 @@ junction area on VREF in the test-mode block (design failures, "Noise goal and t
 VREF"). The Verilog-A model, whose filter element carries those junctions and their thermal noise,
 gives 5.8 uVrms at fast.
 
-The wake pulse starts once VDD passes V_DIP and lasts T_W, so on a slow supply ramp it ends while
-VDD is still rising, and VREF misses the rest of VCORE's movement until the filter catches up. At
-fast, where V_DIP is lowest (1.04 V) and VCORE is still about 1 % low there, a 1 ms ramp leaves
-VREF 0.15 % below VCORE and a 10 ms ramp 1.2 %. At slow both ramps stay within 0.05 %
-(`doc/ramps.md`). A system whose supply ramp takes 1 ms or longer should hold TM_BYP high until
-the ramp has ended. No transient ends the wake pulse while a test mode
+The rise sense sees a ramp only while VDD climbs faster than its threshold, about 100 V/s at
+typical. A ramp much slower than 10 ms ends unseen and the pulse runs out before it: on a 100 ms
+ramp (16 to 20 V/s) the pulse starts at V_DIP and ends while VDD still rises, as with the first
+wake block (doc/ramps.md has the 100 ms ramps at slow and fast). Such a system should hold TM_BYP
+until its supply has settled. No transient ends the wake pulse while a test mode
 is set: the readout bench enters mode 11 during the pulse, but the mode-exit benches start after
 it, so the production test's step 3 (mode 01 about 150 us after power-up, inside T_W) is not
 simulated with the pulse ending under it.

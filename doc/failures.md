@@ -626,3 +626,15 @@ uncaught. With steps of up to 50 ns the run completes and gives dip_hold of 1.64
 The model bench read V_DIP from VDD at the rising edge of BYPW on a 2 ms ramp. Since the pulse
 waits for the supply to stop rising, that edge comes after the ramp and the fit stopped. V_DIP is
 now read where ARM falls on the same ramp, and t_wake is still the width of the power-up pulse.
+
+## Wake pulse ends past its budget after the supply
+
+The plan gives the pulse an end 100 to 400 us after the supply stops rising. With the rise sense
+the pulse ends about 523 us after it at slow, 439 us at typical and 356 us at fast (powerup bench
+without mismatch), and from 387 to 569 us over 40 samples at typical. The sense alone takes about
+275 us to release at slow and 210 us at fast, because its release time is set by C_S n V_T / I_S,
+which is the same ratio that sets its threshold below the 162 V/s of a 10 ms ramp. C_T was first
+6.7 pF, and the pulse at fast was then 107.8 us wide against the wake_pulse row's 100 us; at
+7.5 pF it is 122.8 us, which moved the end at slow from 494 to 523 us. No T_W gives both an end
+within 400 us at slow and a width of 100 us at fast, so the budget is left open. Every row on the
+pulse is met, and the benches that act after power-up wait for it (pd raises PD at 700 us).
