@@ -49,46 +49,48 @@ specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs)
 1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical.
 
 The sources are:
-- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit fd38c58, at code 0 unless
+- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit 69c06ea, at code 0 unless
   a code is named. The core (ctat and ptat) is extracted from its layout with capacitance only, the
   pair wells' junctions added and the rhigh bodies held through 1 Gohm, bias, filter, testmode,
-  wake and trimshift are schematic, and the trim register is its netlist of standard cells. The
-  analog part is that of commit 4f0bbd0, and its figures equal those of the CI run of 4f0bbd0.
+  wake and trimshift are schematic, and the trim register is its netlist of standard cells.
 - **Plots**: the runs of `make datasheet-plots` on the netlists of commit 4f0bbd0, which run the
-  tc, noise, psrr, settle and model benches at each corner.
+  tc, noise, psrr, settle and model benches at each corner. They predate the feed DAC in ctat and
+  the present wake block, and have not been drawn again.
 - **Model**: the `model` bench of the CI run, the Verilog-A model fitted at each corner.
 - **Wake-up**: `make wakeup` with the 90 um filter device (doc/wakeup.md).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| VREF | at the corner's temperature | 0.7001 | 0.7024 | 0.7064 | V | CI, dc |
-| VREF over temperature | -20 to 105 C, each process corner | 0.6995 | | 0.7093 | V | CI, tc |
-| VREF spread, sigma/mean | 27 C, mismatch | | 0.39 | | % | CI, dc |
-| Temperature coefficient, box method | -20 to 105 C | | 14.2 | 32.1 | ppm/C | CI, tc |
+| VREF | at the corner's temperature | 0.7003 | 0.7028 | 0.7070 | V | CI, dc |
+| VREF at -20 and 105 C | each process corner | 0.7003 | | 0.7094 | V | CI, tc |
+| VREF spread, sigma/mean | 27 C, mismatch | | 0.35 | | % | CI, dc |
+| Temperature coefficient, box method | -20 to 105 C, code 0 | | 11.8 | 27.6 | ppm/C | CI, tc |
 | Line regulation | DC | | 1.48 | 1.58 | mV/V | CI, psrr |
 | PSRR, worst from DC to 10 MHz | | 56.0 | 56.6 | | dB | CI, psrr |
 | Integrated noise | 0.1 Hz to 100 kHz | | 1.09 | 3.75 | uVrms | CI, noise |
 | Integrated noise, model | 0.1 Hz to 100 kHz | | 0.17 | 5.8 | uVrms | Model |
-| Quiescent current | 1.8 V, 27 C, normal mode, after the wake pulse | | 6.54 | | uA | CI, startup |
-| Settling in bypass | to 0.5 %, after a 10 us supply ramp | | 15.8 | 25.7 | us | CI, settle |
-| Settling in bypass, model | to 0.5 %, VREF from zero with the core up | | 18.0 | 23.3 | us | Model |
-| Wake pulse width T_W | after a 10 us supply ramp | 147 | 205 | 267 | us | CI, powerup |
-| The same, mismatch | 27 C, 40 samples | 191 | | 212 | us | CI, powerup |
-| Wake trip point V_DIP | rising supply | 1.04 | 1.29 | 1.46 | V | Model fit of the wake block |
-| VREF - VCORE after power-up | 1 ms after a 10 us ramp, pins low | | 0.0013 | 0.0015 | % | CI, powerup |
-| Power-up to VREF within 0.5 % | from the end of a 10 us ramp | 8.4 | 13.6 | 17.5 | us | Model |
+| Quiescent current | 1.8 V, 27 C, normal mode, after the wake pulse | | 6.62 | | uA | CI, startup |
+| Settling in bypass | to 0.5 %, after a 10 us supply ramp | | 21.4 | 33.3 | us | CI, settle |
+| Settling in bypass, model | to 0.5 %, VREF from zero with the core up | | 21.2 | 27.4 | us | Model |
+| Wake pulse width T_W | after a 10 us supply ramp | 123 | 171 | 223 | us | CI, powerup |
+| The same, mismatch | 27 C, 40 samples | 164 | | 179 | us | CI, powerup |
+| Wake trip point V_DIP | rising supply, where ARM falls | 0.93 | 1.21 | 1.40 | V | Model fit of the wake block |
+| End of the wake pulse | after the end of a 10 us ramp | 356 | 439 | 523 | us | CI, powerup |
+| VREF - VCORE after power-up | 1 ms after a 10 us, 1 ms or 10 ms ramp, pins low | | 0.0013 | 0.0015 | % | CI, powerup and ramp |
+| Power-up to VREF within 0.5 % | from the end of a 10 us ramp | 10.3 | 16.6 | 22.6 | us | Model |
 | VREF after a 20 us dip | 300 us after the dip, to 1.4, 1.2, 1.0, 0.6 or 0 V | | | 0.0016 | % | CI, dip and dip_shallow |
+| Largest excursion of VREF after a 20 us dip | from the dip's end, dips to 1.4, 1.2 and 1.0 V | | | 0.014 | % | CI, dip_shallow |
 | Lowest VREF in a 20 us dip | dips to 1.4, 1.2 and 1.0 V | | | 0.035 | % | CI, dip_shallow |
-| Normal-mode wake-up through the filter alone, model | to 0.5 %, VREF from zero, no wake pulse | 29.4 s | 7.0 h | 20.3 h | | Model |
+| Normal-mode wake-up through the filter alone, model | to 0.5 %, VREF from zero, no wake pulse | 29.4 s | 7.0 h | 20.5 h | | Model |
 | Bias current, copied to TEST | mode 01, pad 0.3 to 1.0 V | 0.375 | 0.499 | 0.708 | uA | CI, itap |
 | TEST current against the bias current | mode 01, pad 0.3 to 1.0 V | | | 0.105 | % | CI, itap |
-| The same, mismatch | 27 C | | | 1.67 | % | CI, itap |
+| The same, mismatch | 27 C | | | 1.69 | % | CI, itap |
 | VREF read on TEST against normal-mode VREF | mode 11, meter 1 Gohm, 50 pF | | | 0.0097 | % | CI, readout |
 | The same, mismatch | 27 C | | | 0.0079 | % | CI, readout |
-| TEST settling in mode 11 | to 0.5 %, meter 1 Gohm, 50 pF | | | 29.4 | us | CI, readout |
-| VREF shift from TM_BYP, TM_ITAP or leakage | DC | | | 0.000020 | % | CI, pins |
+| TEST settling in mode 11 | to 0.5 %, meter 1 Gohm, 50 pF | | | 29.5 | us | CI, readout |
+| VREF shift from TM_BYP, TM_ITAP or leakage | DC | | | 0.000031 | % | CI, pins |
 | VREF after leaving the test modes | 50 us after the last change | | | 0.0083 | % | CI, modes, modes_read, modes_sequence |
-| Model against transistors, VREF | -20 to 105 C, codes 0, -32 and +31 | | | 0.20 | mV | Model |
+| Model against transistors, VREF | -20 to 105 C, codes 0, -32 and +31 | | | 0.31 | mV | Model |
 
 The noise and PSRR benches run with ngspice's default gmin, which places about 6e-12 S across the
 filter at the isolbox under the bypass switch. At typical and slow that conductance, not the
@@ -172,16 +174,20 @@ the bypass within microseconds and then returns to the filter.
 | Nominal law, for the trim search | shift of VREF at a code | | 0.388 mV x code + 15.89 mV x ln(1 + code / 70.95) | | | fitted to trim_steps |
 | VREF at code -32, against code 0 | 27 C, 1.8 V | | -3.12 | | % | trim_steps, typical |
 | VREF at code +31, against code 0 | 27 C, 1.8 V | | +2.53 | | % | trim_steps, typical |
-| Untrimmed VREF, against 0.7000 V | 27 C, 1.8 V, 40 samples at each corner | -1.28 | | +2.09 | % | trim, CI's seeds |
-| VREF after the trim, against 0.7000 V | 27 C, 1.8 V, each process corner | | | 0.045 | % | trim |
-| The same, mismatch | 40 samples at each corner, two draws | | | 0.068 | % | trim, CI's seeds and seed 2 |
-| Box TC after the trim | -20 to 105 C, each process corner | | 11.4 | 24.3 | ppm/C | trim |
-| The same, mismatch at typical | 40 samples, two draws | | | 30.4 | ppm/C | trim, CI's seeds and seed 2 |
-| The same, mismatch at the slow corner's process | 40 samples, two draws | | | 50.3 | ppm/C | trim, CI's seeds and seed 2 |
-| The same, mismatch at the fast corner's process | 40 samples, two draws | | | 38.2 | ppm/C | trim, CI's seeds and seed 2 |
+| Untrimmed VREF, against 0.7000 V | 27 C, 1.8 V, 40 samples at each corner | -0.77 | | +2.06 | % | CI, trim |
+| VREF after the trim, against 0.7000 V | 27 C, 1.8 V, each process corner | | | 0.045 | % | CI, trim |
+| The same, mismatch | 40 samples at each corner, two draws | | | 0.068 | % | CI, trim; seed 2 |
+| Box TC after the trim | -20 to 105 C, each process corner | | 11.4 | 24.3 | ppm/C | CI, trim |
+| The same, mismatch at typical | 40 samples, two draws | | | 30.4 | ppm/C | CI, trim; seed 2 |
+| The same, mismatch at the slow corner's process | 40 samples, two draws | | | 50.3 | ppm/C | CI, trim; seed 2 |
+| The same, mismatch at the fast corner's process | 40 samples, two draws | | | 34.7 | ppm/C | CI, trim; seed 2 |
 | VREF 1 ms after a code is loaded, against its new value | normal mode, codes -21 and +21 | | | 0.0015 | % | CI, supplies and supplies_cycle |
 
-The trim figures are from `signoff sim` runs of the trim bench on the extracted core. A step of the
+The trim figures are from the trim bench of the CI run of 69c06ea on the extracted core (CI's draw:
+TC after trim at most 25.9, 44.5 and 34.7 ppm/C at typical, slow and fast), and from `make
+trim-draw` (seed 2) on the netlists of commit e757e12, before the wake block and PD changed: at
+most 30.4, 50.3 and 31.0 ppm/C. On e757e12 CI's own seeds had given at most 25.1, 42.6 and
+38.2 ppm/C. A step of the
 k/N ratio alone would tilt VREF's temperature curve by about 24 ppm/C for each percent that it
 moves VREF, because it scales the CTAT term. The current step moves V_BE by a PTAT amount as well,
 which matches the errors that the trim removes, so the parts that read high at the slow corner's
@@ -263,13 +269,20 @@ During a dip the bypass stays open and C_F holds VREF, and after the dip the del
 recover from its overshoot before the bypass closes. A dip deep enough to stop the bias loop
 (below about 1 V) pulls VREF down through the filter PMOS, and the pulse that follows restores it.
 
-The figures below are from `signoff sim` on the schematic wake block, without mismatch.
+The figures below are from the CI run of 69c06ea, on the schematic wake block with the core
+extracted, without mismatch.
 
-| | Fast | Typical | Source |
-|---|---|---|---|
-| BYPW after a 10 us ramp, start to end | 243 to 350 us | 276 to 426 us | powerup |
-| VREF - VCORE 1 ms after the 10 us ramp | 0.0005 % | 0.0013 % | powerup |
-| Largest excursion of VREF after a 20 us dip to 1.4, 1.2 or 1.0 V | 0.022 % | | dip_shallow |
+| | Fast | Typical | Slow | Source |
+|---|---|---|---|---|
+| BYPW after a 10 us ramp, start to end, from the start of the ramp | 243 to 366 us | 278 to 449 us | 311 to 533 us | powerup |
+| End of BYPW after the end of a 10 ms ramp | 226 us | 319 us | 405 us | ramp |
+| VREF - VCORE 1 ms after a 10 us, 1 ms or 10 ms ramp | 0.00045 % | 0.0013 % | 0.0015 % | powerup, ramp |
+| Largest excursion of VREF after a 20 us dip to 1.4, 1.2 or 1.0 V | 0.0036 % | 0.014 % | 0.012 % | dip_shallow |
+| BYPW high after 650 us with 10 mV of ripple at 10 kHz or 1 MHz | 0 us | 0 us | 0 us | ripple_10k, ripple_1m |
+
+A supply ramp much slower than 10 ms (below about 100 V/s) is not seen by the rise sense, and
+the pulse can end before the ramp does. Such a system should hold TM_BYP until its supply has
+settled.
 
 TM_BYP is for production test. It closes the same switch, so it can also be held high by a system
 that wants VREF to follow VCORE at once.
@@ -287,18 +300,18 @@ after a power-up.
 
 | | Fast | Typical | Slow | Source |
 |---|---|---|---|---|
-| VDD current in power-down | 4.9 nA | 12 pA | 4.3 pA | pd |
+| VDD current in power-down | 5.5 nA | 0.38 nA | 0.34 nA | pd |
 | VDDD current in power-down, PD pin included, trim register excluded | 0.21 nA | 0.24 pA | 0.01 pA | pd |
-| VREF at the end of 1 ms in power-down | 0.555 V | 0.698 V | 0.706 V | pd |
-| Start of the wake pulse after PD falls | 3.6 us | 5.4 us | 10.2 us | pd |
-| T_W after PD falls | 147 us | 205 us | 267 us | pd |
-| VREF - VCORE 1 ms after PD falls | 0.0004 % | 0.0013 % | 0.0015 % | pd |
+| VREF at the end of 1 ms in power-down | 0.557 V | 0.699 V | 0.707 V | pd |
+| Start of the wake pulse after PD falls | 25 us | 34 us | 45 us | pd |
+| T_W after PD falls | 123 us | 171 us | 223 us | pd |
+| VREF - VCORE 1 ms after PD falls | 0.00046 % | 0.0013 % | 0.0015 % | pd |
 
-The figures come from the pd bench at each corner on the netlists of commit fa4a50a, with the
-core extracted and the other blocks schematic. The bench powers the part up with the pins low and
-holds PD high for 1 ms from 400 us, and the currents are averaged over the last 200 us of that.
-The power-down budget is 20 nA at typical, and the rows allow 0.5 uA on each supply at every
-corner.
+The figures come from the pd bench of the CI run of 69c06ea, with the core extracted and the
+other blocks schematic. The bench powers the part up with the pins low and holds PD high for 1 ms
+from 700 us, after the power-up's wake pulse, and the currents are averaged over the last 200 us
+of that. The power-down budget is 20 nA at typical, and the rows allow 0.5 uA on each supply at
+every corner.
 
 ## Load on VREF
 

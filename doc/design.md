@@ -68,10 +68,23 @@ begins once VCORE has settled from its recovery (S25). During a dip the bypass s
 holds VREF instead of following VCORE down (S12). During dips to 0.6 and 0 V the filter PMOS
 itself pulls VREF down to a threshold above VCORE, and the pulse after the dip restores it.
 
-@WAKE_TABLE@
+The CI run of 69c06ea (README, "Results") gives, on the schematic wake block with the core
+extracted, without mismatch:
+
+| | Fast | Typical | Slow |
+|---|---|---|---|
+| BYPW after a 10 us ramp, start to end, from the start of the ramp | 243 to 366 us | 278 to 449 us | 311 to 533 us |
+| T_W, the width of BYPW | 123 us | 171 us | 223 us |
+| End of BYPW after the end of a 10 ms ramp | 226 us | 319 us | 405 us |
+| VREF - VCORE 1 ms after a 10 us, 1 ms or 10 ms ramp | 0.00045 % | 0.0013 % | 0.0015 % |
+| Start of BYPW after PD falls | 25 us | 34 us | 45 us |
+| Largest excursion of VREF after dips to 1.4, 1.2 and 1.0 V | 0.0036 % | 0.014 % | 0.012 % |
+| VREF 300 us after dips to 0.6 and 0 V, against before | 0.0004 % | 0.0013 % | 0.0015 % |
+
+Over 40 mismatch samples at typical T_W lies between 164 and 179 us.
 
 The pulse ends later after the supply than the 400 us that the plan gave it: the sense's release
-and T_W add up to @WAKE_END@. A shorter T_W would cut the pulse at fast below the 100 us of the
+and T_W add up to 356 us at fast, 439 us at typical and 523 us at slow after a 10 us ramp. A shorter T_W would cut the pulse at fast below the 100 us of the
 wake_pulse row, and a faster release would need a sense threshold above the 162 V/s of a 10 ms
 ramp to 1.62 V at some corner (doc/failures.md). Benches that act after power-up wait for the pulse
 to end: the pd bench raises PD at 700 us. The load bench strobes the register at 500 us, inside
@@ -102,20 +115,23 @@ empties the wake block's dip memory, so the block is armed through power-down (C
 low) and gives a full bypass pulse once the loop runs again (S21). No action by the system is
 needed after PD falls.
 
-The `pd` bench powers up a part with the pins low, raises PD at 400 us, after the power-up's own
+The `pd` bench powers up a part with the pins low, raises PD at 700 us, after the power-up's own
 wake pulse, holds it for 1 ms and releases it. The supply currents are averaged over the last
-200 us of power-down. The runs below are the pd bench on the netlists of fa4a50a at each corner,
+200 us of power-down. The runs below are the pd bench of the CI run of 69c06ea at each corner,
 with the core extracted and the other blocks schematic. The trim register is not in this bench, so
 the VDDD figure is the level shifters and the PD pin alone.
 
 | | Fast | Typical | Slow |
 |---|---|---|---|
-| VDD current in power-down | 4.9 nA | 12 pA | 4.3 pA |
+| VDD current in power-down | 5.5 nA | 0.38 nA | 0.34 nA |
 | VDDD current in power-down, PD pin included | 0.21 nA | 0.24 pA | 0.01 pA |
-| VREF at the end of 1 ms in power-down | 0.555 V | 0.698 V | 0.706 V |
-| Start of BYPW after PD falls | 3.6 us | 5.4 us | 10.2 us |
-| Width of BYPW | 147 us | 205 us | 267 us |
-| VREF - VCORE 1 ms after PD falls | 0.0004 % | 0.0013 % | 0.0015 % |
+| VREF at the end of 1 ms in power-down | 0.557 V | 0.699 V | 0.707 V |
+| Start of BYPW after PD falls | 25 us | 34 us | 45 us |
+| Width of BYPW | 123 us | 171 us | 223 us |
+| VREF - VCORE 1 ms after PD falls | 0.00046 % | 0.0013 % | 0.0015 % |
+
+BYPW starts once the loop runs again and the settling delay has passed. On the netlists of
+fa4a50a, before the rise sense was added, the VDD current in power-down was 12 pA at typical.
 
 At fast the presence detector's PMOS stack alone leaks about 4 nA (see Trim), in power-down or
 not. VREF drifts down through the filter PMOS during power-down, fastest at

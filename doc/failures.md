@@ -619,7 +619,13 @@ opens about 45 us after the end of a dip to 0 V at slow. Power-up and ramps are 
 With BYPW taken from the timer alone (the planted fault for dip_hold), the bypass closes inside
 the dips, and at typical the shallow-dip deck stopped on 'timestep too small' at 23.6 us, in the
 dip to 1.0 V, with its steps of up to 200 ns. A stopped run gives no figure, so the fault went
-uncaught. With steps of up to 50 ns the run completes and gives dip_hold of 1.64 %.
+uncaught. With steps of up to 50 ns the run completes at typical and gives dip_hold of 1.64 %,
+but in CI on a clean clone of 69c06ea the faulted deck still stopped at slow (time 26.8 us,
+timestep 6e-20 at a copy's VDD source), so signoff could not count the catch and the run failed.
+The same patch now has a second entry on the wake_pulse row: with BYPW taken from the timer alone
+the power-up pulse starts with the ramp and lasts 444, 528 and 361 us at typical, slow and fast
+(powerup bench on the patched netlists of d9bc8fa), against 100 to 400 us. The dip_hold entry
+stays, and is listed as pending.
 
 ## Model fit of the trip point
 
