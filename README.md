@@ -126,17 +126,30 @@ samples. Every bench runs at code 0 unless it sets a code.
 | Normal-mode wake-up through the filter alone (stretch, reported) | none | 29.4 s, 6.96 h, 20.5 h | fast, typical, slow | model |
 | VREF shift with a thin-oxide LDO pair (reported) | none | -7.3 %, -34.2 %, -58.1 % | fast, typical, slow | core extracted |
 
-Every row is met, the spec check of that run passed 69 of 69 items, and the pending list is empty.
-The specification's rows are VREF at typical and at every corner, noise, PSRR, TC, spread,
-quiescent current, settling, the TEST current, the three shifts, start-up, phase margin, the
-model, the model's wake-up and the register's logic, reset and flow rows, and the others are our
-own. The planted
-faults `bypass_well_on_substrate` (row leak_shift), `bypass_pmos_body_on_vdd` (row model),
-`wake_pulse_in_dip` (row dip_hold), `pd_latch_not_armed` (row pd_resume), `reset_leaves_valid`
-(row reset) and `trim_load_ignores_lock` (row logic), and the layout fault `ladder_tap_off` of
-ctat, are run in CI. The datasheet is `doc/datasheet.md`.
+Every row is met: the spec check of that run passed 69 of 69 items. The run as a whole failed,
+though. The planted faults `bypass_well_on_substrate` (row leak_shift), `bypass_pmos_body_on_vdd`
+(row model), `pd_latch_not_armed` (row pd_resume), `reset_leaves_valid` (row reset) and
+`trim_load_ignores_lock` (row logic), and the layout fault `ladder_tap_off` of ctat, were caught,
+but with `wake_pulse_in_dip` the shallow-dip deck stopped on "timestep too small" at slow, so the
+dip_hold row gave no figure there and the catch could not be counted. The same patch now has a
+second entry on the wake_pulse row, which catches it on the power-up bench at typical and slow
+(doc/failures.md), and the dip_hold entry stands in the pending list. The specification's rows are
+VREF at typical and at every corner, noise, PSRR, TC, spread, quiescent current, settling, the
+TEST current, the three shifts, start-up, phase margin, the model, the model's wake-up and the
+register's logic, reset and flow rows, and the others are our own. The datasheet is
+`doc/datasheet.md`.
 
-@CI_TIME@
+That CI run took 53.5 minutes of wall time on 8 cores and 258.9 CPU minutes, as `.ci/run` prints,
+against the 30 minutes aimed for. The spec check took 35 minutes and the faults 17, most of it the
+faulted shallow-dip deck at its three corners, one after another, with steps of 50 ns. The rise
+sense slowed the supplies transients: supplies_cycle took up to 12.9 minutes a corner, against
+2.4 before it. `signoff` starts benches in the order of the rows that need them, so the rows of
+the longest transients now come first; no clean-clone run has yet timed that order.
+
+The crossings of the specification's ranges (`make crossings`) were last recorded on the netlists
+of ad0b669, before the trim, and `doc/crossings.md` and `doc/ramps.md` describe that design. The
+crossings configuration now gives every crossing its vddd, and the restart deck at typical with
+bcs passives completes.
 
 ## Using it
 
