@@ -237,7 +237,9 @@ of the wake block on slow ramps and after dips, TC after trim, the crossings and
        the trim register, its benches and the stock flow, CI on a clean clone of d9db76e took
        17.6 minutes and 99.0 CPU minutes, a second run, of 817091a, 21.4 minutes and 118.2
        CPU minutes, and a run of fd38c58, with a reset added to the load bench, 17.8 minutes and
-       97.5 CPU minutes.
+       97.5 CPU minutes. With PD, the feed DAC, the rise sense and their benches, a run of 69c06ea
+       took 53.5 minutes and 258.9 CPU minutes, over the 30 minutes aimed for (README,
+       "Results"); that is open.
    * - S16
      - TC is judged without mismatch, and a k/N trim of up to 2.5 % moves it by up to 60 ppm/C.
      - medium

@@ -141,9 +141,9 @@ register's logic, reset and flow rows, and the others are our own. The datasheet
 
 That CI run took 53.5 minutes of wall time on 8 cores and 258.9 CPU minutes, as `.ci/run` prints,
 against the 30 minutes aimed for. The spec check took 35 minutes and the faults 17, most of it the
-faulted shallow-dip deck at its three corners, one after another, with steps of 50 ns. The rise
-sense slowed the supplies transients: supplies_cycle took up to 12.9 minutes a corner, against
-2.4 before it. `signoff` starts benches in the order of the rows that need them, so the rows of
+faulted shallow-dip deck at its three corners, one after another, with steps of 50 ns. The supplies
+transients slowed down: supplies_cycle took up to 12.9 minutes a corner, against 2.4 in a run of
+30702d3, before PD, the feed DAC and the rise sense, and the cause is not found yet. `signoff` starts benches in the order of the rows that need them, so the rows of
 the longest transients now come first; no clean-clone run has yet timed that order.
 
 The crossings of the specification's ranges (`make crossings`) were last recorded on the netlists
