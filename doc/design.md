@@ -500,8 +500,11 @@ armed and the timer is held at 2 V. Once VDD is above v_dip the timer decays wit
 of t_wake / ln 2, and BYPW is high until it passes 1 V, that is for t_wake. BYPW closes the bypass
 switch as TM_BYP does, while the tap and read enables follow the pins alone. With VDD steady the
 timer rests at zero, so an operating point or a transient started with `uic` has BYPW low. v_dip
-is taken on a rising supply, the edge that starts the pulse. At slow it is only about 30 mV below
-VDD, so the model's trip is 1 mV wide, and the bench stops if VDD clears v_dip by less than 10 mV.
+is taken where ARM falls on a 2 ms rising ramp of the transistors. The model has no rise sense and
+no settling delay: its pulse starts as VDD passes v_dip, while on transistors it starts only after
+the supply has stopped rising and the delay has run, so the model's pulse begins earlier and its
+width t_wake is the transistors' T_W. The model's trip is 1 mV wide, and the bench stops if VDD
+clears v_dip by less than 10 mV.
 
 The model is that of the analog part, `rebref_analog`, and the trim register stays RTL beside it
 in the logic bench. It reads the trim code from C<5:0> as two's complement, each line against
