@@ -49,10 +49,11 @@ specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs)
 1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical.
 
 The sources are:
-- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit 69c06ea, at code 0 unless
-  a code is named. The core (ctat and ptat) is extracted from its layout with capacitance only, the
-  pair wells' junctions added and the rhigh bodies held through 1 Gohm, bias, filter, testmode,
-  wake and trimshift are schematic, and the trim register is its netlist of standard cells.
+- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit 69c06ea, whose spec
+  check met every row (README, "Results"), at code 0 unless a code is named. The core (ctat and
+  ptat) is extracted from its layout with capacitance only, the pair wells' junctions added and
+  the rhigh bodies held through 1 Gohm, bias, filter, testmode, wake and trimshift are schematic,
+  and the trim register is its netlist of standard cells.
 - **Plots**: the runs of `make datasheet-plots` on the netlists of commit 4f0bbd0, which run the
   tc, noise, psrr, settle and model benches at each corner. They predate the feed DAC in ctat and
   the present wake block, and have not been drawn again.
