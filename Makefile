@@ -1,7 +1,7 @@
 # rebref: simulate, test and sign off
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc tc noise psrr startup settle itap pins lvload loops restart readout modes modes_read modes_sequence dip dip_shallow powerup
+BENCHES := dc tc noise psrr startup settle itap pins lvload loops restart readout modes modes_read modes_sequence dip dip_shallow dip_hold powerup
 
 .PHONY: all setup run test pytest signoff clean draw layout plots netlist
 
@@ -103,7 +103,7 @@ clean:
 # Benches run at the crossings of the specification's ranges (outside CI), and the crossings
 # themselves, which are the corners of crossings/rebref.toml
 CROSSINGS_BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes modes_read \
-  modes_sequence dip dip_shallow powerup pd ripple_10k ripple_1m
+  modes_sequence dip dip_shallow dip_hold powerup pd ripple_10k ripple_1m
 # Supply ramps for the wake block at the specification's slow and fast corners, and the 10 ms ramp
 # on mismatch samples there
 RAMP_CORNERS := slow fast

@@ -47,8 +47,10 @@ rtest test 0 1g
 ctest test 0 50p
 
 .control
-* Tolerances of the supplies decks, whose nodes also move on nanoamperes
-option abstol=1e-14 vntol=1e-7 trtol=1 chgtol=1e-16
+* Tolerances of the supplies decks, whose nodes also move on nanoamperes. trtol stays at its
+* default, as in the power-down decks: with trtol 1 the run took 49 % more Newton iterations at
+* typical for the same figures, and every corner runs without it.
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 save v(vref) v(xdut.xanalog.vcore) v(xdut.xanalog.bypw) v(vdd) v(vddd) v(xdut.xanalog.t5) v(xdut.xanalog.t4) v(xdut.xanalog.t3) v(xdut.xanalog.t2) v(xdut.xanalog.t1) v(xdut.xanalog.t0) v(xdut.xanalog.tv)
 tran 1u 2.5m uic
 wrdata load.dat v(vref) v(xdut.xanalog.vcore) v(xdut.xanalog.bypw) v(vdd) v(vddd) v(xdut.xanalog.t5) v(xdut.xanalog.t4) v(xdut.xanalog.t3) v(xdut.xanalog.t2) v(xdut.xanalog.t1) v(xdut.xanalog.t0) v(xdut.xanalog.tv)

@@ -375,6 +375,9 @@ DIP_START = 10e-6
 DIP_FLOOR_END = 31e-6
 DIP_END = 32e-6
 RECOVERY = 300e-6
+# The hold deck ends 8 us after the dips, and the shallow-dip deck's excursion row runs on from
+# DIP_END
+HOLD_END = 40e-6
 SHALLOW = ("14", "12", "10")
 DEEP = ("06", "00")
 
@@ -393,10 +396,10 @@ def dipped(folder, name, levels):
         show("dip_vref_shift_pct", abs(sample(time, vref, DIP_END + RECOVERY) - before) / before * 100, 4)
         show("dip_vref_low_v", low)
 
-        # VREF must hold on C_F through a dip that leaves the core running. In a deeper dip the
-        # filter PMOS itself pulls VREF down to a threshold above VCORE, or to VCORE when hot.
+        # After a dip that leaves the core running, VREF stays on C_F until VCORE has settled; the
+        # hold inside the dip is the hold deck's. In a deeper dip the filter PMOS itself pulls VREF
+        # down to a threshold above VCORE, or to VCORE when hot.
         if level in SHALLOW:
-            show("dip_hold_pct", (before - low) / before * 100, 4)
             window = (time >= DIP_END) & (time <= DIP_END + RECOVERY + 1e-12)
             show("dip_excursion_pct", np.abs(vref[window] - before).max() / before * 100, 4)
         else:
@@ -409,6 +412,20 @@ def dip(folder):
 
 def dip_shallow(folder):
     dipped(folder, "dip_shallow", SHALLOW)
+
+
+def dip_hold(folder):
+    """Lowest VREF inside each shallow dip against VREF before: the bypass stays open while VDD is low."""
+    log = run_log(folder)
+    real_op(log)
+    before = printed(log, "vref_before_v")
+    columns = [f"{kind}_{level}" for level in SHALLOW for kind in ("vref", "vcore")]
+    run = data(folder, "dip_hold.dat", columns)
+    time = run["scale"]
+    for level in SHALLOW:
+        vref = run[f"vref_{level}"]
+        sample(time, vref, HOLD_END)
+        show("dip_hold_pct", (before - lowest(time, vref, DIP_START, HOLD_END)) / before * 100, 4)
 
 
 # Current tap
@@ -644,8 +661,8 @@ def main():
 
 BENCHES = {name: function for name, function in globals().items()
            if name in ("dc", "tc", "noise", "psrr", "startup", "settle", "itap", "pins", "loops", "restart", "readout",
-                       "modes", "modes_read", "modes_sequence", "dip", "dip_shallow", "wakeup", "powerup", "lvload",
-                       "supplies", "supplies_cycle", "load", "pd", "ripple")}
+                       "modes", "modes_read", "modes_sequence", "dip", "dip_shallow", "dip_hold", "wakeup",
+                       "powerup", "lvload", "supplies", "supplies_cycle", "load", "pd", "ripple")}
 
 if __name__ == "__main__":
     main()

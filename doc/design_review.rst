@@ -202,9 +202,10 @@ of the wake block on slow ramps and after dips, TC after trim, the crossings and
        V_DIP. Our own first cut also showed that a dip to 0.6 V leaves the logic too little supply
        to arm, so the timer kept its state and no pulse followed (VREF 1.3 % low at typical, 1.8 %
        at slow). A dip memory now arms the block after any dip deep enough to stop the bias loop.
-     - ``dip`` at every corner, dips to 1.4, 1.2, 1.0, 0.6 and 0 V: ``dip_hold`` (lowest VREF in
-       the three shallow dips) and ``dip_recovery`` (VREF 300 us after each). The planted fault
-       ``wake_pulse_in_dip`` (BYPW from the timer alone) fails ``dip_hold``.
+     - ``dip``, ``dip_shallow`` and ``dip_hold`` at every corner, dips to 1.4, 1.2, 1.0, 0.6 and
+       0 V: ``dip_hold`` (lowest VREF inside the three shallow dips, 20 ns steps) and
+       ``dip_recovery`` (VREF 300 us after each). The planted fault ``wake_pulse_in_dip`` (BYPW
+       from the timer alone) fails ``dip_hold``.
    * - S13
      - With kT/C of 12 uV at fast and the filter corner near 0.12 Hz, in-band noise at fast stays
        near 10.5 uVrms. Under 5 uVrms needs R_F of at least 4.5e11 ohm at fast.

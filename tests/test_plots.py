@@ -51,7 +51,8 @@ def test_psrr_curves_are_complex(tmp_path):
         write_run(tmp_path, "psrr", corner, frequency, [np.stack([vref.real, vref.imag], axis=1)])
     curves = plots.load_curves(tmp_path, "psrr")
     for scale, values in curves.values():
-        assert np.array_equal(scale, frequency)
+        # wrdata's 11 digits: NumPy's logspace need not give exact powers of ten
+        assert scale == pytest.approx(frequency, rel=1e-10)
         assert plots.psrr_db(values) == pytest.approx(np.full(frequency.size, 60.0))
 
 

@@ -50,6 +50,31 @@ def test_dip_fails_without_its_data(tmp_path):
         post.dip(tmp_path)
 
 
+def dip_hold_run(folder, stop, sag):
+    """A hold deck's run to stop, VREF of the dip to 1.0 V lowered by sag inside the dip."""
+    (folder / "run.log").write_text("vref_before_v = 0.7\n")
+    time = np.linspace(0, stop, int(round(stop / 20e-9)) + 1)
+    rows = []
+    for t in time:
+        low = 0.7 - (sag if 11e-6 <= t <= 31e-6 else 0.0)
+        rows.append(" ".join(f"{t:.6e} {v}" for v in (0.7, 0.7, 0.7, 0.7, low, 0.7)))
+    (folder / "dip_hold.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_dip_hold_fails_on_a_run_that_stops_in_the_dip(tmp_path):
+    dip_hold_run(tmp_path, 26.5e-6, 0.0)
+    with pytest.raises(SystemExit):
+        post.dip_hold(tmp_path)
+
+
+def test_dip_hold_reads_the_sag_of_each_dip(tmp_path, capsys):
+    dip_hold_run(tmp_path, 40e-6, 0.007)
+    post.dip_hold(tmp_path)
+    figures = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
+               if line.startswith("dip_hold_pct")]
+    assert figures == pytest.approx([0.0, 0.0, 1.0], abs=1e-6)
+
+
 def modes_run(folder, name, stop, vref):
     (folder / "run.log").write_text("vref_normal_v = 0.7\n")
     time = np.linspace(0, stop, int(round(stop / 1e-6)) + 1)

@@ -625,7 +625,18 @@ timestep 6e-20 at a copy's VDD source), so signoff could not count the catch and
 The same patch now has a second entry on the wake_pulse row: with BYPW taken from the timer alone
 the power-up pulse starts with the ramp and lasts 444, 528 and 361 us at typical, slow and fast
 (powerup bench on the patched netlists of d9bc8fa), against 100 to 400 us. The dip_hold entry
-stays, and is listed as pending.
+stayed, listed as pending.
+
+On the faulted netlists of 5266cfb, at slow, the run stopped near 26.5 us with steps of 50, 100 and
+200 ns, and with 200 ns under trtol 1, under the power-down decks' tight tolerances and under the
+trapezoidal method; with steps of 20 ns it ran through at every corner. The rows after the dips
+came out the same within 0.0001 % with 200 ns steps as with 50 ns, and the 50 ns deck cost about
+4.3 minutes a corner in the spec check and three times that in the faults check, where the corners
+run one after another. The lowest VREF inside the dips now comes from a deck of its own, dip_hold,
+which runs the same three dips to 40 us, 8 us past their end, with steps of 20 ns; the shallow-dip
+deck runs at 200 ns and judges VREF from the dips' end on. On those netlists the fault gave
+dip_hold of 1.64 % at typical and 2.54 % at slow (0.033 % at fast, where the switch does not close
+at 1.0 V), against 0.034 % without it.
 
 ## Model fit of the trip point
 
@@ -644,3 +655,18 @@ which is the same ratio that sets its threshold below the 162 V/s of a 10 ms ram
 7.5 pF it is 122.8 us, which moved the end at slow from 494 to 523 us. No T_W gives both an end
 within 400 us at slow and a width of 100 us at fast, so the budget is left open. Every row on the
 pulse is met, and the benches that act after power-up wait for it (pd raises PD at 700 us).
+
+## Shallow-dip and supplies decks: simulation time
+
+In the sign-off run of 5266cfb (spec check 26 minutes, faults 9.6) the shallow-dip deck took 4.3
+minutes a corner at 50 ns steps, the load and supplies decks ran with trtol 1, which took 49 and
+37 % more Newton iterations at typical than the default for the same figures, and the read-out
+deck's 43 runs at 200 ns took 18 CPU minutes. The shallow dips were split as above, trtol 1 left
+the load and supplies decks (every corner ran without it) and the read-out deck takes 500 ns
+steps. supplies_cycle still takes about 9 minutes a corner: from the code load at 2.1 ms to 3.1
+ms it spends 26 Newton iterations on each time point, against about 3 elsewhere. The same happens
+in the power-up deck with code line T2 or T4 high (0.1 ms that takes 10 s runs for minutes), not
+with T0, TV or code -21, and not with the schematic of ctat in place of its extraction; with the
+extraction's wiring capacitors, junction areas or body resistors taken out one at a time it stays
+slow, and the operating points of schematic and extraction agree within 3 nV. The cause is not
+found.
