@@ -105,7 +105,8 @@ clean:
 CROSSINGS_BENCHES := dc tc noise psrr startup settle itap pins loops restart readout modes modes_read \
   modes_sequence dip dip_shallow dip_hold powerup pd ripple_10k ripple_1m
 # Supply ramps for the wake block at the specification's slow and fast corners, and the 10 ms ramp
-# on mismatch samples there
+# on mismatch samples there. The ramps run in the background beside the crossings, since one
+# 100 ms ramp takes about 20 minutes on one core; their logs are build/crossings/ramp_*.log.
 RAMP_CORNERS := slow fast
 RAMPS := 1m,10m,100m
 RAMP_SAMPLED := 10m
@@ -122,19 +123,20 @@ RUN_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 crossings: setup layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
+	for corner in $(RAMP_CORNERS); do \
+	  ( signoff sim crossings/rebref.toml ramp --corner $$corner --samples 0 --at ramp=$(RAMPS) \
+	      --out build/crossings/ramp_$$corner > build/crossings/ramp_$$corner.log 2>&1; \
+	    signoff sim crossings/rebref.toml ramp --corner $$corner --samples $(RAMP_SAMPLES) \
+	      --at ramp=$(RAMP_SAMPLED) --out build/crossings/ramp_$${corner}_mismatch \
+	      > build/crossings/ramp_$${corner}_mismatch.log 2>&1 ) & \
+	done; \
 	for corner in $(CROSSINGS); do \
 	  signoff sim crossings/rebref.toml $(CROSSINGS_BENCHES) --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
-	done
+	done; \
+	wait
 	$(PYTHON) crossings/report.py --runs build/crossings --benches "$(CROSSINGS_BENCHES)" \
 	  --corners "$(CROSSINGS)" --commit $(RUN_COMMIT) --out doc/crossings.md
-	for corner in $(RAMP_CORNERS); do \
-	  signoff sim crossings/rebref.toml ramp --corner $$corner --samples 0 --at ramp=$(RAMPS) \
-	    --out build/crossings/ramp_$$corner 2>&1 | tee build/crossings/ramp_$$corner.log; \
-	  signoff sim crossings/rebref.toml ramp --corner $$corner --samples $(RAMP_SAMPLES) \
-	    --at ramp=$(RAMP_SAMPLED) --out build/crossings/ramp_$${corner}_mismatch \
-	    2>&1 | tee build/crossings/ramp_$${corner}_mismatch.log; \
-	done
 	$(PYTHON) crossings/ramps.py --runs build/crossings --corners "$(RAMP_CORNERS)" --ramps $(RAMPS) \
 	  --sampled $(RAMP_SAMPLED) --samples $(RAMP_SAMPLES) --commit $(RUN_COMMIT) \
 	  --out doc/ramps.md

@@ -27,11 +27,10 @@ ctest test 0 50p
 op
 let vref_normal_v = v(vref)
 print vref_normal_v
-* Steps held to 500 ns. Steps of 10, 50, 100 and 200 ns gave the same figures within 0.01 us and
-* 0.0001 % at every corner; 500 ns moves the settling time by 0.04 us (of 23.9 at typical) and the
-* read error by 0.00001 % at typical, in 70 % of the run time, which 40 mismatch samples repay; 1 us
-* moved the settling time by 0.25 us.
-tran 20n 200u 0 500n
+* Steps held to 200 ns. Steps of 10, 50, 100 and 200 ns gave the same figures within 0.01 us and
+* 0.0001 % at every corner, and 40 mismatch samples at typical ran through at 200 ns. At 500 ns
+* one of the 40 stopped on 'timestep too small' at the npn13G2 as TM_ITAP rose.
+tran 20n 200u 0 200n
 wrdata readout.dat v(test) v(vref) v(xdut.vcore)
 .endc
 .end

@@ -661,9 +661,11 @@ pulse is met, and the benches that act after power-up wait for it (pd raises PD 
 In the sign-off run of 5266cfb (spec check 26 minutes, faults 9.6) the shallow-dip deck took 4.3
 minutes a corner at 50 ns steps, the load and supplies decks ran with trtol 1, which took 49 and
 37 % more Newton iterations at typical than the default for the same figures, and the read-out
-deck's 43 runs at 200 ns took 18 CPU minutes. The shallow dips were split as above, trtol 1 left
-the load and supplies decks (every corner ran without it) and the read-out deck takes 500 ns
-steps. supplies_cycle still takes about 9 minutes a corner: from the code load at 2.1 ms to 3.1
+deck's 43 runs at 200 ns took 18 CPU minutes. The shallow dips were split as above and trtol 1
+left the load and supplies decks (every corner ran without it). The read-out deck ran at 500 ns
+steps in CI on a clean clone of c816868, where sample 30 of 40 at typical stopped on 'timestep too
+small' at the npn13G2 as TM_ITAP rose (100.04 us), so that row gave an error; it is back at 200
+ns, at which all 40 had run. supplies_cycle still takes about 9 minutes a corner: from the code load at 2.1 ms to 3.1
 ms it spends 26 Newton iterations on each time point, against about 3 elsewhere. The same happens
 in the power-up deck with code line T2 or T4 high (0.1 ms that takes 10 s runs for minutes), not
 with T0, TV or code -21, and not with the schematic of ctat in place of its extraction; with the
