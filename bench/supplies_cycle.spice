@@ -3,8 +3,10 @@
 .include ldo_pair.spice
 
 .param vdd=1.8
-.option klu
 .param vddd=1.2
+* Sparse 1.3, not KLU: with code +21 at the ladder KLU spent about 26 Newton iterations on each
+* time point (extracted ctat only; cause not found), and the run took 9.4 CPU minutes at typical
+* against 5.0 on Sparse 1.3, with the same figures
 
 * Supplies: VDD from 0, VDDD up at 1.05 ms, off at 3.15 ms and on again at 4.2 ms, 10 us edges
 vdd vdd 0 dc 0 pwl(0 0 10u {vdd})

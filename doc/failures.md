@@ -670,5 +670,8 @@ ms it spends 26 Newton iterations on each time point, against about 3 elsewhere.
 in the power-up deck with code line T2 or T4 high (0.1 ms that takes 10 s runs for minutes), not
 with T0, TV or code -21, and not with the schematic of ctat in place of its extraction; with the
 extraction's wiring capacitors, junction areas or body resistors taken out one at a time it stays
-slow, and the operating points of schematic and extraction agree within 3 nV. The cause is not
-found.
+slow, and the operating points of schematic and extraction agree within 3 nV. Every piece of it
+is KLU's: on Sparse 1.3 the same 0.1 ms of the power-up deck with T2 high takes 3.1 iterations a
+point, and the whole supplies_cycle deck at typical 2.75 iterations a point and 5.0 CPU minutes
+against 9.4 on KLU, with the same figures to four digits. supplies_cycle now runs on Sparse 1.3;
+why KLU struggles with those codes is not found.
