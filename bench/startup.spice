@@ -23,8 +23,10 @@ ritap itapd itap 10k
 rtest test 0 1g
 ctest test 0 50p
 
-
 .control
+* Tighter tolerances, as in the power-up deck: with the defaults the run at typical with bcs
+* passives (a crossing) stopped on 'timestep too small' at PB as the wake pulse began, 229 us in
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 tran 20n 500u 0 200n
 meas tran vcore_v find v(xdut.vcore) at=200u
 * Quiescent current once the wake block's pulse is over

@@ -675,3 +675,13 @@ is KLU's: on Sparse 1.3 the same 0.1 ms of the power-up deck with T2 high takes 
 point, and the whole supplies_cycle deck at typical 2.75 iterations a point and 5.0 CPU minutes
 against 9.4 on KLU, with the same figures to four digits. supplies_cycle now runs on Sparse 1.3;
 why KLU struggles with those codes is not found.
+
+## Start-up deck stopped at a crossing
+
+In `make crossings` on f1611c7 the start-up deck at typical with bcs passives stopped on 'timestep
+too small' at PB 229 us into the run, where the wake pulse began (the power-up deck's BYPW rose at
+229.1 us there), so that crossing gave no start-up or quiescent-current figure. The start-up deck
+ran with ngspice's default tolerances; it now takes the tighter ones of the power-up deck (abstol
+1e-14, vntol 1e-7, chgtol 1e-16). Run alone on that crossing's netlists with them, it gave VCORE
+0.7030 V at 200 us and 7.36 uA. doc/crossings.md keeps the stopped run, since the crossings were
+not run again.
