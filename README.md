@@ -41,7 +41,7 @@ the design review in `doc/design_review.rst` and the design failures with their 
 ## Results
 
 The figures below come from one run of `.ci/run` (`signoff run` on each configuration) on a clean
-clone of commit 69c06ea. "Core extracted" means ctat and ptat simulated from their layout
+clone of commit 33d4ea6. "Core extracted" means ctat and ptat simulated from their layout
 (capacitance, the pair wells' junctions added, the rhigh bodies held through 1 Gohm), with bias,
 filter, testmode, wake and trimshift as schematic; `signoff` labels these rows "schematic" in its
 own table because five blocks are still undrawn. "Whole IP" adds the trim register as its netlist
@@ -77,7 +77,7 @@ samples. Every bench runs at code 0 unless it sets a code.
 | VCORE 300 us after 20 us dips to 0.6 and 0 V | 0.63 to 0.77 V | 0.700 to 0.707 V | fast, slow | core extracted |
 | VREF 300 us after those dips, against before | at most 0.1 % | 0.00146 % | slow | core extracted |
 | VCORE 300 us after 20 us dips to 1.4, 1.2 and 1.0 V | 0.63 to 0.77 V | 0.700 to 0.707 V | fast, slow | core extracted |
-| VREF 300 us after those dips, against before | at most 0.1 % | 0.00163 % | slow | core extracted |
+| VREF 300 us after those dips, against before | at most 0.1 % | 0.00146 % | slow | core extracted |
 | Lowest VREF in the dips to 1.4, 1.2 and 1.0 V, against before | at most 0.1 % | 0.0346 % | slow | core extracted |
 | Largest excursion of VREF from the end of those dips, against before | at most 0.1 % | 0.0143 % | typical | core extracted |
 | VREF - VCORE 1 ms after a 10 us supply ramp | at most 0.05 % | 0.00152 % | slow | core extracted |
@@ -110,7 +110,7 @@ samples. Every bench runs at code 0 unless it sets a code.
 | Events after which the code at the ladder is wrong | none | 0 | every corner | core extracted |
 | The same, second sequence | none | 0 | every corner | core extracted |
 | Time with a code line or PDH high while VDDD is below 0.1 V | at most 20 us | 0 us | every corner | core extracted |
-| The same, second sequence | at most 20 us | 12.2 us | slow | core extracted |
+| The same, second sequence | at most 20 us | 12.1 us | slow | core extracted |
 | VREF 1 ms after a code is loaded in normal mode | at most 0.1 % | 0.00155 % | slow | core extracted |
 | The same, second sequence | at most 0.1 % | 0.00149 % | slow | core extracted |
 | Whole IP: VREF - VCORE 1 ms after code -21 is loaded through the register | at most 0.1 % | 0.00155 % | slow | whole IP, register on standard cells |
@@ -126,30 +126,23 @@ samples. Every bench runs at code 0 unless it sets a code.
 | Normal-mode wake-up through the filter alone (stretch, reported) | none | 29.4 s, 6.96 h, 20.5 h | fast, typical, slow | model |
 | VREF shift with a thin-oxide LDO pair (reported) | none | -7.3 %, -34.2 %, -58.1 % | fast, typical, slow | core extracted |
 
-Every row is met: the spec check of that run passed 69 of 69 items. The run as a whole failed,
-though. The planted faults `bypass_well_on_substrate` (row leak_shift), `bypass_pmos_body_on_vdd`
-(row model), `pd_latch_not_armed` (row pd_resume), `reset_leaves_valid` (row reset) and
-`trim_load_ignores_lock` (row logic), and the layout fault `ladder_tap_off` of ctat, were caught,
-but with `wake_pulse_in_dip` the shallow-dip deck stopped on "timestep too small" at slow, so the
-dip_hold row gave no figure there and the catch could not be counted. The same patch now has a
-second entry on the wake_pulse row, which catches it on the power-up bench at typical and slow
-(doc/failures.md), and the dip_hold entry stands in the pending list. The specification's rows are
-VREF at typical and at every corner, noise, PSRR, TC, spread, quiescent current, settling, the
-TEST current, the three shifts, start-up, phase margin, the model, the model's wake-up and the
+Every row is met: the spec check of that run passed 69 of 69 items, every planted fault was caught
+and each of the three configurations ended in SIGNOFF PASS. The faults of `signoff/rebref.toml`
+and the rows that caught them: `bypass_well_on_substrate` (leak_shift), `bypass_pmos_body_on_vdd`
+(model), `pd_latch_not_armed` (pd_resume), `reset_leaves_valid` (reset), `trim_load_ignores_lock`
+(logic), and one patch, a wake block whose pulse is not held off by a dip, under two names:
+`wake_pulse_in_dip` (dip_hold, 2.54 % at slow) and `wake_pulse_at_power_up` (wake_pulse, 528 us at
+slow). ctat's layout fault `ladder_tap_off` was caught by its ladder_ratio row. The specification's
+rows are VREF at typical and at every corner, noise, PSRR, TC, spread, quiescent current, settling,
+the TEST current, the three shifts, start-up, phase margin, the model, the model's wake-up and the
 register's logic, reset and flow rows, and the others are our own. The datasheet is
 `doc/datasheet.md`.
 
-That CI run took 53.5 minutes of wall time on 8 cores and 258.9 CPU minutes, as `.ci/run` prints,
-against the 30 minutes aimed for. The spec check took 35 minutes and the faults 17, most of it the
-faulted shallow-dip deck at its three corners, one after another, with steps of 50 ns. The supplies
-transients slowed down: supplies_cycle took up to 12.9 minutes a corner, against 2.4 in a run of
-30702d3, before PD, the feed DAC and the rise sense, and the cause is not found yet. `signoff` starts benches in the order of the rows that need them, so the rows of
-the longest transients now come first; no clean-clone run has yet timed that order.
-
-The crossings of the specification's ranges (`make crossings`) were last recorded on the netlists
-of ad0b669, before the trim, and `doc/crossings.md` and `doc/ramps.md` describe that design. The
-crossings configuration now gives every crossing its vddd, and the restart deck at typical with
-bcs passives completes.
+That CI run took 24.6 minutes of wall time on 8 cores and 154.4 CPU minutes, as `.ci/run` prints:
+within the 30 minutes aimed for, but above the 80 CPU minutes, so a machine with two cores would
+need about 80 minutes of the 120 that CI allows. The spec check took 17.2 minutes and the faults
+6.0. By the times of their run folders the longest decks are the
+1 MHz ripple, load, supplies_cycle and shallow-dip transients, 2 to 3.2 minutes a corner.
 
 ## Using it
 

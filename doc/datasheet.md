@@ -49,7 +49,7 @@ specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs)
 1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical.
 
 The sources are:
-- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit 69c06ea, whose spec
+- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit 33d4ea6, whose spec
   check met every row (README, "Results"), at code 0 unless a code is named. The core (ctat and
   ptat) is extracted from its layout with capacitance only, the pair wells' junctions added and
   the rhigh bodies held through 1 Gohm, bias, filter, testmode, wake and trimshift are schematic,
@@ -79,9 +79,9 @@ The sources are:
 | End of the wake pulse | after the end of a 10 us ramp | 356 | 439 | 523 | us | CI, powerup |
 | VREF - VCORE after power-up | 1 ms after a 10 us, 1 ms or 10 ms ramp, pins low | | 0.0013 | 0.0015 | % | CI, powerup and ramp |
 | Power-up to VREF within 0.5 % | from the end of a 10 us ramp | 10.3 | 16.6 | 22.6 | us | Model |
-| VREF after a 20 us dip | 300 us after the dip, to 1.4, 1.2, 1.0, 0.6 or 0 V | | | 0.0016 | % | CI, dip and dip_shallow |
+| VREF after a 20 us dip | 300 us after the dip, to 1.4, 1.2, 1.0, 0.6 or 0 V | | | 0.0015 | % | CI, dip and dip_shallow |
 | Largest excursion of VREF after a 20 us dip | from the dip's end, dips to 1.4, 1.2 and 1.0 V | | | 0.014 | % | CI, dip_shallow |
-| Lowest VREF in a 20 us dip | dips to 1.4, 1.2 and 1.0 V | | | 0.035 | % | CI, dip_shallow |
+| Lowest VREF in a 20 us dip | dips to 1.4, 1.2 and 1.0 V | | | 0.035 | % | CI, dip_hold |
 | Normal-mode wake-up through the filter alone, model | to 0.5 %, VREF from zero, no wake pulse | 29.4 s | 7.0 h | 20.5 h | | Model |
 | Bias current, copied to TEST | mode 01, pad 0.3 to 1.0 V | 0.375 | 0.499 | 0.708 | uA | CI, itap |
 | TEST current against the bias current | mode 01, pad 0.3 to 1.0 V | | | 0.105 | % | CI, itap |
@@ -184,7 +184,7 @@ the bypass within microseconds and then returns to the filter.
 | The same, mismatch at the fast corner's process | 40 samples, two draws | | | 34.7 | ppm/C | CI, trim; seed 2 |
 | VREF 1 ms after a code is loaded, against its new value | normal mode, codes -21 and +21 | | | 0.0015 | % | CI, supplies and supplies_cycle |
 
-The trim figures are from the trim bench of the CI run of 69c06ea on the extracted core (CI's draw:
+The trim figures are from the trim bench of the CI run of 33d4ea6 on the extracted core (CI's draw:
 TC after trim at most 25.9, 44.5 and 34.7 ppm/C at typical, slow and fast), and from `make
 trim-draw` (seed 2) on the netlists of commit e757e12, before the wake block and PD changed: at
 most 30.4, 50.3 and 31.0 ppm/C. On e757e12 CI's own seeds had given at most 25.1, 42.6 and
@@ -245,8 +245,8 @@ either state.
 |---|---|---|---|---|
 | VDDD at which the code lines are released, rising | 0.53 to 0.57 V | 0.66 to 0.69 V | 0.75 to 0.78 V | 1 ms VDDD ramps of the block alone, VDD 1.62 to 1.98 V (schematic, not a project bench) |
 | VDDD at which the lines fall together, slowly falling | 0.39 to 0.47 V | 0.37 to 0.50 V | 0.14 to 0.45 V | the same |
-| Time with a line high after VDDD falls below 0.1 V in 10 us | 0 | 0 | 11.6 us | CI, supplies_cycle |
-| VREF 1 ms after each VDDD event, against VCORE | 0.0005 % | 0.0014 % | 0.0015 % | CI, supplies and supplies_cycle |
+| Time with a line high after VDDD falls below 0.1 V in 10 us | 0 | 0 | 12.1 us | CI, supplies_cycle |
+| VREF 1 ms after each VDDD event, against VCORE | 0.0006 % | 0.0014 % | 0.0015 % | CI, supplies and supplies_cycle |
 
 The rules for the system are few:
 - VDDD may come up before or after VDD, and may go off while VDD stays up.
@@ -270,7 +270,7 @@ During a dip the bypass stays open and C_F holds VREF, and after the dip the del
 recover from its overshoot before the bypass closes. A dip deep enough to stop the bias loop
 (below about 1 V) pulls VREF down through the filter PMOS, and the pulse that follows restores it.
 
-The figures below are from the CI run of 69c06ea, on the schematic wake block with the core
+The figures below are from the CI run of 33d4ea6, on the schematic wake block with the core
 extracted, without mismatch.
 
 | | Fast | Typical | Slow | Source |
@@ -289,7 +289,7 @@ TM_BYP is for production test. It closes the same switch, so it can also be held
 that wants VREF to follow VCORE at once.
 
 Without the wake block, the model's normal-mode wake-up from zero through the filter alone would
-take 29.4 s at fast, 7.0 h at typical and 20.3 h at slow.
+take 29.4 s at fast, 7.0 h at typical and 20.5 h at slow.
 
 ## Power-down
 
@@ -308,7 +308,7 @@ after a power-up.
 | T_W after PD falls | 123 us | 171 us | 223 us | pd |
 | VREF - VCORE 1 ms after PD falls | 0.00046 % | 0.0013 % | 0.0015 % | pd |
 
-The figures come from the pd bench of the CI run of 69c06ea, with the core extracted and the
+The figures come from the pd bench of the CI run of 33d4ea6, with the core extracted and the
 other blocks schematic. The bench powers the part up with the pins low and holds PD high for 1 ms
 from 700 us, after the power-up's wake pulse, and the currents are averaged over the last 200 us
 of that. The power-down budget is 20 nA at typical, and the rows allow 0.5 uA on each supply at

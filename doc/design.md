@@ -68,7 +68,7 @@ begins once VCORE has settled from its recovery (S25). During a dip the bypass s
 holds VREF instead of following VCORE down (S12). During dips to 0.6 and 0 V the filter PMOS
 itself pulls VREF down to a threshold above VCORE, and the pulse after the dip restores it.
 
-The CI run of 69c06ea (README, "Results") gives, on the schematic wake block with the core
+The CI run of 33d4ea6 (README, "Results") gives, on the schematic wake block with the core
 extracted, without mismatch:
 
 | | Fast | Typical | Slow |
@@ -117,7 +117,7 @@ needed after PD falls.
 
 The `pd` bench powers up a part with the pins low, raises PD at 700 us, after the power-up's own
 wake pulse, holds it for 1 ms and releases it. The supply currents are averaged over the last
-200 us of power-down. The runs below are the pd bench of the CI run of 69c06ea at each corner,
+200 us of power-down. The runs below are the pd bench of the CI run of 33d4ea6 at each corner,
 with the core extracted and the other blocks schematic. The trim register is not in this bench, so
 the VDDD figure is the level shifters and the PD pin alone.
 
@@ -190,7 +190,7 @@ VREF follows the new code through the bypass within microseconds.
 |---|---|---|---|
 | VDDD rising, lines released | 0.53 to 0.57 V | 0.66 to 0.69 V | 0.75 to 0.78 V |
 | VDDD falling slowly, lines forced low | 0.39 to 0.47 V | 0.37 to 0.50 V | 0.14 to 0.45 V |
-| Time with a line high after VDDD falls below 0.1 V in 10 us | 0 | 0 | 11.6 us |
+| Time with a line high after VDDD falls below 0.1 V in 10 us | 0 | 0 | 12.1 us |
 
 The thresholds are over VDD from 1.62 to 1.98 V, from 1 ms ramps of VDDD on the block alone, on the
 schematic at each corner, in a deck that is not one of the project's benches. The last line is the
@@ -461,8 +461,8 @@ density rules, which belong to the chip after fill. The interface timing in the 
 our own constraints for the fuse controller (inputs settled 20 ns after a strobe edge), since the
 specification gives none.
 
-After VDDD falls below 0.1 V, the presence detector lets a code line stay high for up to 11.6 us at
-slow and 1.62 V, where its two stacked PMOS thresholds take most of the supply (none at typical
+After VDDD falls below 0.1 V, the presence detector lets a code line stay high for up to 12.1 us at
+slow and 1.62 V (supplies_cycle, CI run of 33d4ea6), where its two stacked PMOS thresholds take most of the supply (none at typical
 and fast). Until then the old code stays at
 the ladder, and then every line falls at once and the wake pulse restarts. The supplies rows allow
 it 20 us (doc/failures.md).
