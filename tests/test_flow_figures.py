@@ -44,15 +44,15 @@ def test_routing_fails_on_a_missing_file(tmp_path):
 # drc_markers
 
 def test_drc_markers_count_multiplicity():
-    assert figures.drc_markers(CASES / "flow_drc.lyrdb") == 3
+    assert figures.drc_markers(CASES / "flow_drc.xml") == 3
 
 
 def test_drc_markers_of_a_clean_layout():
-    assert figures.drc_markers(CASES / "flow_drc_clean.lyrdb") == 0
+    assert figures.drc_markers(CASES / "flow_drc_clean.xml") == 0
 
 
 def test_drc_markers_fail_on_a_cut_report(tmp_path):
-    text = (CASES / "flow_drc.lyrdb").read_text()
+    text = (CASES / "flow_drc.xml").read_text()
     path = tmp_path / "drc.lyrdb"
     path.write_text(text[:len(text) // 2])
     with pytest.raises(figures.Unread):
@@ -60,7 +60,7 @@ def test_drc_markers_fail_on_a_cut_report(tmp_path):
 
 
 def test_drc_markers_fail_without_rules(tmp_path):
-    text = (CASES / "flow_drc_clean.lyrdb").read_text()
+    text = (CASES / "flow_drc_clean.xml").read_text()
     start, end = text.index(" <categories>"), text.index(" </categories>\n <cells>")
     path = tmp_path / "drc.lyrdb"
     path.write_text(text[:start] + " <categories>\n" + text[end:])
@@ -95,7 +95,7 @@ def run_folder(tmp_path):
     stage = tmp_path / "logs" / figures.STAGE
     stage.mkdir(parents=True)
     shutil.copy(CASES / "flow_route_metrics.json", stage / "5_2_route.json")
-    shutil.copy(CASES / "flow_drc.lyrdb", tmp_path / "drc.lyrdb")
+    shutil.copy(CASES / "flow_drc.xml", tmp_path / "drc.lyrdb")
     shutil.copy(CASES / "flow_timing.log", tmp_path / "timing_slow.log")
     edited(tmp_path, "flow_timing.log", "hold_ns = 0.38587278908792844", "hold_ns = -0.05")
     (tmp_path / "flow_timing.log").rename(tmp_path / "timing_fast.log")
