@@ -135,11 +135,13 @@ crossings: setup layout
 	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
 	done; \
 	wait
+	status=0; \
 	$(PYTHON) crossings/report.py --runs build/crossings --benches "$(CROSSINGS_BENCHES)" \
-	  --corners "$(CROSSINGS)" --commit $(RUN_COMMIT) --out doc/crossings.md
+	  --corners "$(CROSSINGS)" --commit $(RUN_COMMIT) --out doc/crossings.md || status=1; \
 	$(PYTHON) crossings/ramps.py --runs build/crossings --corners "$(RAMP_CORNERS)" --ramps $(RAMPS) \
 	  --sampled $(RAMP_SAMPLED) --samples $(RAMP_SAMPLES) --commit $(RUN_COMMIT) \
-	  --out doc/ramps.md
+	  --out doc/ramps.md || status=1; \
+	exit $$status
 
 # Normal-mode wake-up at fast, transistors against the Verilog-A model (outside CI). As with the
 # crossings, signoff's status is dropped so that a missed row of the model bench still leaves a

@@ -31,7 +31,10 @@ print vref_normal_v
 
 save v(vref) v(xdut.vcore)
 * Steps held to 200 ns. With free steps VREF 50 us after the last change came out up to 0.17 mV
-* off at slow, while limits from 10 to 200 ns agree within about 1 uV.
+* off at slow, while limits from 10 to 200 ns agree within about 1 uV. The tolerances are the
+* power-up deck's: with ngspice's defaults the step collapsed at PB where TM_ITAP rose at 50 us,
+* at the slow process with bcs passives.
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 tran 20n 150u 0 200n
 wrdata modes_read.dat v(vref) v(xdut.vcore)
 .endc

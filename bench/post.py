@@ -216,14 +216,38 @@ def startup(folder):
     show("nb_v", run["nb"][-1])
 
 
+# The restart deck powers up inside PD and releases it at a steady supply
+RESTART_HELD = 99e-6
+RESTART_OFF = 100e-6
+RESTART_VCORE = 300e-6
+RESTART_CHECK = 1.1e-3
+
+
 def restart(folder):
-    run = data(folder, "restart.dat", ["vcore", "pb", "nb"])
+    run = data(folder, "restart.dat", ["vref", "vcore", "pb", "nb", "pdh", "bypw", "vdd"])
     time, vcore = run["scale"], run["vcore"]
+    if time[-1] < RESTART_CHECK - 1e-6:
+        fail(f"the run ends at {time[-1] * 1e3:g} ms, before the check at {RESTART_CHECK * 1e3:g} ms")
+    vdd = run["vdd"][-1]
+    # The row means something only if the loop was stopped when PD fell: PB at VDD, NB at VSS
+    if sample(time, run["pdh"], RESTART_HELD) < vdd / 2:
+        fail("PDH is not high before PD falls")
+    pb, nb = sample(time, run["pb"], RESTART_HELD), sample(time, run["nb"], RESTART_HELD)
+    if pb < vdd - 0.1 or nb > 0.1:
+        fail(f"the bias loop runs before PD falls (PB {pb:.3f} V, NB {nb:.3f} V)")
+    show("held_vcore_v", sample(time, vcore, RESTART_HELD))
+    show("vcore_v", sample(time, vcore, RESTART_VCORE))
     # The time from which VCORE stays above 0.63 V, not its first pass
-    below = np.flatnonzero(vcore <= 0.63)
+    below = np.flatnonzero((vcore <= 0.63) & (time >= RESTART_OFF))
     if len(below) and below[-1] == len(vcore) - 1:
         fail("VCORE ends the run below 0.63 V")
-    show("restart_us", time[below[-1] + 1] * 1e6 if len(below) else time[0] * 1e6)
+    show("restart_us", (time[below[-1] + 1] - RESTART_OFF) * 1e6 if len(below) else 0.0)
+    vref, core = sample(time, run["vref"], RESTART_CHECK), sample(time, vcore, RESTART_CHECK)
+    show("restart_error_pct", abs(vref - core) / core * 100, 4)
+    pulses = [pulse for pulse in high_intervals(time, run["bypw"], vdd / 2) if pulse[0] > RESTART_OFF]
+    if pulses:
+        show("restart_bypw_start_us", (pulses[0][0] - RESTART_OFF) * 1e6)
+    show("restart_bypw_pulses", len(pulses))
 
 
 def settle(folder):
@@ -328,7 +352,11 @@ def high_intervals(time, values, threshold):
 def powerup(folder):
     run = data(folder, "powerup.dat", ["vref", "vcore", "bypw", "vdd"])
     time = run["scale"]
-    pulses = high_intervals(time, run["bypw"], 0.5 * run["vdd"][-1])
+    # BYPW swings to VDD of the moment, so a pulse that comes while a slow ramp is still low (at
+    # fast on a 100 ms ramp it comes near 0.9 V) is judged against half of that; below 0.5 V no
+    # gate of the wake block switches and nothing counts
+    threshold = np.where(run["vdd"] >= 0.5, 0.5 * run["vdd"], np.inf)
+    pulses = high_intervals(time, run["bypw"], threshold)
     if not pulses:
         fail("BYPW never went high")
     start, end = pulses[-1]

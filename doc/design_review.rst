@@ -97,8 +97,13 @@ of the wake block on slow ramps and after dips, TC after trim, the crossings and
        can start the bias loop by itself, so a start-up branch that is too weak would still pass.
      - medium
      - The start-up latch drags PB down while NB is low, and needs no supply edge.
-     - ``restart`` at every corner: supply steady, PB held at VDD and NB at VSS at t = 0, row
-       ``restart`` requires VCORE in 0.63 to 0.77 V after 200 us.
+     - ``restart`` at every corner: the part powers up with PD high, so PDH holds PB at VDD and
+       NB at VSS while the supply settles, and PD falls 70 us after VDD has settled, with no
+       supply edge. Row ``restart`` requires VCORE in 0.63 to 0.77 V 200 us after PD falls, and
+       ``restart_wake`` VREF within 0.05 % of VCORE 1 ms after it. The post fails if the loop ran
+       before PD fell. An earlier deck held PB and NB with ``.ic`` for the operating point, which at
+       typical and slow ended in ngspice's transient fallback with the loop already running
+       (doc/failures.md, "Restart deck began with the loop running").
    * - S2
      - The production procedure reads VREF, but VREF may carry only a MOS gate and TEST carries
        only current, so a tester had no way to read VREF.

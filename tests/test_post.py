@@ -249,3 +249,72 @@ def test_load_times_a_pulse_that_the_strobe_restarted(tmp_path, capsys):
     load_run(tmp_path, 0.7 * (1 - 21 * 0.0843e-2), pulses=((10e-6, 700e-6), (1.502e-3, 1.71e-3)))
     post.load(tmp_path)
     assert float(capsys.readouterr().out.split("load_bypw_us = ")[1].split()[0]) == pytest.approx(200, abs=2)
+
+
+# powerup, whose post also reads the ramp decks
+
+def powerup_run(folder, pulse_at, stop=100e-3, vdd_final=1.98):
+    """A ramp to vdd_final over stop, with one BYPW pulse of 60 us at VDD's level from pulse_at."""
+    time = np.linspace(0, stop, 20001)
+    vdd = vdd_final * time / stop
+    bypw = np.where((time >= pulse_at) & (time <= pulse_at + 60e-6), vdd, 0.0)
+    vcore = np.full_like(time, 0.7)
+    vref = np.full_like(time, 0.68)
+    rows = [" ".join(f"{t:.9e} {v:.9e}" for v in values)
+            for t, *values in zip(time, vref, vcore, bypw, vdd)]
+    (folder / "powerup.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_powerup_sees_a_pulse_low_on_a_slow_ramp(tmp_path, capsys):
+    powerup_run(tmp_path, pulse_at=45.4e-3)
+    post.powerup(tmp_path)
+    shown = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert shown["bypw_pulses"] == "1"
+    assert float(shown["bypw_start_vdd_v"]) == pytest.approx(0.899, abs=0.002)
+    assert float(shown["end_error_pct"]) == pytest.approx(2.857, abs=0.001)
+
+
+def test_powerup_counts_nothing_below_half_a_volt(tmp_path):
+    powerup_run(tmp_path, pulse_at=20e-3)
+    with pytest.raises(SystemExit):
+        post.powerup(tmp_path)
+
+
+# restart: a part powered up in PD and released at 100 us
+
+def restart_run(folder, nb_held=0.0, vcore_after=0.70, stop=1.1e-3):
+    """PD holds the loop until 100 us; VCORE reaches vcore_after 20 us later and VREF follows it."""
+    time = np.linspace(0, stop, int(round(stop / 1e-6)) + 1)
+    released = time >= 100e-6
+    vdd = np.minimum(1.8, np.maximum(0.0, (time - 20e-6) / 10e-6 * 1.8))
+    pdh = np.where(released, 0.0, vdd)
+    pb = np.where(released, 1.0, vdd)
+    nb = np.where(released, 0.6, nb_held)
+    vcore = np.where(time >= 120e-6, vcore_after, 0.05)
+    bypw = np.where((time >= 240e-6) & (time <= 400e-6), vdd, 0.0)
+    vref = np.where(time >= 240e-6, vcore_after, 0.0)
+    rows = [" ".join(f"{t:.9e} {v:.9e}" for v in values)
+            for t, *values in zip(time, vref, vcore, pb, nb, pdh, bypw, vdd)]
+    (folder / "restart.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_restart_reads_vcore_and_vref_after_pd(tmp_path, capsys):
+    restart_run(tmp_path)
+    post.restart(tmp_path)
+    shown = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(shown["vcore_v"]) == pytest.approx(0.70)
+    assert float(shown["restart_us"]) == pytest.approx(20, abs=1.5)
+    assert float(shown["restart_error_pct"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(shown["restart_bypw_start_us"]) == pytest.approx(140, abs=1.5)
+
+
+def test_restart_fails_when_the_loop_ran_before_pd_fell(tmp_path):
+    restart_run(tmp_path, nb_held=0.6)
+    with pytest.raises(SystemExit):
+        post.restart(tmp_path)
+
+
+def test_restart_fails_when_vcore_stays_low(tmp_path):
+    restart_run(tmp_path, vcore_after=0.3)
+    with pytest.raises(SystemExit):
+        post.restart(tmp_path)

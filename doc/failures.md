@@ -683,5 +683,40 @@ too small' at PB 229 us into the run, where the wake pulse began (the power-up d
 229.1 us there), so that crossing gave no start-up or quiescent-current figure. The start-up deck
 ran with ngspice's default tolerances; it now takes the tighter ones of the power-up deck (abstol
 1e-14, vntol 1e-7, chgtol 1e-16). Run alone on that crossing's netlists with them, it gave VCORE
-0.7030 V at 200 us and 7.36 uA. doc/crossings.md keeps the stopped run, since the crossings were
-not run again.
+0.7030 V at 200 us and 7.36 uA. In `make crossings` on 33d4ea6 the start-up deck ran at all six
+crossings.
+
+## Restart deck began with the loop running
+
+The restart deck held PB at VDD, NB at VSS and the core's nodes at zero with `.ic` and let ngspice
+find the operating point from there. At typical and slow gmin and source stepping failed, and
+ngspice's transient fallback does not keep `.ic`, so the run began with the loop running: at t = 0
+VCORE was 0.65 V at typical and 0.60 V at slow in the CI run of 33d4ea6, and only fast began
+stopped. The row passed without testing a restart. `make crossings` on 33d4ea6 showed it at the
+slow process with bcs passives: that run also began running, the wake pulse began at 198 us, and
+closing the bypass onto the uncharged C_F pulled VCORE down to 0.19 V at the 200 us check. With
+`option rshunt=1e15` the operating point held the stopped state at the slow crossing, but not at
+typical; with `uic` and every other node at zero the supply's step stopped the run at the
+npn13G2 after 25 ps. The deck now powers the part up with PD high (VDDD first), so that the circuit
+itself holds the loop stopped, and PD falls 70 us after VDD has settled. The post fails if PB or
+NB show the loop running before PD falls, and a new row, restart_wake, reads VREF against VCORE
+1 ms after PD falls. Run alone (`signoff sim`, core extracted), VCORE 200 us after PD falls was
+0.7028, 0.7070 and 0.7003 V at typical, slow and fast and 0.7060 V at the slow process with bcs
+passives, and VREF was within 0.0019 % of VCORE 1 ms after it.
+
+## Read-out mode deck stopped at a crossing
+
+In `make crossings` on 33d4ea6 the modes_read deck at the slow process with bcs passives stopped
+on 'timestep too small' at PB 50.05 us into the run, where TM_ITAP rose to enter mode 11, on KLU
+and on Sparse alike. With the power-up deck's tolerances (abstol 1e-14, vntol 1e-7, chgtol 1e-16)
+it ran, as it did with 100 ns steps, and both gave VREF 0.70599 V after the last mode change. The
+deck now takes those tolerances; at the three corners of the specification mode_exit_read moved by
+less than 0.00002 % (0.008084 % at slow against 0.008076 %).
+
+## Ramp post missed a pulse low on a 100 ms ramp
+
+The power-up and ramp post judged BYPW against half of VDD at the end of the run. On a 100 ms ramp
+at fast (`make crossings` on 33d4ea6) the pulse came while VDD was 0.90 V, so BYPW peaked at 0.90 V,
+below the 0.99 V threshold, and the post said BYPW never went high, though the pulse had charged
+C_F and ended with VREF 2.9 % below VCORE. The post now judges BYPW against half of VDD at the same
+moment, while VDD is above 0.5 V, so the ramp's record shows that pulse and its error.
