@@ -69,8 +69,13 @@ def write(path, nominal, samples, count, commit):
             f"after the ramp | Against {LIMIT_PCT} % |")
     lines = [f"{HEADER} The runs are of commit {commit}.", "", "# Supply ramps", ""]
     lines += [
-        "The wake block holds its timer clear while VDD still rises, so the bypass pulse ends a fixed "
-        "time after the supply stops rising, however slow the ramp. The tables give VDD when BYPW "
+        "The wake block holds its timer clear while VDD still rises faster than its rise sense's "
+        "threshold, about 100 V/s at typical and 150 V/s at fast, so on a ramp of 1 or 10 ms the "
+        "bypass pulse ends a fixed time after the supply stops rising. A 100 ms ramp (16 to 20 V/s) "
+        "is too slow to be seen: the pulse comes once the bias loop runs and VDD is above V_DIP, and "
+        "ends while VDD still rises, so a negative end time below means the pulse ended before the "
+        "ramp did. The datasheet asks a system with such a ramp to hold TM_BYP until its supply has "
+        "settled. The tables give VDD when BYPW "
         "rises, the end of BYPW counted from the end of the ramp, the width of BYPW and |VREF - VCORE| "
         f"1 ms after the ramp, against the {LIMIT_PCT} % of the ramp rows in CI. The ramps run from 0 V "
         "to the corner's supply with the pins low and code 0.",
