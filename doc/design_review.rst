@@ -246,9 +246,11 @@ of the wake block on slow ramps and after dips, TC after trim, the crossings and
        97.5 CPU minutes. With PD, the feed DAC, the rise sense and their benches, a run of 69c06ea
        took 53.5 minutes and 258.9 CPU minutes, over the 30 minutes aimed for. The supplies_cycle
        deck went back to ngspice's Sparse solver, the shallow dips got a 20 ns deck of their own
-       for the dips themselves and 200 ns steps after them: CI on a clean clone of 33d4ea6 took 24.6 minutes and 154.4 CPU minutes (README,
-       "Results"). The wall time is met; the CPU time is still above the 80 minutes aimed for,
-       which leaves a two-core machine about 80 of its 120 minutes.
+       for the dips themselves and 200 ns steps after them: CI on a clean clone of 33d4ea6 took
+       24.6 minutes and 154.4 CPU minutes, and one of 595df61, with the present restart deck,
+       27.1 minutes and 172.9 CPU minutes (README, "Results"). The wall time is met; the CPU time
+       is still above the 80 minutes aimed for, which leaves a two-core machine about 90 of its
+       120 minutes.
    * - S16
      - TC is judged without mismatch, and a k/N trim of up to 2.5 % moves it by up to 60 ppm/C.
      - medium

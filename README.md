@@ -41,7 +41,7 @@ the design review in `doc/design_review.rst` and the design failures with their 
 ## Results
 
 The figures below come from one run of `.ci/run` (`signoff run` on each configuration) on a clean
-clone of commit 33d4ea6. "Core extracted" means ctat and ptat simulated from their layout
+clone of commit 595df61. "Core extracted" means ctat and ptat simulated from their layout
 (capacitance, the pair wells' junctions added, the rhigh bodies held through 1 Gohm), with bias,
 filter, testmode, wake and trimshift as schematic; `signoff` labels these rows "schematic" in its
 own table because five blocks are still undrawn. "Whole IP" adds the trim register as its netlist
@@ -66,7 +66,8 @@ samples. Every bench runs at code 0 unless it sets a code.
 | VREF shift from TM_ITAP | at most 0.1 % | 3.6e-06 % | slow | core extracted |
 | VREF shift from leakage through the filter | at most 0.1 % | 3e-05 % | fast | core extracted |
 | Start-up, VCORE 190 us after the ramp | 0.63 to 0.77 V | 0.700 to 0.707 V | fast, slow | core extracted |
-| Start-up from a stopped bias loop, steady supply | 0.63 to 0.77 V | 0.700 to 0.706 V | fast, slow | core extracted |
+| Start-up after a power-up held in PD: VCORE 200 us after PD falls | 0.63 to 0.77 V | 0.700 to 0.707 V | fast, slow | core extracted |
+| The same: VREF - VCORE 1 ms after PD falls | at most 0.05 % | 0.00152 % | slow | core extracted |
 | Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 74.6 deg | typical | core extracted |
 | VREF read on TEST in mode 11 | at most 0.1 % | 0.00968 % | slow | core extracted |
 | The same, 40 mismatch samples | at most 0.1 % | 0.00787 % | typical (40 samples) | core extracted |
@@ -126,7 +127,7 @@ samples. Every bench runs at code 0 unless it sets a code.
 | Normal-mode wake-up through the filter alone (stretch, reported) | none | 29.4 s, 6.96 h, 20.5 h | fast, typical, slow | model |
 | VREF shift with a thin-oxide LDO pair (reported) | none | -7.3 %, -34.2 %, -58.1 % | fast, typical, slow | core extracted |
 
-Every row is met: the spec check of that run passed 69 of 69 items, every planted fault was caught
+Every row is met: the spec check of that run passed 70 of 70 items, every planted fault was caught
 and each of the three configurations ended in SIGNOFF PASS. The faults of `signoff/rebref.toml`
 and the rows that caught them: `bypass_well_on_substrate` (leak_shift), `bypass_pmos_body_on_vdd`
 (model), `pd_latch_not_armed` (pd_resume), `reset_leaves_valid` (reset), `trim_load_ignores_lock`
@@ -138,11 +139,13 @@ the TEST current, the three shifts, start-up, phase margin, the model, the model
 register's logic, reset and flow rows, and the others are our own. The datasheet is
 `doc/datasheet.md`.
 
-That CI run took 24.6 minutes of wall time on 8 cores and 154.4 CPU minutes, as `.ci/run` prints:
+That CI run took 27.1 minutes of wall time on 8 cores and 172.9 CPU minutes, as `.ci/run` prints:
 within the 30 minutes aimed for, but above the 80 CPU minutes, so a machine with two cores would
-need about 80 minutes of the 120 that CI allows. The spec check took 17.2 minutes and the faults
-6.0. By the times of their run folders the longest decks are the
-1 MHz ripple, load, supplies_cycle and shallow-dip transients, 2 to 3.2 minutes a corner.
+need about 90 minutes of the 120 that CI allows. The spec check took 19.3 minutes and the faults
+6.3. A clean-clone run of 33d4ea6, with the earlier restart deck, took 24.6 minutes and 154.4 CPU
+minutes; in the later run every deck that both ran took about a tenth longer except the restart
+deck, which is shorter now. By the times of their run folders the longest decks are the 1 MHz
+ripple, supplies_cycle and load transients, 2.2 to 3.7 minutes a corner.
 
 ## Using it
 

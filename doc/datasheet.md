@@ -49,7 +49,7 @@ specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs)
 1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical.
 
 The sources are:
-- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit 33d4ea6, whose spec
+- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit 595df61, whose spec
   check met every row (README, "Results"), at code 0 unless a code is named. The core (ctat and
   ptat) is extracted from its layout with capacitance only, the pair wells' junctions added and
   the rhigh bodies held through 1 Gohm, bias, filter, testmode, wake and trimshift are schematic,
@@ -184,7 +184,7 @@ the bypass within microseconds and then returns to the filter.
 | The same, mismatch at the fast corner's process | 40 samples, two draws | | | 34.7 | ppm/C | CI, trim; seed 2 |
 | VREF 1 ms after a code is loaded, against its new value | normal mode, codes -21 and +21 | | | 0.0015 | % | CI, supplies and supplies_cycle |
 
-The trim figures are from the trim bench of the CI run of 33d4ea6 on the extracted core (CI's draw:
+The trim figures are from the trim bench of the CI run of 595df61 on the extracted core (CI's draw:
 TC after trim at most 25.9, 44.5 and 34.7 ppm/C at typical, slow and fast), and from `make
 trim-draw` (seed 2) on the netlists of commit e757e12, before the wake block and PD changed: at
 most 30.4, 50.3 and 31.0 ppm/C. On e757e12 CI's own seeds had given at most 25.1, 42.6 and
@@ -270,7 +270,7 @@ During a dip the bypass stays open and C_F holds VREF, and after the dip the del
 recover from its overshoot before the bypass closes. A dip deep enough to stop the bias loop
 (below about 1 V) pulls VREF down through the filter PMOS, and the pulse that follows restores it.
 
-The figures below are from the CI run of 33d4ea6, on the schematic wake block with the core
+The figures below are from the CI run of 595df61, on the schematic wake block with the core
 extracted, without mismatch.
 
 | | Fast | Typical | Slow | Source |
@@ -307,11 +307,15 @@ after a power-up.
 | Start of the wake pulse after PD falls | 25 us | 34 us | 45 us | pd |
 | T_W after PD falls | 123 us | 171 us | 223 us | pd |
 | VREF - VCORE 1 ms after PD falls | 0.00046 % | 0.0013 % | 0.0015 % | pd |
+| PD held high through power-up, VREF - VCORE 1 ms after PD falls | 0.00046 % | 0.0013 % | 0.0015 % | restart |
+| The same, start of the wake pulse after PD falls | 116 us | 141 us | 165 us | restart |
 
-The figures come from the pd bench of the CI run of 33d4ea6, with the core extracted and the
-other blocks schematic. The bench powers the part up with the pins low and holds PD high for 1 ms
-from 700 us, after the power-up's wake pulse, and the currents are averaged over the last 200 us
-of that. The power-down budget is 20 nA at typical, and the rows allow 0.5 uA on each supply at
+The figures come from the pd and restart benches of the CI run of 595df61, with the core extracted
+and the other blocks schematic. The pd bench powers the part up with the pins low and holds PD high
+for 1 ms from 700 us, after the power-up's wake pulse, and the currents are averaged over the last
+200 us of that. The restart bench brings VDDD up with PD high and then VDD, so the bias loop never
+runs and C_F is never charged, and releases PD 70 us after VDD has settled; there the wake pulse
+starts later after PD falls than it does after a power-down of a running part. The power-down budget is 20 nA at typical, and the rows allow 0.5 uA on each supply at
 every corner.
 
 ## Load on VREF

@@ -68,7 +68,7 @@ begins once VCORE has settled from its recovery (S25). During a dip the bypass s
 holds VREF instead of following VCORE down (S12). During dips to 0.6 and 0 V the filter PMOS
 itself pulls VREF down to a threshold above VCORE, and the pulse after the dip restores it.
 
-The CI run of 33d4ea6 (README, "Results") gives, on the schematic wake block with the core
+The CI run of 595df61 (README, "Results") gives, on the schematic wake block with the core
 extracted, without mismatch:
 
 | | Fast | Typical | Slow |
@@ -117,7 +117,7 @@ needed after PD falls.
 
 The `pd` bench powers up a part with the pins low, raises PD at 700 us, after the power-up's own
 wake pulse, holds it for 1 ms and releases it. The supply currents are averaged over the last
-200 us of power-down. The runs below are the pd bench of the CI run of 33d4ea6 at each corner,
+200 us of power-down. The runs below are the pd bench of the CI run of 595df61 at each corner,
 with the core extracted and the other blocks schematic. The trim register is not in this bench, so
 the VDDD figure is the level shifters and the PD pin alone.
 
@@ -142,6 +142,16 @@ and NB are held. On the pd bench VCORE is still collapsed 100 us after PD falls,
 reads 55.1 %, 53.6 % and 50.6 % (typical, slow, fast), so the row fails at every corner. At fast
 the loop came back on leakage and the wake pulse began 0.84 ms after PD fell; at typical and slow
 the loop was still off at the end of the run, 1 ms after it.
+
+The `restart` bench holds PD high from power-up, as a SoC does while its PLL sleeps at boot: VDDD
+comes up first with PD high, then VDD, so the bias loop never runs, C_F is never charged, and the
+start-up latch is in the state that the power-up under PDH leaves, with no operating point to
+choose it. PD falls 70 us after VDD has settled, with no supply edge to start the loop, and the
+post fails if PB or NB show the loop running before that. In the CI run of 595df61 VCORE 200 us
+after PD falls was 0.7003, 0.7028 and 0.7070 V (fast, typical, slow), and VREF was within
+0.00046, 0.0013 and 0.0015 % of VCORE 1 ms after it (rows `restart` and `restart_wake`). The wake
+pulse began 116, 141 and 165 us after PD fell; closing the bypass onto the uncharged C_F pulls
+VCORE down for a few microseconds, and it is back above 0.63 V within 5 to 11 us.
 
 ## Trim
 
@@ -462,7 +472,7 @@ our own constraints for the fuse controller (inputs settled 20 ns after a strobe
 specification gives none.
 
 After VDDD falls below 0.1 V, the presence detector lets a code line stay high for up to 12.1 us at
-slow and 1.62 V (supplies_cycle, CI run of 33d4ea6), where its two stacked PMOS thresholds take most of the supply (none at typical
+slow and 1.62 V (supplies_cycle, CI run of 595df61), where its two stacked PMOS thresholds take most of the supply (none at typical
 and fast). Until then the old code stays at
 the ladder, and then every line falls at once and the wake pulse restarts. The supplies rows allow
 it 20 us (doc/failures.md).
