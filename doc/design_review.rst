@@ -99,9 +99,9 @@ of the wake block on slow ramps and after dips, TC after trim, the crossings and
      - The start-up latch drags PB down while NB is low, and needs no supply edge.
      - ``restart`` at every corner: the part powers up with PD high, so PDH holds PB at VDD and
        NB at VSS while the supply settles, and PD falls 70 us after VDD has settled, with no
-       supply edge. Row ``restart`` requires VCORE in 0.63 to 0.77 V 200 us after PD falls, and
-       ``restart_wake`` VREF within 0.05 % of VCORE 1 ms after it. The post fails if the loop ran
-       before PD fell. An earlier deck held PB and NB with ``.ic`` for the operating point, which at
+       supply edge. Row ``restart`` requires VCORE in 0.63 to 0.77 V 50 us after PD falls, before
+       the wake pulse, and ``restart_wake`` VREF within 0.05 % of VCORE 1 ms after it. The post
+       fails if the loop ran before PD fell or if the wake pulse began before VCORE is read. An earlier deck held PB and NB with ``.ic`` for the operating point, which at
        typical and slow ended in ngspice's transient fallback with the loop already running
        (doc/failures.md, "Restart deck began with the loop running").
    * - S2

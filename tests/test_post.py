@@ -282,7 +282,7 @@ def test_powerup_counts_nothing_below_half_a_volt(tmp_path):
 
 # restart: a part powered up in PD and released at 100 us
 
-def restart_run(folder, nb_held=0.0, vcore_after=0.70, stop=1.1e-3):
+def restart_run(folder, nb_held=0.0, vcore_after=0.70, stop=1.1e-3, pulse_at=240e-6):
     """PD holds the loop until 100 us; VCORE reaches vcore_after 20 us later and VREF follows it."""
     time = np.linspace(0, stop, int(round(stop / 1e-6)) + 1)
     released = time >= 100e-6
@@ -291,8 +291,8 @@ def restart_run(folder, nb_held=0.0, vcore_after=0.70, stop=1.1e-3):
     pb = np.where(released, 1.0, vdd)
     nb = np.where(released, 0.6, nb_held)
     vcore = np.where(time >= 120e-6, vcore_after, 0.05)
-    bypw = np.where((time >= 240e-6) & (time <= 400e-6), vdd, 0.0)
-    vref = np.where(time >= 240e-6, vcore_after, 0.0)
+    bypw = np.where((time >= pulse_at) & (time <= pulse_at + 160e-6), vdd, 0.0)
+    vref = np.where(time >= pulse_at, vcore_after, 0.0)
     rows = [" ".join(f"{t:.9e} {v:.9e}" for v in values)
             for t, *values in zip(time, vref, vcore, pb, nb, pdh, bypw, vdd)]
     (folder / "restart.dat").write_text("\n".join(rows) + "\n")
@@ -304,6 +304,7 @@ def test_restart_reads_vcore_and_vref_after_pd(tmp_path, capsys):
     shown = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(shown["vcore_v"]) == pytest.approx(0.70)
     assert float(shown["restart_us"]) == pytest.approx(20, abs=1.5)
+    assert float(shown["vcore_v"]) == pytest.approx(0.70)
     assert float(shown["restart_error_pct"]) == pytest.approx(0.0, abs=1e-6)
     assert float(shown["restart_bypw_start_us"]) == pytest.approx(140, abs=1.5)
 
@@ -316,5 +317,11 @@ def test_restart_fails_when_the_loop_ran_before_pd_fell(tmp_path):
 
 def test_restart_fails_when_vcore_stays_low(tmp_path):
     restart_run(tmp_path, vcore_after=0.3)
+    with pytest.raises(SystemExit):
+        post.restart(tmp_path)
+
+
+def test_restart_fails_when_the_pulse_comes_before_the_vcore_check(tmp_path):
+    restart_run(tmp_path, pulse_at=130e-6)
     with pytest.raises(SystemExit):
         post.restart(tmp_path)

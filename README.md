@@ -66,7 +66,7 @@ samples. Every bench runs at code 0 unless it sets a code.
 | VREF shift from TM_ITAP | at most 0.1 % | 3.6e-06 % | slow | core extracted |
 | VREF shift from leakage through the filter | at most 0.1 % | 3e-05 % | fast | core extracted |
 | Start-up, VCORE 190 us after the ramp | 0.63 to 0.77 V | 0.700 to 0.707 V | fast, slow | core extracted |
-| Start-up after a power-up held in PD: VCORE 200 us after PD falls | 0.63 to 0.77 V | 0.700 to 0.707 V | fast, slow | core extracted |
+| Start-up after a power-up held in PD: VCORE 50 us after PD falls | 0.63 to 0.77 V | 0.700 to 0.706 V | fast, slow | core extracted |
 | The same: VREF - VCORE 1 ms after PD falls | at most 0.05 % | 0.00152 % | slow | core extracted |
 | Phase margin of each PTAT cell, normal mode and mode 11 | at least 45 deg | 74.6 deg | typical | core extracted |
 | VREF read on TEST in mode 11 | at most 0.1 % | 0.00968 % | slow | core extracted |

@@ -147,11 +147,12 @@ The `restart` bench holds PD high from power-up, as a SoC does while its PLL sle
 comes up first with PD high, then VDD, so the bias loop never runs, C_F is never charged, and the
 start-up latch is in the state that the power-up under PDH leaves, with no operating point to
 choose it. PD falls 70 us after VDD has settled, with no supply edge to start the loop, and the
-post fails if PB or NB show the loop running before that. In the CI run of 595df61 VCORE 200 us
-after PD falls was 0.7003, 0.7028 and 0.7070 V (fast, typical, slow), and VREF was within
-0.00046, 0.0013 and 0.0015 % of VCORE 1 ms after it (rows `restart` and `restart_wake`). The wake
-pulse began 116, 141 and 165 us after PD fell; closing the bypass onto the uncharged C_F pulls
-VCORE down for a few microseconds, and it is back above 0.63 V within 5 to 11 us.
+post fails if PB or NB show the loop running before that. VCORE passes 0.63 V within 0.3 us of
+PD falling. In the CI run of 595df61 the wake pulse began 116, 141 and 165 us after PD fell
+(fast, typical, slow), and closing the bypass onto the uncharged C_F pulls VCORE down for 5 to 11 us, so VCORE is read 50 us
+after PD falls (row `restart`), and the post fails if the pulse has begun by then. VREF is
+read against VCORE 1 ms after PD falls (row `restart_wake`). The figures are in README,
+"Results".
 
 ## Trim
 
