@@ -705,8 +705,8 @@ NB show the loop running before PD falls, and a new row, restart_wake, reads VRE
 passives, and VREF was within 0.0019 % of VCORE 1 ms after it. That deck still read VCORE 200 us
 after PD fell, and in `make crossings` on 2619d98 the wake pulse began 190 us after PD fell at the
 slow process and 1.98 V, so the bypass closing onto the uncharged C_F held VCORE at 0.58 V at the
-check. VCORE passes 0.63 V within 0.3 us of PD falling, and the earliest pulse came 101 us after
-it (fast process, 1.62 V), so the row now reads VCORE 50 us after PD falls, and the post fails if
+check. VCORE passes 0.63 V within 0.3 us of PD falling, and the earliest pulse came 70 us after it
+(slow process with bcs passives, in the crossings of a67d62b), so the row now reads VCORE 50 us after PD falls, and the post fails if
 the pulse has begun by then.
 
 ## Read-out mode deck stopped at a crossing
