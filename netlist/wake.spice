@@ -69,9 +69,11 @@ xleak SENSE VDD VDD VDD sg13_hv_pmos w=2u l=0.4u
 * a 10 ms ramp to 1.62 V. A step has to lift VDD by n * V_T * ln(4/3), about 10 mV, before the
 * diode carries that much, so 10 mV of ripple peak to peak (5 mV either way) never trips it. After
 * the supply stops rising the sense releases in about 1.4 * C_S * n * V_T / I_S.
-* Diode and copy deep in weak inversion, for the steepest current against voltage
-xsdiode HOLD HOLD VDD WELL sg13_hv_pmos w=4u l=2u
-xscopy CMP HOLD VDD WELL sg13_hv_pmos w=4u l=2u
+* Diode and copy deep in weak inversion, for the steepest current against voltage. 32 um2 each:
+* at 4u/2u their mismatch lifted the threshold above the 198 V/s of a 10 ms ramp to 1.98 V on
+* 2 of 12 samples at fast, and the pulse ran out at VDD 0.9 V.
+xsdiode HOLD HOLD VDD WELL sg13_hv_pmos w=8u l=4u
+xscopy CMP HOLD VDD WELL sg13_hv_pmos w=8u l=4u
 * Their own n-well, held at the higher of VDD and HOLD
 * With the well on VDD a deep dip pulled HOLD down through the diode's drain junction, and after
 * the dip the sense took its full release, about 240 us at slow, before the timer could start.
