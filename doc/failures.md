@@ -725,3 +725,20 @@ at fast (`make crossings` on 33d4ea6) the pulse came while VDD was 0.90 V, so BY
 below the 0.99 V threshold, and the post said BYPW never went high, though the pulse had charged
 C_F and ended with VREF 2.9 % below VCORE. The post now judges BYPW against half of VDD at the same
 moment, while VDD is above 0.5 V, so the ramp's record shows that pulse and its error.
+
+## Rise sense let a 10 ms ramp pass on mismatch samples
+
+In `make crossings` on a67d62b, with the ramp post mended, 2 of the 12 mismatch samples of the
+10 ms ramp at fast ended with VREF 2.5 and 2.8 % below VCORE: the wake pulse came at VDD 0.90 and
+0.92 V, when the bias loop ran and VDD passed V_DIP, and ran out 63 us later while VDD still rose,
+because the rise sense never tripped. The sense compares a 1:1 copy of its diode's current with four
+sink units while the diode carries three, so it trips when C_S dV/dt passes a third of I_S, about
+150 V/s at fast against the 198 V/s of a 10 ms ramp to 1.98 V. The diode and copy were 4u/2u PMOS
+deep in weak inversion, where a few millivolts of threshold mismatch move their current ratio by
+tens of percent and the trip point with it. Until the ramp post was mended it judged BYPW against
+half of the final VDD, which a pulse at 0.9 V never reaches. Diode and copy are now 8u/4u (four times the area, half the
+sigma); on the same 12 samples at fast every pulse came after the ramp (BYPW ended 201 to 290 us
+after it, VREF within 0.00055 % of VCORE 1 ms later). Sinks of 2u/16u as well narrowed that to 227
+to 272 us but quadruple the gate load that the feed charges after the loop starts, so they stayed
+1u/8u. CI judges the 10 ms ramp without mismatch only; its 12 samples at slow and fast run in
+`make crossings`.
