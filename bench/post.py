@@ -211,8 +211,17 @@ def psrr(folder):
 
 # Transients
 
+# The start-up deck's window for the quiescent current
+IQ_FROM = 650e-6
+
+
 def startup(folder):
-    run = data(folder, "startup.dat", ["vcore", "pb", "nb", "vdiv"])
+    run = data(folder, "startup.dat", ["vcore", "pb", "nb", "vdiv", "bypw", "vdd"])
+    window = run["scale"] >= IQ_FROM
+    if not window.any():
+        fail(f"the run ends before the quiescent-current window at {IQ_FROM * 1e6:g} us")
+    if (run["bypw"][window] > 0.5 * run["vdd"][window]).any():
+        fail("BYPW is high in the quiescent-current window, so iq_ua counts the wake pulse")
     show("nb_v", run["nb"][-1])
 
 

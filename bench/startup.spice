@@ -27,12 +27,13 @@ ctest test 0 50p
 * Tighter tolerances, as in the power-up deck: with the defaults the run at typical with bcs
 * passives (a crossing) stopped on 'timestep too small' at PB as the wake pulse began, 229 us in
 option abstol=1e-14 vntol=1e-7 chgtol=1e-16
-tran 20n 500u 0 200n
+tran 20n 700u 0 200n
 meas tran vcore_v find v(xdut.vcore) at=200u
-* Quiescent current once the wake block's pulse is over
-meas tran iq_avg avg i(vdd) from=450u to=500u
+* Quiescent current once the wake block's pulse is over: from 650 us, where the ripple rows also
+* need BYPW low at every corner (at typical it ends near 460 us, at slow near 550 us)
+meas tran iq_avg avg i(vdd) from=650u to=700u
 let iq_ua = -iq_avg * 1e6
 print iq_ua
-wrdata startup.dat v(xdut.vcore) v(xdut.pb) v(xdut.nb) v(xdut.vdiv)
+wrdata startup.dat v(xdut.vcore) v(xdut.pb) v(xdut.nb) v(xdut.vdiv) v(xdut.bypw) v(vdd)
 .endc
 .end

@@ -325,3 +325,27 @@ def test_restart_fails_when_the_pulse_comes_before_the_vcore_check(tmp_path):
     restart_run(tmp_path, pulse_at=130e-6)
     with pytest.raises(SystemExit):
         post.restart(tmp_path)
+
+
+# startup: the quiescent current is read after the wake pulse
+
+def startup_run(folder, pulse_end, stop=700e-6):
+    time = np.linspace(0, stop, 701)
+    vdd = np.minimum(1.8, time / 10e-6 * 1.8)
+    bypw = np.where((time >= 290e-6) & (time <= pulse_end), vdd, 0.0)
+    rows = [" ".join(f"{t:.9e} {v:.9e}" for v in values)
+            for t, *values in zip(time, np.full_like(time, 0.7), np.full_like(time, 1.0),
+                                  np.full_like(time, 0.55), np.full_like(time, 0.45), bypw, vdd)]
+    (folder / "startup.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_startup_accepts_a_pulse_over_before_the_window(tmp_path, capsys):
+    startup_run(tmp_path, pulse_end=560e-6)
+    post.startup(tmp_path)
+    assert "nb_v = 0.55" in capsys.readouterr().out
+
+
+def test_startup_fails_when_the_pulse_reaches_the_window(tmp_path):
+    startup_run(tmp_path, pulse_end=660e-6)
+    with pytest.raises(SystemExit):
+        post.startup(tmp_path)
