@@ -247,10 +247,11 @@ of the wake block on slow ramps and after dips, TC after trim, the crossings and
        took 53.5 minutes and 258.9 CPU minutes, over the 30 minutes aimed for. The supplies_cycle
        deck went back to ngspice's Sparse solver, the shallow dips got a 20 ns deck of their own
        for the dips themselves and 200 ns steps after them: CI on a clean clone of 33d4ea6 took
-       24.6 minutes and 154.4 CPU minutes, and one of 595df61, with the present restart deck,
-       27.1 minutes and 172.9 CPU minutes (README, "Results"). The wall time is met; the CPU time
-       is still above the 80 minutes aimed for, which leaves a two-core machine about 90 of its
-       120 minutes.
+       24.6 minutes and 154.4 CPU minutes, one of 595df61, with the present restart deck, 27.1
+       minutes and 172.9 CPU minutes, and one of fd868f8, with the rise sense's larger devices and
+       the later quiescent-current window, 27.5 minutes and 178.1 CPU minutes (README, "Results").
+       The wall time is met with little margin; the CPU time is still above the 80 minutes aimed
+       for, which leaves a two-core machine about 90 of its 120 minutes.
    * - S16
      - TC is judged without mismatch, and a k/N trim of up to 2.5 % moves it by up to 60 ppm/C.
      - medium
@@ -271,7 +272,11 @@ of the wake block on slow ramps and after dips, TC after trim, the crossings and
        supply still rises faster than about 100 V/s, so T_W counts from the end of the ramp.
      - ``ramp_1m`` and ``ramp_10m`` at every corner in CI (rows ``ramp_1m``, ``ramp_10m``: VREF
        against VCORE 1 ms after the ramp); 100 ms ramps and 12 mismatch samples of the 10 ms ramp
-       at slow and fast in ``make crossings`` (doc/ramps.md).
+       at slow and fast in ``make crossings`` (doc/ramps.md). There 2 of the 12 samples at fast
+       passed the ramp unseen while the sense's diode and copy were 4u/2u; at 8u/4u all 12 ended
+       their pulse after the ramp. A 100 ms ramp is slower than the sense's threshold, and the
+       pulse ends while VDD still rises (doc/ramps.md); the datasheet asks such a system to hold
+       TM_BYP until its supply has settled.
    * - S18
      - TC after trim at the slow corner's process has a tail: on a draw that CI never uses, 40
        samples at slow ran from 23.2 to 93.3 ppm/C after the trim, and 87.3 on CI's own draw. A

@@ -41,7 +41,7 @@ the design review in `doc/design_review.rst` and the design failures with their 
 ## Results
 
 The figures below come from one run of `.ci/run` (`signoff run` on each configuration) on a clean
-clone of commit 595df61. "Core extracted" means ctat and ptat simulated from their layout
+clone of commit fd868f8. "Core extracted" means ctat and ptat simulated from their layout
 (capacitance, the pair wells' junctions added, the rhigh bodies held through 1 Gohm), with bias,
 filter, testmode, wake and trimshift as schematic; `signoff` labels these rows "schematic" in its
 own table because five blocks are still undrawn. "Whole IP" adds the trim register as its netlist
@@ -58,12 +58,12 @@ samples. Every bench runs at code 0 unless it sets a code.
 | Worst PSRR, DC to 10 MHz | at least 32 dB | 56.0 dB | slow | core extracted |
 | Box-method TC, -20 to 105 C, code 0 | at most 100 ppm/C | 27.6 ppm/C | slow | core extracted |
 | VREF sigma/mean, 40 mismatch samples | at most 0.008 | 0.00351 | typical | core extracted |
-| Quiescent current, after the wake pulse | at most 10 uA | 6.62 uA | typical | core extracted |
+| Quiescent current, after the wake pulse | at most 10 uA | 6.56 uA | typical | core extracted |
 | Settling in bypass after a 10 us ramp | at most 50 us | 33.3 us | slow | core extracted |
 | TEST current against the bias current | at most 3 % | 0.105 % | fast | core extracted |
 | The same, 40 mismatch samples | at most 3 % | 1.69 % | typical (40 samples) | core extracted |
 | VREF shift from TM_BYP | at most 0.1 % | 3.1e-05 % | fast | core extracted |
-| VREF shift from TM_ITAP | at most 0.1 % | 3.6e-06 % | slow | core extracted |
+| VREF shift from TM_ITAP | at most 0.1 % | 6.7e-06 % | slow | core extracted |
 | VREF shift from leakage through the filter | at most 0.1 % | 3e-05 % | fast | core extracted |
 | Start-up, VCORE 190 us after the ramp | 0.63 to 0.77 V | 0.700 to 0.707 V | fast, slow | core extracted |
 | Start-up after a power-up held in PD: VCORE 50 us after PD falls | 0.63 to 0.77 V | 0.700 to 0.706 V | fast, slow | core extracted |
@@ -74,13 +74,13 @@ samples. Every bench runs at code 0 unless it sets a code.
 | TEST settling in mode 11, 50 pF and 1 Gohm | at most 50 us | 29.5 us | slow | core extracted |
 | VREF 50 us after the last mode change, 10-11-01-00 | at most 0.1 % | 0.0083 % | slow | core extracted |
 | The same, 10-11-00 | at most 0.1 % | 0.00808 % | slow | core extracted |
-| The same, every other change in one sequence | at most 0.1 % | 0.00163 % | fast | core extracted |
+| The same, every other change in one sequence | at most 0.1 % | 0.00164 % | fast | core extracted |
 | VCORE 300 us after 20 us dips to 0.6 and 0 V | 0.63 to 0.77 V | 0.700 to 0.707 V | fast, slow | core extracted |
 | VREF 300 us after those dips, against before | at most 0.1 % | 0.00146 % | slow | core extracted |
 | VCORE 300 us after 20 us dips to 1.4, 1.2 and 1.0 V | 0.63 to 0.77 V | 0.700 to 0.707 V | fast, slow | core extracted |
 | VREF 300 us after those dips, against before | at most 0.1 % | 0.00146 % | slow | core extracted |
 | Lowest VREF in the dips to 1.4, 1.2 and 1.0 V, against before | at most 0.1 % | 0.0346 % | slow | core extracted |
-| Largest excursion of VREF from the end of those dips, against before | at most 0.1 % | 0.0143 % | typical | core extracted |
+| Largest excursion of VREF from the end of those dips, against before | at most 0.1 % | 0.0215 % | fast | core extracted |
 | VREF - VCORE 1 ms after a 10 us supply ramp | at most 0.05 % | 0.00152 % | slow | core extracted |
 | The same, 40 mismatch samples | at most 0.05 % | 0.00145 % | typical (40 samples) | core extracted |
 | VREF - VCORE 1 ms after a 1 ms supply ramp | at most 0.05 % | 0.00152 % | slow | core extracted |
@@ -132,20 +132,20 @@ and each of the three configurations ended in SIGNOFF PASS. The faults of `signo
 and the rows that caught them: `bypass_well_on_substrate` (leak_shift), `bypass_pmos_body_on_vdd`
 (model), `pd_latch_not_armed` (pd_resume), `reset_leaves_valid` (reset), `trim_load_ignores_lock`
 (logic), and one patch, a wake block whose pulse is not held off by a dip, under two names:
-`wake_pulse_in_dip` (dip_hold, 2.54 % at slow) and `wake_pulse_at_power_up` (wake_pulse, 528 us at
+`wake_pulse_in_dip` (dip_hold, 2.54 % at slow) and `wake_pulse_at_power_up` (wake_pulse, 544 us at
 slow). ctat's layout fault `ladder_tap_off` was caught by its ladder_ratio row. The specification's
 rows are VREF at typical and at every corner, noise, PSRR, TC, spread, quiescent current, settling,
 the TEST current, the three shifts, start-up, phase margin, the model, the model's wake-up and the
 register's logic, reset and flow rows, and the others are our own. The datasheet is
 `doc/datasheet.md`.
 
-That CI run took 27.1 minutes of wall time on 8 cores and 172.9 CPU minutes, as `.ci/run` prints:
+That CI run took 27.5 minutes of wall time on 8 cores and 178.1 CPU minutes, as `.ci/run` prints:
 within the 30 minutes aimed for, but above the 80 CPU minutes, so a machine with two cores would
-need about 90 minutes of the 120 that CI allows. The spec check took 19.3 minutes and the faults
-6.3. A clean-clone run of 33d4ea6, with the earlier restart deck, took 24.6 minutes and 154.4 CPU
-minutes; in the later run every deck that both ran took about a tenth longer except the restart
-deck, which is shorter now. By the times of their run folders the longest decks are the 1 MHz
-ripple, supplies_cycle and load transients, 2.2 to 3.7 minutes a corner.
+need about 90 minutes of the 120 that CI allows. The spec check took 20.0 minutes and the faults
+6.1. Clean-clone runs of the same benches before the last changes took 24.6 minutes (33d4ea6),
+27.1 (595df61) and 28.1 (4f65452), so the wall time varies by a few minutes from run to run here
+and the margin to 30 minutes is small. By the times of their run folders the longest decks are the
+1 MHz ripple, supplies_cycle and load transients, 2.2 to 3.5 minutes a corner.
 
 ## Using it
 

@@ -49,7 +49,7 @@ specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs)
 1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical.
 
 The sources are:
-- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit 595df61, whose spec
+- **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit fd868f8, whose spec
   check met every row (README, "Results"), at code 0 unless a code is named. The core (ctat and
   ptat) is extracted from its layout with capacitance only, the pair wells' junctions added and
   the rhigh bodies held through 1 Gohm, bias, filter, testmode, wake and trimshift are schematic,
@@ -70,13 +70,13 @@ The sources are:
 | PSRR, worst from DC to 10 MHz | | 56.0 | 56.6 | | dB | CI, psrr |
 | Integrated noise | 0.1 Hz to 100 kHz | | 1.09 | 3.75 | uVrms | CI, noise |
 | Integrated noise, model | 0.1 Hz to 100 kHz | | 0.17 | 5.8 | uVrms | Model |
-| Quiescent current | 1.8 V, 27 C, normal mode, after the wake pulse | | 6.62 | | uA | CI, startup |
+| Quiescent current | 1.8 V, 27 C, normal mode, after the wake pulse | | 6.56 | | uA | CI, startup |
 | Settling in bypass | to 0.5 %, after a 10 us supply ramp | | 21.4 | 33.3 | us | CI, settle |
 | Settling in bypass, model | to 0.5 %, VREF from zero with the core up | | 21.2 | 27.4 | us | Model |
 | Wake pulse width T_W | after a 10 us supply ramp | 123 | 171 | 223 | us | CI, powerup |
 | The same, mismatch | 27 C, 40 samples | 164 | | 179 | us | CI, powerup |
 | Wake trip point V_DIP | rising supply, where ARM falls | 0.93 | 1.21 | 1.40 | V | Model fit of the wake block |
-| End of the wake pulse | after the end of a 10 us ramp | 356 | 439 | 523 | us | CI, powerup |
+| End of the wake pulse | after the end of a 10 us ramp | 368 | 453 | 539 | us | CI, powerup |
 | VREF - VCORE after power-up | 1 ms after a 10 us, 1 ms or 10 ms ramp, pins low | | 0.0013 | 0.0015 | % | CI, powerup and ramp |
 | Power-up to VREF within 0.5 % | from the end of a 10 us ramp | 10.3 | 16.6 | 22.6 | us | Model |
 | VREF after a 20 us dip | 300 us after the dip, to 1.4, 1.2, 1.0, 0.6 or 0 V | | | 0.0015 | % | CI, dip and dip_shallow |
@@ -184,7 +184,7 @@ the bypass within microseconds and then returns to the filter.
 | The same, mismatch at the fast corner's process | 40 samples, two draws | | | 34.7 | ppm/C | CI, trim; seed 2 |
 | VREF 1 ms after a code is loaded, against its new value | normal mode, codes -21 and +21 | | | 0.0015 | % | CI, supplies and supplies_cycle |
 
-The trim figures are from the trim bench of the CI run of 595df61 on the extracted core (CI's draw:
+The trim figures are from the trim bench of the CI run of fd868f8 on the extracted core (CI's draw:
 TC after trim at most 25.9, 44.5 and 34.7 ppm/C at typical, slow and fast), and from `make
 trim-draw` (seed 2) on the netlists of commit e757e12, before the wake block and PD changed: at
 most 30.4, 50.3 and 31.0 ppm/C. On e757e12 CI's own seeds had given at most 25.1, 42.6 and
@@ -270,15 +270,15 @@ During a dip the bypass stays open and C_F holds VREF, and after the dip the del
 recover from its overshoot before the bypass closes. A dip deep enough to stop the bias loop
 (below about 1 V) pulls VREF down through the filter PMOS, and the pulse that follows restores it.
 
-The figures below are from the CI run of 595df61, on the schematic wake block with the core
+The figures below are from the CI run of fd868f8, on the schematic wake block with the core
 extracted, without mismatch.
 
 | | Fast | Typical | Slow | Source |
 |---|---|---|---|---|
-| BYPW after a 10 us ramp, start to end, from the start of the ramp | 243 to 366 us | 278 to 449 us | 311 to 533 us | powerup |
-| End of BYPW after the end of a 10 ms ramp | 226 us | 319 us | 405 us | ramp |
+| BYPW after a 10 us ramp, start to end, from the start of the ramp | 255 to 378 us | 291 to 463 us | 326 to 549 us | powerup |
+| End of BYPW after the end of a 10 ms ramp | 233 us | 329 us | 417 us | ramp |
 | VREF - VCORE 1 ms after a 10 us, 1 ms or 10 ms ramp | 0.00045 % | 0.0013 % | 0.0015 % | powerup, ramp |
-| Largest excursion of VREF after a 20 us dip to 1.4, 1.2 or 1.0 V | 0.0036 % | 0.014 % | 0.012 % | dip_shallow |
+| Largest excursion of VREF after a 20 us dip to 1.4, 1.2 or 1.0 V | 0.022 % | 0.015 % | 0.012 % | dip_shallow |
 | BYPW high after 650 us with 10 mV of ripple at 10 kHz or 1 MHz | 0 us | 0 us | 0 us | ripple_10k, ripple_1m |
 
 A supply ramp much slower than 10 ms (below about 100 V/s) is not seen by the rise sense, and
@@ -308,9 +308,9 @@ after a power-up.
 | T_W after PD falls | 123 us | 171 us | 223 us | pd |
 | VREF - VCORE 1 ms after PD falls | 0.00046 % | 0.0013 % | 0.0015 % | pd |
 | PD held high through power-up, VREF - VCORE 1 ms after PD falls | 0.00046 % | 0.0013 % | 0.0015 % | restart |
-| The same, start of the wake pulse after PD falls | 116 us | 141 us | 165 us | restart |
+| The same, start of the wake pulse after PD falls | 130 us | 157 us | 183 us | restart |
 
-The figures come from the pd and restart benches of the CI run of 595df61, with the core extracted
+The figures come from the pd and restart benches of the CI run of fd868f8, with the core extracted
 and the other blocks schematic. The pd bench powers the part up with the pins low and holds PD high
 for 1 ms from 700 us, after the power-up's wake pulse, and the currents are averaged over the last
 200 us of that. The restart bench brings VDDD up with PD high and then VDD, so the bias loop never

@@ -68,23 +68,30 @@ begins once VCORE has settled from its recovery (S25). During a dip the bypass s
 holds VREF instead of following VCORE down (S12). During dips to 0.6 and 0 V the filter PMOS
 itself pulls VREF down to a threshold above VCORE, and the pulse after the dip restores it.
 
-The CI run of 595df61 (README, "Results") gives, on the schematic wake block with the core
+The CI run of fd868f8 (README, "Results") gives, on the schematic wake block with the core
 extracted, without mismatch:
 
 | | Fast | Typical | Slow |
 |---|---|---|---|
-| BYPW after a 10 us ramp, start to end, from the start of the ramp | 243 to 366 us | 278 to 449 us | 311 to 533 us |
+| BYPW after a 10 us ramp, start to end, from the start of the ramp | 255 to 378 us | 291 to 463 us | 326 to 549 us |
 | T_W, the width of BYPW | 123 us | 171 us | 223 us |
-| End of BYPW after the end of a 10 ms ramp | 226 us | 319 us | 405 us |
+| End of BYPW after the end of a 10 ms ramp | 233 us | 329 us | 417 us |
 | VREF - VCORE 1 ms after a 10 us, 1 ms or 10 ms ramp | 0.00045 % | 0.0013 % | 0.0015 % |
 | Start of BYPW after PD falls | 25 us | 34 us | 45 us |
-| Largest excursion of VREF after dips to 1.4, 1.2 and 1.0 V | 0.0036 % | 0.014 % | 0.012 % |
+| Largest excursion of VREF after dips to 1.4, 1.2 and 1.0 V | 0.022 % | 0.015 % | 0.012 % |
 | VREF 300 us after dips to 0.6 and 0 V, against before | 0.0004 % | 0.0013 % | 0.0015 % |
 
 Over 40 mismatch samples at typical T_W lies between 164 and 179 us.
 
+The rise sense's diode and copy are 8u/4u. At 4u/2u their mismatch let a 10 ms ramp at fast pass
+unseen on 2 of 12 samples, and the pulse ran out at VDD 0.9 V (design failures, "Rise sense let a
+10 ms ramp pass on mismatch samples"); `make crossings` runs that ramp on 12 samples at slow and at
+fast (doc/ramps.md). The larger devices lengthened the sense's release by 12 to 16 us, and the
+largest excursion of VREF after a shallow dip at fast rose from 0.0036 % (CI run of 595df61) to
+0.022 %, the same after each of the three dips; its cause is not found, and the row allows 0.1 %.
+
 The pulse ends later after the supply than the 400 us that the plan gave it: the sense's release
-and T_W add up to 356 us at fast, 439 us at typical and 523 us at slow after a 10 us ramp. A shorter T_W would cut the pulse at fast below the 100 us of the
+and T_W add up to 368 us at fast, 453 us at typical and 539 us at slow after a 10 us ramp. A shorter T_W would cut the pulse at fast below the 100 us of the
 wake_pulse row, and a faster release would need a sense threshold above the 162 V/s of a 10 ms
 ramp to 1.62 V at some corner (doc/failures.md). Benches that act after power-up wait for the pulse
 to end: the pd bench raises PD at 700 us. The load bench strobes the register at 500 us, inside
@@ -117,7 +124,7 @@ needed after PD falls.
 
 The `pd` bench powers up a part with the pins low, raises PD at 700 us, after the power-up's own
 wake pulse, holds it for 1 ms and releases it. The supply currents are averaged over the last
-200 us of power-down. The runs below are the pd bench of the CI run of 595df61 at each corner,
+200 us of power-down. The runs below are the pd bench of the CI run of fd868f8 at each corner,
 with the core extracted and the other blocks schematic. The trim register is not in this bench, so
 the VDDD figure is the level shifters and the PD pin alone.
 
@@ -148,8 +155,9 @@ comes up first with PD high, then VDD, so the bias loop never runs, C_F is never
 start-up latch is in the state that the power-up under PDH leaves, with no operating point to
 choose it. PD falls 70 us after VDD has settled, with no supply edge to start the loop, and the
 post fails if PB or NB show the loop running before that. VCORE passes 0.63 V within 0.3 us of
-PD falling. In the CI run of 595df61 the wake pulse began 116, 141 and 165 us after PD fell
-(fast, typical, slow), and closing the bypass onto the uncharged C_F pulls VCORE down for 5 to 11 us, so VCORE is read 50 us
+PD falling. In the CI run of fd868f8 the wake pulse began 130, 157 and 183 us after PD fell
+(fast, typical, slow), and closing the bypass onto the uncharged C_F pulls VCORE down, for 5 to
+11 us in the run of 595df61, so VCORE is read 50 us
 after PD falls (row `restart`), and the post fails if the pulse has begun by then. VREF is
 read against VCORE 1 ms after PD falls (row `restart_wake`). The figures are in README,
 "Results".
@@ -473,7 +481,7 @@ our own constraints for the fuse controller (inputs settled 20 ns after a strobe
 specification gives none.
 
 After VDDD falls below 0.1 V, the presence detector lets a code line stay high for up to 12.1 us at
-slow and 1.62 V (supplies_cycle, CI run of 595df61), where its two stacked PMOS thresholds take most of the supply (none at typical
+slow and 1.62 V (supplies_cycle, CI run of fd868f8), where its two stacked PMOS thresholds take most of the supply (none at typical
 and fast). Until then the old code stays at
 the ladder, and then every line falls at once and the wake pulse restarts. The supplies rows allow
 it 20 us (doc/failures.md).

@@ -747,7 +747,7 @@ to 272 us but quadruple the gate load that the feed charges after the loop start
 
 The start-up deck averaged the supply current from 450 to 500 us, as "after the wake pulse", but
 at typical the pulse ended at 449 us in the CI run of 33d4ea6 and at 462.5 us once the rise
-sense's diode and copy grew to 8u/4u (CI run of 4f65452), so the window caught the end of the pulse
-and its settling: iq read 6.62 and then 6.71 uA. The deck now runs to 700 us and averages from
+sense's diode and copy grew to 8u/4u (CI run of 4f65452), so the window caught the settling
+after the pulse and then the end of the pulse itself: iq read 6.62 and then 6.71 uA. The deck now runs to 700 us and averages from
 650 us, where the ripple rows also need BYPW low at every corner, and its post fails if BYPW is
 high in that window. Run alone at typical (`signoff sim`, core extracted) it reads 6.56 uA.
