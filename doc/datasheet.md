@@ -54,9 +54,9 @@ The sources are:
   ptat) is extracted from its layout with capacitance only, the pair wells' junctions added and
   the rhigh bodies held through 1 Gohm, bias, filter, testmode, wake and trimshift are schematic,
   and the trim register is its netlist of standard cells.
-- **Plots**: the runs of `make datasheet-plots` on the netlists of commit 4f0bbd0, which run the
-  tc, noise, psrr, settle and model benches at each corner. They predate the feed DAC in ctat and
-  the present wake block, and have not been drawn again.
+- **Plots**: the runs of `make datasheet-plots` at commit d981dd7, whose netlists are those of
+  fd868f8, which run the tc, noise, psrr, settle and model benches at each corner with `signoff
+  sim` (core extracted, other blocks schematic) and draw the curves with `doc/plots.py`.
 - **Model**: the `model` bench of the CI run, the Verilog-A model fitted at each corner.
 - **Wake-up**: `make wakeup` with the 90 um filter device (doc/wakeup.md).
 
@@ -103,7 +103,7 @@ the noise bench, whose junction models are silent at zero bias, gives 3.75 uVrms
 at DC in both, where the filter plays no part. The model's wake-up times use the same physical
 filter element. A 50 s transistor transient at fast gives 28.38 s against the model's 29.37 s.
 
-The curves below come from the Plots runs, on the netlists of commit 4f0bbd0:
+The curves below come from the Plots runs, on the netlists of commit fd868f8:
 
 ![VREF against temperature](vref_temperature.png)
 
