@@ -247,7 +247,7 @@ def restart(folder):
     show("held_vcore_v", sample(time, vcore, RESTART_HELD))
     # The loop is up within a microsecond of PD falling. VCORE is read 50 us later, before the wake
     # pulse closes the bypass onto the uncharged C_F, which pulls VCORE down for a few microseconds
-    # (at the crossings the pulse began 70 us after PD fell at the earliest, slow with bcs passives)
+    # (in the crossings of fd868f8 it began 75 us after PD fell at the earliest, slow with bcs passives)
     pulses = [pulse for pulse in high_intervals(time, run["bypw"], vdd / 2) if pulse[0] > RESTART_OFF]
     if pulses and pulses[0][0] <= RESTART_VCORE:
         fail(f"the wake pulse began {(pulses[0][0] - RESTART_OFF) * 1e6:.1f} us after PD fell, before VCORE is read")

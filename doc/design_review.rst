@@ -298,8 +298,12 @@ of the wake block on slow ramps and after dips, TC after trim, the crossings and
      - medium
      - Every crossing sets vddd at the nearer end of its range (1.08 V with ss, 1.32 V with ff,
        1.2 V at tt). The restart deck takes the tighter tolerances of the other transients from a
-       dead core (abstol 1e-14, vntol 1e-7, chgtol 1e-16).
-     - ``make crossings``, recorded in doc/crossings.md and doc/ramps.md.
+       dead core (abstol 1e-14, vntol 1e-7, chgtol 1e-16), and so do the start-up and mode-11
+       decks, which stopped at other crossings. The restart deck now holds the loop with PD
+       through power-up (S1), and make crossings writes both records before it reports a failure.
+     - ``make crossings`` on fd868f8, recorded in doc/crossings.md and doc/ramps.md: every row
+       met at all six crossings, and the 1 and 10 ms ramps met at slow and fast, the 10 ms ramp
+       on 12 mismatch samples at each too. The 100 ms ramps miss the ramp rows' 0.05 % (S17).
    * - S20
      - Leaving PD would not restart the bias loop if PDH only pulled PB to VDD and NB to VSS: the
        start-up latch keeps its run state (Y high, X low), xs3 never pulls PB down, and the loop

@@ -147,6 +147,16 @@ need about 90 minutes of the 120 that CI allows. The spec check took 20.0 minute
 and the margin to 30 minutes is small. By the times of their run folders the longest decks are the
 1 MHz ripple, supplies_cycle and load transients, 2.2 to 3.5 minutes a corner.
 
+The crossings of the specification's ranges (`make crossings`, outside CI) were run on fd868f8:
+every row that their benches print was met at all six crossings (`doc/crossings.md`). Their supply
+ramps (`doc/ramps.md`) met the 0.05 % of the ramp rows on 1 and 10 ms ramps at slow and fast, and
+on the 10 ms ramp over 12 mismatch samples at each. On 100 ms ramps, slower than the rise sense's
+threshold, the wake pulse ended while VDD still rose and VREF stayed 0.57 % (slow) and 2.9 % (fast)
+below VCORE 1 ms after the ramp; the datasheet asks a system with such a ramp to hold TM_BYP until
+its supply has settled. An earlier run, on a67d62b, found two faults that are now mended: 2 of the
+12 samples at fast let the 10 ms ramp pass unseen, and the restart deck read VCORE while the wake
+pulse pulled it down (`doc/failures.md`).
+
 ## Using it
 
 Two commands cover the work:
