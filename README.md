@@ -144,7 +144,8 @@ within the 30 minutes aimed for, but above the 80 CPU minutes, so a machine with
 need about 90 minutes of the 120 that CI allows. The spec check took 20.0 minutes and the faults
 6.1. Clean-clone runs of the same benches before the last changes took 24.6 minutes (33d4ea6),
 27.1 (595df61) and 28.1 (4f65452), so the wall time varies by a few minutes from run to run here
-and the margin to 30 minutes is small. By the times of their run folders the longest decks are the
+and the margin to 30 minutes is small. A clean-clone run of 69738ae, which changed only documents,
+plots and a comment since, gave the same figures in 26.1 minutes and 166.0 CPU minutes. By the times of their run folders the longest decks are the
 1 MHz ripple, supplies_cycle and load transients, 2.2 to 3.5 minutes a corner.
 
 The crossings of the specification's ranges (`make crossings`, outside CI) were run on fd868f8:
