@@ -86,8 +86,9 @@ Over 40 mismatch samples at typical T_W lies between 164 and 179 us.
 The rise sense's diode and copy are 8u/4u. At 4u/2u their mismatch let a 10 ms ramp at fast pass
 unseen on 2 of 12 samples, and the pulse ran out at VDD 0.9 V (design failures, "Rise sense let a
 10 ms ramp pass on mismatch samples"); `make crossings` runs that ramp on 12 samples at slow and at
-fast (doc/ramps.md). The larger devices lengthened the sense's release by 12 to 16 us, and the
-largest excursion of VREF after a shallow dip at fast rose from 0.0036 % (CI run of 595df61) to
+fast (doc/ramps.md). Between the CI runs of 595df61 and fd868f8 (schematic wake block, core
+extracted) the larger devices lengthened the sense's release by 12 to 16 us, and the largest
+excursion of VREF after a shallow dip at fast rose from 0.0036 % (CI run of 595df61) to
 0.022 %, the same after each of the three dips; its cause is not found, and the row allows 0.1 %.
 
 The pulse ends later after the supply than the 400 us that the plan gave it: the sense's release

@@ -738,7 +738,9 @@ deep in weak inversion, where a few millivolts of threshold mismatch move their 
 tens of percent and the trip point with it. Until the ramp post was mended it judged BYPW against
 half of the final VDD, which a pulse at 0.9 V never reaches. Diode and copy are now 8u/4u (four times the area, half the
 sigma); on the same 12 samples at fast every pulse came after the ramp (BYPW ended 201 to 290 us
-after it, VREF within 0.00055 % of VCORE 1 ms later). Sinks of 2u/16u as well narrowed that to 227
+after it, VREF within 0.00055 % of VCORE 1 ms later), first in a `signoff sim` of the ramp bench
+and then in `make crossings` on fd868f8, both with the core extracted and the wake block
+schematic. Sinks of 2u/16u as well narrowed that to 227
 to 272 us but quadruple the gate load that the feed charges after the loop starts, so they stayed
 1u/8u. CI judges the 10 ms ramp without mismatch only; its 12 samples at slow and fast run in
 `make crossings`.
