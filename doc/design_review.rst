@@ -5,8 +5,9 @@ The plan was reviewed before design work, and again later from a second reading 
 the specification. Each finding below names the case that fails, how serious it is, what we
 changed, and the testbench or run that now covers it. Rows R1 to R10 come from the first review,
 rows S1 to S8 from the second, rows S9 to S16 from a third, of the signed-off design and the
-plan beyond the specification (wake block, trim, logic supply), and rows S17 to S25 from a fourth,
-of the wake block on slow ramps and after dips, TC after trim, the crossings and power-down.
+plan beyond the specification (wake block, trim, logic supply), rows S17 to S25 from a fourth,
+of the wake block on slow ramps and after dips, TC after trim, the crossings and power-down, and
+row S26 from a fifth, of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -354,3 +355,9 @@ of the wake block on slow ramps and after dips, TC after trim, the crossings and
        by a code change, holds BYPW low while the core recovers.
      - ``dip_shallow`` at every corner (row ``dip_excursion``: the largest excursion of VREF from
        its value before each dip, from the dip's end to the check 300 us later).
+   * - S26
+     - With BYPW high VREF is VCORE, with VCORE's supply rejection and noise; ripple stays on C_F
+       when the pulse ends.
+     - medium
+     - The datasheet asks for a quiet supply while the pulse runs.
+     - Nothing: psrr and noise start with BYPW low.

@@ -9,7 +9,8 @@ stacked subthreshold differential cells add a PTAT term of about 82 mV each:
 
 A cut-off PMOS and 40 pF of cap_cmim low-pass the result. A wake block closes a bypass across that
 slow filter after every power-up, slow supply ramp, supply dip and power-down, so VREF follows
-VCORE without help from the system. A one-time trim of k/N, loaded at boot from a register in the
+VCORE without help from the system beyond a quiet supply while the bypass is closed (datasheet,
+"Power-up and supply dips"). A one-time trim of k/N, loaded at boot from a register in the
 SoC's 1.2 V logic domain, sets VREF to 0.7000 V within 0.1 %. PD, in the same domain, powers the
 reference down while the PLL sleeps. A production test mode bypasses the filter on demand and
 copies the bias current onto a TEST pad. The technique is the sub-bandgap chapter (sections 4.1
@@ -90,8 +91,8 @@ samples. Every bench runs at code 0 unless it sets a code.
 | Width of the wake pulse BYPW | 100 to 400 us | 122.8 to 222.6 us | fast, slow | core extracted |
 | The same, 40 mismatch samples | 100 to 400 us | 164.2 to 179.4 us | typical (40 samples) | core extracted |
 | VDD current in power-down | at most 500 nA | 5.53 nA | fast | core extracted |
-| VDDD current in power-down, PD pin included | at most 500 nA | 0.212 nA | fast | core extracted |
-| Both together, against the 20 nA budget (stretch) | at most 20 nA | 0.385 nA | typical | core extracted |
+| VDDD current in power-down, PD pin included, trim register excluded | at most 500 nA | 0.212 nA | fast | core extracted |
+| Both together, against the 20 nA budget (stretch), trim register excluded | at most 20 nA | 0.385 nA | typical | core extracted |
 | VREF 100 us after PD falls, against VCORE and VCORE before | at most 0.1 % | 0.00052 % | slow | core extracted |
 | VREF - VCORE 1 ms after PD falls | at most 0.05 % | 0.00152 % | slow | core extracted |
 | Trimmed VREF read in mode 11, against 0.7000 V | at most 0.1 % | 0.0452 % | slow | core extracted |

@@ -6,9 +6,9 @@ an rhigh k/N ladder give the falling term, three stacked subthreshold differenti
 rising one, and a cut-off PMOS with 40 pF of cap_cmim filters the result. The output VREF is a
 node of very high impedance and must drive a MOS gate only. Its integrated noise is the main
 figure. After every power-up and supply dip a wake block bypasses the slow filter by itself for a
-few hundred microseconds, so VREF follows VCORE without help from the system. A test mode bypasses
-the filter on demand and copies the bias current to a TEST pad, so that a tester can check the part
-in microseconds.
+few hundred microseconds, so VREF follows VCORE without help from the system beyond a quiet supply
+while it does. A test mode bypasses the filter on demand and copies the bias current to a TEST pad,
+so that a tester can check the part in microseconds.
 
 The supply is 1.62 to 1.98 V and the junction temperature -20 to 105 C. VREF is trimmed once, in
 production, through the k/N ratio of the ladder, to 0.7000 V within 0.1 %. The trim code is held
@@ -46,7 +46,10 @@ high, so a floating test pin leaves the part in normal mode.
 VDD 1.62 to 1.98 V, junction -20 to 105 C, VREF loaded by the LDO input pair (20u/2u sg13_hv
 NMOS), unless stated otherwise. Min and max are the worst of the three corners of the
 specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives wcs) and fast (ff,
-1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical.
+1.98 V, 105 C, passives bcs). Mismatch figures come from 40 seeded samples at typical. PSRR and
+noise are for normal mode once the wake pulse has ended. The figures after a power-up, a dip, a
+code load or a return from power-down hold on a quiet supply while the pulse runs (see "Power-up
+and supply dips").
 
 The sources are:
 - **CI**: `signoff run signoff/rebref.toml` from a clean clone of commit fd868f8, whose spec
@@ -78,7 +81,7 @@ The sources are:
 | Wake trip point V_DIP | rising supply, where ARM falls | 0.93 | 1.21 | 1.40 | V | Model fit of the wake block |
 | End of the wake pulse | after the end of a 10 us ramp | 368 | 453 | 539 | us | CI, powerup |
 | VREF - VCORE after power-up | 1 ms after a 10 us, 1 ms or 10 ms ramp, pins low | | 0.0013 | 0.0015 | % | CI, powerup and ramp |
-| Power-up to VREF within 0.5 % | from the end of a 10 us ramp | 10.3 | 16.6 | 22.6 | us | Model |
+| Power-up | After a power-up VREF stays near 0 V until the wake pulse begins (see "Power-up and supply dips"), then settles as in bypass | | | | | |
 | VREF after a 20 us dip | 300 us after the dip, to 1.4, 1.2, 1.0, 0.6 or 0 V | | | 0.0015 | % | CI, dip and dip_shallow |
 | Largest excursion of VREF after a 20 us dip | from the dip's end, dips to 1.4, 1.2 and 1.0 V | | | 0.014 | % | CI, dip_shallow |
 | Lowest VREF in a 20 us dip | dips to 1.4, 1.2 and 1.0 V | | | 0.035 | % | CI, dip_hold |
@@ -260,15 +263,22 @@ The rules for the system are few:
 
 ## Power-up and supply dips
 
-Nothing is required of the system after a power-up, a supply ramp or a dip. The wake block closes
-the filter bypass by itself once the bias loop runs, VDD is above V_DIP, the supply has stopped
-rising and a short settling delay has passed, and opens it again at the end of T_W. A rise sense
-on VDD holds the timer and the delay clear while the supply still climbs faster than about
-100 V/s (150 V/s at fast), so ramps of 10 us to 10 ms end before the pulse begins. A rise has to
-exceed about 10 mV before it counts, so 10 mV of ripple peak to peak never holds the bypass closed.
-During a dip the bypass stays open and C_F holds VREF, and after the dip the delay lets VCORE
-recover from its overshoot before the bypass closes. A dip deep enough to stop the bias loop
-(below about 1 V) pulls VREF down through the filter PMOS, and the pulse that follows restores it.
+Nothing is required of the system after a power-up, a supply ramp or a dip beyond a quiet supply
+while the pulse runs. The wake block closes the filter bypass by itself once the bias loop runs,
+VDD is above V_DIP, the supply has stopped rising and a short settling delay has passed, and opens
+it again at the end of T_W. A rise sense on VDD holds the timer and the delay clear while the
+supply still climbs faster than about 100 V/s (150 V/s at fast), so ramps of 10 us to 10 ms end
+before the pulse begins. A rise has to exceed about 10 mV before it counts, so 10 mV of ripple
+peak to peak never holds the bypass closed. During a dip the bypass stays open and C_F holds VREF,
+and after the dip the delay lets VCORE recover from its overshoot before the bypass closes. A dip
+deep enough to stop the bias loop (below about 1 V) pulls VREF down through the filter PMOS, and
+the pulse that follows restores it.
+
+While BYPW is high VREF follows VCORE, with VCORE's own supply rejection and noise, and when the
+pulse ends C_F keeps VCORE's value of that moment. Supply ripple during the pulse therefore stays
+on VREF as an offset as large as VCORE's ripple, until the filter lets it go. The same holds for
+the pulse after a code load or a return from power-down. Apart from the ripple row, which checks
+only that ripple does not hold BYPW high, the figures of this section hold on a quiet supply.
 
 The figures below are from the CI run of fd868f8, on the schematic wake block with the core
 extracted, without mismatch.
@@ -295,9 +305,9 @@ take 29.4 s at fast, 7.0 h at typical and 20.5 h at slow.
 
 PD high stops the bias loop and everything that it feeds, and VREF is no longer held. The SoC
 drives PD like RST_N. It has no pull-down, and while VDDD is off it reads low, so the part runs.
-Leaving power-down needs nothing from the system. The bias loop restarts as soon as PD falls,
-and the wake block, which stays armed through power-down, then bypasses the filter for T_W as
-after a power-up.
+Leaving power-down needs nothing from the system beyond a quiet supply while the wake pulse runs
+(see "Power-up and supply dips"). The bias loop restarts as soon as PD falls, and the wake block,
+which stays armed through power-down, then bypasses the filter for T_W as after a power-up.
 
 | | Fast | Typical | Slow | Source |
 |---|---|---|---|---|

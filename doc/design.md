@@ -38,9 +38,10 @@ pad (a PMU in voltage-measure mode). A 10 Mohm voltmeter would read almost 1 % l
 The production procedure is to set TM_BYP, wait for VREF to settle, read VREF on
 TEST in mode 11, trim it (see Trim), and then read the current in mode 01.
 
-After a power-up or a supply dip there is nothing for the system to do: the wake block bypasses the
-filter by itself (next section). TM_BYP is for production test, where it settles VREF in
-microseconds and, with TM_ITAP, puts VCORE on TEST.
+After a power-up or a supply dip there is nothing for the system to do beyond keeping its supply
+quiet while the bypass is closed: the wake block bypasses the filter by itself (next section).
+TM_BYP is for production test, where it settles VREF in microseconds and, with TM_ITAP, puts
+VCORE on TEST.
 
 ## Wake-up after power-up, ramps and dips
 
@@ -67,6 +68,11 @@ any length from 10 us to 10 ms the pulse begins after the ramp has ended (S17), 
 begins once VCORE has settled from its recovery (S25). During a dip the bypass stays open, and C_F
 holds VREF instead of following VCORE down (S12). During dips to 0.6 and 0 V the filter PMOS
 itself pulls VREF down to a threshold above VCORE, and the pulse after the dip restores it.
+
+While BYPW is high VREF is VCORE through the bypass switch, with VCORE's own supply rejection and
+noise, and when the pulse ends C_F keeps VCORE's value of that moment, ripple included, for the
+filter's time constant. The supply must therefore be quiet while the pulse runs, and the PSRR and
+noise figures hold for normal mode once the pulse has ended (S26).
 
 The CI run of fd868f8 (README, "Results") gives, on the schematic wake block with the core
 extracted, without mismatch:
@@ -520,11 +526,8 @@ armed and the timer is held at 2 V. Once VDD is above v_dip the timer decays wit
 of t_wake / ln 2, and BYPW is high until it passes 1 V, that is for t_wake. BYPW closes the bypass
 switch as TM_BYP does, while the tap and read enables follow the pins alone. With VDD steady the
 timer rests at zero, so an operating point or a transient started with `uic` has BYPW low. v_dip
-is taken where ARM falls on a 2 ms rising ramp of the transistors. The model has no rise sense and
-no settling delay: its pulse starts as VDD passes v_dip, while on transistors it starts only after
-the supply has stopped rising and the delay has run, so the model's pulse begins earlier and its
-width t_wake is the transistors' T_W. The model's trip is 1 mV wide, and the bench stops if VDD
-clears v_dip by less than 10 mV.
+is taken where ARM falls on a 2 ms rising ramp of the transistors, and t_wake is the transistors'
+T_W. The model's trip is 1 mV wide, and the bench stops if VDD clears v_dip by less than 10 mV.
 
 The model is that of the analog part, `rebref_analog`, and the trim register stays RTL beside it
 in the logic bench. It reads the trim code from C<5:0> as two's complement, each line against
@@ -544,10 +547,10 @@ PMOS turns on. So in 1 ms of power-down at fast the model's VREF falls to 0.699 
 transistors' to 0.555 V (model bench and pd bench, fast). The wake pulse restores both within
 microseconds of PD's fall, so the model still gives the wake on leaving power-down.
 
-The model arms on VDD alone, while the transistors also wait for the bias loop to start. After a
-10 us ramp at typical, BYPW rises 13.5 us after the start of the ramp on transistors (`powerup`
-bench), and the model has VREF within 0.5 % of final 13.6 us after the end of the ramp (`model`
-bench), both in the CI run of 4f0bbd0.
+The model's pulse begins as VDD passes v_dip, on VDD alone, without the rise sense and the
+settling delay, while on transistors it begins only after the supply has stopped rising and the
+delay has run. So the model's pulse comes earlier than the transistors' (the BYPW table in
+"Wake-up after power-up, ramps and dips"), and the model does not give the part's power-up time.
 
 | Parameters | Block simulation they come from |
 |---|---|
